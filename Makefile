@@ -1,0 +1,154 @@
+# diatank: the user's verbs. Plain GNU make; every figure comes from `signoff sim` (ngspice on the
+# sg13_lv transistors) and is printed with its source. `make test` is what CI runs.
+#
+#   make                        netlist the cells, run the whole VCO at typical, print its figures
+#   make cells                  xschem netlists of cells/*.sch into build/cells/
+#   make test                   cells, Python tests, then `signoff run` on each configuration
+#   make startup CORNER=ss TEMP=125 VDD=1.08    run bench (start-up: t_start_ns) at one point
+#   make tune BAND=0..7         tune bench over bands A..B (or one band N)
+#   make pn                     phase-noise estimate at 1 MHz offset
+#   make spur DIST=45           neighbour spur at DIST um spacing (default 45, the binding row's)
+#   make extract, make model    not yet: they come with the layout and the behavioural model
+#   make clean                  remove build/
+#
+# CORNER is tt (default), ss or ff; TEMP and VDD default to the corner's own.
+
+SHELL := /bin/sh
+.DELETE_ON_ERROR:
+.SUFFIXES:
+
+export PDK_ROOT ?= /opt/pdk
+CONFIG := signoff/diatank.toml
+
+# ---- arguments: a bad one stops here with one line, before anything runs (make exits 2) --------
+num := v ~ /^-?([0-9]+([.][0-9]+)?|[.][0-9]+)$$/
+ok.CORNER = v == "tt" || v == "ss" || v == "ff"
+ok.TEMP = $(num) && v + 0 >= -25 && v + 0 <= 125
+ok.VDD = $(num) && v + 0 >= 1.08 && v + 0 <= 1.32
+ok.BAND = v ~ /^[0-7]([.][.][0-7])?$$/ && substr(v, 1, 1) <= substr(v, length(v), 1)
+ok.DIST = $(num) && v + 0 > 0
+why.CORNER := CORNER is one of tt ss ff
+why.TEMP := TEMP is a number of degrees C from -25 to 125
+why.VDD := VDD is a number of volts from 1.08 to 1.32
+why.BAND := BAND is a band code 0 to 7 or a range A..B with 0 <= A <= B <= 7
+why.DIST := DIST is a positive spacing in um such as 45 or 95
+quote = '$(subst ','\'',$1)'
+$(foreach V,CORNER TEMP VDD BAND DIST,$(if $(filter command environment% override,$(origin $V)),\
+  $(if $(shell awk -v v=$(call quote,$($V)) 'BEGIN { if ($(ok.$V)) print "ok" }'),,\
+    $(error $V=$($V) is not allowed: $(why.$V)))))
+
+# The locked corners' own temperature and supply (signoff/diatank.limits.toml), so that a verb
+# runs one point and not the rows' temperature sweeps.
+temp.tt := 25
+temp.ss := -25
+temp.ff := 125
+vdd.tt := 1.20
+vdd.ss := 1.08
+vdd.ff := 1.32
+CORNER ?= tt
+TEMP ?= $(temp.$(CORNER))
+VDD ?= $(vdd.$(CORNER))
+BAND ?= 0..7
+DIST ?= 45
+BANDS = $(if $(findstring ..,$(BAND)),$(BAND),$(BAND)..$(BAND))
+unexport CORNER TEMP VDD BAND DIST
+
+# ---- cells: the six leaves (and any other schematic in cells/) -----------------------------------
+CELLS := $(sort core band tail pkdet ota buffer $(basename $(notdir $(wildcard cells/*.sch))))
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+.PHONY: all cells test startup tune pn spur extract model clean
+
+all: cells
+	$(call sim,run)
+
+cells: $(NETLISTS)
+
+# xschem can exit 0 and write nothing, or an empty subckt from a broken file: the netlist must
+# open `.subckt NAME` with its ports, hold at least one device, and close with `.ends`.
+.SECONDEXPANSION:
+$(NETLISTS): build/cells/%.spice: $$(wildcard cells/$$*.sch)
+	@[ -f cells/$*.sch ] || { echo "make cells: cells/$*.sch is missing: the leaf $* has no schematic yet" >&2; exit 1; }
+	@mkdir -p build/cells "$(HOME)/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/cells cells/$*.sch
+	@[ -s $@ ] && awk -v cell=$* '/^[*]/ || NF == 0 { next } \
+	  !head { head = 1; ok = tolower($$1) == ".subckt" && $$2 == cell && NF > 2; next } \
+	  tolower($$1) == ".ends" { ends = 1; exit } /^[A-Za-z]/ { parts++ } \
+	  END { exit !(ok && ends && parts) }' $@ || { rm -f $@; \
+	  echo "make cells: xschem wrote no netlist of $* (build/cells/$*.spice is missing, empty, or lacks .subckt $*, a device or .ends)" >&2; exit 1; }
+
+# ---- test: what CI runs ----------------------------------------------------------------------------
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: cells
+	python3 -m pytest -q tests
+	@echo "== open items (signoff/pending)"; if [ -f signoff/pending ]; then cat signoff/pending; \
+	  else echo "(no signoff/pending: nothing is listed as open)"; fi
+	@mkdir -p build/make; [ -n "$(CONFIGS)" ] || { echo "make test: no configuration signoff/*.toml" >&2; exit 1; }; \
+	bad=0; : > build/make/verdicts; \
+	for config in $(CONFIGS); do \
+	  log=build/make/signoff-$$(basename $$config .toml).log; echo "== signoff run $$config"; \
+	  { signoff run $$config 2>&1; echo $$? > $$log.rc; } | tee $$log; rc=$$(cat $$log.rc); last=$$(tail -n 1 $$log); \
+	  echo "$$config: $$last (exit $$rc)" >> build/make/verdicts; \
+	  if [ "$$rc" != 0 ] || ! printf '%s\n' "$$last" | grep -Eq '^SIGNOFF (PASS|OPEN) '; then bad=1; fi; \
+	done; \
+	echo "== verdicts (PASS and OPEN pass; anything else fails)"; cat build/make/verdicts; exit $$bad
+
+# ---- one bench at one point -------------------------------------------------------------------------
+startup: cells
+	$(call sim,run)
+
+# the tune bench reads its bands from DIATANK_BANDS=A..B
+tune: export DIATANK_BANDS = $(BANDS)
+tune: cells
+	$(call sim,tune)
+
+pn: cells
+	$(call sim,pn)
+
+spur: cells
+	$(call sim,spur,--at dist_um=$(DIST))
+
+extract:
+	@echo "make extract: nothing ran. Extraction arrives with the layout of core, band and tail (later work)."; exit 2
+
+model:
+	@echo "make model: nothing ran. The behavioural model arrives with the model work (later)."; exit 2
+
+clean:
+	rm -rf build
+
+# $(call sim,BENCH,MORE): signoff's own lines for one bench at one point, then each figure as
+# `name = value  (source: ..., bench B, corner C ...)`. Fails if signoff fails or prints no figure.
+# --samples 0 and --at temp, vdd keep it to that one run: no mismatch samples, no temperature sweep.
+sim = @mkdir -p build/make; \
+	set -- signoff sim $(CONFIG) $1 --corner $(CORNER) --samples 0 --at temp=$(TEMP) --at vdd=$(VDD) $2; \
+	echo "$$*"; { "$$@" 2>&1; echo $$? > build/make/$1.rc; } | tee build/make/$1.log; rc=$$(cat build/make/$1.rc); \
+	layout=$$(grep -c '^[[:space:]]*layout[[:space:]]*=' $(CONFIG) || :); \
+	awk -v bench=$1 -v layout=$$layout "$$FIGURES" build/make/$1.log || [ $$rc != 0 ] || rc=1; exit $$rc
+
+# signoff sim prints "BENCH CORNER [temp=.. vdd=..]: name=value, ..." for each run, then a line
+# "Not a sign-off. Schematic of CELLS; ..." (or "Configured netlists" once every block is drawn:
+# then, with `layout` keys in the configuration, the blocks are extracted layout).
+define FIGURES
+index($$0, bench " ") == 1 && index($$0, ": ") {
+	where = substr($$0, length(bench) + 2, index($$0, ": ") - length(bench) - 2)
+	n = split(substr($$0, index($$0, ": ") + 2), pair, ", ")
+	for (i = 1; i <= n; i++)
+		if (split(pair[i], nv, "=") != 2 || nv[1] !~ /^[A-Za-z_][A-Za-z0-9_]*$$/) { broken = 1; next }
+	for (i = 1; i <= n; i++) { split(pair[i], nv, "="); figure[++figures] = nv[1] " = " nv[2]; at[figures] = where }
+}
+/^Not a sign-off\. Schematic of / {
+	source = "schematic"
+	if (layout > 0) { source = $$0; sub(/^Not a sign-off\. Schematic of /, "", source); sub(/; runs in .*/, "", source)
+		source = "schematic of " source "; extracted layout of the rest" }
+}
+/^Not a sign-off\. Configured netlists/ { source = layout > 0 ? "extracted layout" : "configured netlists" }
+/^Not a sign-off\. Extracted netlists/ { source = "extracted layout" }
+END {
+	if (broken || !figures || source == "") { print "make: no figures: the run failed or printed none (see above)" > "/dev/stderr"; exit 1 }
+	for (i = 1; i <= figures; i++) print figure[i] "  (source: " source ", bench " bench ", corner " at[i] ")"
+}
+endef
+export FIGURES

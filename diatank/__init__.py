@@ -1,0 +1,1 @@
+"""diatank: measurement code of the 2.4 GHz differential LC VCO."""

@@ -1,0 +1,498 @@
+"""The amplitude loop around its settled point: measurement fixtures, the settled and held
+runs, the lock-in, and the crossover and margin search (middle floor), shared by the pm
+and pn benches.
+
+The loop: pkdet's VPK against VSET into the ota, whose output VG reaches the tail gate G
+through the filter (RF bypassed while FAST is high), the tail current sets the swing, and
+the detector turns the swing back into VPK. It is broken at the tail gate G (design review
+DR-3):
+- H1(f) = G / (VPK - VSET): ota, filter and gate load by .ac, with the ota's inputs held by
+  ideal sources (VSET at its operating point, VPK at the level that puts G at the settled
+  mean) and FAST forced high (fast phase) or low (slow phase);
+- H2(f) = (VPK - VSET) / G: the RF path, in transient with G held by an ideal source, from
+  small tones (lock-in over whole tone periods) and from two settled steps (its value at DC);
+- T(f) = -H1 H2, positive at DC for the negative feedback the loop is; the phase margin is
+  180 degrees plus the phase of T where |T| falls through 1.
+
+Every fixture here is a measurement fixture (an ideal source holding a node of the real
+circuit), stated with the figures that use it. Times in s, frequencies in Hz, volts, amperes.
+Functions refuse missing, non-finite or garbled input with ValueError (LoopError, a
+ValueError, for a loop that can't be measured) instead of returning a number.
+"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from diatank import design
+from diatank.sim import read_figures, read_table, run_deck
+from diatank.tuning import BAND_CODES, FIXTURE_CODE, T_EN, T_SETTLED
+from diatank.waves import (A_TOL, InvalidRun, _positive, _record, _scalar, _window,
+                           crossings, envelope, frequency, guard, transient)
+
+
+class LoopError(ValueError):
+    """The loop's gain or margin can't be measured: the bench prints nothing for it."""
+
+
+# Inner nodes of a deck that instances the fixture as Xf (benches/fixture.spice).
+NODE_G = "xf.xdut.xtail.g"          # the tail gate: the loop is broken here
+NODE_VG = "xf.xdut.vg"              # the ota's output, before the filter
+NODE_VPK = "xf.xdut.vpk"            # detector output, the ota's + input
+NODE_VSET = "xf.xdut.vset"          # reference, the ota's - input
+NODE_FAST = "xf.xdut.fast"          # high: RF bypassed (fast phase)
+NODE_EN = "xf.en"                   # the IP's enable pin
+NODE_VTUNE = "xf.vtune"             # the varactor's control pin (after the bench's 100 ohm)
+# The coil's centre-tap branch (L3, XC to CT) carries the whole tail current into the core;
+# ngspice names its branch current so. Its sign is negative for current into the coil.
+TAIL_BRANCH = "l.xf.xcoil.l3#branch"
+
+T_MAX = 10e-12          # s: maximum time step of every oscillating deck (as tune and spur)
+SETTLE_KEEP = 150e-9    # s kept of the settled run: the guard's last 100 ns and more
+MEAN_WINDOW = 50e-9     # s: settled means over the last 50 ns (whole carrier periods)
+HELD_STOP = 150e-9      # s: a held-gate run from its operating point: the swing settles in
+                        # 20 ns and VPK in 40 ns there; the guard takes the last 100 ns
+STEP_V = 2.5e-3         # V: the held gate's settled steps are +-2.5 mV about the mean
+                        # (about +-1% of tail current: small, and well above the noise)
+
+
+# ------------------------------------------------------------------ fixture lines
+
+def _v(x):
+    return "%.9g" % x
+
+
+def fixture_lines(band, vtune, ten=T_EN):
+    """The supply and the bench fixture at a band code and VTUNE (V), EN rising at ten."""
+    if band not in BAND_CODES:
+        raise ValueError(f"band code {band!r} is not one of {BAND_CODES}")
+    vtune = _scalar("vtune", vtune)
+    return "\n".join([
+        "Vsup vdd 0 {vdd}",
+        f"Xf vdd 0 tp tn ct sp sn outp outn vco_fixture {FIXTURE_CODE}={band} "
+        f"vtune={vtune:.6f} ten={_v(ten)} vsup={{vdd}}",
+    ])
+
+
+def en_high():
+    """Measurement fixture: EN held at VDD from DC on, so that .op, .ac and .noise (and a
+    transient started from that point) see the IP enabled. The fixture's own EN driver
+    then drives its 100 ohm into this source. At DC the timer node sits at EN: FAST is low."""
+    return f"Vfix_en {NODE_EN} 0 {{vdd}}"
+
+
+def hold_gate(volts, tones=()):
+    """Measurement fixture: the tail gate G held by an ideal source at volts, plus small tones
+    [(f_hz, amplitude_v), ...] in series (each sin starts at t = 0 with zero phase)."""
+    volts = _scalar("volts", volts)
+    if not tones:
+        return f"Vfix_g {NODE_G} 0 {_v(volts)}"
+    lines, node = [], "0"
+    for i, (f, a) in enumerate(tones):
+        f, a = _positive("tone frequency", f), _positive("tone amplitude", a)
+        top = NODE_G if i == len(tones) - 1 else f"fixg{i + 1}"
+        offset = volts if i == 0 else 0.0
+        lines.append(f"Vfix_g{i + 1} {top} {node} sin({_v(offset)} {_v(a)} {_v(f)})")
+        node = top
+    return "\n".join(lines)
+
+
+def force_fast(high):
+    """Measurement fixture: FAST forced high (fast phase, RF bypassed) or low (slow phase)."""
+    return f"Vfix_fast {NODE_FAST} 0 {'{vdd}' if high else '0'}"
+
+
+# ------------------------------------------------------------------ decks and runs
+
+def _tran_deck(name, body, t_stop, t_keep, vectors, uic=False):
+    """A transient to t_stop with T_MAX steps whose last t_keep seconds of vectors are
+    written to NAME.txt."""
+    if not 0.0 < t_keep < t_stop:
+        raise ValueError(f"keeping {t_keep} s of a {t_stop} s transient")
+    saved = " ".join(vectors)
+    return "\n".join([
+        body.rstrip("\n"),
+        f".save {saved}",
+        f".tran {_v(T_MAX)} {_v(t_stop)} {_v(t_stop - t_keep)} {_v(T_MAX)}",
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {name}.txt {saved}",
+        ".endc",
+    ]) + "\n"
+
+
+def run_tran(env, name, body, t_stop, t_keep, nodes, currents=()):
+    """Run a transient deck in env['dir']/NAME; return (t, {vector: array}) with ngspice's
+    repeated breakpoint points dropped. Vectors are 'v(node)' and the currents as named."""
+    vectors = [f"v({n})" for n in nodes] + list(currents)
+    folder = Path(env["dir"]) / name
+    run_deck(_tran_deck(name, body, t_stop, t_keep, vectors), folder, name,
+             header=env["header"], netlist=env["netlist"])
+    table = read_table(folder / (name + ".txt"), ["time"] + vectors)
+    return transient(table, vectors)
+
+
+def run_small_signal(env, name, body, tables):
+    """Run a deck whose .control block writes the wrdata tables {file: [vector, ...]}; return
+    {file: {vector: array}} (complex where ngspice wrote complex) and the log's path."""
+    folder = Path(env["dir"]) / name
+    log = run_deck(body, folder, name, header=env["header"], netlist=env["netlist"])
+    out = {}
+    for file, vectors in tables.items():
+        out[file] = read_table(folder / file, vectors)
+    return out, log
+
+
+def whole_periods(t, vd, t0, t1):
+    """(ta, tb): the span of whole carrier periods of vd between its first and last rising
+    zero crossings inside [t0, t1]; at least 10 periods, else InvalidRun."""
+    t, vd = _record(t, vd)
+    tc = crossings(t, vd, 0.0, rising=True)
+    tc = tc[(tc >= t0) & (tc <= t1)]
+    if tc.size < 11:
+        raise InvalidRun(f"{tc.size} rising crossings in [{t0 * 1e9:.1f}, {t1 * 1e9:.1f}] ns; "
+                         "need 11")
+    return float(tc[0]), float(tc[-1])
+
+
+def mean_over(t, x, ta, tb):
+    """Time average of x over [ta, tb] (trapezoid on the record's own points)."""
+    t, x = _record(t, x)
+    ta, tb = _window(t, ta, tb)
+    sel = (t > ta) & (t < tb)
+    tt = np.concatenate(([ta], t[sel], [tb]))
+    xx = np.concatenate(([np.interp(ta, t, x)], x[sel], [np.interp(tb, t, x)]))
+    return float(np.trapz(xx, tt) / (tb - ta))
+
+
+def point_figures(t, v, band, vdd):
+    """The settled figures of an oscillating record (vectors as run_tran returns them, with
+    v(tp), v(tn), the gate, VPK, VSET and the tail branch): the guard on v(tp)-v(tn) (it
+    raises InvalidRun), then means over whole carrier periods of the last 50 ns.
+    Returns dict(a, f, g, vpk, vset, itail, fast)."""
+    vd = v["v(tp)"] - v["v(tn)"]
+    f_lo, f_hi = design.BAND_WINDOW_HZ[band]
+    ok = guard(t, vd, design.A_NOM, f_lo, f_hi)
+    ta, tb = whole_periods(t, vd, t[-1] - MEAN_WINDOW, t[-1])
+    out = {"a": ok["a_settled"], "f": ok["f"]}
+    for key, vec in (("g", f"v({NODE_G})"), ("vpk", f"v({NODE_VPK})"),
+                     ("vset", f"v({NODE_VSET})"), ("fast", f"v({NODE_FAST})")):
+        if vec in v:
+            out[key] = mean_over(t, v[vec], ta, tb)
+    out["itail"] = -mean_over(t, v[TAIL_BRANCH], ta, tb)
+    if not out["itail"] > 0:
+        raise InvalidRun(f"tail current {out['itail']} A does not flow into the coil")
+    return out
+
+
+SETTLE_NODES = ("tp", "tn", NODE_G, NODE_VG, NODE_VPK, NODE_VSET, NODE_FAST)
+
+
+def settle(env, name, band, vtune):
+    """The whole IP from EN (the real sequence: preset, FAST phase, slow phase) to
+    T_SETTLED, guarded. Returns point_figures() of its last 150 ns; InvalidRun if the guard
+    refuses it or FAST is still high at the end (the loop must be in its slow phase)."""
+    body = fixture_lines(band, vtune)
+    t, v = run_tran(env, name, body, T_SETTLED, SETTLE_KEEP, SETTLE_NODES, (TAIL_BRANCH,))
+    try:
+        p = point_figures(t, v, band, env["vdd"])
+    except InvalidRun as exc:
+        raise InvalidRun(f"{name} (band {band}, VTUNE {vtune:.4f} V): {exc}") from None
+    if not p["fast"] < 0.5 * env["vdd"]:
+        raise InvalidRun(f"{name}: FAST is still high ({p['fast']:.3f} V) at "
+                         f"{T_SETTLED * 1e9:.0f} ns: not the slow phase")
+    return p
+
+
+HELD_NODES = ("tp", "tn", NODE_G, NODE_VPK, NODE_VSET)
+
+
+def held(env, name, band, vtune, g_volts, tones=(), t_stop=HELD_STOP, t_keep=None):
+    """An oscillating run with the gate held (measurement fixture) at g_volts (plus tones),
+    EN held high from DC: it starts from that operating point and the seeded tank-noise
+    current. Returns (t, vectors)."""
+    body = "\n".join([fixture_lines(band, vtune), en_high(), hold_gate(g_volts, tones)])
+    keep = t_keep if t_keep is not None else t_stop - 30e-9
+    return run_tran(env, name, body, t_stop, keep, HELD_NODES, (TAIL_BRANCH,))
+
+
+def held_point(env, name, band, vtune, g_volts):
+    """Settled figures (point_figures, guarded) of a held-gate run without tones."""
+    t, v = held(env, name, band, vtune, g_volts)
+    try:
+        return point_figures(t, v, band, env["vdd"])
+    except InvalidRun as exc:
+        raise InvalidRun(f"{name} (gate held at {g_volts:.4f} V): {exc}") from None
+
+
+def steps(lo, hi):
+    """Slopes per volt of gate between two settled held-gate points (point_figures at the
+    gate's two levels): dict(k_dc = d(VPK - VSET)/dG, df_dg, da_dg, di_dg, df_da, df_di)."""
+    dg = hi["g"] - lo["g"]
+    if not abs(dg) > 1e-4:
+        raise LoopError(f"the two gate levels differ by {dg * 1e3:.3g} mV")
+    d = {k: (hi[k] - lo[k]) / dg for k in ("f", "a", "itail")}
+    k_dc = ((hi["vpk"] - hi["vset"]) - (lo["vpk"] - lo["vset"])) / dg
+    if d["a"] == 0.0 or d["itail"] == 0.0:
+        raise LoopError("the swing or the tail current does not move with the gate")
+    return {"k_dc": k_dc, "df_dg": d["f"], "da_dg": d["a"], "di_dg": d["itail"],
+            "df_da": d["f"] / d["a"], "df_di": d["f"] / d["itail"]}
+
+
+# ------------------------------------------------------------------ the ota's DC balance
+
+def solve_level(x, y, target):
+    """x where the sampled curve y(x) crosses target, linearly interpolated between the two
+    samples that bracket it. x must rise; exactly one crossing is allowed (a curve that
+    crosses target more than once, or never, raises LoopError)."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or x.size < 2:
+        raise ValueError("x and y must be 1-D arrays of equal length, 2 or more points")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise ValueError("x or y holds NaN or infinite values")
+    if np.any(np.diff(x) <= 0):
+        raise ValueError("x does not rise")
+    target = _scalar("target", target)
+    s = np.sign(y - target)
+    idx = np.nonzero(s[:-1] * s[1:] <= 0)[0]
+    idx = idx[~((s[idx] == 0) & (idx > 0))]          # a sample on target counts once
+    if idx.size == 0:
+        raise LoopError(f"the curve ({y.min():.4g} .. {y.max():.4g}) never reaches {target:.4g}")
+    if idx.size > 1:
+        raise LoopError(f"the curve crosses {target:.4g} {idx.size} times")
+    i = idx[0]
+    if y[i + 1] == y[i]:
+        return float(x[i])
+    return float(x[i] + (target - y[i]) * (x[i + 1] - x[i]) / (y[i + 1] - y[i]))
+
+
+def vpk_for_gate(env, name, band, vtune, g_target):
+    """The VPK level (ideal source at the ota's + input, EN held high) that puts the tail gate
+    at g_target at DC: a coarse .dc sweep of VPK from 0 to VDD, then a fine one around the
+    crossing. Returns (vpk, vset): VSET as the detector's replica makes it at DC."""
+    vdd = env["vdd"]
+    lo, hi, step = 0.0, vdd, 2e-3
+    for k in range(2):
+        body = "\n".join([
+            fixture_lines(band, vtune), en_high(), f"Vfix_vpk {NODE_VPK} 0 0",
+            ".control",
+            f"dc Vfix_vpk {_v(lo)} {_v(hi)} {_v(step)}",
+            "set wr_singlescale", "set wr_vecnames",
+            f"wrdata {name}_{k}.txt v({NODE_G}) v({NODE_VSET})",
+            ".endc"])
+        tabs, _ = run_small_signal(env, f"{name}_{k}", body,
+                                   {f"{name}_{k}.txt": ["v-sweep", f"v({NODE_G})",
+                                                        f"v({NODE_VSET})"]})
+        tab = tabs[f"{name}_{k}.txt"]
+        x = tab["v-sweep"]
+        vpk = solve_level(x, tab[f"v({NODE_G})"], g_target)
+        vset = float(np.median(tab[f"v({NODE_VSET})"]))
+        lo, hi, step = vpk - 4e-3, vpk + 4e-3, 0.05e-3
+    return vpk, vset
+
+
+def h1_deck(band, vtune, vpk, vset, fast, f_lo=100.0, f_hi=100e6, per_decade=50):
+    """.op and .ac of the driving side: EN high, FAST forced, VSET held at vset (no AC), VPK
+    at vpk with AC 1: G / (VPK - VSET) is v(G). Writes h1.txt (frequency, v(G)) and prints
+    the operating point of G."""
+    return "\n".join([
+        fixture_lines(band, vtune), en_high(), force_fast(fast),
+        f"Vfix_vset {NODE_VSET} 0 {_v(vset)}",
+        f"Vfix_vpk {NODE_VPK} 0 dc {_v(vpk)} ac 1",
+        ".control",
+        "op",
+        f"print v({NODE_G}) {TAIL_BRANCH}",
+        f"ac dec {per_decade} {_v(f_lo)} {_v(f_hi)}",
+        "set wr_singlescale", "set wr_vecnames",
+        f"wrdata h1.txt v({NODE_G})",
+        ".endc",
+    ]) + "\n"
+
+
+def h1(env, name, band, vtune, vpk, vset, fast, g_target, f_hi=100e6):
+    """H1(f) = G / (VPK - VSET) by .ac in one phase (fast: FAST forced high). Checks that the
+    .op puts G within 1 mV of g_target. Returns (f, H1)."""
+    body = h1_deck(band, vtune, vpk, vset, fast, f_hi=f_hi)
+    tabs, log = run_small_signal(env, name, body, {"h1.txt": ["frequency", f"v({NODE_G})"]})
+    op = read_figures(log)
+    g_op = op.get(f"v({NODE_G})")
+    if g_op is None or abs(g_op - g_target) > 1e-3:
+        raise LoopError(f"{name}: the .op puts G at {g_op!r} V, not within 1 mV of "
+                        f"{g_target:.4f} V")
+    f = np.real(tabs["h1.txt"]["frequency"])
+    return f, np.asarray(tabs["h1.txt"][f"v({NODE_G})"], dtype=complex)
+
+
+# ------------------------------------------------------------------ lock-in
+
+def lock_in(t, x, freqs, t0, t1, drift=1, dt=5e-12):
+    """Complex amplitudes X_k of tones at freqs in x(t) over [t0, t1]: x ~ c0 + drift terms
+    + sum_k Re(X_k exp(j 2 pi f_k t)), so a tone A cos(2 pi f t + phi) gives A exp(j phi),
+    with t the record's own time (phases of two signals of one record compare directly).
+
+    [t0, t1] must hold a whole number of periods of every tone (to 1e-6), so each tone's
+    estimate is a single-bin DFT over whole periods; the record's mean and, with drift = 1
+    (or 2), its linear (and quadratic) drift are fitted alongside by least squares on a
+    uniform grid of step dt, so a settling level does not leak into the lowest tone.
+    """
+    t, x = _record(t, x)
+    t0, t1 = _window(t, t0, t1)
+    dt = _positive("dt", dt)
+    if isinstance(drift, bool) or drift not in (0, 1, 2):
+        raise ValueError(f"drift must be 0, 1 or 2, not {drift!r}")
+    fs = [_positive("tone frequency", f) for f in np.atleast_1d(freqs).tolist()]
+    if not fs:
+        raise ValueError("no tone frequencies")
+    if len(set(fs)) != len(fs):
+        raise ValueError("tone frequencies repeat")
+    span = t1 - t0
+    for f in fs:
+        n = span * f
+        if round(n) < 1 or abs(n - round(n)) > 1e-6 * max(1.0, n):
+            raise ValueError(f"[t0, t1] holds {n:.6g} periods of {f:g} Hz: not whole")
+        if f > 0.25 / dt:
+            raise ValueError(f"tone {f:g} Hz is too fast for the {dt:g} s grid")
+    n_pts = int(round(span / dt))
+    if n_pts < 8 * len(fs) + 8:
+        raise ValueError("window too short for its grid")
+    tu = t0 + span * np.arange(n_pts) / n_pts          # whole periods: end point left out
+    xu = np.interp(tu, t, x)
+    u = (tu - 0.5 * (t0 + t1)) / span
+    cols = [np.ones_like(tu)] + [u ** k for k in range(1, drift + 1)]
+    for f in fs:
+        w = 2.0 * np.pi * f * tu
+        cols += [np.cos(w), np.sin(w)]
+    a = np.array(cols).T
+    c, _, rank, _ = np.linalg.lstsq(a, xu, rcond=None)
+    if rank < a.shape[1]:
+        raise ValueError("the tones and drift terms are not independent over the window")
+    n0 = 1 + drift
+    return np.array([c[n0 + 2 * i] - 1j * c[n0 + 2 * i + 1] for i in range(len(fs))])
+
+
+# ------------------------------------------------------------------ the RF path H2
+
+def h2_model(k_dc, tone_f, tone_h):
+    """H2 as a function of frequency from its settled-step value k_dc (at DC, real) and its
+    tone values tone_h (complex) at tone_f (rising). Between DC and the first tone, log|H2|
+    and the phase move linearly in f (the low-frequency asymptote of poles and zeros far
+    above); between tones, linearly in log f. Returns a function of an array of
+    frequencies, defined from 0 to the last tone (beyond it: LoopError)."""
+    k_dc = _scalar("k_dc", k_dc)
+    if k_dc == 0.0:
+        raise LoopError("the RF path's DC gain is zero")
+    tf = np.asarray(tone_f, dtype=float)
+    th = np.asarray(tone_h, dtype=complex)
+    if tf.ndim != 1 or tf.size < 1 or tf.shape != th.shape:
+        raise ValueError("tone frequencies and values must be equal 1-D lists")
+    if not (np.all(np.isfinite(tf)) and np.all(np.isfinite(th))) or np.any(th == 0):
+        raise ValueError("tone values must be finite and non-zero")
+    if tf[0] <= 0 or np.any(np.diff(tf) <= 0):
+        raise ValueError("tone frequencies must be positive and rising")
+    r = th / k_dc
+    mag = np.concatenate(([0.0], np.log(np.abs(r))))
+    ph = np.unwrap(np.concatenate(([0.0], np.angle(r))))
+    pts = np.concatenate(([0.0], tf))
+
+    def h2(f):
+        f = np.atleast_1d(np.asarray(f, dtype=float))
+        if np.any(f < 0) or np.any(f > tf[-1] * (1 + 1e-12)):
+            raise LoopError(f"H2 is measured from DC to {tf[-1] / 1e6:g} MHz only")
+        lm = np.empty_like(f)
+        pp = np.empty_like(f)
+        low = f <= tf[0]
+        lm[low] = np.interp(f[low], pts[:2], mag[:2])
+        pp[low] = np.interp(f[low], pts[:2], ph[:2])
+        if tf.size > 1:
+            hi = ~low
+            lf = np.log(f[hi])
+            lm[hi] = np.interp(lf, np.log(tf), mag[1:])
+            pp[hi] = np.interp(lf, np.log(tf), ph[1:])
+        return k_dc * np.exp(lm + 1j * pp)
+    return h2
+
+
+# ------------------------------------------------------------------ crossover and margin
+
+def loop_phase_deg(f, t_loop):
+    """The phase of T in degrees, unwrapped along rising f and referred to its lowest
+    frequency, where a negative-feedback loop's T is positive (phase near 0). Raises
+    LoopError when it is not (phase beyond +-90 degrees there: positive feedback)."""
+    f, t_loop = _loop_arrays(f, t_loop)
+    ph = np.degrees(np.unwrap(np.angle(t_loop)))
+    ph -= 360.0 * np.round(ph[0] / 360.0)
+    if abs(ph[0]) > 90.0:
+        raise LoopError(f"T has phase {ph[0]:.1f} deg at {f[0]:.3g} Hz: not negative "
+                        "feedback at low frequency")
+    return ph
+
+
+def _loop_arrays(f, t_loop):
+    f = np.asarray(f, dtype=float)
+    t_loop = np.asarray(t_loop, dtype=complex)
+    if f.ndim != 1 or f.shape != t_loop.shape or f.size < 2:
+        raise ValueError("f and T must be 1-D arrays of equal length, 2 or more points")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(t_loop))):
+        raise ValueError("f or T holds NaN or infinite values")
+    if f[0] <= 0 or np.any(np.diff(f) <= 0):
+        raise ValueError("f must be positive and rising")
+    if np.any(t_loop == 0):
+        raise ValueError("T is zero at some frequency")
+    return f, t_loop
+
+
+def crossovers(f, t_loop):
+    """Every frequency where |T| passes through 1 on the grid, interpolated linearly in
+    log f against log |T|, each with its phase margin 180 + phase(T) (phase interpolated the
+    same way). Returns a list of (fc, pm_deg), rising in fc."""
+    f, t_loop = _loop_arrays(f, t_loop)
+    ph = loop_phase_deg(f, t_loop)
+    lm = np.log(np.abs(t_loop))
+    lf = np.log(f)
+    out = []
+    for i in range(f.size - 1):
+        a, b = lm[i], lm[i + 1]
+        if (a >= 0 > b) or (a < 0 <= b):
+            w = a / (a - b)
+            fc = float(np.exp(lf[i] + w * (lf[i + 1] - lf[i])))
+            out.append((fc, float(180.0 + ph[i] + w * (ph[i + 1] - ph[i]))))
+    return out
+
+
+def margin(f, t_loop, points=None):
+    """(fc, pm_deg) of a loop T on a dense grid f: the worst margin over its unity crossings.
+    With points (the frequencies where H2 was measured; 0 for the settled steps), each
+    crossing must be bracketed by two adjacent points p_i <= fc <= p_i+1 whose |T| lie on
+    either side of 1 (T at 0 read at the grid's lowest frequency). Raises LoopError when T
+    never crosses 1 on the grid or a crossing is not bracketed."""
+    f, t_loop = _loop_arrays(f, t_loop)
+    cs = crossovers(f, t_loop)
+    if not cs:
+        raise LoopError(f"|T| does not cross 1 between {f[0]:.3g} and {f[-1]:.3g} Hz "
+                        f"(|T| from {abs(t_loop[0]):.3g} to {abs(t_loop[-1]):.3g})")
+    if points is not None:
+        p = np.asarray(points, dtype=float)
+        if p.ndim != 1 or p.size < 2 or np.any(np.diff(p) <= 0) or p[0] < 0:
+            raise ValueError("measurement points must rise from 0 or above, two or more")
+        tp = np.abs(np.interp(np.log(np.maximum(p, f[0])), np.log(f), np.abs(t_loop)))
+        for fc, _ in cs:
+            i = np.searchsorted(p, fc) - 1
+            if i < 0 or i + 1 >= p.size or not ((tp[i] - 1) * (tp[i + 1] - 1) <= 0):
+                raise LoopError(f"the crossover at {fc / 1e6:.4g} MHz is not bracketed by "
+                                "two measured points with |T| on either side of 1 ("
+                                + ", ".join(f"{x / 1e6:g} MHz: {m:.3g}" for x, m in zip(p, tp))
+                                + ")")
+    return min(cs, key=lambda c: c[1])
+
+
+def worst_phase(margins):
+    """(name, pm_deg) of the phase with the smallest margin, from {name: pm_deg}."""
+    if not margins:
+        raise ValueError("no phase margins")
+    for name, pm in margins.items():
+        _scalar(f"margin of {name}", pm)
+    return min(margins.items(), key=lambda kv: (kv[1], kv[0]))

@@ -1,0 +1,60 @@
+"""Top floor: the run bench's figures from the vectors its deck wrote.
+
+Reads run.txt in $SIGNOFF_DIR (or the folder given as the first argument), refuses a run the
+validity guard rejects (it prints nothing and exits non-zero), and prints
+t_start_ns, swing_vpk, swing_dev_pct, f_ghz, power_mw and out_vpk as `name = number`.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from diatank import design
+from diatank.sim import SimError, read_table
+from diatank.startup import swing_dev_pct, t_start
+from diatank.waves import InvalidRun, crossings, guard
+
+VECTORS = ["time", "v(tp)", "v(tn)", "v(outp)", "v(outn)", "v(xf.en)", "i(vsup)"]
+
+
+def figures(table, vdd, band=4):
+    """The run's figures from its vectors (times in s, volts, amperes)."""
+    t = table["time"]
+    vd = table["v(tp)"] - table["v(tn)"]
+    f_lo, f_hi = design.BAND_WINDOW_HZ[band]
+    ok = guard(t, vd, design.A_NOM, f_lo, f_hi)
+    en = crossings(t, table["v(xf.en)"], level=vdd / 2, rising=True)
+    if en.size != 1:
+        raise InvalidRun(f"EN crosses half swing {en.size} times, not once")
+    last = t >= t[-1] - 100e-9
+    i_sup = -float(np.mean(table["i(vsup)"][last]))
+    if not i_sup > 0:
+        raise InvalidRun(f"supply current {i_sup} A is not drawn from VDD")
+    out = table["v(outp)"][t >= t[-1] - 50e-9]
+    return {
+        "t_start_ns": t_start(t, vd, float(en[0])) * 1e9,
+        "swing_vpk": ok["a_settled"],
+        "swing_dev_pct": swing_dev_pct(ok["a_settled"], design.A_NOM),
+        "f_ghz": ok["f"] / 1e9,
+        "power_mw": vdd * i_sup * 1e3,
+        "out_vpk": (float(np.max(out)) - float(np.min(out))) / 2,
+    }
+
+
+def main(argv):
+    folder = Path(argv[1] if len(argv) > 1 else os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    try:
+        figs = figures(read_table(folder / "run.txt", VECTORS), vdd)
+    except (SimError, InvalidRun, ValueError) as exc:
+        print(f"run refused: {exc}", file=sys.stderr)
+        return 1
+    for name, value in figs.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,176 @@
+"""Top floor: the spur bench. A neighbour's tone 20 MHz off the carrier, at 2.60 GHz.
+
+A command bench (signoff runs it once per corner and row, from the project's root, with
+$SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD and, from the row's `at`,
+$SIGNOFF_DIST_UM set; the header holds `.param dist_um`, which the decks use as the
+neighbour's spacing). Every deck is the whole IP in its fixture with the neighbour coil
+attached at the victim coil's substrate nodes.
+
+The injected sideband grows as f0^4 (the tank's capacitance falls as 1/f0^2 and the Cox
+injection rises with f0), so the bench works at the top of the required band, 2.60 GHz:
+1. Trim search by short transients (200 ns, 5 ps steps, frequency over the last 50 ns,
+   in the loop's FAST phase) with the neighbour attached and undriven, since its network
+   pulls f0 by a few MHz: bisection over the band codes with VTUNE mid, then regula falsi
+   in VTUNE (diatank.tuning.find_point), to within 2 MHz.
+2. Undriven record: to 760 ns with a 5 ps maximum step (coarser steps raise the floor
+   at +-20 MHz to -58 dBc), kept from 400 ns (after loop settling). The validity guard on
+   v(tp)-v(tn) gives f0; the floor at f0 +- 20 MHz in OUTP-OUTN must be below -80 dBc, or
+   the figure is refused.
+3. Driven record: the same with the neighbour's generator at f0 + 20 MHz, 0 dBm available
+   from 50 ohm (0.632 V peak EMF). FFT of OUTP-OUTN over whole carrier periods after
+   settling (diatank.spectrum.sidebands): the worse sideband is the spur.
+
+Prints, as `name = number`: spur_dbc (worse sideband), spur_lower_dbc, spur_upper_dbc,
+floor_dbc (undriven), f0_ghz (the driven record's carrier), band_code and vtune_v (the
+point the search found). A failed simulation, a refused record, a target out of reach or a
+floor at -80 dBc or above prints nothing and exits 1.
+"""
+
+import math
+import sys
+
+import numpy as np
+
+from diatank import design
+from diatank.sim import SimError
+from diatank.spectrum import floor_dbc, sidebands
+from diatank.tuning import (BAND_CODES, T_SETTLED, TuneError, bench_env, find_point,
+                            run_vco, vtune_ends)
+from diatank.waves import A_TOL, InvalidRun, envelope, frequency, guard
+
+F_TARGET = 2.60e9       # Hz: top of the required 2.30-2.60 GHz band
+F_OFFSET = 20e6         # Hz: the neighbour's tone above the carrier
+EMF_PEAK = math.sqrt(8 * 50 * 1e-3)   # V: 0 dBm available from 50 ohm, 0.632 V peak
+FLOOR_MAX_DBC = -80.0   # the undriven floor must be below this, or the spur is refused
+F0_TOL = 0.005          # the record's f0 within 0.5% of the target (0.09 dB of f0^4)
+
+SEARCH_STOP = 200e-9    # s: a search run's length (FAST phase, swing within 10%)
+SEARCH_KEEP = 50e-9     # s: frequency and envelope over the last 50 ns
+SEARCH_TMAX = 5e-12     # as the records: the search's f0 is the records' f0 (gear's phase
+                        # error reads about 0.3% lower at 10 ps than at 5 ps)
+SEARCH_TOL = 2e6        # Hz
+SEARCH_RUNS = 10        # at most this many search runs
+
+RECORD_LEN = 360e-9     # s: 7.2 periods of 20 MHz (the FFT needs 7), kept after settling
+RECORD_STOP = T_SETTLED + RECORD_LEN
+RECORD_TMAX = 5e-12
+RECORD_NODES = ("tp", "tn", "outp", "outn")
+
+
+def neighbour_lines(drive_hz=None):
+    """The neighbour at the row's spacing; its generator's EMF at drv (50 ohm inside it):
+    0 V undriven, else EMF_PEAK at drive_hz."""
+    if drive_hz is None:
+        source = "Vdrv drv 0 0"
+    else:
+        if not (isinstance(drive_hz, float) and math.isfinite(drive_hz) and drive_hz > 0):
+            raise TuneError(f"drive frequency {drive_hz!r} is not a positive number")
+        source = f"Vdrv drv 0 sin(0 {EMF_PEAK:.6f} {drive_hz:.9g})"
+    return "\n".join([
+        "* the neighbour coil at the row's spacing dist_um; its generator's EMF at drv",
+        "Xnb sp sn drv 0 neighbour dist={dist_um}",
+        source,
+    ])
+
+
+def search_frequency(table, band):
+    """Frequency (Hz) of a short search record: it must oscillate with its envelope within
+    30% of A_nom and its frequency inside the band's window, else InvalidRun."""
+    t = table["time"]
+    vd = table["v(tp)"] - table["v(tn)"]
+    try:
+        _, ap = envelope(t, vd)
+        f = frequency(t, vd, t[0], t[-1])
+    except ValueError as exc:
+        raise InvalidRun(f"no oscillation: {exc}") from None
+    a = float(np.mean(ap))
+    if abs(a / design.A_NOM - 1.0) > A_TOL:
+        raise InvalidRun(f"envelope {a:.4g} V is outside 30% of A_nom = {design.A_NOM} V")
+    f_lo, f_hi = design.BAND_WINDOW_HZ[band]
+    if not f_lo <= f <= f_hi:
+        raise InvalidRun(f"frequency {f / 1e9:.5g} GHz is outside band {band}'s window")
+    return f
+
+
+def _record_f0(rec, band, what, f_target):
+    """The guarded carrier frequency (Hz) of a record, within F0_TOL of the target."""
+    f_lo, f_hi = design.BAND_WINDOW_HZ[band]
+    try:
+        f0 = guard(rec["time"], rec["v(tp)"] - rec["v(tn)"], design.A_NOM, f_lo, f_hi)["f"]
+    except InvalidRun as exc:
+        raise InvalidRun(f"{what} record: {exc}") from None
+    if abs(f0 / f_target - 1.0) > F0_TOL:
+        raise InvalidRun(f"{what} record: f0 {f0 / 1e9:.5f} GHz is more than "
+                         f"{F0_TOL:.1%} from {f_target / 1e9:.3f} GHz")
+    return f0
+
+
+def undriven_figures(rec, band, f_target=F_TARGET):
+    """(f0 in Hz, floor in dBc) of the undriven record ({'time', 'v(tp)', 'v(tn)',
+    'v(outp)', 'v(outn)'}): f0 from the guard on v(tp)-v(tn), the floor at f0 +- 20 MHz in
+    OUTP-OUTN. InvalidRun on a guard refusal, an f0 off target, or a floor at -80 dBc or
+    above."""
+    f0 = _record_f0(rec, band, "undriven", f_target)
+    t = rec["time"]
+    floor = floor_dbc(t, rec["v(outp)"] - rec["v(outn)"], f0, F_OFFSET, t[0], t[-1])
+    if not floor < FLOOR_MAX_DBC:
+        raise InvalidRun(f"undriven floor {floor:.1f} dBc at f0 +- {F_OFFSET / 1e6:g} MHz "
+                         f"is not below {FLOOR_MAX_DBC:g} dBc")
+    return f0, floor
+
+
+def driven_figures(rec, band, f_target=F_TARGET):
+    """The driven record's sidebands at its carrier +- 20 MHz in OUTP-OUTN: dict(spur_dbc
+    (the worse), spur_lower_dbc, spur_upper_dbc, f0_ghz). InvalidRun as undriven_figures."""
+    f0 = _record_f0(rec, band, "driven", f_target)
+    t = rec["time"]
+    sb = sidebands(t, rec["v(outp)"] - rec["v(outn)"], f0, F_OFFSET, t[0], t[-1])
+    return {"spur_dbc": sb["worse_dbc"], "spur_lower_dbc": sb["lower_dbc"],
+            "spur_upper_dbc": sb["upper_dbc"], "f0_ghz": sb["f0_measured"] / 1e9}
+
+
+def main():
+    runs = []
+    try:
+        env = bench_env(extra=("SIGNOFF_DIST_UM",))
+        v_lo, v_hi = vtune_ends(env["vdd"])
+
+        def measure(band, vtune):
+            name = f"spur_search_{len(runs) + 1}"
+            table = run_vco(env, name, band, round(vtune, 6), SEARCH_STOP, SEARCH_KEEP,
+                            SEARCH_TMAX, extra=neighbour_lines())
+            try:
+                f = search_frequency(table, band)
+            except InvalidRun as exc:
+                raise InvalidRun(f"{name} (band {band}, VTUNE {vtune:.4f} V): {exc}") \
+                    from None
+            runs.append((name, band, vtune, f))
+            return f
+
+        point = find_point(measure, F_TARGET, BAND_CODES, v_lo, v_hi, SEARCH_TOL,
+                           SEARCH_RUNS)
+        band, vtune = point["band"], round(point["vtune"], 6)
+        undriven = run_vco(env, "spur_undriven", band, vtune, RECORD_STOP, RECORD_LEN,
+                           RECORD_TMAX, RECORD_NODES, neighbour_lines())
+        f0, floor = undriven_figures(undriven, band)
+        driven = run_vco(env, "spur_driven", band, vtune, RECORD_STOP, RECORD_LEN,
+                         RECORD_TMAX, RECORD_NODES, neighbour_lines(f0 + F_OFFSET))
+        figs = driven_figures(driven, band)
+        figs["floor_dbc"] = floor
+    except (SimError, InvalidRun, TuneError, ValueError) as exc:
+        print(f"spur refused: {exc}", file=sys.stderr)
+        for name, b, v, f in runs:
+            print(f"  {name}: band {b} VTUNE {v:.4f} V: {f / 1e9:.6f} GHz", file=sys.stderr)
+        return 1
+    for name, b, v, f in runs:
+        print(f"spur search {name}: band {b} VTUNE {v:.4f} V: {f / 1e9:.6f} GHz",
+              file=sys.stderr)
+    figs["band_code"] = band
+    figs["vtune_v"] = vtune
+    for name, value in figs.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,249 @@
+"""Waveform helpers and the one validity guard (design review DR-7).
+
+Bottom floor of the measurement package: vectors in, numbers out. Times are in
+seconds, voltages in volts. Every function checks its inputs and raises
+ValueError (or InvalidRun, a ValueError) instead of returning a number from an
+empty, non-finite, non-monotonic, too short or garbled record.
+"""
+
+import numpy as np
+
+# Windows of the guard and of the start-up measurement, in seconds.
+SETTLE_WINDOW = 50e-9   # settled envelope: mean over the last 50 ns
+DRIFT_WINDOW = 100e-9   # drift and frequency: the last 100 ns
+DRIFT_EDGE = 20e-9      # drift compares the first and last 20 ns of that window
+
+A_TOL = 0.30            # settled envelope within 30% of A_nom
+DRIFT_MAX_PCT = 1.0     # envelope drift over the last 100 ns, % of settled value
+
+MIN_POINTS = 4          # fewer samples than this is no record
+MAX_GRID = 50_000_000   # a uniform grid longer than this is a garbled dt
+
+
+class InvalidRun(ValueError):
+    """A record the guard (or a measurement) refuses; the message says why."""
+
+
+# ---------------------------------------------------------------- checks
+
+def _scalar(name, x):
+    """A finite real number (bool, str, arrays refused)."""
+    a = np.asarray(x)
+    if a.ndim != 0 or a.dtype.kind not in "iuf":
+        raise ValueError(f"{name} must be a real number, got {x!r}")
+    x = float(a)
+    if not np.isfinite(x):
+        raise ValueError(f"{name} must be finite, got {x}")
+    return x
+
+
+def _positive(name, x):
+    x = _scalar(name, x)
+    if x <= 0.0:
+        raise ValueError(f"{name} must be positive, got {x}")
+    return x
+
+
+def _record(t, v, min_points=MIN_POINTS):
+    """t, v as float arrays: 1-D, equal length, finite, t strictly rising."""
+    arrays = []
+    for name, x in (("t", t), ("v", v)):
+        if x is None:
+            raise ValueError(f"{name} is missing")
+        try:
+            a = np.asarray(x)
+        except ValueError as exc:          # ragged nested sequences
+            raise ValueError(f"{name} is not a numeric vector: {exc}") from None
+        if a.dtype.kind not in "iuf":
+            raise ValueError(f"{name} is not a numeric vector (dtype {a.dtype})")
+        if a.ndim != 1:
+            raise ValueError(f"{name} must be 1-D, has shape {a.shape}")
+        a = a.astype(float)
+        if not np.all(np.isfinite(a)):
+            raise ValueError(f"{name} holds NaN or infinite values")
+        arrays.append(a)
+    t, v = arrays
+    if t.size != v.size:
+        raise ValueError(f"t and v differ in length ({t.size} against {v.size})")
+    if t.size < min_points:
+        raise ValueError(f"record too short: {t.size} points, need {min_points}")
+    if np.any(np.diff(t) <= 0.0):
+        raise ValueError("t is not strictly increasing")
+    return t, v
+
+
+def _window(t, t0, t1):
+    """Check [t0, t1] against the record."""
+    t0 = _scalar("t0", t0)
+    t1 = _scalar("t1", t1)
+    if not t0 < t1:
+        raise ValueError(f"window [{t0}, {t1}] is empty or reversed")
+    if t0 < t[0] or t1 > t[-1]:
+        raise ValueError(f"window [{t0}, {t1}] s lies outside the record "
+                         f"[{t[0]}, {t[-1]}] s")
+    return t0, t1
+
+
+# ---------------------------------------------------------------- helpers
+
+def transient(table, names):
+    """The vectors of an ngspice transient, read by sim.read_table, with the time points that
+    ngspice writes twice at a breakpoint dropped (the first copy of each is kept). Time that
+    runs backwards, or a missing vector, is refused with ValueError."""
+    t = np.asarray(table["time"], dtype=float)
+    step = np.diff(t)
+    if np.any(step < 0.0):
+        raise ValueError("transient time runs backwards")
+    keep = np.concatenate(([True], step > 0.0))
+    return t[keep], {n: np.asarray(table[n])[keep] for n in names}
+
+
+def uniform(t, v, dt):
+    """Linear resampling onto t[0], t[0]+dt, ... up to t[-1]. Returns (tu, vu)."""
+    t, v = _record(t, v)
+    dt = _positive("dt", dt)
+    span = t[-1] - t[0]
+    if dt > span:
+        raise ValueError(f"dt = {dt} s exceeds the record's span {span} s")
+    n = int(np.floor(span / dt * (1.0 + 1e-12))) + 1
+    if n > MAX_GRID:
+        raise ValueError(f"dt = {dt} s gives {n} points; refused")
+    tu = t[0] + dt * np.arange(n)
+    tu[-1] = min(tu[-1], t[-1])
+    return tu, np.interp(tu, t, v)
+
+
+def crossings(t, v, level=0.0, rising=True):
+    """Linearly interpolated times where v crosses level (rising or falling).
+
+    A sample equal to level counts as above it, so each crossing is counted once.
+    """
+    t, v = _record(t, v)
+    level = _scalar("level", level)
+    above = v >= level
+    if rising:
+        i = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        i = np.nonzero(above[:-1] & ~above[1:])[0]
+    return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def envelope(t, v):
+    """Differential envelope: the peak |v| of each half-cycle between successive
+    zero crossings, as (t_peak, amplitude). The peak is refined by a parabola
+    through the largest sample and its two neighbours. The partial half-cycles
+    before the first and after the last crossing are dropped. Raises ValueError
+    when the record holds no complete half-cycle.
+    """
+    t, v = _record(t, v)
+    above = v >= 0.0
+    edge = np.nonzero(above[:-1] != above[1:])[0]     # crossing between i and i+1
+    if edge.size < 2:
+        raise ValueError("no complete half-cycle: v crosses zero "
+                         f"{edge.size} time(s)")
+    first, last = edge[0] + 1, edge[-1]               # samples of whole half-cycles
+    mag = np.abs(v)
+    seg = np.cumsum(np.r_[0, (above[1:] != above[:-1]).astype(int)])
+    idx = np.arange(first, last + 1)
+    s = seg[idx]
+    # largest sample of each half-cycle: sort by (segment, -|v|), take the first
+    order = np.lexsort((-mag[idx], s))
+    s_sorted = s[order]
+    head = np.r_[True, s_sorted[1:] != s_sorted[:-1]]
+    ipk = idx[order[head]]
+
+    tp = t[ipk].copy()
+    ap = mag[ipk].copy()
+    # parabola through the peak and its neighbours, when they share its half-cycle
+    ok = (ipk > 0) & (ipk < t.size - 1)
+    ok[ok] &= (seg[ipk[ok] - 1] == seg[ipk[ok]]) & (seg[ipk[ok] + 1] == seg[ipk[ok]])
+    j = ipk[ok]
+    h1 = t[j] - t[j - 1]
+    h2 = t[j + 1] - t[j]
+    y0, y1, y2 = mag[j - 1], mag[j], mag[j + 1]
+    c = (h1 * (y2 - y1) + h2 * (y0 - y1)) / (h1 * h2 * (h1 + h2))
+    b = ((y2 - y1) - c * h2 * h2) / h2
+    conc = c < 0.0
+    x = np.zeros_like(c)
+    x[conc] = np.clip(-b[conc] / (2.0 * c[conc]), -h1[conc], h2[conc])
+    tp[ok] = t[j] + x
+    ap[ok] = np.maximum(y1, y1 + b * x + c * x * x)
+    return tp, ap
+
+
+def frequency(t, v, t0, t1, level=0.0):
+    """Mean frequency (Hz) from the rising crossings of level within [t0, t1]."""
+    t, v = _record(t, v)
+    t0, t1 = _window(t, t0, t1)
+    tc = crossings(t, v, level, rising=True)
+    tc = tc[(tc >= t0) & (tc <= t1)]
+    if tc.size < 3:
+        raise ValueError(f"{tc.size} rising crossings in [{t0}, {t1}] s; need 3")
+    return float((tc.size - 1) / (tc[-1] - tc[0]))
+
+
+def _mean_in(tp, ap, t0, t1, what):
+    sel = (tp >= t0) & (tp <= t1)
+    if np.count_nonzero(sel) < 2:
+        raise InvalidRun(f"no oscillation in {what} ({np.count_nonzero(sel)} "
+                         "half-cycle peaks)")
+    return float(np.mean(ap[sel]))
+
+
+# ---------------------------------------------------------------- the guard
+
+def guard(t, v, a_nom, f_lo, f_hi, min_cycles=200):
+    """The validity guard (DR-7). Refuses, with InvalidRun and its reason, a record
+    - that holds no oscillation, or fewer than min_cycles rising zero crossings;
+    - whose settled envelope (mean over the last 50 ns) is outside 30% of a_nom;
+    - whose envelope drifts more than 1% of the settled value over the last
+      100 ns (mean of its last 20 ns against mean of its first 20 ns);
+    - whose frequency over the last 100 ns is outside [f_lo, f_hi].
+    Returns dict(a_settled, f, drift_pct, cycles) when the record passes.
+    """
+    t, v = _record(t, v)
+    a_nom = _positive("a_nom", a_nom)
+    f_lo = _positive("f_lo", f_lo)
+    f_hi = _positive("f_hi", f_hi)
+    if not f_lo < f_hi:
+        raise ValueError(f"frequency window [{f_lo}, {f_hi}] is empty")
+    mc = np.asarray(min_cycles)
+    if mc.ndim != 0 or mc.dtype.kind not in "iu" or int(mc) < 1:
+        raise ValueError(f"min_cycles must be a positive integer, got {min_cycles!r}")
+    min_cycles = int(mc)
+
+    t_end = t[-1]
+    if t_end - t[0] < DRIFT_WINDOW:
+        raise InvalidRun(f"record spans {(t_end - t[0]) * 1e9:.1f} ns; the guard "
+                         f"needs {DRIFT_WINDOW * 1e9:.0f} ns")
+    cycles = int(crossings(t, v, 0.0, rising=True).size)
+    try:
+        tp, ap = envelope(t, v)
+    except ValueError as exc:
+        raise InvalidRun(f"no oscillation: {exc}") from None
+
+    a_settled = _mean_in(tp, ap, t_end - SETTLE_WINDOW, t_end, "the last 50 ns")
+    if abs(a_settled / a_nom - 1.0) > A_TOL:
+        raise InvalidRun(f"settled envelope {a_settled:.4g} V is outside 30% of "
+                         f"A_nom = {a_nom:.4g} V")
+
+    w0 = t_end - DRIFT_WINDOW
+    early = _mean_in(tp, ap, w0, w0 + DRIFT_EDGE, "the first 20 ns of the last 100 ns")
+    late = _mean_in(tp, ap, t_end - DRIFT_EDGE, t_end, "the last 20 ns")
+    drift_pct = 100.0 * (late - early) / a_settled
+    if abs(drift_pct) > DRIFT_MAX_PCT:
+        raise InvalidRun(f"envelope drifts {drift_pct:+.3g}% over the last 100 ns "
+                         f"(limit {DRIFT_MAX_PCT}%)")
+
+    try:
+        f = frequency(t, v, w0, t_end)
+    except ValueError as exc:
+        raise InvalidRun(f"no frequency over the last 100 ns: {exc}") from None
+    if not f_lo <= f <= f_hi:
+        raise InvalidRun(f"frequency {f / 1e9:.5g} GHz is outside "
+                         f"[{f_lo / 1e9:.5g}, {f_hi / 1e9:.5g}] GHz")
+
+    if cycles < min_cycles:
+        raise InvalidRun(f"{cycles} cycles in the record; need {min_cycles}")
+
+    return {"a_settled": a_settled, "f": f, "drift_pct": drift_pct, "cycles": cycles}

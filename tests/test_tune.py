@@ -1,0 +1,263 @@
+"""Known-answer tests of the tune bench's logic (diatank.tuning, diatank.tune); no ngspice."""
+
+import math
+import threading
+import time
+
+import numpy as np
+import pytest
+
+from diatank import design, tune
+from diatank.sim import SimError, read_table
+from diatank.tuning import (TuneError, band_near, band_ranges, continuous_range,
+                            kvco_hz_per_v, parse_bands, vco_deck, vtune_ends)
+from diatank.waves import InvalidRun
+
+from conftest import CASES
+
+GHZ = 1e9
+WINDOW = {b: (1.6e9, 3.4e9) for b in range(8)}
+
+
+@pytest.fixture(autouse=True)
+def fixed_windows(monkeypatch):
+    """The guard's band windows as these tests assume them, whatever design.py holds."""
+    monkeypatch.setattr(design, "BAND_WINDOW_HZ", WINDOW)
+    monkeypatch.setattr(design, "A_NOM", 0.9)
+
+
+def plan_points(step=0.10e9, span=0.16e9, top=2.92e9):
+    """16 points: band b spans [top - b*step - span, top - b*step], f rising with VTUNE."""
+    pts = {}
+    for b in range(8):
+        hi = top - b * step
+        pts[(b, "lo")], pts[(b, "hi")] = hi - span, hi
+    return pts
+
+
+# ------------------------------------------------------------ union and continuity
+
+def test_overlapping_bands_cover_end_to_end():
+    r = band_ranges(plan_points(), range(8))
+    lo, hi = continuous_range(r, 2.45 * GHZ)
+    assert lo == pytest.approx(2.92e9 - 0.70e9 - 0.16e9)     # band 7 at VTUNE lo: 2.06
+    assert hi == pytest.approx(2.92e9)                        # band 0 at VTUNE hi
+
+
+def test_gap_below_245_ends_the_range():
+    pts = plan_points()
+    # band 6 now tops at 2.20 and band 5 starts at 2.26: a gap from 2.20 to 2.26
+    pts[(6, "lo")], pts[(6, "hi")] = 2.05e9, 2.20e9
+    pts[(7, "lo")], pts[(7, "hi")] = 2.00e9, 2.12e9
+    lo, hi = continuous_range(band_ranges(pts), 2.45 * GHZ)
+    assert lo == pytest.approx(2.26e9)                        # band 5's low end
+    assert hi == pytest.approx(2.92e9)
+
+
+def test_gap_above_245_ends_the_range():
+    pts = plan_points()
+    pts[(1, "lo")], pts[(1, "hi")] = 2.70e9, 2.74e9           # band 2 tops at 2.72: overlap
+    pts[(0, "lo")], pts[(0, "hi")] = 2.80e9, 2.95e9           # gap 2.74..2.80
+    lo, hi = continuous_range(band_ranges(pts), 2.45 * GHZ)
+    assert hi == pytest.approx(2.74e9)
+    assert lo == pytest.approx(2.06e9)
+
+
+def test_touching_ranges_join():
+    r = {0: (2.5e9, 2.6e9), 1: (2.4e9, 2.5e9)}
+    assert continuous_range(r, 2.45e9) == (2.4e9, 2.6e9)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_unequal_tops_both_orders(order):
+    # two overlapping bands; the higher top (2.70) and the lower bottom (2.30) must win
+    # whichever comes first
+    both = {0: (2.40e9, 2.70e9), 1: (2.30e9, 2.60e9)}
+    r = {b: both[b] for b in order}
+    assert continuous_range(r, 2.45e9) == (2.30e9, 2.70e9)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_nested_range_both_orders(order):
+    both = {0: (2.30e9, 2.70e9), 1: (2.40e9, 2.50e9)}
+    r = {b: both[b] for b in order}
+    assert continuous_range(r, 2.45e9) == (2.30e9, 2.70e9)
+
+
+def test_245_in_a_gap_fails():
+    r = {0: (2.50e9, 2.70e9), 1: (2.30e9, 2.44e9)}
+    with pytest.raises(TuneError, match="lies in no band"):
+        continuous_range(r, 2.45e9)
+
+
+def test_reversed_or_garbled_range_fails():
+    with pytest.raises(TuneError):
+        continuous_range({0: (2.7e9, 2.3e9)}, 2.45e9)
+    with pytest.raises(TuneError):
+        continuous_range({0: (2.3e9,)}, 2.45e9)
+    with pytest.raises(TuneError):
+        continuous_range({}, 2.45e9)
+
+
+# ------------------------------------------------------------ missing and garbled points
+
+def test_missing_point_fails():
+    pts = plan_points()
+    del pts[(3, "hi")]
+    with pytest.raises(TuneError, match="band 3 at VTUNE hi: point missing"):
+        band_ranges(pts, range(8))
+    with pytest.raises(TuneError):
+        tune.figures(pts, range(8), 0.2, 1.0)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), -2.4e9, 0.0, None, "2.4e9", True])
+def test_garbled_point_fails(bad):
+    pts = plan_points()
+    pts[(5, "lo")] = bad
+    with pytest.raises(TuneError):
+        tune.figures(pts, range(8), 0.2, 1.0)
+
+
+def test_nan_table_fails():
+    with pytest.raises(SimError, match="non-finite"):
+        read_table(CASES / "tune_garbled_nan.txt", ["time", "v(tp)", "v(tn)"])
+
+
+def test_table_without_tn_fails():
+    with pytest.raises(SimError, match="no column"):
+        read_table(CASES / "tune_missing_column.txt", ["time", "v(tp)", "v(tn)"])
+
+
+# ------------------------------------------------------------ KVCO
+
+def test_kvco_known_answer_and_sign():
+    # 2.40 -> 2.64 GHz over 0.2..1.0 V: 300 MHz/V (a VDD-wide divisor would read 200)
+    assert kvco_hz_per_v(2.40e9, 2.64e9, 0.2, 1.0) == pytest.approx(300e6)
+    assert kvco_hz_per_v(2.64e9, 2.40e9, 0.2, 1.0) == pytest.approx(-300e6)
+    with pytest.raises(TuneError):
+        kvco_hz_per_v(2.40e9, 2.64e9, 1.0, 0.2)
+    with pytest.raises(TuneError):
+        kvco_hz_per_v(float("nan"), 2.64e9, 0.2, 1.0)
+
+
+def test_vtune_ends():
+    assert vtune_ends(1.2) == (0.2, pytest.approx(1.0))
+    assert vtune_ends(1.08) == (0.2, pytest.approx(0.88))
+    with pytest.raises(TuneError):
+        vtune_ends(0.3)
+    with pytest.raises(TuneError):
+        vtune_ends(float("nan"))
+
+
+@pytest.mark.parametrize("order", [(2, 3), (3, 2)])
+def test_kvco_band_picks_244_nearest_mid_both_orders(order):
+    # 2.44 GHz is inside bands 2 and 3; it sits at 25% of band 2's VTUNE range and at 62.5%
+    # of band 3's, so band 3 is picked (its KVCO, 200 MHz/V, differs from band 2's 300)
+    both = {(2, "lo"): 2.38e9, (2, "hi"): 2.62e9, (3, "lo"): 2.34e9, (3, "hi"): 2.50e9}
+    pts = {(b, e): both[(b, e)] for b in order for e in ("lo", "hi")}
+    assert band_near(pts, order, 2.44e9) == 3
+
+
+def test_kvco_band_nearest_when_none_holds_it():
+    pts = {(0, "lo"): 2.50e9, (0, "hi"): 2.70e9, (1, "lo"): 2.20e9, (1, "hi"): 2.43e9}
+    assert band_near(pts, [0, 1], 2.44e9) == 1
+
+
+def test_figures_known_answer():
+    pts = plan_points()
+    figs = tune.figures(pts, range(8), 0.2, 1.0)
+    assert figs["f_b0_hi_ghz"] == pytest.approx(2.92)
+    assert figs["f_b0_lo_ghz"] == pytest.approx(2.76)
+    assert figs["f_b7_lo_ghz"] == pytest.approx(2.06)
+    assert figs["f_low_ghz"] == pytest.approx(2.06)
+    assert figs["f_high_ghz"] == pytest.approx(2.92)
+    assert figs["kvco_b3_mhz_per_v"] == pytest.approx(200.0)     # 160 MHz over 0.8 V
+    # 2.44 GHz: band 4 spans 2.36-2.52 (frac 0.5), band 5 spans 2.26-2.42 (outside)
+    assert figs["kvco_mhz_per_v"] == pytest.approx(200.0)
+    assert len([k for k in figs if k.startswith("f_b")]) == 16
+
+
+def test_figures_subset_has_no_coverage():
+    pts = {k: v for k, v in plan_points().items() if k[0] in (3, 4)}
+    figs = tune.figures(pts, [3, 4], 0.2, 1.0)
+    assert set(figs) == {"f_b3_lo_ghz", "f_b3_hi_ghz", "kvco_b3_mhz_per_v",
+                         "f_b4_lo_ghz", "f_b4_hi_ghz", "kvco_b4_mhz_per_v"}
+
+
+@pytest.mark.parametrize("text,codes", [(None, list(range(8))), ("", list(range(8))),
+                                        ("0..7", list(range(8))), ("2..4", [2, 3, 4]),
+                                        ("5", [5]), (" 3 .. 3 ", [3])])
+def test_parse_bands(text, codes):
+    assert parse_bands(text) == codes
+
+
+@pytest.mark.parametrize("text", ["4..2", "0..8", "a..b", "1-3", "1..", "-1..3", "1,2"])
+def test_parse_bands_garbled_fails(text):
+    with pytest.raises(TuneError):
+        parse_bands(text)
+
+
+# ------------------------------------------------------------ the point's record
+
+def sine_record(f, a=0.9, t0=250e-9, t1=400e-9, dt=10e-12):
+    t = np.arange(t0, t1 + dt / 2, dt)
+    return {"time": t, "v(tp)": 0.6 + a / 2 * np.sin(2 * np.pi * f * t),
+            "v(tn)": 0.6 - a / 2 * np.sin(2 * np.pi * f * t)}
+
+
+def test_point_frequency_known_answer():
+    assert tune.point_frequency(sine_record(2.4123e9), 3) == pytest.approx(2.4123e9, rel=1e-5)
+
+
+def test_point_frequency_refuses_dead_and_out_of_window():
+    dead = sine_record(2.4e9, a=0.05)
+    with pytest.raises(InvalidRun):
+        tune.point_frequency(dead, 3)
+    with pytest.raises(InvalidRun, match="outside"):
+        tune.point_frequency(sine_record(3.6e9, dt=5e-12), 3)
+
+
+def test_measure_all_runs_at_most_four_at_once():
+    live, peak, lock = [0], [0], threading.Lock()
+
+    def fake(env, b, end, v):
+        with lock:
+            live[0] += 1
+            peak[0] = max(peak[0], live[0])
+        time.sleep(0.02)
+        with lock:
+            live[0] -= 1
+        return plan_points()[(b, end)]
+
+    pts = tune.measure_all({}, range(8), 0.2, 1.0, measure=fake)
+    assert pts == plan_points()
+    assert peak[0] == 4
+
+
+def test_measure_all_fails_on_one_bad_point():
+    def fake(env, b, end, v):
+        if (b, end) == (6, "hi"):
+            raise InvalidRun("no oscillation")
+        return plan_points()[(b, end)]
+
+    with pytest.raises(InvalidRun):
+        tune.measure_all({}, range(8), 0.2, 1.0, measure=fake)
+
+
+def test_deck_saves_two_nodes_and_keeps_the_tail():
+    body = vco_deck("tune_b2_hi", 2, 1.0, tune.T_SETTLED, tune.T_KEEP, tune.T_MAX)
+    assert ".save v(tp) v(tn)\n" in body
+    assert ".tran 5e-12 4e-07 2.5e-07 5e-12" in body
+    assert "vco_fixture code=2 vtune=1.000000 ten=5e-09 vsup={vdd}" in body
+    assert "wrdata tune_b2_hi.txt v(tp) v(tn)" in body
+    with pytest.raises(TuneError):
+        vco_deck("x", 8, 1.0, 400e-9, 150e-9, 10e-12)
+
+
+def test_main_without_signoff_env_prints_nothing(monkeypatch, capsys):
+    for var in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(var, raising=False)
+    assert tune.main() == 1
+    out = capsys.readouterr()
+    assert out.out == ""
+    assert "SIGNOFF_HEADER" in out.err

@@ -1,0 +1,29 @@
+# Design failures met, with cause and fix
+
+Each entry names the run that showed it. Runs named "scratch" were plain ngspice decks in a work
+folder under build/ (not committed); the others are the project's benches.
+
+1. **The coil made no noise.** Cause: a resistor whose value is an instance expression with
+   `temper` becomes a behavioural source in ngspice, and behavioural sources are silent in
+   `.noise`. Shown by the test `test_coil_resistors_make_thermal_noise` (0 against 4kT Re(Z)).
+   Fix: every value of the coil sits in a `.model` card whose parameter follows `temper`; the
+   element stays a plain linear one. The test now passes.
+2. **The coil's inductors stalled the transient.** Cause: the same rewrite turns a `temper`
+   inductor into a behavioural one, which doubled the run time and ended a scratch loop run at
+   212 ns with "timestep too small" on its inner node. Fix: the `.model` cards of entry 1.
+3. **The seeded tank noise made every transient eight times slower.** Cause: trrandom with 10 ps
+   steps puts a breakpoint every 10 ps (scratch: 13,415 time points in 30 ns against 1,570
+   without it). Fix: 50 ps steps at 0.45 uA rms, the same 4.5 pA/rtHz density up to 10 GHz.
+4. **A bench parameter named `band` broke the band cell.** Cause: ngspice substitutes a subcircuit
+   parameter wherever its name appears in the expanded subcircuit, the nested cell name `band`
+   too. Fix: the fixture's parameters are `code`, `vt`, `t_en`, `vsup`.
+5. **The tail started 950 ns after EN** (scratch loop run, no preset). Cause: the 5T ota slews the
+   tail gate's 20 pF at 20 uA, 1 V/us, as design-review DR-1 foresaw. Fix: the PRE preset from
+   a replica diode carrying 25 x IREF for 35 ns.
+6. **The preset did nothing in the whole VCO** (run bench, tt, first run: the gate reached only
+   0.88 V and the tank started at 256 ns). Cause: VBN carried 2.5 pF of mirror gates (the
+   buffer's 100u/1u sinks and the 50u/1u preset sink) and rose at IREF's 20 uA, about 60 ns.
+   Fix: buffer sinks at 20u/0.13u and the preset sink at 25u/0.5u, about 0.3 pF on VBN.
+7. **The swing settled 55% high** (scratch loop run: 1.39 V against A_nom 0.9 V). Cause: the
+   peak detector rises about 0.25 to 0.35 V per volt of differential swing, not 0.45 as sized;
+   VSET's shift Iset x Rset was 0.41 V. Fix: Rset 10.8 kohm (0.22 V).
