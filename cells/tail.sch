@@ -153,8 +153,8 @@ C {lab_pin.sym} 1020 620 0 1 {name=l101 lab=VDD}
 C {lab_pin.sym} 980 650 0 0 {name=l102 lab=PRE}
 C {lab_pin.sym} 1020 680 0 1 {name=l103 lab=PREB}
 C {lab_pin.sym} 1020 650 0 1 {name=l104 lab=VDD}
-T {Loop filter: RF (rppd 0.5u x 1000u, about 0.5 Mohm) from VG to G and CF (cmim 115u x 115u, about 20 pF) from G to VDD:
-CF with the ota's 0.25 mS and the RF path's gain sets the FAST crossover near 5 MHz; after FAST, RF slows the loop and
+T {Loop filter: RF (rppd 0.5u x 1000u, about 0.5 Mohm) from VG to G and CF (cmim 82u x 82u, about 10 pF) from G to VDD:
+CF with the ota's 0.3 mS and the RF path's gain (VPK/VG near 1.3, run bench at tt) sets the FAST crossover near 6 MHz; after FAST, RF slows the loop and
 filters the ota's and detector's noise. SFN, SFP: the FAST bypass (transmission gate, a few kohm)} 1500 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1520 -100 0 0 {name=RF w=0.5e-6 l=1000e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1520 -130 0 1 {name=l105 lab=VG}
@@ -169,7 +169,7 @@ C {lab_pin.sym} 1920 -130 0 1 {name=l111 lab=VG}
 C {lab_pin.sym} 1880 -100 0 0 {name=l112 lab=FASTB}
 C {lab_pin.sym} 1920 -70 0 1 {name=l113 lab=G}
 C {lab_pin.sym} 1920 -100 0 1 {name=l114 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 2100 -100 0 0 {name=CF model=cap_cmim w=115.0e-6 l=115.0e-6 spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 2100 -100 0 0 {name=CF model=cap_cmim w=82.0e-6 l=82.0e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 2100 -130 0 1 {name=l115 lab=G}
 C {lab_pin.sym} 2100 -70 0 1 {name=l116 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -100 0 0 {name=MOFF l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -180,7 +180,7 @@ C {lab_pin.sym} 2320 -100 0 1 {name=l120 lab=VDD}
 T {MOFF: holds G at VDD while EN is low (tail off)} 2340 -50 0 0 0.2 0.2 {}
 T {Preset: during PRE, SRN/SRP tie the replica's drain RD to G and SRS lets MPS (25u/0.5u on VBN: about 500 uA; L = 0.5u keeps its gate load on VBN small) pull on it,
 so G settles at the replica's gate voltage for 500 uA, which puts 4 x 500 uA = 2 mA in MT (within 30% of 1.8 to 3.1 mA);
-500 uA slews CF by 0.6 V in about 25 ns. Outside PRE the replica's drain floats and it carries nothing.} 1500 80 0 0 0.2 0.2 {}
+500 uA slews CF by 0.6 V in about 12 ns. Outside PRE the replica's drain floats and it carries nothing.} 1500 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 250 0 0 {name=MREP l=0.3u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 220 0 1 {name=l121 lab=VDD}
 C {lab_pin.sym} 1480 250 0 0 {name=l122 lab=G}

@@ -21,13 +21,14 @@ ValueError, for a loop that can't be measured) instead of returning a number.
 """
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
 
 from diatank import design
 from diatank.sim import read_figures, read_table, run_deck
-from diatank.tuning import BAND_CODES, FIXTURE_CODE, T_EN, T_SETTLED
+from diatank.tuning import BAND_CODES, T_EN, T_SETTLED, vco_deck
 from diatank.waves import (A_TOL, InvalidRun, _positive, _record, _scalar, _window,
                            crossings, envelope, frequency, guard, transient)
 
@@ -63,16 +64,18 @@ def _v(x):
     return "%.9g" % x
 
 
-def fixture_lines(band, vtune, ten=T_EN):
-    """The supply and the bench fixture at a band code and VTUNE (V), EN rising at ten."""
+def fixture_lines(band, vtune):
+    """The supply and the bench fixture at a band code and VTUNE (V), EN rising at T_EN: the
+    lines the tune and spur benches' oscillating deck (diatank.tuning.vco_deck) uses, so
+    that every bench instances the fixture the same way."""
     if band not in BAND_CODES:
         raise ValueError(f"band code {band!r} is not one of {BAND_CODES}")
     vtune = _scalar("vtune", vtune)
-    return "\n".join([
-        "Vsup vdd 0 {vdd}",
-        f"Xf vdd 0 tp tn ct sp sn outp outn vco_fixture {FIXTURE_CODE}={band} "
-        f"vtune={vtune:.6f} ten={_v(ten)} vsup={{vdd}}",
-    ])
+    lines = [l for l in vco_deck("fixture", band, vtune, 1e-6, 1e-7, 1e-11).splitlines()
+             if l.startswith(("Vsup ", "Xf "))]
+    if len(lines) != 2:
+        raise ValueError("diatank.tuning.vco_deck no longer writes one Vsup and one Xf line")
+    return "\n".join(lines)
 
 
 def en_high():
@@ -105,6 +108,37 @@ def force_fast(high):
 
 # ------------------------------------------------------------------ decks and runs
 
+ROOT = Path(__file__).resolve().parents[1]
+# The levels above the leaf cells that every deck instancing the fixture needs: the
+# configuration lists only leaves as cells, and a deck includes the levels above itself
+# (unless the configuration's header already includes them).
+ABOVE_LEAVES = ("netlist/diatank.spice", "benches/fixture.spice")
+
+
+def includes(env):
+    """The files of ABOVE_LEAVES that env's header does not already include (paths)."""
+    header = Path(env["header"]).read_text(errors="replace")
+    named = set()
+    for line in header.splitlines():
+        m = re.match(r"\s*\.include\s+\"?([^\"\s]+)\"?", line, re.IGNORECASE)
+        if m:
+            named.add(Path(m.group(1)).resolve())
+    out = []
+    for rel in ABOVE_LEAVES:
+        path = ROOT / rel
+        if not path.is_file():
+            raise FileNotFoundError(f"{path} is missing")
+        if path.resolve() not in named:
+            out.append(path)
+    return out
+
+
+def run(env, name, body):
+    """run_deck() in env['dir']/NAME with the header, the cells and the levels above them;
+    returns the log's path."""
+    return run_deck(body, Path(env["dir"]) / name, name, header=env["header"],
+                    netlist=env["netlist"], includes=includes(env))
+
 def _tran_deck(name, body, t_stop, t_keep, vectors, uic=False):
     """A transient to t_stop with T_MAX steps whose last t_keep seconds of vectors are
     written to NAME.txt."""
@@ -128,21 +162,24 @@ def run_tran(env, name, body, t_stop, t_keep, nodes, currents=()):
     """Run a transient deck in env['dir']/NAME; return (t, {vector: array}) with ngspice's
     repeated breakpoint points dropped. Vectors are 'v(node)' and the currents as named."""
     vectors = [f"v({n})" for n in nodes] + list(currents)
-    folder = Path(env["dir"]) / name
-    run_deck(_tran_deck(name, body, t_stop, t_keep, vectors), folder, name,
-             header=env["header"], netlist=env["netlist"])
-    table = read_table(folder / (name + ".txt"), ["time"] + vectors)
-    return transient(table, vectors)
+    run(env, name, _tran_deck(name, body, t_stop, t_keep, vectors))
+    return read_tran(Path(env["dir"]) / name / (name + ".txt"), vectors)
+
+
+def read_tran(path, vectors):
+    """(t, {vector: array}) from a transient's wrdata table holding time and vectors, with
+    ngspice's repeated breakpoint points dropped; SimError or ValueError when the file is
+    missing or garbled, or a vector is absent."""
+    return transient(read_table(path, ["time"] + list(vectors)), list(vectors))
 
 
 def run_small_signal(env, name, body, tables):
     """Run a deck whose .control block writes the wrdata tables {file: [vector, ...]}; return
     {file: {vector: array}} (complex where ngspice wrote complex) and the log's path."""
-    folder = Path(env["dir"]) / name
-    log = run_deck(body, folder, name, header=env["header"], netlist=env["netlist"])
+    log = run(env, name, body)
     out = {}
     for file, vectors in tables.items():
-        out[file] = read_table(folder / file, vectors)
+        out[file] = read_table(Path(env["dir"]) / name / file, vectors)
     return out, log
 
 
@@ -165,7 +202,7 @@ def mean_over(t, x, ta, tb):
     sel = (t > ta) & (t < tb)
     tt = np.concatenate(([ta], t[sel], [tb]))
     xx = np.concatenate(([np.interp(ta, t, x)], x[sel], [np.interp(tb, t, x)]))
-    return float(np.trapz(xx, tt) / (tb - ta))
+    return float(np.sum(0.5 * (xx[1:] + xx[:-1]) * np.diff(tt)) / (tb - ta))
 
 
 def point_figures(t, v, band, vdd):
@@ -173,6 +210,7 @@ def point_figures(t, v, band, vdd):
     v(tp), v(tn), the gate, VPK, VSET and the tail branch): the guard on v(tp)-v(tn) (it
     raises InvalidRun), then means over whole carrier periods of the last 50 ns.
     Returns dict(a, f, g, vpk, vset, itail, fast)."""
+    need(v, ("v(tp)", "v(tn)", TAIL_BRANCH))
     vd = v["v(tp)"] - v["v(tn)"]
     f_lo, f_hi = design.BAND_WINDOW_HZ[band]
     ok = guard(t, vd, design.A_NOM, f_lo, f_hi)
@@ -186,6 +224,13 @@ def point_figures(t, v, band, vdd):
     if not out["itail"] > 0:
         raise InvalidRun(f"tail current {out['itail']} A does not flow into the coil")
     return out
+
+
+def need(v, names):
+    """Refuse (InvalidRun) a set of vectors that lacks one of names."""
+    missing = [n for n in names if n not in v]
+    if missing:
+        raise InvalidRun(f"vector(s) missing: {', '.join(missing)}")
 
 
 SETTLE_NODES = ("tp", "tn", NODE_G, NODE_VG, NODE_VPK, NODE_VSET, NODE_FAST)
@@ -329,7 +374,24 @@ def h1(env, name, band, vtune, vpk, vset, fast, g_target, f_hi=100e6):
 
 # ------------------------------------------------------------------ lock-in
 
-def lock_in(t, x, freqs, t0, t1, drift=1, dt=5e-12):
+def boxcar(t, x, width):
+    """x averaged over the preceding width seconds, as a function: (C(t) - C(t - width)) /
+    width with C the trapezoid integral of the record (exact for its piecewise-linear
+    reading). Averaging over one carrier period removes the carrier and all its harmonics
+    (VPK's ripple) and delays every slow tone by width/2 alike."""
+    t, x = _record(t, x)
+    width = _positive("width", width)
+    c = np.concatenate(([0.0], np.cumsum(0.5 * (x[1:] + x[:-1]) * np.diff(t))))
+
+    def avg(tq):
+        tq = np.asarray(tq, dtype=float)
+        if np.any(tq - width < t[0]) or np.any(tq > t[-1]):
+            raise ValueError("boxcar: the average reaches outside the record")
+        return (np.interp(tq, t, c) - np.interp(tq - width, t, c)) / width
+    return avg
+
+
+def lock_in(t, x, freqs, t0, t1, drift=1, dt=5e-12, smooth=None):
     """Complex amplitudes X_k of tones at freqs in x(t) over [t0, t1]: x ~ c0 + drift terms
     + sum_k Re(X_k exp(j 2 pi f_k t)), so a tone A cos(2 pi f t + phi) gives A exp(j phi),
     with t the record's own time (phases of two signals of one record compare directly).
@@ -338,6 +400,9 @@ def lock_in(t, x, freqs, t0, t1, drift=1, dt=5e-12):
     estimate is a single-bin DFT over whole periods; the record's mean and, with drift = 1
     (or 2), its linear (and quadratic) drift are fitted alongside by least squares on a
     uniform grid of step dt, so a settling level does not leak into the lowest tone.
+    With smooth (s), x is first averaged over that span (boxcar(): one carrier period, so
+    that VPK's ripple at 2 f0 can't reach the drift terms and, through them, the lowest
+    tone); a ratio of two signals smoothed alike keeps its phase.
     """
     t, x = _record(t, x)
     t0, t1 = _window(t, t0, t1)
@@ -360,7 +425,7 @@ def lock_in(t, x, freqs, t0, t1, drift=1, dt=5e-12):
     if n_pts < 8 * len(fs) + 8:
         raise ValueError("window too short for its grid")
     tu = t0 + span * np.arange(n_pts) / n_pts          # whole periods: end point left out
-    xu = np.interp(tu, t, x)
+    xu = np.interp(tu, t, x) if smooth is None else boxcar(t, x, smooth)(tu)
     u = (tu - 0.5 * (t0 + t1)) / span
     cols = [np.ones_like(tu)] + [u ** k for k in range(1, drift + 1)]
     for f in fs:

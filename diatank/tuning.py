@@ -17,6 +17,8 @@ import os
 import re
 from pathlib import Path
 
+import numpy as np
+
 from diatank.sim import read_table, run_deck
 
 BAND_CODES = tuple(range(8))
@@ -239,9 +241,6 @@ def find_point(measure, target, codes=BAND_CODES, v_lo=0.2, v_hi=1.0, tol=2e6, m
 # ------------------------------------------------------------------ decks
 
 T_EN = 5e-9             # s: EN rises here in every tune and spur deck
-# the fixture's band-code parameter: not "band", which ngspice's numparam would substitute
-# into the `Xband ... band` call inside diatank and so lose the band cell
-FIXTURE_CODE = "code"
 T_SETTLED = 400e-9      # s: the loop has settled by here (FAST ends about 250 ns after EN;
                         # interim figure until the loop's own settling time is measured)
 
@@ -285,7 +284,8 @@ def _si(x):
 def vco_deck(name, band, vtune, t_stop, t_keep, t_max, nodes=("tp", "tn"), extra=""):
     """The body of one oscillating deck: supply, the fixture at band code and VTUNE (V),
     EN at T_EN, extra lines, and a transient to t_stop (s) with maximum step t_max whose
-    last t_keep seconds of the listed nodes are written to NAME.txt."""
+    last t_keep seconds of the listed nodes are written to NAME.txt (15 digits, so that
+    steps of a femtosecond near a breakpoint keep distinct times)."""
     if band not in BAND_CODES:
         raise TuneError(f"band code {band!r} is not one of {BAND_CODES}")
     if not 0.0 < t_keep <= t_stop - T_EN:
@@ -295,9 +295,8 @@ def vco_deck(name, band, vtune, t_stop, t_keep, t_max, nodes=("tp", "tn"), extra
         f"* {name}: diatank in its fixture, band {band}, VTUNE {vtune:.6f} V, EN at "
         f"{T_EN * 1e9:g} ns",
         "Vsup vdd 0 {vdd}",
-        f"Xf vdd 0 tp tn ct sp sn outp outn vco_fixture {FIXTURE_CODE}={band} "
-        f"vtune={vtune:.6f} "
-        f"ten={_si(T_EN)} vsup={{vdd}}",
+        f"Xf vdd 0 tp tn ct sp sn outp outn vco_fixture code={band} vt={vtune:.6f} "
+        f"t_en={_si(T_EN)} vsup={{vdd}}",
         extra.rstrip("\n"),
         f".save {vectors}",
         f".tran {_si(t_max)} {_si(t_stop)} {_si(t_stop - t_keep)} {_si(t_max)}",
@@ -305,6 +304,7 @@ def vco_deck(name, band, vtune, t_stop, t_keep, t_max, nodes=("tp", "tn"), extra
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
+        "set numdgt=15",
         f"wrdata {name}.txt {vectors}",
         ".endc",
     ]) + "\n"
@@ -316,4 +316,9 @@ def run_vco(env, name, band, vtune, t_stop, t_keep, t_max, nodes=("tp", "tn"), e
     folder = Path(env["dir"]) / name
     body = vco_deck(name, band, vtune, t_stop, t_keep, t_max, nodes, extra)
     run_deck(body, folder, name, header=env["header"], netlist=env["netlist"])
-    return read_table(folder / (name + ".txt"), ["time"] + [f"v({n})" for n in nodes])
+    table = read_table(folder / (name + ".txt"), ["time"] + [f"v({n})" for n in nodes])
+    # ngspice can write one time twice (a breakpoint's repeated point): keep the later row.
+    # Any other disorder stays in and is refused by the measurement.
+    t = table["time"]
+    keep = np.r_[t[1:] != t[:-1], True]
+    return {k: v[keep] for k, v in table.items()}

@@ -1,0 +1,435 @@
+"""Top floor: the pn bench. Phase noise at 1 MHz from 2.44 GHz: an ESTIMATE, the power sum of
+Leeson-form terms built from .ac and .noise at the settled bias. ngspice has no periodic noise
+analysis and its devices are silent in transient, so no figure here is a simulated phase noise.
+
+A command bench (signoff runs it once per corner and row, from the project's root, with
+$SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR and $SIGNOFF_VDD set). Every deck instances
+the whole IP in its fixture (benches/fixture.spice).
+
+1. Search (diatank.tuning.find_point) for band and VTUNE at 2.44 GHz. Its measure is the
+   small-signal resonance of the whole circuit (.op and .ac, the tail gate held, EN high),
+   scaled by r = f(transient) / f(resonance); r is 1 on the first pass.
+2. Settle: the whole IP from EN to 400 ns at that point (preset, FAST, slow phase), guarded
+   (diatank.waves.guard): swing, f0, and the means of the tail gate G, VPK, VSET and the tail
+   current over whole carrier periods of its last 50 ns. If f0 is more than 5 MHz from
+   2.44 GHz, r is measured there and the search and settle run once more (two at most).
+3. At that point, with the tail gate held at the run's settled mean G (a measurement fixture:
+   .op, .ac and .noise solve a DC point, where the loop would rail) and EN held high:
+   - .op tail current (the coil's centre-tap branch) within 5% of the transient's, or the
+     bench exits non-zero;
+   - loaded Q and Rp without the core's negative conductance: the core is cross-coupled
+     inside its cell, so two copies of the core cell on their own nodes at the same DC bias
+     give its admittance as it is (Y_full) and with each transistor's gate AC-grounded
+     (Y_split: core(P, Gn) and core(Gp, N), Gn and Gp DC sources), and
+     Y_tank = Y_total - Re(Y_full - Y_split): the circuit's own admittance across TP-TN less
+     the conductance of the cross-coupling, keeping every capacitance;
+   - tank term: the differential noise current density across TP-TN at f0 from .noise
+     (input-referred to a current source across TP-TN: every device's noise as a Norton
+     current, the core's included at its DC bias), L = in^2 |Z(df)|^2 / A^2 (pn_tank_dbc);
+   - FM from the varactor's control path: .noise at the VTUNE pin at 1 MHz (the bench's
+     100 ohm source and 10 pF included) times KVCO (pn_vtune_dbc, DR-5);
+   - FM from amplitude noise through AM-PM (DR-4): the tail current's noise at 1 MHz (the
+     coil's centre-tap branch: v(XC, CT) noise over |jwL3| from .ac) times df/dI from two
+     settled held-gate runs at G +- 2.5 mV (pn_am_dbc).
+4. The loop's own noise (ota, reference, bias, filter, detector), which the held gate shorts
+   out: VPK held by an ideal source at the level that puts G at its settled mean (the ota
+   balanced there), .noise at the unshorted filter output G at 1 MHz; plus the detector's
+   own output noise (shorted by that hold), taken at VPK with the gate held and the
+   detector's followers conducting at their DC point, times |H1(1 MHz)|; summed in power
+   (their shared bias line makes them partly correlated: the sum is an estimate). Shaped by
+   the slow-phase loop as 1/|1+T(1 MHz)| (T = -H1 H2: H1 = G/(VPK-VSET) by .ac with FAST
+   forced low, H2 its settled-step value, as the pm bench measures its slow phase), times
+   df/dG from the settled steps (pn_loop_dbc). The tail term is shaped by the same
+   1/|1+T|. (A 1 H DC hold at VPK was tried instead of the ideal one: at DC without RF the
+   detector's followers are cut off there, VPK is a high-impedance node resonating with the
+   hold, and its noise read 4 times the ideal hold's at G: an artefact, not kept.)
+5. KVCO from two held-gate runs at VTUNE +- 50 mV.
+
+Prints (every pn_* figure an estimate): pn_1mhz_dbc (power sum of the four terms),
+pn_tank_dbc, pn_vtune_dbc, pn_am_dbc, pn_loop_dbc, q_loaded, rp_ohm, f0_ghz, itail_op_ma,
+itail_tran_ma, swing_vpk, kvco_mhz_per_v, df_da_mhz_per_v, t_slow_1mhz, band_code, vtune_v.
+Any failed simulation, refused run or missing figure prints nothing and exits 1.
+"""
+
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from diatank import loopgain as lg
+from diatank.leeson import fm_term, tank_term, total
+from diatank.sim import SimError, read_figures
+from diatank.tuning import (BAND_CODES, TuneError, bench_env, find_point, vtune_ends)
+from diatank.waves import InvalidRun, _positive, _scalar
+
+F_TARGET = 2.44e9       # Hz: the carrier the specification names
+DF = 1e6                # Hz: the offset
+F_TOL = 5e6             # Hz: the settled f0 must lie this close to the target
+SEARCH_TOL = 1e6        # Hz: the search's own tolerance on its (scaled) resonance
+SEARCH_RUNS = 12        # .ac runs allowed a search
+MAX_SETTLES = 2         # settled transients allowed (search, settle, correct once)
+DV_TUNE = 0.05          # V: KVCO from held runs at VTUNE +- 50 mV
+I_TOL = 0.05            # .op tail current within 5% of the transient's
+PARALLEL = 4
+RES_SPAN = (1.5e9, 3.6e9)   # Hz: the resonance search's .ac sweep
+RES_POINTS = 211
+
+
+class PnError(ValueError):
+    """A figure of the estimate can't be computed: the bench prints nothing."""
+
+
+# ------------------------------------------------------------------ arithmetic
+
+def resonance(f, y):
+    """The frequency where Im(y) crosses zero upwards (a parallel resonance: capacitive
+    above), linearly interpolated; exactly one such crossing on the grid, else PnError."""
+    f = np.asarray(f, dtype=float)
+    y = np.asarray(y, dtype=complex)
+    if f.ndim != 1 or f.shape != y.shape or f.size < 2:
+        raise ValueError("f and y must be equal 1-D arrays of 2 or more points")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(y))) or np.any(np.diff(f) <= 0):
+        raise ValueError("f must rise and f, y be finite")
+    b = y.imag
+    idx = np.nonzero((b[:-1] < 0) & (b[1:] >= 0))[0]
+    if idx.size != 1:
+        raise PnError(f"{idx.size} parallel resonances between {f[0] / 1e9:.3g} and "
+                      f"{f[-1] / 1e9:.3g} GHz, need exactly one")
+    i = idx[0]
+    return float(f[i] - b[i] * (f[i + 1] - f[i]) / (b[i + 1] - b[i]))
+
+
+def tank(f, y_total, y_full, y_split):
+    """Loaded tank without the core's negative conductance: Y = y_total - Re(y_full - y_split)
+    (all differential admittances across TP-TN on the same grid). Returns dict(f_r, rp, q,
+    c): resonance, 1/G there, Q = w C / G with C = (dB/dw)/2 the parallel capacitance."""
+    y_total, y_full, y_split = (np.asarray(a, dtype=complex) for a in (y_total, y_full, y_split))
+    if not y_total.shape == y_full.shape == y_split.shape:
+        raise ValueError("admittances differ in length")
+    y = y_total - (y_full - y_split).real
+    f_r = resonance(f, y)
+    f = np.asarray(f, dtype=float)
+    g = float(np.interp(f_r, f, y.real))
+    if not g > 0:
+        raise PnError(f"tank conductance {g:.4g} S at {f_r / 1e9:.4f} GHz is not positive: "
+                      "the core's negative conductance is still in")
+    i = int(np.clip(np.searchsorted(f, f_r) - 1, 0, f.size - 2))
+    db_dw = (y.imag[i + 1] - y.imag[i]) / (2 * math.pi * (f[i + 1] - f[i]))
+    if not db_dw > 0:
+        raise PnError("the tank's susceptance does not rise through its resonance")
+    c = db_dw / 2.0
+    return {"f_r": f_r, "rp": 1.0 / g, "q": 2 * math.pi * f_r * c / g, "c": c}
+
+
+def at(f, x, f0):
+    """x at f0 by linear interpolation on a rising grid f that holds f0."""
+    f = np.asarray(f, dtype=float)
+    x = np.asarray(x, dtype=float)
+    if f.ndim != 1 or f.shape != x.shape or f.size < 1:
+        raise ValueError("f and x must be equal 1-D arrays")
+    if not (f[0] <= f0 <= f[-1]):
+        raise PnError(f"{f0:g} Hz lies outside the grid {f[0]:g}..{f[-1]:g} Hz")
+    return float(np.interp(f0, f, x))
+
+
+def check_current(i_op, i_tran, tol=I_TOL):
+    """Refuse (PnError) an .op tail current more than tol from the transient's (DR-6)."""
+    i_op, i_tran = _scalar("i_op", i_op), _positive("i_tran", i_tran)
+    if abs(i_op / i_tran - 1.0) > tol:
+        raise PnError(f".op tail current {i_op * 1e3:.4g} mA is more than {tol:.0%} from the "
+                      f"transient's {i_tran * 1e3:.4g} mA")
+
+
+def kvco(lo, hi, dv):
+    """KVCO (Hz/V) from two settled points at VTUNE -+ dv."""
+    dv = _positive("dv", dv)
+    k = (hi["f"] - lo["f"]) / (2 * dv)
+    if not k > 0:
+        raise PnError(f"f does not rise with VTUNE ({lo['f']:.6g} -> {hi['f']:.6g} Hz)")
+    return k
+
+
+def op_figures(figs):
+    """itail and the core's DC level from the .op deck's printed figures."""
+    for k in ("itail", "v(tp)", "v(tn)"):
+        if k not in figs:
+            raise PnError(f"pn_op: {k} not printed")
+    return {"itail": figs["itail"], "v_core": 0.5 * (figs["v(tp)"] + figs["v(tn)"])}
+
+
+def estimate(terms):
+    """pn_1mhz_dbc: the power sum of the terms {name: dBc/Hz}; every term required."""
+    for k in ("pn_tank_dbc", "pn_vtune_dbc", "pn_am_dbc", "pn_loop_dbc"):
+        if k not in terms:
+            raise PnError(f"term {k} is missing")
+    return total(list(terms.values()))
+
+
+# ------------------------------------------------------------------ decks
+
+def _resonance_deck(band, vtune, g):
+    return "\n".join([
+        lg.fixture_lines(band, vtune), lg.en_high(), lg.hold_gate(g),
+        "Iin tn tp dc 0 ac 1",
+        ".control",
+        f"ac lin {RES_POINTS} {RES_SPAN[0]:.6g} {RES_SPAN[1]:.6g}",
+        "let y = 1 / v(tp,tn)",
+        "set wr_singlescale", "set wr_vecnames",
+        "wrdata res.txt y",
+        ".endc"]) + "\n"
+
+
+def small_signal_resonance(env, name, band, vtune, g):
+    """The whole circuit's small-signal parallel resonance (Hz), tail gate held at g."""
+    tabs, _ = lg.run_small_signal(env, name, _resonance_deck(band, vtune, g),
+                                  {"res.txt": ["frequency", "y"]})
+    t = tabs["res.txt"]
+    return resonance(np.real(t["frequency"]), t["y"])
+
+
+def balanced_gate(env, band, vtune):
+    """The tail gate with the ota balanced (VPK tied to VSET by a 0 V source) at DC: the
+    first pass's bias for the resonance search."""
+    body = "\n".join([
+        lg.fixture_lines(band, vtune), lg.en_high(),
+        f"Vfix_bal {lg.NODE_VPK} {lg.NODE_VSET} 0",
+        ".control", "op", f"print v({lg.NODE_G})", ".endc"]) + "\n"
+    log = lg.run(env, "pn_balance", body)
+    g = read_figures(log).get(f"v({lg.NODE_G})")
+    if g is None:
+        raise PnError("pn_balance: no operating point of the tail gate")
+    return g
+
+
+def op_deck(band, vtune, g):
+    return "\n".join([
+        lg.fixture_lines(band, vtune), lg.en_high(), lg.hold_gate(g),
+        ".control", "op",
+        "let itail = -i(l.xf.xcoil.l3)",
+        f"print itail v(tp) v(tn) v(ct) v({lg.NODE_FAST})",
+        ".endc"]) + "\n"
+
+
+def tank_deck(band, vtune, g, v_core, f0):
+    """.ac and .noise across TP-TN with two copies of the core cell at the core's DC bias:
+    full (cross-coupled) and split (each gate on a DC source)."""
+    lo, hi = 0.8 * f0, 1.2 * f0
+    return "\n".join([
+        lg.fixture_lines(band, vtune), lg.en_high(), lg.hold_gate(g),
+        "Iin tn tp dc 0 ac 1",
+        "* copies of the core cell, outside the circuit, at its DC bias, driven differentially",
+        f"Vcfp cfp 0 dc {v_core:.9g} ac 0.5",
+        f"Vcfn cfn 0 dc {v_core:.9g} ac 0.5 180",
+        "Xcfull cfp cfn 0 core",
+        f"Vcsp csp 0 dc {v_core:.9g} ac 0.5",
+        f"Vcsn csn 0 dc {v_core:.9g} ac 0.5 180",
+        f"Vcgp cgp 0 dc {v_core:.9g}",
+        f"Vcgn cgn 0 dc {v_core:.9g}",
+        "Xcsa csp cgn 0 core",
+        "Xcsb cgp csn 0 core",
+        ".control",
+        "op",
+        "let icopy = -i(vcfp)",
+        "let icore = -i(l.xf.xcoil.l1)",
+        "print icopy icore",
+        f"ac lin 401 {lo:.6g} {hi:.6g}",
+        "let ytot = 1 / v(tp,tn)",
+        "let yfull = (i(vcfn) - i(vcfp)) / 2",
+        "let ysplit = (i(vcsn) - i(vcsp)) / 2",
+        "set wr_singlescale", "set wr_vecnames",
+        "wrdata tank_ac.txt ytot yfull ysplit",
+        f"noise v(tp,tn) iin lin 21 {f0 - 20e6:.6g} {f0 + 20e6:.6g}",
+        "setplot noise1",
+        "wrdata tank_noise.txt inoise_spectrum",
+        ".endc"]) + "\n"
+
+
+def tail_deck(band, vtune, g):
+    """Noise at 1 MHz of the tail current (through the coil's centre-tap inductor L3), of the
+    VTUNE pin and of the detector's output VPK (its followers conducting at their DC point);
+    .ac at 1 MHz of a current into CT gives v(XC, CT) / i(L3) = jwL3."""
+    return "\n".join([
+        lg.fixture_lines(band, vtune), lg.en_high(), lg.hold_gate(g),
+        "Ict 0 ct dc 0 ac 1",
+        ".control",
+        "ac dec 10 100k 10meg",
+        "let zl3 = v(xf.xcoil.xc,ct) / i(l.xf.xcoil.l3)",
+        "set wr_singlescale", "set wr_vecnames",
+        "wrdata tail_ac.txt zl3",
+        "noise v(xf.xcoil.xc,ct) ict dec 10 100k 10meg",
+        "setplot noise1",
+        "wrdata tail_noise.txt onoise_spectrum",
+        f"noise v({lg.NODE_VTUNE}) ict dec 10 100k 10meg",
+        "setplot noise3",
+        "wrdata vtune_noise.txt onoise_spectrum",
+        f"noise v({lg.NODE_VPK}) ict dec 10 100k 10meg",
+        "setplot noise5",
+        "wrdata vpk_noise.txt onoise_spectrum",
+        ".endc"]) + "\n"
+
+
+def loop_noise_deck(band, vtune, vpk):
+    """The slow phase's own noise at the filter output G: VPK held by an ideal source at the
+    level that puts G at its settled mean (the ota balanced there); VSET, ota, filter and
+    FAST as they are (FAST low at DC). The held VPK shorts the detector's own output noise,
+    which tail_deck measures."""
+    return "\n".join([
+        lg.fixture_lines(band, vtune), lg.en_high(),
+        f"Vfix_vpk {lg.NODE_VPK} 0 dc {vpk:.9g} ac 1",
+        ".control",
+        "op",
+        f"print v({lg.NODE_G}) v({lg.NODE_FAST})",
+        f"noise v({lg.NODE_G}) vfix_vpk dec 10 10k 100meg",
+        "setplot noise1",
+        "set wr_singlescale", "set wr_vecnames",
+        "wrdata loop_noise.txt onoise_spectrum",
+        ".endc"]) + "\n"
+
+
+# ------------------------------------------------------------------ the bench
+
+def search(env, v_lo, v_hi, g_bias, r, tag, log):
+    count = [0]
+
+    def measure(band, vtune):
+        count[0] += 1
+        f = small_signal_resonance(env, f"pn_{tag}_res{count[0]}", band, vtune, g_bias)
+        log.append((tag, band, vtune, f, r * f))
+        return r * f
+
+    return find_point(measure, F_TARGET, BAND_CODES, v_lo, v_hi, SEARCH_TOL, SEARCH_RUNS)
+
+
+def small_signal(env, band, vtune, p):
+    """Every .op, .ac and .noise at the settled point p. Returns a dict of raw figures."""
+    g0 = p["g"]
+    out = {}
+    # .op: the tail current with the gate held
+    op = op_figures(read_figures(lg.run(env, "pn_op", op_deck(band, vtune, g0))))
+    out["itail_op"] = op["itail"]
+    v_core = op["v_core"]
+    # tank: .ac and .noise across TP-TN
+    tabs, log = lg.run_small_signal(
+        env, "pn_tank", tank_deck(band, vtune, g0, v_core, p["f"]),
+        {"tank_ac.txt": ["frequency", "ytot", "yfull", "ysplit"],
+         "tank_noise.txt": ["frequency", "inoise_spectrum"]})
+    figs = read_figures(log)
+    if "icopy" not in figs or "icore" not in figs:
+        raise PnError("pn_tank: the core copies' bias was not printed")
+    if abs(figs["icopy"] / figs["icore"] - 1) > 0.01:
+        raise PnError(f"pn_tank: the core copy carries {figs['icopy'] * 1e3:.4g} mA a side, "
+                      f"the core {figs['icore'] * 1e3:.4g} mA: not the same bias")
+    ac = tabs["tank_ac.txt"]
+    out["tank"] = tank(np.real(ac["frequency"]), ac["ytot"], ac["yfull"], ac["ysplit"])
+    nz = tabs["tank_noise.txt"]
+    out["in_f0"] = at(np.real(nz["frequency"]), np.real(nz["inoise_spectrum"]), p["f"])
+    # tail current and VTUNE noise at 1 MHz
+    tabs, _ = lg.run_small_signal(
+        env, "pn_tail", tail_deck(band, vtune, g0),
+        {"tail_ac.txt": ["frequency", "zl3"], "tail_noise.txt": ["frequency", "onoise_spectrum"],
+         "vtune_noise.txt": ["frequency", "onoise_spectrum"],
+         "vpk_noise.txt": ["frequency", "onoise_spectrum"]})
+    zl3 = abs(at(np.real(tabs["tail_ac.txt"]["frequency"]),
+                 np.abs(tabs["tail_ac.txt"]["zl3"]), DF))
+    if not zl3 > 0:
+        raise PnError("pn_tail: |jwL3| is zero")
+    out["in_tail"] = at(np.real(tabs["tail_noise.txt"]["frequency"]),
+                        np.real(tabs["tail_noise.txt"]["onoise_spectrum"]), DF) / zl3
+    out["vn_tune"] = at(np.real(tabs["vtune_noise.txt"]["frequency"]),
+                        np.real(tabs["vtune_noise.txt"]["onoise_spectrum"]), DF)
+    vn_pk = at(np.real(tabs["vpk_noise.txt"]["frequency"]),
+               np.real(tabs["vpk_noise.txt"]["onoise_spectrum"]), DF)
+    # the loop: VPK level for the settled gate, slow-phase H1 and the noise at G
+    vpk, vset = lg.vpk_for_gate(env, "pn_dc", band, vtune, g0)
+    f1, h1 = lg.h1(env, "pn_h1_slow", band, vtune, vpk, vset, False, g0)
+    out["h1_1mhz"] = complex(np.interp(DF, f1, h1.real) + 1j * np.interp(DF, f1, h1.imag))
+    tabs, log = lg.run_small_signal(env, "pn_loop", loop_noise_deck(band, vtune, vpk),
+                                    {"loop_noise.txt": ["frequency", "onoise_spectrum"]})
+    figs = read_figures(log)
+    g_op = figs.get(f"v({lg.NODE_G})")
+    if g_op is None or abs(g_op - g0) > 1e-3:
+        raise PnError(f"pn_loop: the .op puts G at {g_op!r} V, not within 1 mV of {g0:.4f} V")
+    if not figs.get(f"v({lg.NODE_FAST})", env["vdd"]) < 0.5 * env["vdd"]:
+        raise PnError("pn_loop: FAST is not low at DC")
+    out["vn_g_loop"] = at(np.real(tabs["loop_noise.txt"]["frequency"]),
+                          np.real(tabs["loop_noise.txt"]["onoise_spectrum"]), DF)
+    out["vn_g_det"] = vn_pk * abs(out["h1_1mhz"])
+    out["vn_g"] = math.hypot(out["vn_g_loop"], out["vn_g_det"])
+    return out
+
+
+def figures(p, st, k_vco, ss):
+    """The printed figures from the settled point p, the steps st, KVCO k_vco (Hz/V) and the
+    small-signal results ss."""
+    tk = ss["tank"]
+    t1 = -ss["h1_1mhz"] * st["k_dc"]                # slow-phase T at 1 MHz (H2 = its DC value)
+    shape = 1.0 / abs(1.0 + t1)
+    terms = {
+        "pn_tank_dbc": tank_term(tk["q"], tk["rp"], ss["in_f0"] ** 2, p["a"], p["f"], DF),
+        "pn_vtune_dbc": fm_term(abs(k_vco), ss["vn_tune"], DF),
+        "pn_am_dbc": fm_term(abs(st["df_di"]), ss["in_tail"] * shape, DF),
+        "pn_loop_dbc": fm_term(abs(st["df_dg"]), ss["vn_g"] * shape, DF),
+    }
+    figs = {"pn_1mhz_dbc": estimate(terms)}
+    figs.update(terms)
+    figs.update({
+        "q_loaded": tk["q"], "rp_ohm": tk["rp"], "f0_ghz": p["f"] / 1e9,
+        "itail_op_ma": ss["itail_op"] * 1e3, "itail_tran_ma": p["itail"] * 1e3,
+        "swing_vpk": p["a"], "kvco_mhz_per_v": k_vco / 1e6,
+        "df_da_mhz_per_v": st["df_da"] / 1e6, "t_slow_1mhz": abs(t1),
+    })
+    return figs
+
+
+def main():
+    record = []
+    try:
+        env = bench_env()
+        v_lo, v_hi = vtune_ends(env["vdd"])
+        g_bias, r = balanced_gate(env, 4, 0.5 * (v_lo + v_hi)), 1.0
+        for n in range(1, MAX_SETTLES + 1):
+            pt = search(env, v_lo, v_hi, g_bias, r, f"s{n}", record)
+            band, vtune = pt["band"], round(pt["vtune"], 6)
+            p = lg.settle(env, f"pn_settle{n}", band, vtune)
+            record.append((f"settle{n}", band, vtune, p["f"], p["f"]))
+            if abs(p["f"] - F_TARGET) <= F_TOL:
+                break
+            g_bias = p["g"]
+            r = p["f"] / small_signal_resonance(env, f"pn_ratio{n}", band, vtune, g_bias)
+        else:
+            raise PnError(f"settled f0 {p['f'] / 1e9:.5f} GHz is more than "
+                          f"{F_TOL / 1e6:g} MHz from {F_TARGET / 1e9:g} GHz after "
+                          f"{MAX_SETTLES} settled runs")
+        g0 = p["g"]
+        jobs = {"g_lo": (band, vtune, g0 - lg.STEP_V), "g_hi": (band, vtune, g0 + lg.STEP_V),
+                "v_lo": (band, vtune - DV_TUNE, g0), "v_hi": (band, vtune + DV_TUNE, g0)}
+        with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+            futs = {k: pool.submit(lg.held_point, env, f"pn_held_{k}", *a)
+                    for k, a in jobs.items()}
+            ss = small_signal(env, band, vtune, p)
+            held = {k: f.result() for k, f in futs.items()}
+        st = lg.steps(held["g_lo"], held["g_hi"])
+        k_vco = kvco(held["v_lo"], held["v_hi"], DV_TUNE)
+        check_current(ss["itail_op"], p["itail"])
+        figs = figures(p, st, k_vco, ss)
+        figs["band_code"], figs["vtune_v"] = band, vtune
+    except (SimError, InvalidRun, TuneError, ValueError) as exc:
+        print(f"pn refused: {exc}", file=sys.stderr)
+        for tag, b, v, f, fs in record:
+            print(f"  {tag}: band {b} VTUNE {v:.4f} V: {f / 1e9:.6f} GHz", file=sys.stderr)
+        return 1
+    for tag, b, v, f, fs in record:
+        print(f"pn search {tag}: band {b} VTUNE {v:.4f} V: {f / 1e9:.6f} GHz "
+              f"(scaled {fs / 1e9:.6f})", file=sys.stderr)
+    print(f"pn steps: {st}", file=sys.stderr)
+    print("# pn: an ESTIMATE at 1 MHz offset (Leeson form from .ac and .noise at the settled "
+          "bias, tail gate held at the run's mean as a measurement fixture; no periodic noise "
+          "analysis)")
+    for name, value in figs.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,388 @@
+"""Known-answer tests of the pm bench's arithmetic (diatank.loopgain, diatank.pm); no ngspice.
+
+Each case is a signal or a loop whose answer is known in closed form: a tone of known
+amplitude and phase for the lock-in (tight enough to see a factor of 2, a sign or a swapped
+phase), a two-pole loop for the crossover and margin, and loops whose crossover is not
+bracketed or does not exist, which must fail."""
+
+import math
+
+import numpy as np
+import pytest
+
+from diatank import design, loopgain as lg, pm
+from diatank.sim import SimError
+from diatank.waves import InvalidRun
+
+from conftest import CASES
+
+WINDOW = {b: (1.6e9, 3.4e9) for b in range(8)}
+
+
+@pytest.fixture(autouse=True)
+def fixed_windows(monkeypatch):
+    monkeypatch.setattr(design, "BAND_WINDOW_HZ", WINDOW)
+    monkeypatch.setattr(design, "A_NOM", 0.9)
+
+
+# ------------------------------------------------------------ the lock-in
+
+def tone_record(t0=0.0, t1=260e-9, dt=10e-12, jitter=True):
+    """A record with a non-uniform time grid, as ngspice writes one."""
+    t = np.arange(t0, t1 + dt / 2, dt)
+    if jitter:
+        rng = np.random.default_rng(1)
+        t[1:-1] += rng.uniform(-0.3, 0.3, t.size - 2) * dt
+    return t
+
+
+def test_lock_in_recovers_amplitude_and_phase():
+    t = tone_record()
+    x = 0.52 + 3e-3 * np.cos(2 * np.pi * 5e6 * t + 0.7) + 1e-3 * np.cos(2 * np.pi * 15e6 * t - 2.0)
+    h = lg.lock_in(t, x, [5e6, 15e6], 60e-9, 260e-9)
+    assert abs(h[0]) == pytest.approx(3e-3, rel=1e-4)          # not 1.5e-3 or 6e-3
+    assert np.angle(h[0]) == pytest.approx(0.7, abs=1e-4)       # not -0.7
+    assert abs(h[1]) == pytest.approx(1e-3, rel=1e-4)
+    assert np.angle(h[1]) == pytest.approx(-2.0, abs=1e-4)
+
+
+def test_lock_in_sine_is_minus_90_degrees():
+    # a SPICE sin(0 A f) source is A sin(wt) = A cos(wt - 90 deg)
+    t = tone_record()
+    h = lg.lock_in(t, 2e-3 * np.sin(2 * np.pi * 35e6 * t), [35e6], 60e-9, 260e-9)
+    assert abs(h[0]) == pytest.approx(2e-3, rel=1e-4)
+    assert np.degrees(np.angle(h[0])) == pytest.approx(-90.0, abs=0.01)
+
+
+def test_lock_in_ignores_drift_and_carrier_ripple():
+    # VPK settling by 2 mV over the window and a 20 mV ripple at 2 f0 (4.88 GHz): with the
+    # drift fitted and the record averaged over a carrier period, the 5 MHz tone (one period)
+    # comes out within 0.1% and 0.1 deg (the average delays it by half a carrier period)
+    t = tone_record(dt=5e-12)
+    x = (0.5 + 1e4 * t + 20e-3 * np.cos(2 * np.pi * 4.88e9 * t)
+         + 2e-3 * np.cos(2 * np.pi * 5e6 * t + 1.0))
+    t_c = 1 / 2.44e9
+    h = lg.lock_in(t, x, [5e6], 60e-9, 260e-9, drift=1, smooth=t_c)
+    assert abs(h[0]) == pytest.approx(2e-3, rel=1e-3)
+    assert np.angle(h[0]) == pytest.approx(1.0 - np.pi * 5e6 * t_c, abs=2e-3)
+    # without the drift term the same record is off by far more: the fit matters
+    h0 = lg.lock_in(t, x, [5e6], 60e-9, 260e-9, drift=0, smooth=t_c)
+    assert abs(h0[0] - h[0]) > 0.1 * abs(h[0])
+    # and without the average the ripple, through the drift term, moves the phase by 0.8 deg
+    h1 = lg.lock_in(t, x, [5e6], 60e-9, 260e-9, drift=1)
+    assert abs(np.angle(h1[0]) - 1.0) > 0.01
+
+
+def test_boxcar_of_a_ramp_and_a_carrier():
+    t = tone_record(dt=5e-12)
+    avg = lg.boxcar(t, 0.3 + 2e6 * t + 0.1 * np.sin(2 * np.pi * 2.44e9 * t), 1 / 2.44e9)
+    tq = np.array([50e-9, 100e-9])
+    assert avg(tq) == pytest.approx(0.3 + 2e6 * (tq - 0.5 / 2.44e9), abs=2e-5)
+    with pytest.raises(ValueError):
+        avg(np.array([0.1e-9]))                                    # reaches before the record
+
+
+def test_lock_in_ratio_gives_transfer():
+    t = tone_record()
+    g = 0.6 + 2e-3 * np.sin(2 * np.pi * 15e6 * t)
+    hd = -1.1 * np.exp(-1j * np.radians(8.0))                   # VPK-VSET against G
+    d = -0.1 + abs(hd) * 2e-3 * np.sin(2 * np.pi * 15e6 * t + np.angle(hd))
+    r = lg.lock_in(t, d, [15e6], 60e-9, 260e-9) / lg.lock_in(t, g, [15e6], 60e-9, 260e-9)
+    assert r[0] == pytest.approx(hd, abs=1e-4)
+
+
+@pytest.mark.parametrize("freqs,t0,t1,why", [
+    ([4.9e6], 60e-9, 260e-9, "not whole"),                      # 0.98 periods
+    ([5e6, 5e6], 60e-9, 260e-9, "repeat"),
+    ([], 60e-9, 260e-9, "no tone"),
+    ([5e6], 60e-9, 300e-9, "outside"),                           # past the record's end
+    ([-5e6], 60e-9, 260e-9, "positive"),
+])
+def test_lock_in_refuses(freqs, t0, t1, why):
+    t = tone_record()
+    with pytest.raises(ValueError):
+        lg.lock_in(t, np.cos(2 * np.pi * 5e6 * t), freqs, t0, t1)
+
+
+def test_lock_in_refuses_garbled_record():
+    t = tone_record()
+    x = np.cos(2 * np.pi * 5e6 * t)
+    x[100] = np.nan
+    with pytest.raises(ValueError):
+        lg.lock_in(t, x, [5e6], 60e-9, 260e-9)
+    with pytest.raises(ValueError):
+        lg.lock_in(t[::-1], x, [5e6], 60e-9, 260e-9)             # time runs backwards
+    with pytest.raises(ValueError):
+        lg.lock_in(t, x[:-5], [5e6], 60e-9, 260e-9)              # lengths differ
+
+
+# ------------------------------------------------------------ crossover and margin
+
+def two_pole(f, k, p1, p2):
+    return k / ((1 + 1j * f / p1) * (1 + 1j * f / p2))
+
+
+def two_pole_answer(k, p1, p2):
+    """fc and PM of T = k / ((1+jf/p1)(1+jf/p2)) in closed form: |T| = 1 is a quadratic in f^2."""
+    b = p1 ** 2 + p2 ** 2
+    x = (-b + math.sqrt(b * b - 4 * (1 - k * k) * p1 ** 2 * p2 ** 2)) / 2     # fc^2
+    fc = math.sqrt(x)
+    return fc, 180.0 - math.degrees(math.atan(fc / p1) + math.atan(fc / p2))
+
+
+@pytest.mark.parametrize("k,p1,p2", [
+    (200.0, 10e3, 20e6),        # integrator-like, second pole 10x above: about 84 deg
+    (50.0, 100e3, 5e6),         # second pole near crossover: about 45 deg
+    (1000.0, 1e3, 3e6),
+])
+def test_margin_of_two_pole_loop(k, p1, p2):
+    f = np.logspace(2, 9, 1401)
+    fc, pm_deg = lg.margin(f, two_pole(f, k, p1, p2))
+    fc0, pm0 = two_pole_answer(k, p1, p2)
+    assert fc == pytest.approx(fc0, rel=2e-3)
+    assert pm_deg == pytest.approx(pm0, abs=0.1)
+
+
+def test_margin_of_integrator_is_90():
+    f = np.logspace(3, 8, 501)
+    fc, pm_deg = lg.margin(f, 1e6 / (1j * f))
+    assert fc == pytest.approx(1e6, rel=1e-3)
+    assert pm_deg == pytest.approx(90.0, abs=0.01)
+
+
+def test_margin_fails_without_crossover():
+    f = np.logspace(3, 6, 301)
+    with pytest.raises(lg.LoopError, match="does not cross"):
+        lg.margin(f, two_pole(f, 0.5, 1e4, 1e5))                 # |T| < 1 everywhere
+    with pytest.raises(lg.LoopError, match="does not cross"):
+        lg.margin(f, two_pole(f, 1e6, 1e9, 1e10))                # |T| > 1 everywhere
+
+
+def test_margin_refuses_positive_feedback():
+    f = np.logspace(3, 8, 501)
+    with pytest.raises(lg.LoopError, match="negative feedback"):
+        lg.margin(f, -two_pole(f, 200.0, 10e3, 20e6))
+
+
+def test_margin_needs_a_bracketing_pair():
+    f = np.logspace(3, 8, 501)
+    t_loop = two_pole(f, 200.0, 10e3, 20e6)                      # fc near 2 MHz
+    fc, _ = lg.margin(f, t_loop, points=[0.0, 1e6, 5e6])         # bracketed by 1 and 5 MHz
+    assert 1e6 < fc < 5e6
+    with pytest.raises(lg.LoopError, match="not bracketed"):
+        lg.margin(f, t_loop, points=[0.0, 0.3e6, 1e6])           # every point above |T| = 1
+    with pytest.raises(lg.LoopError, match="not bracketed"):
+        lg.margin(f, t_loop, points=[5e6, 15e6, 35e6])           # every point below it
+
+
+def test_margin_takes_the_worst_crossing():
+    # |T| dips through 1, comes back above and falls again: two downward crossings
+    f = np.logspace(3, 9, 3001)
+    t_loop = two_pole(f, 300.0, 3e3, 1e12) * (1 + 1j * f / 3e5) / (1 + 1j * f / 1e5) \
+        * (1 + 1j * f / 2e6) ** 2 / (1 + 1j * f / 5e7) ** 2
+    cs = lg.crossovers(f, t_loop)
+    assert len(cs) >= 2
+    assert lg.margin(f, t_loop) == min(cs, key=lambda c: c[1])
+
+
+@pytest.mark.parametrize("order", [("fast", "slow"), ("slow", "fast")])
+def test_worst_phase_either_order(order):
+    values = {"fast": 61.5, "slow": 57.25}
+    assert lg.worst_phase({k: values[k] for k in order}) == ("slow", 57.25)
+    values = {"fast": 48.0, "slow": 70.0}
+    assert lg.worst_phase({k: values[k] for k in order}) == ("fast", 48.0)
+
+
+def test_worst_phase_refuses_garbage():
+    with pytest.raises(ValueError):
+        lg.worst_phase({})
+    with pytest.raises(ValueError):
+        lg.worst_phase({"fast": float("nan"), "slow": 60.0})
+    with pytest.raises(ValueError):
+        lg.worst_phase({"fast": "60", "slow": 60.0})
+
+
+# ------------------------------------------------------------ the RF path H2
+
+def test_h2_model_through_its_points():
+    f = np.array([5e6, 15e6, 35e6])
+    true = -1.1 / (1 + 1j * f / 80e6)
+    h2 = lg.h2_model(-1.1, f, true)
+    assert h2(np.array([0.0]))[0] == pytest.approx(-1.1)
+    assert np.allclose(h2(f), true, rtol=1e-12)
+    mid = h2(np.array([2.5e6]))[0]                                 # half way to 5 MHz in f
+    assert np.angle(mid / -1.1) == pytest.approx(0.5 * np.angle(true[0] / -1.1), rel=1e-9)
+    with pytest.raises(lg.LoopError):
+        h2(np.array([40e6]))                                       # no extrapolation
+
+
+def test_h2_model_refuses_garbage():
+    with pytest.raises(lg.LoopError):
+        lg.h2_model(0.0, [5e6], [1.0])
+    with pytest.raises(ValueError):
+        lg.h2_model(-1.0, [15e6, 5e6], [1.0, 1.0])
+    with pytest.raises(ValueError):
+        lg.h2_model(-1.0, [5e6, 15e6], [1.0, np.nan])
+    with pytest.raises(ValueError):
+        lg.h2_model(-1.0, [5e6, 15e6], [1.0])
+
+
+def test_phase_margin_of_a_broken_loop_product():
+    # H1 a dominant pole (the ota into CF), H2 a DC gain with a pole at 80 MHz: the product's
+    # margin from H1 by ".ac" and H2 sampled only at the bench's tones and DC comes within
+    # 0.3 deg of the closed form
+    f = np.logspace(2, np.log10(35e6), 1201)
+    a0, p1, k, p2 = 16.0, 70e3, -1.1, 80e6
+    h1 = a0 / (1 + 1j * f / p1)
+    tone_f = np.array([t for t, _ in pm.TONES])
+    tone_h = k / (1 + 1j * tone_f / p2)
+    fc, pm_deg, t_dc = pm.phase_margin(f, h1, k, tone_f, tone_h)
+    fc0, pm0 = two_pole_answer(-a0 * k, p1, p2)
+    assert fc == pytest.approx(fc0, rel=5e-3)
+    assert pm_deg == pytest.approx(pm0, abs=0.3)
+    assert abs(t_dc) == pytest.approx(a0 * abs(k), rel=1e-3)
+
+
+def test_phase_margin_fails_when_crossover_lies_above_the_tones():
+    f = np.logspace(2, np.log10(35e6), 601)
+    h1 = 1e4 / (1 + 1j * f / 70e3)                                 # fc near 700 MHz
+    tone_f = np.array([t for t, _ in pm.TONES])
+    with pytest.raises(lg.LoopError):
+        pm.phase_margin(f, h1, -1.0, tone_f, -np.ones(3))
+
+
+# ------------------------------------------------------------ the tone run
+
+def synthetic_tone_run(h2=-1.1 * np.exp(-1j * np.radians(5.0)), a=0.9, f0=2.44e9):
+    """A tone run's vectors: a 2.44 GHz carrier of peak a differential, the held gate with
+    the bench's tones, and VPK - VSET answering each tone with h2."""
+    t = np.arange(0.0, pm.TONE_T0 + pm.TONE_WINDOW + 1e-13, 10e-12)
+    g = 0.6 + sum(amp * np.sin(2 * np.pi * f * t) for f, amp in pm.TONES)
+    d = sum(abs(h2) * amp * np.sin(2 * np.pi * f * t + np.angle(h2)) for f, amp in pm.TONES)
+    v = {"v(tp)": 0.5 + a / 2 * np.sin(2 * np.pi * f0 * t),
+         "v(tn)": 0.5 - a / 2 * np.sin(2 * np.pi * f0 * t),
+         f"v({lg.NODE_G})": g, f"v({lg.NODE_VSET})": np.full_like(t, 0.627),
+         f"v({lg.NODE_VPK})": 0.5 + d}
+    return t, v
+
+
+def test_tone_h2_recovers_the_path():
+    h2 = -1.1 * np.exp(-1j * np.radians(5.0))
+    t, v = synthetic_tone_run(h2)
+    f, h = pm.tone_h2(t, v)
+    assert list(f) == [fr for fr, _ in pm.TONES]
+    assert np.allclose(h, h2, atol=2e-4)
+
+
+def test_tone_h2_refuses_a_dead_or_short_run():
+    t, v = synthetic_tone_run(a=0.3)                               # 67% below A_nom
+    with pytest.raises(InvalidRun):
+        pm.tone_h2(t, v)
+    t, v = synthetic_tone_run()
+    del v[f"v({lg.NODE_VPK})"]
+    with pytest.raises(InvalidRun):
+        pm.tone_h2(t, v)
+    t, v = synthetic_tone_run()
+    keep = t >= 100e-9                                             # 160 ns: under one 5 MHz period
+    with pytest.raises(InvalidRun):
+        pm.tone_h2(t[keep], {k: x[keep] for k, x in v.items()})
+
+
+def test_tone_table_missing_column_fails():
+    vectors = ["v(tp)", "v(tn)", f"v({lg.NODE_G})", f"v({lg.NODE_VPK})", f"v({lg.NODE_VSET})"]
+    with pytest.raises(SimError):
+        lg.read_tran(CASES / "pm_tones_no_vpk.txt", vectors)
+
+
+def test_tone_table_garbled_fails():
+    with pytest.raises(SimError):
+        lg.read_tran(CASES / "pm_tones_garbled.txt", ["v(tp)", "v(tn)"])
+
+
+# ------------------------------------------------------------ steps and the settled point
+
+def test_steps_slopes():
+    lo = {"g": 0.5975, "f": 2.4400e9, "a": 0.905, "itail": 2.10e-3, "vpk": 0.530, "vset": 0.627}
+    hi = {"g": 0.6025, "f": 2.4405e9, "a": 0.895, "itail": 2.05e-3, "vpk": 0.5245, "vset": 0.627}
+    s = lg.steps(lo, hi)
+    assert s["k_dc"] == pytest.approx(-0.0055 / 0.005)
+    assert s["df_dg"] == pytest.approx(0.5e6 / 0.005)
+    assert s["da_dg"] == pytest.approx(-0.010 / 0.005)
+    assert s["df_da"] == pytest.approx(0.5e6 / -0.010)
+    assert s["df_di"] == pytest.approx(0.5e6 / -0.05e-3)
+    # the same points in the other order give the same slopes
+    assert lg.steps(hi, lo) == pytest.approx(s)
+    with pytest.raises(lg.LoopError):
+        lg.steps(lo, dict(lo))
+
+
+def settled_record(a=0.9, f0=2.44e9, itail=2.0e-3, t_len=150e-9):
+    t = np.arange(0.0, t_len, 10e-12)
+    w = 2 * np.pi * f0 * t
+    v = {"v(tp)": 0.45 + a / 2 * np.sin(w), "v(tn)": 0.45 - a / 2 * np.sin(w),
+         f"v({lg.NODE_G})": 0.6 + 1e-3 * np.sin(2 * w),
+         f"v({lg.NODE_VPK})": 0.52 + 5e-3 * np.cos(2 * w),
+         f"v({lg.NODE_VSET})": np.full_like(t, 0.627),
+         lg.TAIL_BRANCH: -itail * (1 + 0.3 * np.cos(2 * w))}
+    return t, v
+
+
+def test_point_figures_means_over_whole_periods():
+    t, v = settled_record()
+    p = lg.point_figures(t, v, 4, 1.2)
+    assert p["f"] == pytest.approx(2.44e9, rel=1e-5)
+    assert p["a"] == pytest.approx(0.9, rel=2e-3)
+    assert p["g"] == pytest.approx(0.6, abs=2e-5)                  # ripple averages out
+    assert p["vpk"] == pytest.approx(0.52, abs=1e-4)
+    assert p["itail"] == pytest.approx(2.0e-3, rel=1e-3)           # sign: into the coil
+
+
+def test_point_figures_refuses():
+    t, v = settled_record(a=0.4)
+    with pytest.raises(InvalidRun):
+        lg.point_figures(t, v, 4, 1.2)                             # swing 56% low
+    t, v = settled_record(itail=-2e-3)
+    with pytest.raises(InvalidRun):
+        lg.point_figures(t, v, 4, 1.2)                             # current out of the coil
+    t, v = settled_record()
+    del v[lg.TAIL_BRANCH]
+    with pytest.raises(InvalidRun):
+        lg.point_figures(t, v, 4, 1.2)
+
+
+def test_solve_level():
+    x = np.linspace(0.0, 1.2, 601)
+    y = 0.2 + 0.8 * x ** 2                                         # monotonic
+    assert lg.solve_level(x, y, 0.6) == pytest.approx(math.sqrt(0.5), abs=2e-4)
+    with pytest.raises(lg.LoopError, match="never"):
+        lg.solve_level(x, y, 2.0)
+    with pytest.raises(lg.LoopError, match="2 times"):
+        lg.solve_level(x, (x - 0.6) ** 2, 0.01)
+    with pytest.raises(ValueError):
+        lg.solve_level(x[::-1], y, 0.6)
+    with pytest.raises(ValueError):
+        lg.solve_level(x, np.where(x > 0.5, np.nan, y), 0.6)
+
+
+def test_fixture_lines_and_includes(tmp_path):
+    lines = lg.fixture_lines(3, 0.7).splitlines()
+    assert lines[0].startswith("Vsup vdd 0")
+    assert lines[1].startswith("Xf vdd 0 tp tn ct sp sn outp outn vco_fixture")
+    with pytest.raises(ValueError):
+        lg.fixture_lines(8, 0.7)
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n")
+    assert [p.name for p in lg.includes({"header": header})] == ["diatank.spice",
+                                                                 "fixture.spice"]
+    header.write_text('.include "%s"\n' % (lg.ROOT / "netlist" / "diatank.spice"))
+    assert [p.name for p in lg.includes({"header": header})] == ["fixture.spice"]
+
+
+def test_hold_gate_lines():
+    assert lg.hold_gate(0.6) == f"Vfix_g {lg.NODE_G} 0 0.6"
+    lines = lg.hold_gate(0.6, pm.TONES).splitlines()
+    assert len(lines) == 3
+    assert lines[0].startswith("Vfix_g1 fixg1 0 sin(0.6 0.002 5000000)")
+    assert lines[-1].startswith(f"Vfix_g3 {lg.NODE_G} fixg2 sin(0 0.002 35000000)")
+    with pytest.raises(ValueError):
+        lg.hold_gate(0.6, [(5e6, -1e-3)])

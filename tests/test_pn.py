@@ -1,0 +1,206 @@
+"""Known-answer tests of the pn bench's arithmetic (diatank.pn); no ngspice.
+
+The tank's Q and Rp come from a parallel RLC with a cross-coupled core's admittance added, as
+the bench's .ac sees it; the terms from hand values of the Leeson arithmetic; the .op current
+check and the figures' assembly from unequal values in both directions. Missing or garbled
+inputs must fail."""
+
+import math
+
+import numpy as np
+import pytest
+
+from diatank import pn
+from diatank.leeson import fm_term, tank_term
+from diatank.sim import SimError, read_figures, read_table
+
+from conftest import CASES
+
+
+# ------------------------------------------------------------ tank without the core's -gm
+
+def rlc(f, r, l, c):
+    w = 2 * np.pi * f
+    return 1 / r + 1j * w * c + 1 / (1j * w * l)
+
+
+def core(f, gm, gds, c):
+    """A core's differential admittance: -gm/2 + gds/2 conductance and a capacitance."""
+    return -gm / 2 + gds / 2 + 1j * 2 * np.pi * f * c
+
+
+L_DIFF, C_TANK, R_TANK = 2.0e-9, 2.0e-12, 700.0
+GM, GDS, C_CORE, C_SPLIT = 24e-3, 1.6e-3, 0.12e-12, 0.08e-12
+
+
+def grid(f0, n=401):
+    return np.linspace(0.8 * f0, 1.2 * f0, n)
+
+
+def test_tank_q_and_rp_without_the_cores_negative_conductance():
+    c_eff = C_TANK + C_CORE                             # the core's capacitance stays in
+    g_eff = 1 / R_TANK + GDS / 2                        # so does its gds; -gm/2 goes
+    f0 = 1 / (2 * np.pi * math.sqrt(L_DIFF * c_eff))
+    f = grid(f0)
+    y_total = rlc(f, R_TANK, L_DIFF, C_TANK) + core(f, GM, GDS, C_CORE)
+    y_full = core(f, GM, GDS, C_CORE)
+    y_split = core(f, 0.0, GDS, C_SPLIT)                # gates AC-grounded: no gm, less C
+    t = pn.tank(f, y_total, y_full, y_split)
+    assert t["f_r"] == pytest.approx(f0, rel=1e-5)
+    assert t["rp"] == pytest.approx(1 / g_eff, rel=1e-6)
+    assert t["c"] == pytest.approx(c_eff, rel=1e-3)
+    assert t["q"] == pytest.approx(2 * np.pi * f0 * c_eff / g_eff, rel=1e-3)    # about 14.8
+
+
+def test_tank_with_the_core_left_in_is_refused():
+    f = grid(2.4e9)
+    y_total = rlc(f, R_TANK, L_DIFF, C_TANK) + core(f, GM, GDS, C_CORE)
+    zero = np.zeros_like(f, dtype=complex)
+    with pytest.raises(pn.PnError, match="negative conductance"):
+        pn.tank(f, y_total, zero, zero)                 # nothing removed: G < 0
+
+
+def test_tank_refuses_garbled_input():
+    f = grid(2.4e9)
+    y = rlc(f, R_TANK, L_DIFF, C_TANK)
+    zero = np.zeros_like(y)
+    bad = y.copy()
+    bad[10] = np.nan
+    with pytest.raises(ValueError):
+        pn.tank(f, bad, zero, zero)
+    with pytest.raises(ValueError):
+        pn.tank(f, y, zero[:-1], zero)
+    with pytest.raises(ValueError):
+        pn.tank(f[::-1], y, zero, zero)
+
+
+def test_resonance_needs_exactly_one():
+    f = np.linspace(1.5e9, 3.6e9, 211)
+    f0 = 1 / (2 * np.pi * math.sqrt(L_DIFF * C_TANK))
+    assert pn.resonance(f, rlc(f, R_TANK, L_DIFF, C_TANK)) == pytest.approx(f0, rel=2e-4)
+    with pytest.raises(pn.PnError, match="0 parallel"):
+        pn.resonance(f, rlc(f, R_TANK, L_DIFF * 100, C_TANK))     # below the sweep
+    # a series LC branch resonant at 3.0 GHz inside the sweep: two parallel resonances
+    w = 2 * np.pi * f
+    l2, c2 = 10e-9, 1 / ((2 * np.pi * 3.0e9) ** 2 * 10e-9)
+    two = rlc(f, R_TANK, L_DIFF, C_TANK) + 1 / (1j * w * l2 + 1 / (1j * w * c2) + 5.0)
+    with pytest.raises(pn.PnError, match="2 parallel"):
+        pn.resonance(f, two)
+
+
+def test_resonance_scales_with_the_inductance():
+    # a factor of 4 in L halves f: not a factor of 2 in f
+    f = np.linspace(0.5e9, 3.6e9, 621)
+    a = pn.resonance(f, rlc(f, R_TANK, L_DIFF, C_TANK))
+    b = pn.resonance(f, rlc(f, R_TANK, 4 * L_DIFF, C_TANK))
+    assert a / b == pytest.approx(2.0, rel=1e-3)
+
+
+# ------------------------------------------------------------ the terms and the estimate
+
+def raw(**over):
+    ss = {"tank": {"q": 16.0, "rp": 500.0, "f_r": 2.44e9, "c": 2.1e-12},
+          "in_f0": 10e-12, "in_tail": 50e-12, "vn_tune": 1.3e-9,
+          "h1_1mhz": complex(0.0, -0.2), "vn_g": 40e-9, "itail_op": 2.0e-3}
+    ss.update(over)
+    return ss
+
+
+P = {"a": 0.9, "f": 2.44e9, "itail": 2.02e-3}
+STEPS = {"k_dc": -1.0, "df_dg": 3e8, "df_di": 4e10, "df_da": -1e8}
+
+
+def test_figures_hand_values():
+    figs = pn.figures(P, STEPS, 1.6e8, raw())
+    # tank: |Z| = 500 * 2.44e9 / (2 * 16 * 1e6) = 38.125 kohm; L = 1e-22 * |Z|^2 / 0.81
+    assert figs["pn_tank_dbc"] == pytest.approx(10 * math.log10(1e-22 * 38125.0 ** 2 / 0.81))
+    # VTUNE: (1.6e8 * 1.3e-9)^2 / (2 * 1e12)
+    assert figs["pn_vtune_dbc"] == pytest.approx(10 * math.log10((0.208) ** 2 / 2e12))
+    # T = -H1 K = -(-0.2j)(-1) = -0.2j: |1 + T| = sqrt(1.04)
+    shape = 1 / math.sqrt(1.04)
+    assert figs["t_slow_1mhz"] == pytest.approx(0.2)
+    assert figs["pn_am_dbc"] == pytest.approx(fm_term(4e10, 50e-12 * shape, 1e6))
+    assert figs["pn_loop_dbc"] == pytest.approx(fm_term(3e8, 40e-9 * shape, 1e6))
+    terms = [figs[k] for k in ("pn_tank_dbc", "pn_vtune_dbc", "pn_am_dbc", "pn_loop_dbc")]
+    assert figs["pn_1mhz_dbc"] == pytest.approx(10 * math.log10(sum(10 ** (x / 10) for x in terms)))
+    assert figs["pn_1mhz_dbc"] > max(terms)                       # a power sum, not a max
+    assert figs["q_loaded"] == 16.0 and figs["rp_ohm"] == 500.0
+    assert figs["itail_op_ma"] == pytest.approx(2.0) and figs["itail_tran_ma"] == pytest.approx(2.02)
+    assert figs["f0_ghz"] == pytest.approx(2.44)
+
+
+def test_loop_shaping_uses_the_loop_gain():
+    # a loop gain of 9 at 1 MHz in phase (|1 + T| = 10) takes 20 dB off both amplitude terms
+    open_ = pn.figures(P, STEPS, 1.6e8, raw(h1_1mhz=complex(0.0, 0.0) + 1e-30))
+    closed = pn.figures(P, STEPS, 1.6e8, raw(h1_1mhz=complex(9.0, 0.0)))
+    assert open_["pn_loop_dbc"] - closed["pn_loop_dbc"] == pytest.approx(20.0, abs=1e-6)
+    assert open_["pn_am_dbc"] - closed["pn_am_dbc"] == pytest.approx(20.0, abs=1e-6)
+    assert open_["pn_tank_dbc"] == closed["pn_tank_dbc"]
+
+
+def test_control_path_resistance_times_five_moves_the_term_7_db():
+    # DR-5's test on the arithmetic: 5x the noise resistance is sqrt(5)x the noise voltage
+    a = pn.figures(P, STEPS, 3e8, raw(vn_tune=math.sqrt(4 * 1.380649e-23 * 398 * 1e3)))
+    b = pn.figures(P, STEPS, 3e8, raw(vn_tune=math.sqrt(4 * 1.380649e-23 * 398 * 5e3)))
+    assert b["pn_vtune_dbc"] - a["pn_vtune_dbc"] == pytest.approx(10 * math.log10(5), abs=1e-9)
+
+
+def test_estimate_needs_every_term():
+    terms = {"pn_tank_dbc": -125.0, "pn_vtune_dbc": -135.0, "pn_am_dbc": -128.0}
+    with pytest.raises(pn.PnError, match="pn_loop_dbc"):
+        pn.estimate(terms)
+    terms["pn_loop_dbc"] = float("nan")
+    with pytest.raises(ValueError):
+        pn.estimate(terms)
+
+
+@pytest.mark.parametrize("i_op,i_tran,ok", [
+    (2.00e-3, 2.09e-3, True),           # 4.3% low: passes
+    (2.20e-3, 2.09e-3, False),          # 5.3% high: fails
+    (1.98e-3, 2.09e-3, False),          # 5.3% low: fails
+    (2.09e-3, 2.00e-3, True),           # 4.5% high
+])
+def test_op_current_against_transient(i_op, i_tran, ok):
+    if ok:
+        pn.check_current(i_op, i_tran)
+    else:
+        with pytest.raises(pn.PnError, match="5%"):
+            pn.check_current(i_op, i_tran)
+
+
+def test_op_current_refuses_garbage():
+    with pytest.raises(ValueError):
+        pn.check_current(float("nan"), 2e-3)
+    with pytest.raises(ValueError):
+        pn.check_current(2e-3, 0.0)
+
+
+def test_at_interpolates_inside_only():
+    f = np.array([1e5, 1e6, 1e7])
+    assert pn.at(f, [1.0, 2.0, 3.0], 5.5e6) == pytest.approx(2.5)
+    with pytest.raises(pn.PnError):
+        pn.at(f, [1.0, 2.0, 3.0], 2e7)
+
+
+def test_kvco_from_held_runs():
+    assert pn.kvco({"f": 2.432e9}, {"f": 2.448e9}, 0.05) == pytest.approx(1.6e8)
+    with pytest.raises(pn.PnError):
+        pn.kvco({"f": 2.44e9}, {"f": 2.44e9}, 0.05)            # f does not move with VTUNE
+
+
+# ------------------------------------------------------------ missing and garbled files
+
+def test_garbled_ac_table_fails():
+    with pytest.raises(SimError):
+        read_table(CASES / "pn_tank_ac_garbled.txt", ["frequency", "ytot", "yfull", "ysplit"])
+
+
+def test_op_log_without_current_fails():
+    figs = read_figures(CASES / "pn_op_no_current.log")
+    with pytest.raises(pn.PnError, match="itail"):
+        pn.op_figures(figs)
+
+
+def test_op_log_with_failed_value_fails():
+    with pytest.raises(SimError):
+        read_figures(CASES / "pn_op_failed.log")
