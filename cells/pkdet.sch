@@ -47,10 +47,10 @@ C {lab_pin.sym} 620 -30 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 580 0 0 0 {name=l20 lab=PD}
 C {lab_pin.sym} 620 30 0 1 {name=l21 lab=VSET}
 C {lab_pin.sym} 620 0 0 1 {name=l22 lab=VDD}
-C {sg13g2_pr/rppd.sym} 620 150 0 0 {name=RS w=0.5e-6 l=21e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 620 150 0 0 {name=RS w=0.5e-6 l=19.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 120 0 1 {name=l23 lab=VSET}
 C {lab_pin.sym} 620 180 0 1 {name=l24 lab=RS}
-T {MP2, RS: Iset x Rset = 20 uA x 10.8 kohm = 0.22 V above the replica: VPK rises about 0.22 V from its no-swing level at A = 0.9 V (run bench, tt), so the loop settles at A_nom} 640 200 0 0 0.2 0.2 {}
+T {MP2, RS: Iset x Rset = 20 uA x 9.9 kohm = 0.20 V above the replica: VPK rises 0.22 V from its no-swing level at A = 0.97 V and about 0.31 V per volt of A near it (run bench, tt), so the loop settles near A_nom = 0.9 V} 640 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 -150 0 0 {name=CP model=cap_cmim w=5.0e-6 l=5.0e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 900 -180 0 1 {name=l25 lab=TP}
 C {lab_pin.sym} 900 -120 0 1 {name=l26 lab=GP}

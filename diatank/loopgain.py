@@ -264,6 +264,41 @@ def held(env, name, band, vtune, g_volts, tones=(), t_stop=HELD_STOP, t_keep=Non
     return run_tran(env, name, body, t_stop, keep, HELD_NODES, (TAIL_BRANCH,))
 
 
+def oscillating(t, vd, t0, t1, band, what):
+    """The frequency (Hz) of vd over [t0, t1]; InvalidRun unless it oscillates there with its
+    envelope within 30% of A_nom and its frequency inside the band's window (the guard's
+    tests that a record shorter than the guard's 100 ns can take)."""
+    t, vd = _record(t, vd)
+    sel = (t >= t0) & (t <= t1)
+    try:
+        _, ap = envelope(t[sel], vd[sel])
+        f = frequency(t, vd, t0, t1)
+    except ValueError as exc:
+        raise InvalidRun(f"{what}: no oscillation: {exc}") from None
+    a = float(np.mean(ap))
+    if abs(a / design.A_NOM - 1.0) > A_TOL:
+        raise InvalidRun(f"{what}: envelope {a:.4g} V is outside 30% of A_nom = "
+                         f"{design.A_NOM:g} V")
+    f_lo, f_hi = design.BAND_WINDOW_HZ[band]
+    if not f_lo <= f <= f_hi:
+        raise InvalidRun(f"{what}: frequency {f / 1e9:.5g} GHz is outside band {band}'s "
+                         "window")
+    return f
+
+
+SEARCH_STOP = 70e-9     # s: a held-gate search run; the swing settles in 20 to 30 ns
+SEARCH_KEEP = 40e-9     # s: frequency and envelope over the last 40 ns (about 100 cycles)
+
+
+def held_frequency(env, name, band, vtune, g_volts):
+    """The large-signal frequency (Hz) of a short held-gate run (a search step): 70 ns from
+    its operating point, frequency over the last 40 ns, checked by oscillating()."""
+    body = "\n".join([fixture_lines(band, vtune), en_high(), hold_gate(g_volts)])
+    t, v = run_tran(env, name, body, SEARCH_STOP, SEARCH_KEEP + 1e-9, ("tp", "tn"))
+    return oscillating(t, v["v(tp)"] - v["v(tn)"], t[-1] - SEARCH_KEEP, t[-1], band,
+                       f"{name} (band {band}, VTUNE {vtune:.4f} V)")
+
+
 def held_point(env, name, band, vtune, g_volts):
     """Settled figures (point_figures, guarded) of a held-gate run without tones."""
     t, v = held(env, name, band, vtune, g_volts)

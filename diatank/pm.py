@@ -42,6 +42,7 @@ pm_fast_deg (broken loop), pm_fast_inj_deg, and the phase differences at each to
 
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
@@ -49,7 +50,7 @@ from diatank import design
 from diatank import loopgain as lg
 from diatank.sim import SimError
 from diatank.tuning import TuneError, bench_env
-from diatank.waves import A_TOL, InvalidRun, envelope, frequency
+from diatank.waves import InvalidRun
 
 BAND = 4                # the run bench's band code; VTUNE = VDD / 2
 TONES = ((5e6, 2e-3), (15e6, 2e-3), (35e6, 2e-3))   # (Hz, V peak) on the held gate
@@ -67,19 +68,7 @@ def tone_h2(t, v, band=BAND):
     t0 = t1 - TONE_WINDOW
     if t0 < t[0]:
         raise InvalidRun(f"tone run: the record is shorter than {TONE_WINDOW * 1e9:g} ns")
-    vd = v["v(tp)"] - v["v(tn)"]
-    sel = t >= t0
-    try:
-        _, ap = envelope(t[sel], vd[sel])
-        f = frequency(t, vd, t0, t1)
-    except ValueError as exc:
-        raise InvalidRun(f"tone run: no oscillation: {exc}") from None
-    a = float(np.mean(ap))
-    if abs(a / design.A_NOM - 1.0) > A_TOL:
-        raise InvalidRun(f"tone run: envelope {a:.4g} V is outside 30% of A_nom")
-    f_lo, f_hi = design.BAND_WINDOW_HZ[band]
-    if not f_lo <= f <= f_hi:
-        raise InvalidRun(f"tone run: frequency {f / 1e9:.5g} GHz outside the band's window")
+    f = lg.oscillating(t, v["v(tp)"] - v["v(tn)"], t0, t1, band, "tone run")
     freqs = [f for f, _ in TONES]
     g = lg.lock_in(t, v[f"v({lg.NODE_G})"], freqs, t0, t1, smooth=1 / f)
     d = lg.lock_in(t, v[f"v({lg.NODE_VPK})"] - v[f"v({lg.NODE_VSET})"], freqs, t0, t1,
@@ -104,15 +93,19 @@ def phase_margin(f, h1, k_dc, tone_f, tone_h):
 def measure(env):
     """Every simulation of the bench and its figures."""
     vt = round(env["vdd"] / 2, 6)
-    p = lg.settle(env, "pm_settle", BAND, vt)
+    return measure_at(env, lg.settle(env, "pm_settle", BAND, vt), vt)
+
+
+def measure_at(env, p, vt, tag="pm"):
+    """The broken-loop measurement around a settled point p (its gate mean p['g'])."""
     g0 = p["g"]
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        lo = pool.submit(lg.held_point, env, "pm_step_lo", BAND, vt, g0 - lg.STEP_V)
-        hi = pool.submit(lg.held_point, env, "pm_step_hi", BAND, vt, g0 + lg.STEP_V)
-        tone = pool.submit(lg.held, env, "pm_tones", BAND, vt, g0, TONES,
+        lo = pool.submit(lg.held_point, env, f"{tag}_step_lo", BAND, vt, g0 - lg.STEP_V)
+        hi = pool.submit(lg.held_point, env, f"{tag}_step_hi", BAND, vt, g0 + lg.STEP_V)
+        tone = pool.submit(lg.held, env, f"{tag}_tones", BAND, vt, g0, TONES,
                            TONE_T0 + TONE_WINDOW, TONE_WINDOW + 10e-9)
-        vpk, vset = lg.vpk_for_gate(env, "pm_dc", BAND, vt, g0)
-        h1 = {ph: lg.h1(env, f"pm_h1_{ph}", BAND, vt, vpk, vset, ph == "fast", g0)
+        vpk, vset = lg.vpk_for_gate(env, f"{tag}_dc", BAND, vt, g0)
+        h1 = {ph: lg.h1(env, f"{tag}_h1_{ph}", BAND, vt, vpk, vset, ph == "fast", g0)
               for ph in ("fast", "slow")}
         st = lg.steps(lo.result(), hi.result())
         t, v = tone.result()
@@ -150,8 +143,164 @@ def main(argv):
     return 0
 
 
+# ------------------------------------------------------------------ DR-3's check
+
+INJ_AMP = 2e-3          # V: the tone in series with the ota's VPK input
+INJ_FACTORS = (0.6, 1.0, 1.6)   # tones at these multiples of the broken loop's fast crossover
+CHECK_TOL_DEG = 2.0     # DR-3: the two methods agree within 2 degrees
+NODE_VPK_INJ = "xf.xdut.vpk_inj"
+
+
+def _blocks(text):
+    """{subckt name: [lines]} of a SPICE file's .subckt blocks, continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    out, name = {}, None
+    for line in lines:
+        tok = line.split()
+        if tok and tok[0].lower() == ".subckt":
+            name = tok[1]
+            out[name] = [line]
+        elif name is not None:
+            out[name].append(line)
+            if tok and tok[0].lower() == ".ends":
+                name = None
+    return out
+
+
+def injection_netlists(cells_text, top_text, fixture_text):
+    """diatank_inj and vco_fixture_inj: the top cell with the ota's VPK input on its own net
+    VPK_INJ (so that a source can sit in series with it), and the fixture around it. Derived
+    from the project's own files at run time; raises ValueError when their shape differs."""
+    cells, top, fix = _blocks(cells_text), _blocks(top_text), _blocks(fixture_text)
+    for what, blocks, name in (("cells", cells, "ota"), ("top", top, "diatank"),
+                               ("fixture", fix, "vco_fixture")):
+        if name not in blocks:
+            raise ValueError(f"no .subckt {name} in the {what}")
+    ports = cells["ota"][0].split()[2:]
+    ports = [p for p in ports if "=" not in p]
+    if "VPK" not in ports:
+        raise ValueError("the ota has no VPK port")
+    k = ports.index("VPK")
+    out_top, hits = [], 0
+    for line in top["diatank"]:
+        tok = line.split()
+        if tok and tok[0][:1].upper() == "X" and tok[-1] == "ota":
+            tok[1 + k] = "VPK_INJ"
+            line = " ".join(tok)
+            hits += 1
+        elif tok and tok[0].lower() == ".subckt":
+            tok[1] = "diatank_inj"
+            line = " ".join(tok)
+        elif tok and tok[0].lower() == ".ends":
+            line = ".ends diatank_inj"
+        out_top.append(line)
+    out_fix, dut = [], 0
+    for line in fix["vco_fixture"]:
+        tok = line.split()
+        if tok and tok[0][:1].upper() == "X" and tok[-1] == "diatank":
+            tok[-1] = "diatank_inj"
+            line = " ".join(tok)
+            dut += 1
+        elif tok and tok[0].lower() == ".subckt":
+            tok[1] = "vco_fixture_inj"
+            line = " ".join(tok)
+        elif tok and tok[0].lower() == ".ends":
+            line = ".ends vco_fixture_inj"
+        out_fix.append(line)
+    if hits != 1 or dut != 1:
+        raise ValueError(f"{hits} ota instances in the top and {dut} diatank instances in the "
+                         "fixture, need one each")
+    return "\n".join(out_top + out_fix)
+
+
+def injection_t(t, v, f_tone, band=BAND):
+    """T at f_tone from a closed-loop injection run: the ota's differential input is
+    e = VPK_INJ - VSET and the loop returns VPK - VSET to it, so T = -(VPK - VSET)/(VPK_INJ -
+    VSET), by the lock-in over the last whole tone period. Also returns the gate's mean."""
+    lg.need(v, ("v(tp)", "v(tn)", f"v({lg.NODE_VPK})", f"v({NODE_VPK_INJ})",
+                f"v({lg.NODE_VSET})", f"v({lg.NODE_G})"))
+    t1 = t[-1]
+    t0 = t1 - 1.0 / f_tone
+    if t0 - 1e-9 < t[0]:
+        raise InvalidRun("injection run: the record is shorter than a tone period")
+    f = lg.oscillating(t, v["v(tp)"] - v["v(tn)"], t0, t1, band, "injection run")
+    s = v[f"v({lg.NODE_VSET})"]
+    e = lg.lock_in(t, v[f"v({NODE_VPK_INJ})"] - s, [f_tone], t0, t1, smooth=1 / f)[0]
+    r = lg.lock_in(t, v[f"v({lg.NODE_VPK})"] - s, [f_tone], t0, t1, smooth=1 / f)[0]
+    return -r / e, lg.mean_over(t, v[f"v({lg.NODE_G})"], t0, t1)
+
+
+def product_at(raw, phase, freqs):
+    """The broken-loop T = -H1 H2 at freqs from measure_at()'s raw results."""
+    f, h1 = raw["h1"][phase]
+    lf = np.log(np.asarray(f))
+    q = np.log(np.asarray(freqs, dtype=float))
+    mag = np.exp(np.interp(q, lf, np.log(np.abs(h1))))
+    ph = np.interp(q, lf, np.unwrap(np.angle(h1)))
+    h2 = lg.h2_model(raw["st"]["k_dc"], raw["tone_f"], raw["tone_h"])
+    return -mag * np.exp(1j * ph) * h2(np.asarray(freqs, dtype=float))
+
+
 def check_main():
-    raise NotImplementedError
+    """DR-3's test: the fast phase's margin by the broken-loop product against a closed-loop
+    injection at the ota's VPK input, at the injection runs' own operating point."""
+    try:
+        env = bench_env()
+        vt = round(env["vdd"] / 2, 6)
+        figs, record, raw = measure(env)
+        fc = figs["fc_fast_mhz"] * 1e6
+        tones = [float("%.3g" % (fc * k)) for k in INJ_FACTORS]
+        root = lg.ROOT
+        derived = injection_netlists(Path(env["netlist"]).read_text(),
+                                     (root / "netlist" / "diatank.spice").read_text(),
+                                     (root / "benches" / "fixture.spice").read_text())
+        inst = lg.fixture_lines(BAND, vt).replace(" vco_fixture ", " vco_fixture_inj ")
+        nodes = ("tp", "tn", lg.NODE_G, lg.NODE_VPK, NODE_VPK_INJ, lg.NODE_VSET)
+
+        def one(i, f_tone):
+            body = "\n".join([derived, inst, lg.force_fast(True),
+                              f"Vinj {NODE_VPK_INJ} {lg.NODE_VPK} sin(0 {INJ_AMP:g} {f_tone:.9g})"])
+            stop = lg.T_SETTLED + 1.0 / f_tone
+            t, v = lg.run_tran(env, f"pm_inj{i + 1}", body, stop, 1.0 / f_tone + 10e-9, nodes)
+            return injection_t(t, v, f_tone)
+
+        with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+            res = list(pool.map(lambda a: one(*a), enumerate(tones)))
+        t_inj = np.array([r[0] for r in res])
+        g_inj = float(np.mean([r[1] for r in res]))
+        if abs(g_inj - raw["p"]["g"]) > 2e-3:
+            # the product again, at the injection runs' operating point
+            p = dict(raw["p"], g=g_inj)
+            figs, record, raw = measure_at(env, p, vt, tag="pm_chk")
+        t_prod = product_at(raw, "fast", tones)
+        d_ph = np.degrees(np.angle(t_inj / t_prod))
+        fc_i, pm_i = lg.margin(np.array(tones), t_inj)
+        fc_p, pm_p = lg.margin(np.array(tones), t_prod)
+    except (SimError, InvalidRun, TuneError, ValueError, OSError) as exc:
+        print(f"pm check refused: {exc}", file=sys.stderr)
+        return 1
+    for line in record:
+        print(f"pm {line}", file=sys.stderr)
+    for f_tone, a, b, d in zip(tones, t_inj, t_prod, d_ph):
+        print(f"pm check {f_tone / 1e6:g} MHz: injection |T| {abs(a):.4g} at "
+              f"{np.angle(a, deg=True):.2f} deg, broken loop |T| {abs(b):.4g} at "
+              f"{np.angle(b, deg=True):.2f} deg", file=sys.stderr)
+    out = {"pm_fast_deg": figs["pm_fast_deg"], "pm_fast_tones_deg": pm_p,
+           "pm_fast_inj_deg": pm_i, "pm_check_diff_deg": pm_i - pm_p,
+           "check_phase_diff_max_deg": float(np.max(np.abs(d_ph))),
+           "fc_fast_inj_mhz": fc_i / 1e6, "g_inj_v": g_inj}
+    for name, value in out.items():
+        print(f"{name} = {value:.6g}")
+    if abs(pm_i - pm_p) > CHECK_TOL_DEG:
+        print(f"pm check FAILED: the two methods differ by {pm_i - pm_p:+.2f} deg "
+              f"(limit {CHECK_TOL_DEG:g})", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":

@@ -14,14 +14,14 @@ import numpy as np
 from diatank import design
 from diatank.sim import SimError, read_table
 from diatank.startup import swing_dev_pct, t_start
-from diatank.waves import InvalidRun, crossings, guard
+from diatank.waves import InvalidRun, crossings, guard, transient
 
 VECTORS = ["time", "v(tp)", "v(tn)", "v(outp)", "v(outn)", "v(xf.en)", "i(vsup)"]
 
 
 def figures(table, vdd, band=4):
     """The run's figures from its vectors (times in s, volts, amperes)."""
-    t = table["time"]
+    t, table = transient(table, VECTORS[1:])
     vd = table["v(tp)"] - table["v(tn)"]
     f_lo, f_hi = design.BAND_WINDOW_HZ[band]
     ok = guard(t, vd, design.A_NOM, f_lo, f_hi)
