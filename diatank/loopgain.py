@@ -286,13 +286,13 @@ def oscillating(t, vd, t0, t1, band, what):
     return f
 
 
-SEARCH_STOP = 70e-9     # s: a held-gate search run; the swing settles in 20 to 30 ns
-SEARCH_KEEP = 40e-9     # s: frequency and envelope over the last 40 ns (about 100 cycles)
+SEARCH_STOP = 55e-9     # s: a held-gate search run; the swing settles in 20 to 30 ns
+SEARCH_KEEP = 25e-9     # s: frequency and envelope over the last 25 ns (about 60 cycles)
 
 
 def held_frequency(env, name, band, vtune, g_volts):
-    """The large-signal frequency (Hz) of a short held-gate run (a search step): 70 ns from
-    its operating point, frequency over the last 40 ns, checked by oscillating()."""
+    """The large-signal frequency (Hz) of a short held-gate run (a search step): 55 ns from
+    its operating point, frequency over the last 25 ns, checked by oscillating()."""
     body = "\n".join([fixture_lines(band, vtune), en_high(), hold_gate(g_volts)])
     t, v = run_tran(env, name, body, SEARCH_STOP, SEARCH_KEEP + 1e-9, ("tp", "tn"))
     return oscillating(t, v["v(tp)"] - v["v(tn)"], t[-1] - SEARCH_KEEP, t[-1], band,

@@ -6,13 +6,17 @@ A command bench (signoff runs it once per corner and row, from the project's roo
 $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR and $SIGNOFF_VDD set). Every deck instances
 the whole IP in its fixture (benches/fixture.spice).
 
-1. Search (diatank.tuning.find_point) for band and VTUNE at 2.44 GHz. Its measure is the
-   small-signal resonance of the whole circuit (.op and .ac, the tail gate held, EN high),
-   scaled by r = f(transient) / f(resonance); r is 1 on the first pass.
+1. Search (diatank.tuning.find_point, the tune and spur benches' search) for band and VTUNE
+   at 2.44 GHz, first with the whole circuit's small-signal resonance as its measure (.op
+   and .ac, tail gate held at the ota's balanced DC output, EN high): a dozen runs of a
+   second each, right about the band.
 2. Settle: the whole IP from EN to 400 ns at that point (preset, FAST, slow phase), guarded
    (diatank.waves.guard): swing, f0, and the means of the tail gate G, VPK, VSET and the tail
    current over whole carrier periods of its last 50 ns. If f0 is more than 5 MHz from
-   2.44 GHz, r is measured there and the search and settle run once more (two at most).
+   2.44 GHz (the MOS varactor's small-signal capacitance turns sharply at low VTUNE, where
+   the swing averages it), find_point again, over that band and its neighbours, by
+   55 ns transients with the gate held at the settled mean (its first four in parallel), and
+   settle once more; a second miss prints nothing and exits 1.
 3. At that point, with the tail gate held at the run's settled mean G (a measurement fixture:
    .op, .ac and .noise solve a DC point, where the loop would rail) and EN held high:
    - .op tail current (the coil's centre-tap branch) within 5% of the transient's, or the
@@ -43,7 +47,7 @@ the whole IP in its fixture (benches/fixture.spice).
    1/|1+T|. (A 1 H DC hold at VPK was tried instead of the ideal one: at DC without RF the
    detector's followers are cut off there, VPK is a high-impedance node resonating with the
    hold, and its noise read 4 times the ideal hold's at G: an artefact, not kept.)
-5. KVCO from two held-gate runs at VTUNE +- 50 mV.
+5. KVCO from two held-gate runs at VTUNE +- 50 mV (one-sided at an end of VTUNE's range).
 
 Prints (every pn_* figure an estimate): pn_1mhz_dbc (power sum of the four terms),
 pn_tank_dbc, pn_vtune_dbc, pn_am_dbc, pn_loop_dbc, q_loaded, rp_ohm, f0_ghz, itail_op_ma,
@@ -60,15 +64,15 @@ import numpy as np
 from diatank import loopgain as lg
 from diatank.leeson import fm_term, tank_term, total
 from diatank.sim import SimError, read_figures
-from diatank.tuning import (BAND_CODES, TuneError, bench_env, find_point, vtune_ends)
+from diatank.tuning import BAND_CODES, TuneError, bench_env, find_point, vtune_ends
 from diatank.waves import InvalidRun, _positive, _scalar
 
 F_TARGET = 2.44e9       # Hz: the carrier the specification names
 DF = 1e6                # Hz: the offset
 F_TOL = 5e6             # Hz: the settled f0 must lie this close to the target
-SEARCH_TOL = 1e6        # Hz: the search's own tolerance on its (scaled) resonance
-SEARCH_RUNS = 12        # .ac runs allowed a search
-MAX_SETTLES = 2         # settled transients allowed (search, settle, correct once)
+SEARCH_TOL = 1e6        # Hz: the first pass's tolerance on its resonance
+SEARCH_RUNS = 12        # .ac runs allowed the first pass
+HELD_RUNS = 10          # short held-gate transients allowed the second pass (4 of them at once)
 DV_TUNE = 0.05          # V: KVCO from held runs at VTUNE +- 50 mV
 I_TOL = 0.05            # .op tail current within 5% of the transient's
 PARALLEL = 4
@@ -142,9 +146,9 @@ def check_current(i_op, i_tran, tol=I_TOL):
 
 
 def kvco(lo, hi, dv):
-    """KVCO (Hz/V) from two settled points at VTUNE -+ dv."""
+    """KVCO (Hz/V) from two settled points dv volts apart in VTUNE (lo below hi)."""
     dv = _positive("dv", dv)
-    k = (hi["f"] - lo["f"]) / (2 * dv)
+    k = (hi["f"] - lo["f"]) / dv
     if not k > 0:
         raise PnError(f"f does not rise with VTUNE ({lo['f']:.6g} -> {hi['f']:.6g} Hz)")
     return k
@@ -289,16 +293,51 @@ def loop_noise_deck(band, vtune, vpk):
 
 # ------------------------------------------------------------------ the bench
 
-def search(env, v_lo, v_hi, g_bias, r, tag, log):
+def search_ac(env, v_lo, v_hi, g_bias, log):
+    """First pass: find_point over every band with the small-signal resonance as its measure
+    (tail gate held at g_bias). Cheap, and right about the band; the MOS varactor's small-
+    signal capacitance turns sharply at low VTUNE where the swing averages it, so its VTUNE
+    can be off by tens of MHz in frequency."""
     count = [0]
 
     def measure(band, vtune):
         count[0] += 1
-        f = small_signal_resonance(env, f"pn_{tag}_res{count[0]}", band, vtune, g_bias)
-        log.append((tag, band, vtune, f, r * f))
-        return r * f
+        f = small_signal_resonance(env, f"pn_res{count[0]}", band, vtune, g_bias)
+        log.append(("ac", band, vtune, f))
+        return f
 
     return find_point(measure, F_TARGET, BAND_CODES, v_lo, v_hi, SEARCH_TOL, SEARCH_RUNS)
+
+
+def search_held(env, band, v_lo, v_hi, g0, f_settled, log):
+    """Second pass: find_point by short held-gate transients at the settled gate g0 (the
+    large-signal frequency at the settled tail current) over the first pass's band and its
+    neighbours. The points its bisection asks first (each band at mid VTUNE, and the first
+    band's VTUNE end on the target's side of the settled run) run in parallel beforehand;
+    find_point then reads them and runs the rest, one at a time."""
+    codes = [b for b in (band - 1, band, band + 1) if b in BAND_CODES]
+    v_mid = 0.5 * (v_lo + v_hi)
+    first = [(b, v_mid) for b in codes] + [(band, v_hi if f_settled < F_TARGET else v_lo)]
+    done = {}
+
+    def run(b, vtune):
+        key = (b, round(vtune, 6))
+        name = f"pn_find_b{b}_{key[1]:.4f}".replace(".", "p")
+        f = lg.held_frequency(env, name, b, key[1], g0)
+        log.append(("held", b, key[1], f))
+        return key, f
+
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        for key, f in pool.map(lambda a: run(*a), first):
+            done[key] = f
+
+    def measure(b, vtune):
+        key = (b, round(vtune, 6))
+        if key not in done:
+            done[key] = run(*key)[1]
+        return done[key]
+
+    return find_point(measure, F_TARGET, codes, v_lo, v_hi, F_TOL / 2, HELD_RUNS)
 
 
 def small_signal(env, band, vtune, p):
@@ -387,41 +426,42 @@ def main():
     try:
         env = bench_env()
         v_lo, v_hi = vtune_ends(env["vdd"])
-        g_bias, r = balanced_gate(env, 4, 0.5 * (v_lo + v_hi)), 1.0
-        for n in range(1, MAX_SETTLES + 1):
-            pt = search(env, v_lo, v_hi, g_bias, r, f"s{n}", record)
+        g_bias = balanced_gate(env, 4, 0.5 * (v_lo + v_hi))
+        pt = search_ac(env, v_lo, v_hi, g_bias, record)
+        band, vtune = pt["band"], round(pt["vtune"], 6)
+        p = lg.settle(env, "pn_settle1", band, vtune)
+        record.append(("settled", band, vtune, p["f"]))
+        if abs(p["f"] - F_TARGET) > F_TOL:
+            pt = search_held(env, band, v_lo, v_hi, p["g"], p["f"], record)
             band, vtune = pt["band"], round(pt["vtune"], 6)
-            p = lg.settle(env, f"pn_settle{n}", band, vtune)
-            record.append((f"settle{n}", band, vtune, p["f"], p["f"]))
-            if abs(p["f"] - F_TARGET) <= F_TOL:
-                break
-            g_bias = p["g"]
-            r = p["f"] / small_signal_resonance(env, f"pn_ratio{n}", band, vtune, g_bias)
-        else:
-            raise PnError(f"settled f0 {p['f'] / 1e9:.5f} GHz is more than "
-                          f"{F_TOL / 1e6:g} MHz from {F_TARGET / 1e9:g} GHz after "
-                          f"{MAX_SETTLES} settled runs")
+            p = lg.settle(env, "pn_settle2", band, vtune)
+            record.append(("settled", band, vtune, p["f"]))
+            if abs(p["f"] - F_TARGET) > F_TOL:
+                raise PnError(f"settled f0 {p['f'] / 1e9:.5f} GHz is more than "
+                              f"{F_TOL / 1e6:g} MHz from {F_TARGET / 1e9:g} GHz after "
+                              "two settled runs")
         g0 = p["g"]
+        va, vb = max(v_lo, vtune - DV_TUNE), min(v_hi, vtune + DV_TUNE)
         jobs = {"g_lo": (band, vtune, g0 - lg.STEP_V), "g_hi": (band, vtune, g0 + lg.STEP_V),
-                "v_lo": (band, vtune - DV_TUNE, g0), "v_hi": (band, vtune + DV_TUNE, g0)}
+                "v_lo": (band, va, g0), "v_hi": (band, vb, g0)}
         with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
             futs = {k: pool.submit(lg.held_point, env, f"pn_held_{k}", *a)
                     for k, a in jobs.items()}
-            ss = small_signal(env, band, vtune, p)
+            small = pool.submit(small_signal, env, band, vtune, p)    # after one of them
             held = {k: f.result() for k, f in futs.items()}
+            ss = small.result()
         st = lg.steps(held["g_lo"], held["g_hi"])
-        k_vco = kvco(held["v_lo"], held["v_hi"], DV_TUNE)
+        k_vco = kvco(held["v_lo"], held["v_hi"], vb - va)
         check_current(ss["itail_op"], p["itail"])
         figs = figures(p, st, k_vco, ss)
         figs["band_code"], figs["vtune_v"] = band, vtune
     except (SimError, InvalidRun, TuneError, ValueError) as exc:
         print(f"pn refused: {exc}", file=sys.stderr)
-        for tag, b, v, f, fs in record:
+        for tag, b, v, f in record:
             print(f"  {tag}: band {b} VTUNE {v:.4f} V: {f / 1e9:.6f} GHz", file=sys.stderr)
         return 1
-    for tag, b, v, f, fs in record:
-        print(f"pn search {tag}: band {b} VTUNE {v:.4f} V: {f / 1e9:.6f} GHz "
-              f"(scaled {fs / 1e9:.6f})", file=sys.stderr)
+    for tag, b, v, f in record:
+        print(f"pn search {tag}: band {b} VTUNE {v:.4f} V: {f / 1e9:.6f} GHz", file=sys.stderr)
     print(f"pn steps: {st}", file=sys.stderr)
     print("# pn: an ESTIMATE at 1 MHz offset (Leeson form from .ac and .noise at the settled "
           "bias, tail gate held at the run's mean as a measurement fixture; no periodic noise "

@@ -386,3 +386,49 @@ def test_hold_gate_lines():
     assert lines[-1].startswith(f"Vfix_g3 {lg.NODE_G} fixg2 sin(0 0.002 35000000)")
     with pytest.raises(ValueError):
         lg.hold_gate(0.6, [(5e6, -1e-3)])
+
+
+# ------------------------------------------------------------ DR-3's check
+
+OTA = ".subckt ota VPK VSET OUT IREF VBN VDD VSS EN\nXM1 D1 VPK TL VSS sg13_lv_nmos w=4u l=0.5u\n.ends\n"
+
+
+def test_injection_netlists_split_the_ota_input():
+    text = pm.injection_netlists(OTA, (lg.ROOT / "netlist" / "diatank.spice").read_text(),
+                                 (lg.ROOT / "benches" / "fixture.spice").read_text())
+    lines = [l.split() for l in text.splitlines() if l.strip() and not l.startswith("*")]
+    ota = [t for t in lines if t[-1] == "ota"]
+    assert len(ota) == 1 and ota[0][1] == "VPK_INJ"
+    pk = [t for t in lines if t[-1] == "pkdet"]
+    assert pk and "VPK" in pk[0]                                   # the detector keeps VPK
+    assert [t[1] for t in lines if t[0] == ".subckt"] == ["diatank_inj", "vco_fixture_inj"]
+    assert [t for t in lines if t[0][:1] == "X" and t[-1] == "diatank_inj"]
+
+
+def test_injection_netlists_refuse_other_shapes():
+    top = (lg.ROOT / "netlist" / "diatank.spice").read_text()
+    fix = (lg.ROOT / "benches" / "fixture.spice").read_text()
+    with pytest.raises(ValueError, match="ota"):
+        pm.injection_netlists(OTA.replace("ota", "amp"), top, fix)
+    with pytest.raises(ValueError, match="VPK"):
+        pm.injection_netlists(OTA.replace("VPK ", "INP "), top, fix)
+    with pytest.raises(ValueError, match="one each"):
+        pm.injection_netlists(OTA, top.replace(" ota\n", " ota\nXota2 A B C D E F G H ota\n"), fix)
+
+
+def test_injection_t_of_a_known_loop():
+    # the ota's input e = VPK_INJ - VSET and the return r = VPK - VSET = -T e, with VSET moving
+    # too (the gate reaches it through the tank's common mode): T comes back exactly
+    f_tone, t_true = 1.2e6, 1.05 * np.exp(-1j * np.radians(95.0))
+    t = np.arange(0.0, 400e-9 + 1 / f_tone + 1e-12, 10e-12)
+    w = 2 * np.pi * f_tone * t
+    e = 2e-3 * np.cos(w + 0.3)
+    r = np.real(-t_true * 2e-3 * np.exp(1j * (w + 0.3)))
+    vset = 0.55 + 0.2e-3 * np.cos(w - 1.0)
+    v = {"v(tp)": 0.45 + 0.45 * np.sin(2 * np.pi * 2.44e9 * t),
+         "v(tn)": 0.45 - 0.45 * np.sin(2 * np.pi * 2.44e9 * t),
+         f"v({lg.NODE_VSET})": vset, f"v({lg.NODE_VPK})": vset + r,
+         f"v({pm.NODE_VPK_INJ})": vset + e, f"v({lg.NODE_G})": 0.6 + 1e-3 * np.cos(w)}
+    t_meas, g_mean = pm.injection_t(t, v, f_tone)
+    assert t_meas == pytest.approx(t_true, abs=2e-4)
+    assert g_mean == pytest.approx(0.6, abs=1e-6)

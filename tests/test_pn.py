@@ -183,9 +183,11 @@ def test_at_interpolates_inside_only():
 
 
 def test_kvco_from_held_runs():
-    assert pn.kvco({"f": 2.432e9}, {"f": 2.448e9}, 0.05) == pytest.approx(1.6e8)
+    assert pn.kvco({"f": 2.432e9}, {"f": 2.448e9}, 0.1) == pytest.approx(1.6e8)
     with pytest.raises(pn.PnError):
-        pn.kvco({"f": 2.44e9}, {"f": 2.44e9}, 0.05)            # f does not move with VTUNE
+        pn.kvco({"f": 2.44e9}, {"f": 2.44e9}, 0.1)             # f does not move with VTUNE
+    with pytest.raises(pn.PnError):
+        pn.kvco({"f": 2.448e9}, {"f": 2.432e9}, 0.1)           # ends swapped
 
 
 # ------------------------------------------------------------ missing and garbled files
