@@ -47,10 +47,11 @@ C {lab_pin.sym} 620 -30 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 580 0 0 0 {name=l20 lab=PD}
 C {lab_pin.sym} 620 30 0 1 {name=l21 lab=VSET}
 C {lab_pin.sym} 620 0 0 1 {name=l22 lab=VDD}
-C {sg13g2_pr/rppd.sym} 620 150 0 0 {name=RS w=0.5e-6 l=19.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 620 150 0 0 {name=RS w=0.5e-6 l=26e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 120 0 1 {name=l23 lab=VSET}
 C {lab_pin.sym} 620 180 0 1 {name=l24 lab=RS}
-T {MP2, RS: Iset x Rset = 20 uA x 9.9 kohm = 0.20 V above the replica: VPK rises 0.22 V from its no-swing level at A = 0.97 V and about 0.31 V per volt of A near it (run bench, tt), so the loop settles near A_nom = 0.9 V} 640 200 0 0 0.2 0.2 {}
+T {MP2, RS: Iset x Rset = 20 uA x 13.3 kohm = 0.27 V above the replica, whose four-fold current lowers it by n Vt ln 4 (46 mV at 25 C):
+the loop settles near A_nom = 0.9 V (run bench, tt)} 640 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 -150 0 0 {name=CP model=cap_cmim w=5.0e-6 l=5.0e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 900 -180 0 1 {name=l25 lab=TP}
 C {lab_pin.sym} 900 -120 0 1 {name=l26 lab=GP}
@@ -95,13 +96,15 @@ C {lab_pin.sym} 1620 120 0 1 {name=l51 lab=VDD}
 C {lab_pin.sym} 1580 150 0 0 {name=l52 lab=VB}
 C {lab_pin.sym} 1620 180 0 1 {name=l53 lab=RS}
 C {lab_pin.sym} 1620 150 0 1 {name=l54 lab=VSS}
-T {MRP, MRN: the replica, equal to MDP, MDN, with no RF and the same 10 uA: cancels VGS over process and temperature} 1640 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 300 0 0 {name=MSR l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MRP, MRN: the replica, equal to MDP, MDN, with no RF: cancels VGS over process and temperature} 1640 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 300 0 0 {name=MSR l=1u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 270 0 1 {name=l55 lab=RS}
 C {lab_pin.sym} 1380 300 0 0 {name=l56 lab=VBN}
 C {lab_pin.sym} 1420 330 0 1 {name=l57 lab=VSS}
 C {lab_pin.sym} 1420 300 0 1 {name=l58 lab=VSS}
-T {MSR: 30 uA = the replica's 10 uA plus Iset's 20 uA through RS} 1440 350 0 0 0.2 0.2 {}
+T {MSR: 60 uA = the replica's 40 uA plus Iset's 20 uA through RS. The replica carries four times the detector's mean current:
+the detector conducts in pulses near the peaks, several times its mean, so this cancels most of the n Vt ln(Ipk/Iavg) that would
+make the swing rise with temperature} 1440 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 300 0 0 {name=CR model=cap_cmim w=7.0e-6 l=7.0e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 1600 270 0 1 {name=l59 lab=RS}
 C {lab_pin.sym} 1600 330 0 1 {name=l60 lab=VSS}

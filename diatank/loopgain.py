@@ -139,7 +139,7 @@ def run(env, name, body):
     return run_deck(body, Path(env["dir"]) / name, name, header=env["header"],
                     netlist=env["netlist"], includes=includes(env))
 
-def _tran_deck(name, body, t_stop, t_keep, vectors, uic=False):
+def _tran_deck(name, body, t_stop, t_keep, vectors):
     """A transient to t_stop with T_MAX steps whose last t_keep seconds of vectors are
     written to NAME.txt."""
     if not 0.0 < t_keep < t_stop:

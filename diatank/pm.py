@@ -33,11 +33,14 @@ Prints: pm_deg (the worse phase's margin), pm_fast_deg, pm_slow_deg, fc_fast_mhz
 fc_slow_mhz, t_dc (|T| at the lowest .ac frequency, slow phase), h2_dc (the steps' DC value of
 H2). A failed simulation, a refused run or an unbracketed crossover prints nothing, exits 1.
 
-`python3 -m diatank.pm check` runs DR-3's test instead (minutes of ngspice: a make target,
-not CI): the same loop's T by a second method, a closed-loop transient with FAST forced high
-and small tones injected in series with the ota's VPK input (T = -v(VPK)/v(ota input), exact
-since the ota's input is a gate), against the broken-loop product at the same tones; prints
-pm_fast_deg (broken loop), pm_fast_inj_deg, and the phase differences at each tone.
+`python3 -m diatank.pm check` runs DR-3's test instead (about ten minutes of ngspice: a make
+target, not CI): the same loop's T by a second method, closed-loop transients with FAST forced
+high and a 2 mV tone in series with the ota's VPK input (the ota's input is a gate, so
+T = -(VPK - VSET)/(VPK_INJ - VSET) is exact), at 0.6, 1 and 1.6 times the broken loop's fast
+crossover, each over two whole tone periods after 400 ns; against the broken-loop product at
+the same tones, at the injection runs' own operating point. Prints pm_fast_tones_deg and
+pm_fast_inj_deg (both interpolated between those three tones), their difference
+pm_check_diff_deg and the largest phase difference at a tone; exits 1 beyond 2 degrees.
 """
 
 import sys
@@ -147,6 +150,9 @@ def main(argv):
 
 INJ_AMP = 2e-3          # V: the tone in series with the ota's VPK input
 INJ_FACTORS = (0.6, 1.0, 1.6)   # tones at these multiples of the broken loop's fast crossover
+INJ_PERIODS = 2         # whole tone periods in each injection run's window: with one, the
+                        # closed loop's residual drift moved T's phase by +-2 deg between
+                        # drift models (tt, 25 C), as much as the check's own tolerance
 CHECK_TOL_DEG = 2.0     # DR-3: the two methods agree within 2 degrees
 NODE_VPK_INJ = "xf.xdut.vpk_inj"
 
@@ -221,13 +227,14 @@ def injection_netlists(cells_text, top_text, fixture_text):
 def injection_t(t, v, f_tone, band=BAND):
     """T at f_tone from a closed-loop injection run: the ota's differential input is
     e = VPK_INJ - VSET and the loop returns VPK - VSET to it, so T = -(VPK - VSET)/(VPK_INJ -
-    VSET), by the lock-in over the last whole tone period. Also returns the gate's mean."""
+    VSET), by the lock-in over the last INJ_PERIODS whole tone periods. Also returns the
+    gate's mean over them."""
     lg.need(v, ("v(tp)", "v(tn)", f"v({lg.NODE_VPK})", f"v({NODE_VPK_INJ})",
                 f"v({lg.NODE_VSET})", f"v({lg.NODE_G})"))
     t1 = t[-1]
-    t0 = t1 - 1.0 / f_tone
+    t0 = t1 - INJ_PERIODS / f_tone
     if t0 - 1e-9 < t[0]:
-        raise InvalidRun("injection run: the record is shorter than a tone period")
+        raise InvalidRun(f"injection run: the record is shorter than {INJ_PERIODS} tone periods")
     f = lg.oscillating(t, v["v(tp)"] - v["v(tn)"], t0, t1, band, "injection run")
     s = v[f"v({lg.NODE_VSET})"]
     e = lg.lock_in(t, v[f"v({NODE_VPK_INJ})"] - s, [f_tone], t0, t1, smooth=1 / f)[0]
@@ -265,8 +272,9 @@ def check_main():
         def one(i, f_tone):
             body = "\n".join([derived, inst, lg.force_fast(True),
                               f"Vinj {NODE_VPK_INJ} {lg.NODE_VPK} sin(0 {INJ_AMP:g} {f_tone:.9g})"])
-            stop = lg.T_SETTLED + 1.0 / f_tone
-            t, v = lg.run_tran(env, f"pm_inj{i + 1}", body, stop, 1.0 / f_tone + 10e-9, nodes)
+            span = INJ_PERIODS / f_tone
+            t, v = lg.run_tran(env, f"pm_inj{i + 1}", body, lg.T_SETTLED + span, span + 10e-9,
+                               nodes)
             return injection_t(t, v, f_tone)
 
         with ThreadPoolExecutor(max_workers=PARALLEL) as pool:

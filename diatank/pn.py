@@ -12,11 +12,14 @@ the whole IP in its fixture (benches/fixture.spice).
    second each, right about the band.
 2. Settle: the whole IP from EN to 400 ns at that point (preset, FAST, slow phase), guarded
    (diatank.waves.guard): swing, f0, and the means of the tail gate G, VPK, VSET and the tail
-   current over whole carrier periods of its last 50 ns. If f0 is more than 5 MHz from
+   current over whole carrier periods of its last 50 ns. If f0 is more than 0.5% from
    2.44 GHz (the MOS varactor's small-signal capacitance turns sharply at low VTUNE, where
-   the swing averages it), find_point again, over that band and its neighbours, by
-   55 ns transients with the gate held at the settled mean (its first four in parallel), and
-   settle once more; a second miss prints nothing and exits 1.
+   the swing averages it), a Newton step in VTUNE with the slope of two 55 ns held-gate runs
+   at VTUNE -+ 25 mV (gate at the settled mean); if that leaves the band, find_point again
+   over the band and its neighbours by such runs (its first four in parallel). Settle there.
+   If that misses too (the held runs keep the gate where the loop keeps the swing, and with
+   a strong AM-PM their slopes differ), a third settled run at the secant of the two settled
+   points in the same band. A miss after that prints nothing and exits 1.
 3. At that point, with the tail gate held at the run's settled mean G (a measurement fixture:
    .op, .ac and .noise solve a DC point, where the loop would rail) and EN held high:
    - .op tail current (the coil's centre-tap branch) within 5% of the transient's, or the
@@ -69,11 +72,13 @@ from diatank.waves import InvalidRun, _positive, _scalar
 
 F_TARGET = 2.44e9       # Hz: the carrier the specification names
 DF = 1e6                # Hz: the offset
-F_TOL = 5e6             # Hz: the settled f0 must lie this close to the target
+F_TOL = 0.005 * 2.44e9  # Hz: the settled f0 within 0.5% of the target (the spur bench's
+                        # tolerance; the tank term moves 0.04 dB over it)
 SEARCH_TOL = 1e6        # Hz: the first pass's tolerance on its resonance
 SEARCH_RUNS = 12        # .ac runs allowed the first pass
 HELD_RUNS = 10          # short held-gate transients allowed the second pass (4 of them at once)
 DV_TUNE = 0.05          # V: KVCO from held runs at VTUNE +- 50 mV
+DV_NEWTON = 0.025       # V: the correction step's slope from held runs at VTUNE +- 25 mV
 I_TOL = 0.05            # .op tail current within 5% of the transient's
 PARALLEL = 4
 RES_SPAN = (1.5e9, 3.6e9)   # Hz: the resonance search's .ac sweep
@@ -309,7 +314,24 @@ def search_ac(env, v_lo, v_hi, g_bias, log):
     return find_point(measure, F_TARGET, BAND_CODES, v_lo, v_hi, SEARCH_TOL, SEARCH_RUNS)
 
 
-def search_held(env, band, v_lo, v_hi, g0, f_settled, log):
+def newton_held(env, band, v1, p1, v_lo, v_hi, log):
+    """One Newton step in VTUNE from a settled point p1 at (band, v1): the local large-signal
+    KVCO from two held-gate runs at v1 -+ 25 mV (gate at the settled mean, in parallel).
+    Returns the VTUNE that the step predicts for 2.44 GHz, or None when it falls outside
+    the band's VTUNE range or KVCO is not positive."""
+    va, vb = max(v_lo, v1 - DV_NEWTON), min(v_hi, v1 + DV_NEWTON)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        fa, fb = pool.map(lambda v: lg.held_frequency(env, f"pn_slope_{v:.4f}".replace(".", "p"),
+                                                      band, round(v, 6), p1["g"]), (va, vb))
+    log.extend([("held", band, va, fa), ("held", band, vb, fb)])
+    k = (fb - fa) / (vb - va)
+    if not k > 0:
+        return None
+    v2 = v1 + (F_TARGET - p1["f"]) / k
+    return v2 if v_lo <= v2 <= v_hi else None
+
+
+def search_held(env, band, v_lo, v_hi, g0, v_settled, log):
     """Second pass: find_point by short held-gate transients at the settled gate g0 (the
     large-signal frequency at the settled tail current) over the first pass's band and its
     neighbours. The points its bisection asks first (each band at mid VTUNE, and the first
@@ -317,7 +339,7 @@ def search_held(env, band, v_lo, v_hi, g0, f_settled, log):
     find_point then reads them and runs the rest, one at a time."""
     codes = [b for b in (band - 1, band, band + 1) if b in BAND_CODES]
     v_mid = 0.5 * (v_lo + v_hi)
-    first = [(b, v_mid) for b in codes] + [(band, v_hi if f_settled < F_TARGET else v_lo)]
+    first = [(b, v_mid) for b in codes] + [(band, v_lo if v_settled < v_mid else v_hi)]
     done = {}
 
     def run(b, vtune):
@@ -432,14 +454,25 @@ def main():
         p = lg.settle(env, "pn_settle1", band, vtune)
         record.append(("settled", band, vtune, p["f"]))
         if abs(p["f"] - F_TARGET) > F_TOL:
-            pt = search_held(env, band, v_lo, v_hi, p["g"], p["f"], record)
-            band, vtune = pt["band"], round(pt["vtune"], 6)
+            first = (band, vtune, p["f"])
+            v2 = newton_held(env, band, vtune, p, v_lo, v_hi, record)
+            if v2 is None:                      # the target lies outside this band
+                pt = search_held(env, band, v_lo, v_hi, p["g"], vtune, record)
+                band, v2 = pt["band"], pt["vtune"]
+            vtune = round(v2, 6)
             p = lg.settle(env, "pn_settle2", band, vtune)
             record.append(("settled", band, vtune, p["f"]))
+            if abs(p["f"] - F_TARGET) > F_TOL and band == first[0] and p["f"] != first[2]:
+                # the held runs keep the gate, the loop keeps the swing: with a strong AM-PM
+                # their slopes differ. The secant through the two settled runs.
+                v3 = vtune + (F_TARGET - p["f"]) * (vtune - first[1]) / (p["f"] - first[2])
+                vtune = round(min(max(v3, v_lo), v_hi), 6)
+                p = lg.settle(env, "pn_settle3", band, vtune)
+                record.append(("settled", band, vtune, p["f"]))
             if abs(p["f"] - F_TARGET) > F_TOL:
                 raise PnError(f"settled f0 {p['f'] / 1e9:.5f} GHz is more than "
-                              f"{F_TOL / 1e6:g} MHz from {F_TARGET / 1e9:g} GHz after "
-                              "two settled runs")
+                              f"{F_TOL / 1e6:.3g} MHz from {F_TARGET / 1e9:g} GHz after "
+                              f"{sum(r[0] == 'settled' for r in record)} settled runs")
         g0 = p["g"]
         va, vb = max(v_lo, vtune - DV_TUNE), min(v_hi, vtune + DV_TUNE)
         jobs = {"g_lo": (band, vtune, g0 - lg.STEP_V), "g_hi": (band, vtune, g0 + lg.STEP_V),

@@ -7,15 +7,16 @@ neighbour's spacing). Every deck is the whole IP in its fixture with the neighbo
 attached at the victim coil's substrate nodes.
 
 The injected sideband grows as f0^4 (the tank's capacitance falls as 1/f0^2 and the Cox
-injection rises with f0), so the bench works at the top of the required band, 2.60 GHz:
-1. Trim search by short transients (200 ns, 5 ps steps, frequency over the last 50 ns,
-   in the loop's FAST phase) with the neighbour attached and undriven, since its network
-   pulls f0 by a few MHz: bisection over the band codes with VTUNE mid, then regula falsi
-   in VTUNE (diatank.tuning.find_point), to within 2 MHz.
-2. Undriven record: to 760 ns with a 5 ps maximum step (coarser steps raise the floor
-   at +-20 MHz to -58 dBc), kept from 400 ns (after loop settling). The validity guard on
-   v(tp)-v(tn) gives f0; the floor at f0 +- 20 MHz in OUTP-OUTN must be below -80 dBc, or
-   the figure is refused.
+injection rises with f0), so the bench works at the top of the required band, 2.60 GHz.
+Every deck integrates by the trapezoidal rule (OPTIONS below: gear's phase error raised the
+floor). The steps:
+1. Trim search by short transients (200 ns, 5 ps maximum step, frequency over the last
+   50 ns, in the loop's FAST phase) with the neighbour attached and undriven, since its
+   network pulls f0 by a few MHz: bisection over the band codes with VTUNE mid, then
+   regula falsi in VTUNE (diatank.tuning.find_point), to within 2 MHz.
+2. Undriven record: to 760 ns with a 5 ps maximum step, kept from 400 ns (after loop
+   settling). The validity guard on v(tp)-v(tn) gives f0; the floor at f0 +- 20 MHz in
+   OUTP-OUTN must be below -80 dBc, or the figure is refused (before the driven run).
 3. Driven record: the same with the neighbour's generator at f0 + 20 MHz, 0 dBm available
    from 50 ohm (0.632 V peak EMF). FFT of OUTP-OUTN over whole carrier periods after
    settling (diatank.spectrum.sidebands): the worse sideband is the spur.
@@ -44,10 +45,19 @@ EMF_PEAK = math.sqrt(8 * 50 * 1e-3)   # V: 0 dBm available from 50 ohm, 0.632 V 
 FLOOR_MAX_DBC = -80.0   # the undriven floor must be below this, or the spur is refused
 F0_TOL = 0.005          # the record's f0 within 0.5% of the target (0.09 dB of f0^4)
 
+# Every spur deck integrates by the trapezoidal rule, not the header's gear. Measured on the
+# undriven record (band 2 at 2.60 GHz, tt 25 C, 45 um, reltol 1e-4, a stand-in tail with no
+# loop, 360 ns records), floor at +-20 MHz:
+# gear 5 ps -73 and -79 dBc (two records), gear 2.5 ps -80.5, gear 5 ps with no noise source
+# at all -77.5: gear's step-dependent phase error turns the irregular steps into FM noise.
+# trap 5 ps -80.4 and -82 with the seeded noise on (its own phase noise: the seed's density
+# is near the tank's 4kT/Rp), -92 with the noise switched off after start-up; trap 5 ps
+# also ran faster than gear 5 ps.
+OPTIONS = ".options method=trap"
+
 SEARCH_STOP = 200e-9    # s: a search run's length (FAST phase, swing within 10%)
 SEARCH_KEEP = 50e-9     # s: frequency and envelope over the last 50 ns
-SEARCH_TMAX = 5e-12     # as the records: the search's f0 is the records' f0 (gear's phase
-                        # error reads about 0.3% lower at 10 ps than at 5 ps)
+SEARCH_TMAX = 5e-12     # as the records, so that the search's f0 is the records' f0
 SEARCH_TOL = 2e6        # Hz
 SEARCH_RUNS = 10        # at most this many search runs
 
@@ -70,6 +80,7 @@ def neighbour_lines(drive_hz=None):
         "* the neighbour coil at the row's spacing dist_um; its generator's EMF at drv",
         "Xnb sp sn drv 0 neighbour dist={dist_um}",
         source,
+        OPTIONS,
     ])
 
 

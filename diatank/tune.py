@@ -32,10 +32,10 @@ from diatank.tuning import (BAND_CODES, F_COVER, F_KVCO, T_SETTLED, TuneError, b
 from diatank.waves import InvalidRun, guard
 
 T_KEEP = 150e-9         # s kept: the guard's last 100 ns, and 240 cycles or more at 1.6 GHz
-# s: maximum time step. At band 4, VTUNE 1.0 V (tt, 25 C) f read 2.41868 GHz at 10 ps,
-# 2.42510 at 5 ps and 2.42762 at 2.5 ps (gear's phase error): 5 ps is within about 0.2% of
-# the converged value and took the same time as 10 ps (the error control already steps near
-# 5 ps), 2.5 ps twice as long.
+# s: maximum time step. At band 4, VTUNE 1.0 V (tt, 25 C, reltol 1e-4, a stand-in tail)
+# f read 2.41868 GHz at 10 ps, 2.42510 at 5 ps and 2.42762 at 2.5 ps (gear's phase error;
+# the trapezoidal rule read 2.42765 at 5 ps): 5 ps is about 0.2% low, and took the same time
+# as 10 ps (the error control already stepped near 5 ps), 2.5 ps twice as long.
 T_MAX = 5e-12
 PARALLEL = 4            # ngspice runs at once
 

@@ -9,7 +9,8 @@ tune point is a band code at one VTUNE end: "lo" is VTUNE = 0.2 V, "hi" is VDD -
 The arithmetic works on frequencies in Hz and refuses a missing, non-finite or
 non-positive frequency and a missing point with TuneError, never returning a number from a
 partial set. vco_deck() and run_vco() write and run one oscillating deck around the bench
-fixture (benches/fixture.spice) through $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
+fixture (benches/fixture.spice) through $SIGNOFF_HEADER, $SIGNOFF_NETLIST (the leaves) and
+the hand-written levels above them (netlist/diatank.spice, benches/fixture.spice).
 """
 
 import math
@@ -240,6 +241,11 @@ def find_point(measure, target, codes=BAND_CODES, v_lo=0.2, v_hi=1.0, tol=2e6, m
 
 # ------------------------------------------------------------------ decks
 
+ROOT = Path(__file__).resolve().parents[1]
+# the levels above the leaves, which every deck includes itself (the configuration lists only
+# the leaves, whose schematic or extracted netlists come in $SIGNOFF_NETLIST)
+DECK_INCLUDES = (ROOT / "netlist" / "diatank.spice", ROOT / "benches" / "fixture.spice")
+
 T_EN = 5e-9             # s: EN rises here in every tune and spur deck
 T_SETTLED = 400e-9      # s: the loop has settled by here (FAST ends about 250 ns after EN;
                         # interim figure until the loop's own settling time is measured)
@@ -288,6 +294,9 @@ def vco_deck(name, band, vtune, t_stop, t_keep, t_max, nodes=("tp", "tn"), extra
     steps of a femtosecond near a breakpoint keep distinct times)."""
     if band not in BAND_CODES:
         raise TuneError(f"band code {band!r} is not one of {BAND_CODES}")
+    if isinstance(vtune, bool) or not isinstance(vtune, (int, float)) \
+            or not math.isfinite(vtune):
+        raise TuneError(f"VTUNE {vtune!r} is not a finite number")
     if not 0.0 < t_keep <= t_stop - T_EN:
         raise TuneError(f"keeping {t_keep} s of a {t_stop} s transient")
     vectors = " ".join(f"v({n})" for n in nodes)
@@ -311,11 +320,13 @@ def vco_deck(name, band, vtune, t_stop, t_keep, t_max, nodes=("tp", "tn"), extra
 
 
 def run_vco(env, name, band, vtune, t_stop, t_keep, t_max, nodes=("tp", "tn"), extra=""):
-    """Run vco_deck() in env['dir']/NAME (its own folder, so runs can go in parallel) and
-    return its vectors {'time': ..., 'v(node)': ...}. Raises SimError on any failure."""
+    """Run vco_deck() in env['dir']/NAME (its own folder, so runs can go in parallel) after
+    the header, the leaves' netlist and DECK_INCLUDES; return its vectors {'time': ...,
+    'v(node)': ...}. Raises SimError on any failure."""
     folder = Path(env["dir"]) / name
     body = vco_deck(name, band, vtune, t_stop, t_keep, t_max, nodes, extra)
-    run_deck(body, folder, name, header=env["header"], netlist=env["netlist"])
+    run_deck(body, folder, name, header=env["header"], netlist=env["netlist"],
+             includes=DECK_INCLUDES)
     table = read_table(folder / (name + ".txt"), ["time"] + [f"v({n})" for n in nodes])
     # ngspice can write one time twice (a breakpoint's repeated point): keep the later row.
     # Any other disorder stays in and is refused by the measurement.

@@ -420,7 +420,7 @@ def test_injection_t_of_a_known_loop():
     # the ota's input e = VPK_INJ - VSET and the return r = VPK - VSET = -T e, with VSET moving
     # too (the gate reaches it through the tank's common mode): T comes back exactly
     f_tone, t_true = 1.2e6, 1.05 * np.exp(-1j * np.radians(95.0))
-    t = np.arange(0.0, 400e-9 + 1 / f_tone + 1e-12, 10e-12)
+    t = np.arange(0.0, 400e-9 + pm.INJ_PERIODS / f_tone + 1e-12, 10e-12)
     w = 2 * np.pi * f_tone * t
     e = 2e-3 * np.cos(w + 0.3)
     r = np.real(-t_true * 2e-3 * np.exp(1j * (w + 0.3)))

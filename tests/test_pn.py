@@ -206,3 +206,26 @@ def test_op_log_without_current_fails():
 def test_op_log_with_failed_value_fails():
     with pytest.raises(SimError):
         read_figures(CASES / "pn_op_failed.log")
+
+
+# ------------------------------------------------------------ the correction step
+
+def test_newton_step_from_held_slope(monkeypatch):
+    # held runs see f = 2.40 GHz + 500 MHz/V (v - 0.3): from a settled 2.42 GHz at 0.34 V the
+    # step lands where the held slope says 2.44 GHz is
+    seen = []
+
+    def fake(env, name, band, vtune, g):
+        seen.append((band, vtune, g))
+        return 2.40e9 + 5e8 * (vtune - 0.3)
+    monkeypatch.setattr(pn.lg, "held_frequency", fake)
+    log = []
+    v2 = pn.newton_held({}, 3, 0.34, {"f": 2.42e9, "g": 0.59}, 0.2, 1.0, log)
+    assert v2 == pytest.approx(0.34 + 20e6 / 5e8)
+    assert sorted(v for _, v, _ in seen) == pytest.approx([0.315, 0.365])
+    assert all(b == 3 and g == 0.59 for b, _, g in seen)
+    assert len(log) == 2
+    # a step that leaves the band's VTUNE range, or a slope of the wrong sign: None
+    assert pn.newton_held({}, 3, 0.34, {"f": 2.00e9, "g": 0.59}, 0.2, 1.0, []) is None
+    monkeypatch.setattr(pn.lg, "held_frequency", lambda *a: 2.5e9 - 1e8 * a[3])
+    assert pn.newton_held({}, 3, 0.34, {"f": 2.42e9, "g": 0.59}, 0.2, 1.0, []) is None

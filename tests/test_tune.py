@@ -9,8 +9,9 @@ import pytest
 
 from diatank import design, tune
 from diatank.sim import SimError, read_table
-from diatank.tuning import (TuneError, band_near, band_ranges, continuous_range,
-                            kvco_hz_per_v, parse_bands, vco_deck, vtune_ends)
+from diatank.tuning import (DECK_INCLUDES, TuneError, band_near, band_ranges,
+                            continuous_range, kvco_hz_per_v, parse_bands, vco_deck,
+                            vtune_ends)
 from diatank.waves import InvalidRun
 
 from conftest import CASES
@@ -252,6 +253,13 @@ def test_deck_saves_two_nodes_and_keeps_the_tail():
     assert "wrdata tune_b2_hi.txt v(tp) v(tn)" in body
     with pytest.raises(TuneError):
         vco_deck("x", 8, 1.0, 400e-9, 150e-9, 10e-12)
+
+
+def test_decks_include_the_levels_above_the_leaves():
+    assert [p.name for p in DECK_INCLUDES] == ["diatank.spice", "fixture.spice"]
+    assert all(p.is_file() for p in DECK_INCLUDES)
+    with pytest.raises(TuneError):
+        vco_deck("x", 2, float("nan"), 400e-9, 150e-9, 5e-12)
 
 
 def test_main_without_signoff_env_prints_nothing(monkeypatch, capsys):

@@ -27,3 +27,18 @@ folder under build/ (not committed); the others are the project's benches.
 7. **The swing settled 55% high** (scratch loop run: 1.39 V against A_nom 0.9 V). Cause: the
    peak detector rises about 0.25 to 0.35 V per volt of differential swing, not 0.45 as sized;
    VSET's shift Iset x Rset was 0.41 V. Fix: Rset 10.8 kohm (0.22 V).
+8. **ss, -25 C, 1.08 V never oscillated** (run bench, ss corner: envelope 48 uV at 800 ns). Cause:
+   the first ota had an NMOS input pair; VSET sat at 0.40 V there, which left its 20 uA tail no
+   headroom, so it could not pull the tail gate down (0.2 V/us). Fix: a PMOS input pair in weak
+   inversion with an NMOS mirror load; the same run then started in 51 ns.
+9. **The swing still drifted after the FAST phase** (run bench, tt: the validity guard refused a
+   run whose envelope rose 3.3% over its last 100 ns). Cause: the fast loop had not settled when
+   FAST ended (the NMOS-input ota's low gain and 1 V/us slew into 20 pF), and the slow loop then
+   crept at (VG - G)/(RF CF). Fix: the PMOS-input ota and a 10 pF CF; the fast loop now holds
+   VPK = VSET before FAST ends (run bench, ss and tt).
+10. **The swing followed the corner** (run bench: -10.4% at ss, -25 C, 1.08 V; +12.4% at ff,
+    125 C, 1.32 V; +1.5 to +4.6% at tt from -25 to 125 C). Cause: the detector conducts in short
+    pulses near each peak while its replica carried the same current steadily, so the detector
+    sat lower by about n Vt ln(Ipk/Iavg), which grows with temperature. Fix: the replica carries
+    four times the detector's mean current (40 uA), and Rset is 13.3 kohm; the same three runs
+    then gave -9.8% (ss), -0.4% (tt, 25 C) and +6.3% (ff).
