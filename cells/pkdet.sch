@@ -47,36 +47,37 @@ C {lab_pin.sym} 620 -30 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 580 0 0 0 {name=l20 lab=PD}
 C {lab_pin.sym} 620 30 0 1 {name=l21 lab=VSET}
 C {lab_pin.sym} 620 0 0 1 {name=l22 lab=VDD}
-C {sg13g2_pr/rppd.sym} 620 150 0 0 {name=RS w=0.5e-6 l=26e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 620 150 0 0 {name=RS w=0.5e-6 l=30e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 120 0 1 {name=l23 lab=VSET}
 C {lab_pin.sym} 620 180 0 1 {name=l24 lab=RS}
-T {MP2, RS: Iset x Rset = 20 uA x 13.3 kohm = 0.27 V above the replica, whose four-fold current lowers it by n Vt ln 4 (46 mV at 25 C):
+T {MP2, RS: Iset x Rset = 20 uA x 15.3 kohm = 0.31 V above the replica, whose four-fold current lowers it by n Vt ln 4 (46 mV at 25 C):
 the loop settles near A_nom = 0.9 V (run bench, tt)} 640 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 -150 0 0 {name=CP model=cap_cmim w=5.0e-6 l=5.0e-6 spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 900 -150 0 0 {name=CP model=cap_cmim w=8.0e-6 l=8.0e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 900 -180 0 1 {name=l25 lab=TP}
 C {lab_pin.sym} 900 -120 0 1 {name=l26 lab=GP}
-C {sg13g2_pr/cap_cmim.sym} 1100 -150 0 0 {name=CN model=cap_cmim w=5.0e-6 l=5.0e-6 spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1100 -150 0 0 {name=CN model=cap_cmim w=8.0e-6 l=8.0e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 1100 -180 0 1 {name=l27 lab=TN}
 C {lab_pin.sym} 1100 -120 0 1 {name=l28 lab=GN}
-T {CP, CN: 5u x 5u (about 40 fF) couple the swing to the follower gates with little loss and little tank load} 1120 -210 0 0 0.2 0.2 {}
+T {CP, CN: 8u x 8u (about 100 fF) couple the swing to the follower gates with about 10% loss, little tank load} 1120 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=RGP w=0.5e-6 l=100e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -30 0 1 {name=l29 lab=GP}
 C {lab_pin.sym} 900 30 0 1 {name=l30 lab=VB}
 C {sg13g2_pr/rppd.sym} 1100 0 0 0 {name=RGN w=0.5e-6 l=100e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 -30 0 1 {name=l31 lab=GN}
 C {lab_pin.sym} 1100 30 0 1 {name=l32 lab=VB}
-T {RGP, RGN: 51 kohm gate bias: the coupling corner 1/(2 pi R C) near 80 MHz stays far below f0} 1120 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 150 0 0 {name=MDP l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {RGP, RGN: 51 kohm gate bias: the coupling corner 1/(2 pi R C) near 30 MHz stays far below f0} 1120 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 150 0 0 {name=MDP l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 120 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} 880 150 0 0 {name=l34 lab=GP}
 C {lab_pin.sym} 920 180 0 1 {name=l35 lab=VPK}
 C {lab_pin.sym} 920 150 0 1 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 150 0 0 {name=MDN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 150 0 0 {name=MDN l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 120 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 1080 150 0 0 {name=l38 lab=GN}
 C {lab_pin.sym} 1120 180 0 1 {name=l39 lab=VPK}
 C {lab_pin.sym} 1120 150 0 1 {name=l40 lab=VSS}
-T {MDP, MDN: followers that conduct near each side's peak; 2u/0.13u: small gate load on the tank, fast enough to follow f0} 1140 100 0 0 0.2 0.2 {}
+T {MDP, MDN: followers that conduct near each side's peak; 8u/0.13u: fast enough to follow f0, and 4x the area of 2u
+for half the VT mismatch (a 3 mV offset here is a 1% swing error)} 1140 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=MSD l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 270 0 1 {name=l41 lab=VPK}
 C {lab_pin.sym} 880 300 0 0 {name=l42 lab=VBN}
@@ -86,12 +87,12 @@ C {sg13g2_pr/cap_cmim.sym} 1100 300 0 0 {name=CH model=cap_cmim w=7.0e-6 l=7.0e-
 C {lab_pin.sym} 1100 270 0 1 {name=l45 lab=VPK}
 C {lab_pin.sym} 1100 330 0 1 {name=l46 lab=VSS}
 T {MSD, CH: 10 uA (half a mirror unit) drains the hold cap (about 80 fF): droop slew 125 V/us, detector pole far above the FAST crossover} 1140 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 150 0 0 {name=MRP l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 150 0 0 {name=MRP l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 120 0 1 {name=l47 lab=VDD}
 C {lab_pin.sym} 1380 150 0 0 {name=l48 lab=VB}
 C {lab_pin.sym} 1420 180 0 1 {name=l49 lab=RS}
 C {lab_pin.sym} 1420 150 0 1 {name=l50 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 150 0 0 {name=MRN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 150 0 0 {name=MRN l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 120 0 1 {name=l51 lab=VDD}
 C {lab_pin.sym} 1580 150 0 0 {name=l52 lab=VB}
 C {lab_pin.sym} 1620 180 0 1 {name=l53 lab=RS}

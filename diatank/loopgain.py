@@ -52,8 +52,9 @@ TAIL_BRANCH = "l.xf.xcoil.l3#branch"
 T_MAX = 10e-12          # s: maximum time step of every oscillating deck (as tune and spur)
 SETTLE_KEEP = 150e-9    # s kept of the settled run: the guard's last 100 ns and more
 MEAN_WINDOW = 50e-9     # s: settled means over the last 50 ns (whole carrier periods)
-HELD_STOP = 150e-9      # s: a held-gate run from its operating point: the swing settles in
-                        # 20 ns and VPK in 40 ns there; the guard takes the last 100 ns
+HELD_STOP = 200e-9      # s: a held-gate run from its operating point: the swing is within 3%
+                        # in 20 ns, but at ss, -25 C it still drifted 1.02% over 50..150 ns
+                        # (a 40 ns tail); the guard takes the last 100 ns
 STEP_V = 2.5e-3         # V: the held gate's settled steps are +-2.5 mV about the mean
                         # (about +-1% of tail current: small, and well above the noise)
 
@@ -255,12 +256,15 @@ def settle(env, name, band, vtune):
 HELD_NODES = ("tp", "tn", NODE_G, NODE_VPK, NODE_VSET)
 
 
-def held(env, name, band, vtune, g_volts, tones=(), t_stop=HELD_STOP, t_keep=None):
+def held(env, name, band, vtune, g_volts, tones=(), t_stop=HELD_STOP, t_keep=None, fast=None):
     """An oscillating run with the gate held (measurement fixture) at g_volts (plus tones),
     EN held high from DC: it starts from that operating point and the seeded tank-noise
-    current. Returns (t, vectors)."""
-    body = "\n".join([fixture_lines(band, vtune), en_high(), hold_gate(g_volts, tones)])
-    keep = t_keep if t_keep is not None else t_stop - 30e-9
+    current. fast True or False forces FAST (else it is low, as at DC). Returns (t, vectors)."""
+    lines = [fixture_lines(band, vtune), en_high(), hold_gate(g_volts, tones)]
+    if fast is not None:
+        lines.append(force_fast(fast))
+    body = "\n".join(lines)
+    keep = t_keep if t_keep is not None else t_stop - 60e-9
     return run_tran(env, name, body, t_stop, keep, HELD_NODES, (TAIL_BRANCH,))
 
 

@@ -12,13 +12,18 @@ point).
    and EN held high from DC, each run starting from its operating point and the seeded
    tank-noise current:
    - settled steps: two runs at G0 -+ 2.5 mV give its DC value, d(VPK - VSET)/dG;
-   - tones: one run with 2 mV tones at 5, 15 and 35 MHz on the held gate; after 60 ns
+   - tones: one run per phase, FAST forced high or low, with 2 mV tones at 5, 15 and 35 MHz
+     on the held gate; after 100 ns
      (swing and detector settled) a single-bin DFT of G and of VPK - VSET over one whole
      period of 5 MHz (200 ns: 1, 3 and 7 periods), each signal first averaged over one
      carrier period (VPK's ripple out) and its mean and linear drift fitted alongside
      (diatank.loopgain.lock_in), gives H2 at each tone.
    VSET is taken with VPK because the gate's swing reaches both detector halves through the
-   tank's common mode, and the ota sees their difference.
+   tank's common mode, and the ota sees their difference. The tones run once per phase
+   because VSET also picks up the ota's own output VG (through its input pair's gate-drain
+   capacitance), and VG follows G through the bypass in the fast phase but not in the slow
+   one: held with FAST low, H2 lagged 5.9 deg at 5 MHz against 2.9 deg with FAST high (tt,
+   25 C), and the fast-phase margin read 2.9 deg below DR-3's injection check.
 3. The driving side H1 = G / (VPK - VSET) by .ac in each phase: EN held high, FAST forced
    high (fast phase: RF bypassed) or low (slow phase), VSET held at its DC value and VPK
    held at the DC level that puts G at G0 (found by .dc sweeps), AC 1 on VPK; G is free,
@@ -57,9 +62,11 @@ from diatank.waves import InvalidRun
 
 BAND = 4                # the run bench's band code; VTUNE = VDD / 2
 TONES = ((5e6, 2e-3), (15e6, 2e-3), (35e6, 2e-3))   # (Hz, V peak) on the held gate
-TONE_T0 = 60e-9         # s: the swing settles in 20 ns and VPK in 40 ns from the held start
+TONE_T0 = 100e-9        # s: the swing is within 3% in 20 ns and VPK settles in 40 ns from the
+                        # held start; at ss, -25 C the swing keeps a 40 ns tail
 TONE_WINDOW = 200e-9    # s: one period of 5 MHz, three of 15, seven of 35
 PARALLEL = 4
+PHASES = ("fast", "slow")
 
 
 def tone_h2(t, v, band=BAND):
@@ -69,8 +76,9 @@ def tone_h2(t, v, band=BAND):
     lg.need(v, ("v(tp)", "v(tn)", f"v({lg.NODE_G})", f"v({lg.NODE_VPK})", f"v({lg.NODE_VSET})"))
     t1 = t[-1]
     t0 = t1 - TONE_WINDOW
-    if t0 < t[0]:
-        raise InvalidRun(f"tone run: the record is shorter than {TONE_WINDOW * 1e9:g} ns")
+    if t0 - 1e-9 < t[0]:
+        raise InvalidRun(f"tone run: the record is not longer than {TONE_WINDOW * 1e9:g} ns "
+                         "and a carrier period")
     f = lg.oscillating(t, v["v(tp)"] - v["v(tn)"], t0, t1, band, "tone run")
     freqs = [f for f, _ in TONES]
     g = lg.lock_in(t, v[f"v({lg.NODE_G})"], freqs, t0, t1, smooth=1 / f)
@@ -102,18 +110,23 @@ def measure(env):
 def measure_at(env, p, vt, tag="pm"):
     """The broken-loop measurement around a settled point p (its gate mean p['g'])."""
     g0 = p["g"]
+
+    def small_signal():
+        vpk, vset = lg.vpk_for_gate(env, f"{tag}_dc", BAND, vt, g0)
+        return {ph: lg.h1(env, f"{tag}_h1_{ph}", BAND, vt, vpk, vset, ph == "fast", g0)
+                for ph in PHASES}
+
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         lo = pool.submit(lg.held_point, env, f"{tag}_step_lo", BAND, vt, g0 - lg.STEP_V)
         hi = pool.submit(lg.held_point, env, f"{tag}_step_hi", BAND, vt, g0 + lg.STEP_V)
-        tone = pool.submit(lg.held, env, f"{tag}_tones", BAND, vt, g0, TONES,
-                           TONE_T0 + TONE_WINDOW, TONE_WINDOW + 10e-9)
-        vpk, vset = lg.vpk_for_gate(env, f"{tag}_dc", BAND, vt, g0)
-        h1 = {ph: lg.h1(env, f"{tag}_h1_{ph}", BAND, vt, vpk, vset, ph == "fast", g0)
-              for ph in ("fast", "slow")}
+        tone = {ph: pool.submit(lg.held, env, f"{tag}_tones_{ph}", BAND, vt, g0, TONES,
+                                TONE_T0 + TONE_WINDOW, TONE_WINDOW + 10e-9, ph == "fast")
+                for ph in PHASES}
+        small = pool.submit(small_signal)          # the fifth job: after the first step run
         st = lg.steps(lo.result(), hi.result())
-        t, v = tone.result()
-    tone_f, tone_h = tone_h2(t, v)
-    res = {ph: phase_margin(f, h, st["k_dc"], tone_f, tone_h) for ph, (f, h) in h1.items()}
+        h1 = small.result()
+        h2 = {ph: tone_h2(*tone[ph].result()) for ph in PHASES}
+    res = {ph: phase_margin(*h1[ph], st["k_dc"], *h2[ph]) for ph in PHASES}
     worst, pm = lg.worst_phase({ph: r[1] for ph, r in res.items()})
     figs = {
         "pm_deg": pm,
@@ -124,10 +137,12 @@ def measure_at(env, p, vt, tag="pm"):
     record = [f"settled: G {g0:.4f} V, VPK {p['vpk']:.4f} V, VSET {p['vset']:.4f} V, "
               f"swing {p['a']:.4f} V, f {p['f'] / 1e9:.5f} GHz, tail {p['itail'] * 1e3:.4g} mA",
               f"steps: {st}",
-              "H2 tones: " + ", ".join(f"{fq / 1e6:g} MHz {abs(h):.4g} at {np.angle(h, deg=True):.2f} deg"
-                                       for fq, h in zip(tone_f, tone_h)),
               f"worse phase: {worst}"]
-    return figs, record, {"p": p, "h1": h1, "st": st, "tone_f": tone_f, "tone_h": tone_h}
+    for ph in PHASES:
+        record.append(f"H2 tones, FAST {'high' if ph == 'fast' else 'low'}: " + ", ".join(
+            f"{fq / 1e6:g} MHz {abs(h):.4g} at {np.angle(h, deg=True):.2f} deg"
+            for fq, h in zip(*h2[ph])))
+    return figs, record, {"p": p, "h1": h1, "st": st, "h2": h2}
 
 
 def main(argv):
@@ -249,7 +264,7 @@ def product_at(raw, phase, freqs):
     q = np.log(np.asarray(freqs, dtype=float))
     mag = np.exp(np.interp(q, lf, np.log(np.abs(h1))))
     ph = np.interp(q, lf, np.unwrap(np.angle(h1)))
-    h2 = lg.h2_model(raw["st"]["k_dc"], raw["tone_f"], raw["tone_h"])
+    h2 = lg.h2_model(raw["st"]["k_dc"], *raw["h2"][phase])
     return -mag * np.exp(1j * ph) * h2(np.asarray(freqs, dtype=float))
 
 

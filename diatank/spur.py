@@ -9,22 +9,25 @@ attached at the victim coil's substrate nodes.
 The injected sideband grows as f0^4 (the tank's capacitance falls as 1/f0^2 and the Cox
 injection rises with f0), so the bench works at the top of the required band, 2.60 GHz.
 Every deck integrates by the trapezoidal rule (OPTIONS below: gear's phase error raised the
-floor). The steps:
+floor), and the fixture's seeded tank noise stops at 300 ns (T_QUIET), after start-up. The
+steps:
 1. Trim search by short transients (200 ns, 5 ps maximum step, frequency over the last
    50 ns, in the loop's FAST phase) with the neighbour attached and undriven, since its
    network pulls f0 by a few MHz: bisection over the band codes with VTUNE mid, then
    regula falsi in VTUNE (diatank.tuning.find_point), to within 2 MHz.
-2. Undriven record: to 760 ns with a 5 ps maximum step, kept from 400 ns (after loop
-   settling). The validity guard on v(tp)-v(tn) gives f0; the floor at f0 +- 20 MHz in
-   OUTP-OUTN must be below -80 dBc, or the figure is refused (before the driven run).
+2. Undriven record: to 850 ns with a 5 ps maximum step, kept from 400 ns (after loop
+   settling): 450 ns, 9 periods of 20 MHz (RECORD_LEN below). The validity guard on
+   v(tp)-v(tn) gives f0; the floor at f0 +- 20 MHz in OUTP-OUTN must be below -80 dBc,
+   or the figure is refused (before the driven run).
 3. Driven record: the same with the neighbour's generator at f0 + 20 MHz, 0 dBm available
    from 50 ohm (0.632 V peak EMF). FFT of OUTP-OUTN over whole carrier periods after
    settling (diatank.spectrum.sidebands): the worse sideband is the spur.
 
 Prints, as `name = number`: spur_dbc (worse sideband), spur_lower_dbc, spur_upper_dbc,
 floor_dbc (undriven), f0_ghz (the driven record's carrier), band_code and vtune_v (the
-point the search found). A failed simulation, a refused record, a target out of reach or a
-floor at -80 dBc or above prints nothing and exits 1.
+point the search found). A failed simulation, a refused record, a target out of reach, a
+floor at -80 dBc or above, or a fixture that does not declare t_quiet prints nothing and
+exits 1.
 """
 
 import math
@@ -43,17 +46,23 @@ F_TARGET = 2.60e9       # Hz: top of the required 2.30-2.60 GHz band
 F_OFFSET = 20e6         # Hz: the neighbour's tone above the carrier
 EMF_PEAK = math.sqrt(8 * 50 * 1e-3)   # V: 0 dBm available from 50 ohm, 0.632 V peak
 FLOOR_MAX_DBC = -80.0   # the undriven floor must be below this, or the spur is refused
-F0_TOL = 0.005          # the record's f0 within 0.5% of the target (0.09 dB of f0^4)
+# the record's f0 within 1% of the target (0.17 dB of f0^4). The search runs in the loop's
+# FAST phase; the slow phase then moved f0 by -8 to -10 MHz (0.35%; real cells, tt 25 C).
+F0_TOL = 0.01
 
 # Every spur deck integrates by the trapezoidal rule, not the header's gear. Measured on the
 # undriven record (band 2 at 2.60 GHz, tt 25 C, 45 um, reltol 1e-4, a stand-in tail with no
-# loop, 360 ns records), floor at +-20 MHz:
-# gear 5 ps -73 and -79 dBc (two records), gear 2.5 ps -80.5, gear 5 ps with no noise source
-# at all -77.5: gear's step-dependent phase error turns the irregular steps into FM noise.
-# trap 5 ps -80.4 and -82 with the seeded noise on (its own phase noise: the seed's density
-# is near the tank's 4kT/Rp), -92 with the noise switched off after start-up; trap 5 ps
-# also ran faster than gear 5 ps.
+# loop, 360 ns records), floor at +-20 MHz: gear 5 ps -73 and -79 dBc (two records), gear
+# 2.5 ps -80.5, gear 5 ps with no noise source at all -77.5 (gear's step-dependent phase
+# error turns the irregular steps into FM noise); trap 5 ps -80.4 and -82 with the seeded
+# noise on, -92 with it off after start-up; trap 5 ps also ran faster than gear 5 ps.
 OPTIONS = ".options method=trap"
+
+# The fixture's seeded tank noise stops at T_QUIET (fixture parameter t_quiet): after
+# start-up it only adds its own phase noise, near the tank's 4kT/Rp, to the floor. Real
+# cells, tt 25 C, 45 um, 360 ns record: floor -73 dBc with the noise on, and 25 MHz off the
+# carrier -85 with it on against -102 with it off at 300 ns.
+T_QUIET = 300e-9
 
 SEARCH_STOP = 200e-9    # s: a search run's length (FAST phase, swing within 10%)
 SEARCH_KEEP = 50e-9     # s: frequency and envelope over the last 50 ns
@@ -61,8 +70,14 @@ SEARCH_TMAX = 5e-12     # as the records, so that the search's f0 is the records
 SEARCH_TOL = 2e6        # Hz
 SEARCH_RUNS = 10        # at most this many search runs
 
-RECORD_LEN = 360e-9     # s: 7.2 periods of 20 MHz (the FFT needs 7), kept after settling
+# s kept after settling: 9 periods of 20 MHz. The spectrum's line sums +-3 bins, so at 20 MHz
+# it spans 6 to 12 bins from the carrier, clear of the edge of the carrier's 7-bin lobe. With
+# 360 ns (7.2 periods, the least the FFT takes) it began at bin 4, where the carrier's skirt
+# from the loop's slow settling (1.4 MHz of drift over the record) read -73 dBc (real cells,
+# tt 25 C, 45 um). With 450 ns and T_QUIET: floor -105.5 dBc, spur -58.8 dBc (scratch run).
+RECORD_LEN = 450e-9
 RECORD_STOP = T_SETTLED + RECORD_LEN
+FIXTURE = {"t_quiet": T_QUIET}      # fixture parameters beyond code, vt, t_en, vsup
 RECORD_TMAX = 5e-12
 RECORD_NODES = ("tp", "tn", "outp", "outn")
 
@@ -149,7 +164,7 @@ def main():
         def measure(band, vtune):
             name = f"spur_search_{len(runs) + 1}"
             table = run_vco(env, name, band, round(vtune, 6), SEARCH_STOP, SEARCH_KEEP,
-                            SEARCH_TMAX, extra=neighbour_lines())
+                            SEARCH_TMAX, extra=neighbour_lines(), params=FIXTURE)
             try:
                 f = search_frequency(table, band)
             except InvalidRun as exc:
@@ -162,10 +177,10 @@ def main():
                            SEARCH_RUNS)
         band, vtune = point["band"], round(point["vtune"], 6)
         undriven = run_vco(env, "spur_undriven", band, vtune, RECORD_STOP, RECORD_LEN,
-                           RECORD_TMAX, RECORD_NODES, neighbour_lines())
+                           RECORD_TMAX, RECORD_NODES, neighbour_lines(), FIXTURE)
         f0, floor = undriven_figures(undriven, band)
         driven = run_vco(env, "spur_driven", band, vtune, RECORD_STOP, RECORD_LEN,
-                         RECORD_TMAX, RECORD_NODES, neighbour_lines(f0 + F_OFFSET))
+                         RECORD_TMAX, RECORD_NODES, neighbour_lines(f0 + F_OFFSET), FIXTURE)
         figs = driven_figures(driven, band)
         figs["floor_dbc"] = floor
     except (SimError, InvalidRun, TuneError, ValueError) as exc:

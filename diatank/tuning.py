@@ -287,16 +287,54 @@ def _si(x):
     return "%.9g" % x
 
 
-def vco_deck(name, band, vtune, t_stop, t_keep, t_max, nodes=("tp", "tn"), extra=""):
-    """The body of one oscillating deck: supply, the fixture at band code and VTUNE (V),
-    EN at T_EN, extra lines, and a transient to t_stop (s) with maximum step t_max whose
-    last t_keep seconds of the listed nodes are written to NAME.txt (15 digits, so that
-    steps of a femtosecond near a breakpoint keep distinct times)."""
+def subckt_params(path, name):
+    """The parameter names that `.subckt NAME ...` in path declares (continuation lines
+    included). Raises TuneError when the file or the subcircuit is missing. ngspice ignores
+    an instance parameter its subcircuit does not declare, so a deck checks its own."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as exc:
+        raise TuneError(f"can't read {path}: {exc}") from None
+    for i, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name:
+            text = line
+            for more in lines[i + 1:]:
+                if not more.startswith("+"):
+                    break
+                text += " " + more[1:]
+            text = re.sub(r"\s*=\s*", "=", text)
+            return {w.split("=", 1)[0].lower() for w in text.split()[2:] if "=" in w}
+    raise TuneError(f"{path} holds no .subckt {name}")
+
+
+def fixture_line(band, vtune, params=None):
+    """The fixture's instance line at band code and VTUNE (V), EN at T_EN, with any other
+    fixture parameters; every parameter must be one the fixture declares."""
     if band not in BAND_CODES:
         raise TuneError(f"band code {band!r} is not one of {BAND_CODES}")
     if isinstance(vtune, bool) or not isinstance(vtune, (int, float)) \
             or not math.isfinite(vtune):
         raise TuneError(f"VTUNE {vtune!r} is not a finite number")
+    given = {"code": str(band), "vt": f"{vtune:.6f}", "t_en": _si(T_EN), "vsup": "{vdd}"}
+    for key, value in (params or {}).items():
+        given[key] = _si(value)
+    unknown = set(given) - subckt_params(DECK_INCLUDES[1], "vco_fixture")
+    if unknown:
+        raise TuneError(f"{DECK_INCLUDES[1]} declares no parameter "
+                        + ", ".join(sorted(unknown)) + " of vco_fixture")
+    return "Xf vdd 0 tp tn ct sp sn outp outn vco_fixture " + \
+        " ".join(f"{k}={v}" for k, v in given.items())
+
+
+def vco_deck(name, band, vtune, t_stop, t_keep, t_max, nodes=("tp", "tn"), extra="",
+             params=None):
+    """The body of one oscillating deck: supply, the fixture at band code and VTUNE (V),
+    EN at T_EN (and params, other fixture parameters), extra lines, and a transient to
+    t_stop (s) with maximum step t_max whose last t_keep seconds of the listed nodes are
+    written to NAME.txt (15 digits, so that steps of a femtosecond near a breakpoint keep
+    distinct times)."""
+    instance = fixture_line(band, vtune, params)
     if not 0.0 < t_keep <= t_stop - T_EN:
         raise TuneError(f"keeping {t_keep} s of a {t_stop} s transient")
     vectors = " ".join(f"v({n})" for n in nodes)
@@ -304,8 +342,7 @@ def vco_deck(name, band, vtune, t_stop, t_keep, t_max, nodes=("tp", "tn"), extra
         f"* {name}: diatank in its fixture, band {band}, VTUNE {vtune:.6f} V, EN at "
         f"{T_EN * 1e9:g} ns",
         "Vsup vdd 0 {vdd}",
-        f"Xf vdd 0 tp tn ct sp sn outp outn vco_fixture code={band} vt={vtune:.6f} "
-        f"t_en={_si(T_EN)} vsup={{vdd}}",
+        instance,
         extra.rstrip("\n"),
         f".save {vectors}",
         f".tran {_si(t_max)} {_si(t_stop)} {_si(t_stop - t_keep)} {_si(t_max)}",
@@ -319,12 +356,13 @@ def vco_deck(name, band, vtune, t_stop, t_keep, t_max, nodes=("tp", "tn"), extra
     ]) + "\n"
 
 
-def run_vco(env, name, band, vtune, t_stop, t_keep, t_max, nodes=("tp", "tn"), extra=""):
+def run_vco(env, name, band, vtune, t_stop, t_keep, t_max, nodes=("tp", "tn"), extra="",
+            params=None):
     """Run vco_deck() in env['dir']/NAME (its own folder, so runs can go in parallel) after
     the header, the leaves' netlist and DECK_INCLUDES; return its vectors {'time': ...,
     'v(node)': ...}. Raises SimError on any failure."""
     folder = Path(env["dir"]) / name
-    body = vco_deck(name, band, vtune, t_stop, t_keep, t_max, nodes, extra)
+    body = vco_deck(name, band, vtune, t_stop, t_keep, t_max, nodes, extra, params)
     run_deck(body, folder, name, header=env["header"], netlist=env["netlist"],
              includes=DECK_INCLUDES)
     table = read_table(folder / (name + ".txt"), ["time"] + [f"v({n})" for n in nodes])

@@ -283,7 +283,7 @@ def test_tone_h2_refuses_a_dead_or_short_run():
     with pytest.raises(InvalidRun):
         pm.tone_h2(t, v)
     t, v = synthetic_tone_run()
-    keep = t >= 100e-9                                             # 160 ns: under one 5 MHz period
+    keep = t >= t[-1] - 150e-9                                     # under one 5 MHz period
     with pytest.raises(InvalidRun):
         pm.tone_h2(t[keep], {k: x[keep] for k, x in v.items()})
 

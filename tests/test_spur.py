@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from diatank import design, spur
+from diatank import design, spur, tuning
 from diatank.tuning import SearchError, TuneError, find_point, vco_deck
 from diatank.waves import InvalidRun
 
@@ -162,7 +162,11 @@ def test_driven_worse_sideband_both_orders(lower, upper):
 
 def test_record_off_target_is_refused():
     with pytest.raises(InvalidRun, match="from 2.600 GHz"):
-        spur.driven_figures(record(f0=2.64e9, lower=-60.0, upper=-52.0), 1)
+        spur.driven_figures(record(f0=2.627e9, lower=-60.0, upper=-52.0), 1)
+    with pytest.raises(InvalidRun, match="from 2.600 GHz"):
+        spur.undriven_figures(record(f0=2.573e9), 1)
+    assert spur.driven_figures(record(f0=2.58e9, lower=-60.0, upper=-52.0), 1)["spur_dbc"] \
+        == pytest.approx(-52.0, abs=0.1)
 
 
 def test_dead_or_short_record_is_refused():
@@ -212,13 +216,41 @@ def test_neighbour_lines():
         spur.neighbour_lines(float("nan"))
 
 
-def test_record_deck_step_and_window():
+FIXTURE_QUIET = """* a fixture like benches/fixture.spice, with t_quiet
+.subckt vco_fixture VDD VSS TP TN CT SP SN OUTP OUTN code=4 vt=0.6 t_en=10n
++ vsup=1.2 t_quiet=1
+.ends vco_fixture
+"""
+
+
+@pytest.fixture
+def quiet_fixture(tmp_path, monkeypatch):
+    path = tmp_path / "fixture.spice"
+    path.write_text(FIXTURE_QUIET)
+    monkeypatch.setattr(tuning, "DECK_INCLUDES", (tuning.DECK_INCLUDES[0], path))
+    return path
+
+
+def test_record_deck_step_window_and_quiet_noise(quiet_fixture):
     body = vco_deck("spur_driven", 1, 0.634, spur.RECORD_STOP, spur.RECORD_LEN,
-                    spur.RECORD_TMAX, spur.RECORD_NODES, spur.neighbour_lines(2.62e9))
-    assert ".tran 5e-12 7.6e-07 4e-07 5e-12" in body
+                    spur.RECORD_TMAX, spur.RECORD_NODES, spur.neighbour_lines(2.62e9),
+                    spur.FIXTURE)
+    assert ".tran 5e-12 8.5e-07 4e-07 5e-12" in body
     assert ".save v(tp) v(tn) v(outp) v(outn)" in body
     assert "dist={dist_um}" in body
-    assert spur.RECORD_LEN * spur.F_OFFSET >= 7.0           # the FFT's 7 periods of fm
+    assert ".options method=trap" in body
+    assert "vco_fixture code=1 vt=0.634000 t_en=5e-09 vsup={vdd} t_quiet=3e-07" in body
+    assert spur.T_QUIET < tuning.T_SETTLED                  # quiet before the record
+    assert spur.RECORD_LEN * spur.F_OFFSET >= 9.0           # line sums clear of the lobe
+
+
+def test_fixture_without_t_quiet_is_refused(tmp_path, monkeypatch):
+    path = tmp_path / "fixture.spice"
+    path.write_text(FIXTURE_QUIET.replace(" t_quiet=1", ""))
+    monkeypatch.setattr(tuning, "DECK_INCLUDES", (tuning.DECK_INCLUDES[0], path))
+    with pytest.raises(TuneError, match="t_quiet"):
+        vco_deck("spur_undriven", 1, 0.634, spur.RECORD_STOP, spur.RECORD_LEN,
+                 spur.RECORD_TMAX, spur.RECORD_NODES, spur.neighbour_lines(), spur.FIXTURE)
 
 
 def test_main_without_distance_prints_nothing(monkeypatch, capsys, tmp_path):

@@ -1,17 +1,16 @@
 """Known-answer tests of the tune bench's logic (diatank.tuning, diatank.tune); no ngspice."""
 
-import math
 import threading
 import time
 
 import numpy as np
 import pytest
 
-from diatank import design, tune
+from diatank import design, tune, tuning
 from diatank.sim import SimError, read_table
 from diatank.tuning import (DECK_INCLUDES, TuneError, band_near, band_ranges,
-                            continuous_range, kvco_hz_per_v, parse_bands, vco_deck,
-                            vtune_ends)
+                            continuous_range, kvco_hz_per_v, parse_bands, subckt_params,
+                            vco_deck, vtune_ends)
 from diatank.waves import InvalidRun
 
 from conftest import CASES
@@ -260,6 +259,32 @@ def test_decks_include_the_levels_above_the_leaves():
     assert all(p.is_file() for p in DECK_INCLUDES)
     with pytest.raises(TuneError):
         vco_deck("x", 2, float("nan"), 400e-9, 150e-9, 5e-12)
+
+
+def test_subckt_params_known_answer(tmp_path):
+    path = tmp_path / "f.spice"
+    path.write_text("* x\n.subckt other A B q=1\n.ends\n"
+                    ".SUBCKT vco_fixture VDD VSS code=4 vt = 0.6\n+ t_en=10n vsup=1.2\n"
+                    "R1 VDD VSS 1k\n.ends\n")
+    assert subckt_params(path, "vco_fixture") == {"code", "vt", "t_en", "vsup"}
+    with pytest.raises(TuneError, match="no .subckt"):
+        subckt_params(path, "missing")
+    with pytest.raises(TuneError):
+        subckt_params(tmp_path / "absent.spice", "vco_fixture")
+
+
+def test_the_fixture_declares_what_the_decks_pass():
+    # ngspice silently ignores an undeclared instance parameter: a renamed one would leave
+    # the fixture's default VTUNE or band in every point
+    assert {"code", "vt", "t_en", "vsup"} <= subckt_params(DECK_INCLUDES[1], "vco_fixture")
+
+
+def test_renamed_fixture_parameter_is_refused(tmp_path, monkeypatch):
+    path = tmp_path / "fixture.spice"
+    path.write_text(".subckt vco_fixture VDD VSS code=4 vtune=0.6 t_en=10n vsup=1.2\n.ends\n")
+    monkeypatch.setattr(tuning, "DECK_INCLUDES", (DECK_INCLUDES[0], path))
+    with pytest.raises(TuneError, match="declares no parameter vt "):
+        vco_deck("tune_b2_hi", 2, 1.0, tune.T_SETTLED, tune.T_KEEP, tune.T_MAX)
 
 
 def test_main_without_signoff_env_prints_nothing(monkeypatch, capsys):
