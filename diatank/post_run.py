@@ -2,7 +2,9 @@
 
 Reads run.txt in $SIGNOFF_DIR (or the folder given as the first argument), refuses a run the
 validity guard rejects (it prints nothing and exits non-zero), and prints
-t_start_ns, swing_vpk, swing_dev_pct, f_ghz, power_mw and out_vpk as `name = number`.
+t_start_ns, swing_vpk, swing_dev_pct, f_ghz, power_mw and out_vpk as `name = number`, and for
+design review DR-1 the tail gate and the tail current 30 ns after EN against their settled
+values.
 """
 
 import os
@@ -16,7 +18,8 @@ from diatank.sim import SimError, read_table
 from diatank.startup import swing_dev_pct, t_start
 from diatank.waves import InvalidRun, crossings, guard, transient
 
-VECTORS = ["time", "v(tp)", "v(tn)", "v(outp)", "v(outn)", "v(xf.en)", "i(vsup)"]
+VECTORS = ["time", "v(tp)", "v(tn)", "v(outp)", "v(outn)", "v(xf.en)", "i(vsup)", "i(xf.vict)",
+           "v(xf.xdut.xtail.g)"]
 
 
 def figures(table, vdd, band=4):
@@ -33,6 +36,14 @@ def figures(table, vdd, band=4):
     if not i_sup > 0:
         raise InvalidRun(f"supply current {i_sup} A is not drawn from VDD")
     out = table["v(outp)"][t >= t[-1] - 50e-9]
+    # DR-1: the preset puts the tail within 30% of its settled current 30 ns after EN
+    t30 = float(en[0]) + 30e-9
+    i_tail = table["i(xf.vict)"]
+    i30 = float(np.interp(t30, t, i_tail))
+    i_end = float(np.mean(i_tail[last]))
+    if not i_end > 0:
+        raise InvalidRun(f"settled tail current {i_end} A does not flow into the centre tap")
+    g = table["v(xf.xdut.xtail.g)"]
     return {
         "t_start_ns": t_start(t, vd, float(en[0])) * 1e9,
         "swing_vpk": ok["a_settled"],
@@ -40,6 +51,11 @@ def figures(table, vdd, band=4):
         "f_ghz": ok["f"] / 1e9,
         "power_mw": vdd * i_sup * 1e3,
         "out_vpk": (float(np.max(out)) - float(np.min(out))) / 2,
+        "vg_30ns_v": float(np.interp(t30, t, g)),
+        "vg_settled_v": float(np.mean(g[last])),
+        "itail_30ns_ma": i30 * 1e3,
+        "itail_settled_ma": i_end * 1e3,
+        "preset_err_pct": 100 * (i30 / i_end - 1),
     }
 
 

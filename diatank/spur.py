@@ -47,7 +47,8 @@ F_OFFSET = 20e6         # Hz: the neighbour's tone above the carrier
 EMF_PEAK = math.sqrt(8 * 50 * 1e-3)   # V: 0 dBm available from 50 ohm, 0.632 V peak
 FLOOR_MAX_DBC = -80.0   # the undriven floor must be below this, or the spur is refused
 # the record's f0 within 1% of the target (0.17 dB of f0^4). The search runs in the loop's
-# FAST phase; the slow phase then moved f0 by -8 to -10 MHz (0.35%; real cells, tt 25 C).
+# FAST phase; in the records f0 had moved by -8 MHz and by +3 MHz (real cells, tt 25 C, two
+# versions of the cells).
 F0_TOL = 0.01
 
 # Every spur deck integrates by the trapezoidal rule, not the header's gear. Measured on the
@@ -74,7 +75,8 @@ SEARCH_RUNS = 10        # at most this many search runs
 # it spans 6 to 12 bins from the carrier, clear of the edge of the carrier's 7-bin lobe. With
 # 360 ns (7.2 periods, the least the FFT takes) it began at bin 4, where the carrier's skirt
 # from the loop's slow settling (1.4 MHz of drift over the record) read -73 dBc (real cells,
-# tt 25 C, 45 um). With 450 ns and T_QUIET: floor -105.5 dBc, spur -58.8 dBc (scratch run).
+# tt 25 C, 45 um). With 450 ns and T_QUIET the whole bench read floor -108.4 dBc and spur
+# -57.7 dBc there.
 RECORD_LEN = 450e-9
 RECORD_STOP = T_SETTLED + RECORD_LEN
 FIXTURE = {"t_quiet": T_QUIET}      # fixture parameters beyond code, vt, t_en, vsup
@@ -95,8 +97,12 @@ def neighbour_lines(drive_hz=None):
         "* the neighbour coil at the row's spacing dist_um; its generator's EMF at drv",
         "Xnb sp sn drv 0 neighbour dist={dist_um}",
         source,
-        OPTIONS,
     ])
+
+
+def deck_lines(drive_hz=None):
+    """What every spur deck adds to the fixture: the neighbour, and OPTIONS."""
+    return neighbour_lines(drive_hz) + "\n" + OPTIONS
 
 
 def search_frequency(table, band):
@@ -164,7 +170,7 @@ def main():
         def measure(band, vtune):
             name = f"spur_search_{len(runs) + 1}"
             table = run_vco(env, name, band, round(vtune, 6), SEARCH_STOP, SEARCH_KEEP,
-                            SEARCH_TMAX, extra=neighbour_lines(), params=FIXTURE)
+                            SEARCH_TMAX, extra=deck_lines(), params=FIXTURE)
             try:
                 f = search_frequency(table, band)
             except InvalidRun as exc:
@@ -177,10 +183,10 @@ def main():
                            SEARCH_RUNS)
         band, vtune = point["band"], round(point["vtune"], 6)
         undriven = run_vco(env, "spur_undriven", band, vtune, RECORD_STOP, RECORD_LEN,
-                           RECORD_TMAX, RECORD_NODES, neighbour_lines(), FIXTURE)
+                           RECORD_TMAX, RECORD_NODES, deck_lines(), FIXTURE)
         f0, floor = undriven_figures(undriven, band)
         driven = run_vco(env, "spur_driven", band, vtune, RECORD_STOP, RECORD_LEN,
-                         RECORD_TMAX, RECORD_NODES, neighbour_lines(f0 + F_OFFSET), FIXTURE)
+                         RECORD_TMAX, RECORD_NODES, deck_lines(f0 + F_OFFSET), FIXTURE)
         figs = driven_figures(driven, band)
         figs["floor_dbc"] = floor
     except (SimError, InvalidRun, TuneError, ValueError) as exc:

@@ -233,7 +233,7 @@ def quiet_fixture(tmp_path, monkeypatch):
 
 def test_record_deck_step_window_and_quiet_noise(quiet_fixture):
     body = vco_deck("spur_driven", 1, 0.634, spur.RECORD_STOP, spur.RECORD_LEN,
-                    spur.RECORD_TMAX, spur.RECORD_NODES, spur.neighbour_lines(2.62e9),
+                    spur.RECORD_TMAX, spur.RECORD_NODES, spur.deck_lines(2.62e9),
                     spur.FIXTURE)
     assert ".tran 5e-12 8.5e-07 4e-07 5e-12" in body
     assert ".save v(tp) v(tn) v(outp) v(outn)" in body
@@ -250,7 +250,7 @@ def test_fixture_without_t_quiet_is_refused(tmp_path, monkeypatch):
     monkeypatch.setattr(tuning, "DECK_INCLUDES", (tuning.DECK_INCLUDES[0], path))
     with pytest.raises(TuneError, match="t_quiet"):
         vco_deck("spur_undriven", 1, 0.634, spur.RECORD_STOP, spur.RECORD_LEN,
-                 spur.RECORD_TMAX, spur.RECORD_NODES, spur.neighbour_lines(), spur.FIXTURE)
+                 spur.RECORD_TMAX, spur.RECORD_NODES, spur.deck_lines(), spur.FIXTURE)
 
 
 def test_main_without_distance_prints_nothing(monkeypatch, capsys, tmp_path):

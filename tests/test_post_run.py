@@ -1,0 +1,53 @@
+"""Known-answer tests of the run bench's post script (the top floor): a synthetic record whose
+start-up, swing, frequency, power and DR-1 preset figures are known."""
+
+import numpy as np
+import pytest
+
+from diatank import design
+from diatank.post_run import figures
+from diatank.waves import InvalidRun
+
+F0 = 2.4e9
+T_EN = 20e-9
+TAU = 20e-9
+
+
+def record(a_final=0.9, i_tail_30=2.0e-3, i_tail_end=2.5e-3, i_sup=4.0e-3, vdd=1.2):
+    t = np.arange(0.0, 800e-9, 5e-12)
+    grow = np.where(t > T_EN, 1.0 - np.exp(-(t - T_EN) / TAU), 0.0)
+    vd = a_final * grow * np.sin(2 * np.pi * F0 * t) + 1e-6 * np.sin(2 * np.pi * F0 * t)
+    en = np.clip((t - T_EN + 50e-12) / 100e-12, 0.0, 1.0) * vdd
+    i_tail = np.where(t < T_EN + 31e-9, i_tail_30, i_tail_end)
+    return {"time": t, "v(tp)": 0.6 + vd / 2, "v(tn)": 0.6 - vd / 2,
+            "v(outp)": 0.5 + 0.35 * np.sin(2 * np.pi * F0 * t), "v(outn)": 0.5 - 0.35 * np.sin(2 * np.pi * F0 * t),
+            "v(xf.en)": en, "i(vsup)": -i_sup * np.ones_like(t), "i(xf.vict)": i_tail,
+            "v(xf.xdut.xtail.g)": np.where(t < T_EN + 31e-9, 0.62, 0.60)}
+
+
+def test_known_answers():
+    f = figures(record(), 1.2)
+    # envelope 1 - exp(-t/tau) enters the 10% band at tau ln 10 = 46.05 ns after EN
+    assert f["t_start_ns"] == pytest.approx(20e-9 * np.log(10) * 1e9, abs=1.0)
+    assert f["swing_vpk"] == pytest.approx(0.9, rel=0.01)
+    assert f["swing_dev_pct"] == pytest.approx(100 * (0.9 / design.A_NOM - 1), abs=1.0)
+    assert f["f_ghz"] == pytest.approx(2.4, rel=1e-3)
+    assert f["power_mw"] == pytest.approx(4.8, rel=1e-6)     # 1.2 V x 4 mA, not 2.4 or 9.6
+    assert f["out_vpk"] == pytest.approx(0.35, rel=0.01)
+    assert f["itail_30ns_ma"] == pytest.approx(2.0, rel=1e-6)
+    assert f["itail_settled_ma"] == pytest.approx(2.5, rel=1e-6)
+    assert f["preset_err_pct"] == pytest.approx(-20.0, abs=0.1)  # sign: below the settled current
+    assert f["vg_30ns_v"] == pytest.approx(0.62) and f["vg_settled_v"] == pytest.approx(0.60)
+
+
+def test_preset_error_sign_both_ways():
+    assert figures(record(i_tail_30=3.0e-3), 1.2)["preset_err_pct"] == pytest.approx(20.0, abs=0.1)
+
+
+def test_refuses_a_dead_run_and_a_missing_vector():
+    with pytest.raises(InvalidRun):
+        figures(record(a_final=0.0), 1.2)
+    r = record()
+    del r["i(xf.vict)"]
+    with pytest.raises(KeyError):
+        figures(r, 1.2)
