@@ -42,3 +42,25 @@ folder under build/ (not committed); the others are the project's benches.
     sat lower by about n Vt ln(Ipk/Iavg), which grows with temperature. Fix: the replica carries
     four times the detector's mean current (40 uA), and Rset is 13.3 kohm; the same three runs
     then gave -9.8% (ss), -0.4% (tt, 25 C) and +6.3% (ff).
+11. **The spur floor read -73 dBc and the figure was refused** (spur bench, tt, 25 C, 45 um; gear,
+    5 ps maximum step, 360 ns record, seeded noise on). Causes, measured one at a time in scratch
+    runs: gear integration turns uneven steps into frequency noise; the seeded noise adds its own
+    phase noise; a 360 ns record puts the 20 MHz measurement next to the carrier, where the loop's
+    slow settling shows. Fix: trapezoidal integration in the spur decks, the seeded noise stopped
+    at 300 ns (the fixture's t_quiet), a 450 ns record. The bench then read a floor of -108.4 dBc
+    and a spur of -57.7 dBc (same point).
+12. **The varactor tunes in the wrong part of VTUNE's range** (tune bench, tt: KVCO 327 MHz/V in
+    band 3 and 467 in band 0, budget 150 to 300; RF cells' own deck: flat above VTUNE 0.6 V).
+    Cause: in oscillation the tank's common mode is 0.42 to 0.46 V, not the 0.55 to 0.75 V the
+    plan assumed, so the varactor's inversion edge sits at VTUNE 0.2 to 0.55 V. Not fixed yet:
+    the varactor's gates want an AC-coupled bias well above the tank's common mode (a second cut).
+13. **Loop noise sets the phase noise** (pn bench, tt: -79.4 dBc/Hz estimate against -110; the
+    loop term alone is -79.4, the tank term -126.4). Cause: the slow phase crosses over near
+    1 MHz (pm bench: fc_slow 0.95 MHz), not at 100 kHz or less: RF (0.5 Mohm) is only 2.4 times
+    the ota's output resistance (about 0.2 Mohm), while the plan's 30 to 50 times lower crossover
+    needs RF of 30 to 50 times it. The reference, bias and detector noise at the tail gate
+    (110 to 140 nV/rtHz at 1 MHz) then reaches the amplitude, and through df/dA of -470 MHz/V it
+    becomes phase noise. Not fixed yet: a slow phase that lowers the ota's gm (its bias) as well
+    as inserting RF, or a second filter pole ahead of the tail gate, with the margin checked.
+14. **The buffer drew 1.02 uA with EN low at ff, 125 C, 1.32 V** (buffer's own deck), just over
+    the 1 uA budget. Cause: leakage of the follower and sink in series. Not fixed yet.
