@@ -8,6 +8,9 @@
 #   make tune BAND=0..7         tune bench over bands A..B (or one band N)
 #   make pn                     phase-noise estimate at 1 MHz offset
 #   make spur DIST=45           neighbour spur at DIST um spacing (default 45, the binding row's)
+#   make pm-check               design review DR-3: the fast phase's margin by injection against pm
+#   make pm-cross               design review DR-2: pm at ff, -25 C, 1.32 V with wcs passives
+#   make tail-max               design review DR-8: tail current at the ota's lowest output, ss 125 C
 #   make extract, make model    not yet: they come with the layout and the behavioural model
 #   make clean                  remove build/
 #
@@ -58,7 +61,7 @@ CELLS := $(sort core band tail pkdet ota buffer $(basename $(notdir $(wildcard c
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all cells test startup tune pn spur extract model clean
+.PHONY: all cells test startup tune pn spur pm-check pm-cross tail-max extract model clean
 
 all: cells
 	$(call sim,run)
@@ -109,6 +112,28 @@ pn: cells
 
 spur: cells
 	$(call sim,spur,--at dist_um=$(DIST))
+
+# design review runs that no row reads (signoff run leaves them out)
+pm-check: cells
+	$(call sim,pm_check)
+
+tail-max: CORNER = ss
+tail-max: TEMP = 125
+tail-max: VDD = 1.08
+tail-max: cells
+	$(call sim,tail_max)
+
+# DR-2's crossing point is no corner of the specification: ff devices at -25 C and 1.32 V with
+# wcs passives. A configuration written here, in build/, adds that corner to the project's.
+pm-cross: CORNER = ff_wcs
+pm-cross: TEMP = -25
+pm-cross: VDD = 1.32
+pm-cross: CONFIG = build/make/pm_cross.toml
+pm-cross: cells
+	@mkdir -p build/make; printf '%s\n' '# written by make pm-cross (design review DR-2); not committed' \
+	  'include = "signoff/diatank.toml"' '[[corner]]' 'name = "ff_wcs"' \
+	  'process = "ff"' 'vdd = 1.32' 'temp = -25' 'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' > $(CONFIG)
+	$(call sim,pm)
 
 extract:
 	@echo "make extract: nothing ran. Extraction arrives with the layout of core, band and tail (later work)."; exit 2

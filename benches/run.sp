@@ -7,11 +7,11 @@
 .include benches/fixture.spice
 Vsup vdd 0 {vdd}
 Xf vdd 0 tp tn ct sp sn outp outn vco_fixture code=4 vt={vdd/2} t_en=20n vsup={vdd}
-.save v(tp) v(tn) v(outp) v(outn) v(xf.en) i(vsup) i(xf.vict) v(xf.xdut.vg) v(xf.xdut.xtail.g) v(xf.xdut.vpk) v(xf.xdut.vset) v(ct) v(xf.xdut.fast)
+.save v(tp) v(tn) v(outp) v(outn) v(xf.en) i(vsup) i(v.xf.vict) v(xf.xdut.vg) v(xf.xdut.xtail.g) v(xf.xdut.vpk) v(xf.xdut.vset) v(ct) v(xf.xdut.fast)
 .tran 10p 800n 0 10p
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata run.txt v(tp) v(tn) v(outp) v(outn) v(xf.en) i(vsup) i(xf.vict) v(xf.xdut.vg) v(xf.xdut.xtail.g) v(xf.xdut.vpk) v(xf.xdut.vset) v(ct) v(xf.xdut.fast)
+wrdata run.txt v(tp) v(tn) v(outp) v(outn) v(xf.en) i(vsup) i(v.xf.vict) v(xf.xdut.vg) v(xf.xdut.xtail.g) v(xf.xdut.vpk) v(xf.xdut.vset) v(ct) v(xf.xdut.fast)
 .endc

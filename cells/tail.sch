@@ -6,7 +6,7 @@ S {}
 E {}
 T {tail: PMOS tail source MT into the coil's centre tap, its loop filter (RF, CF) from the ota output VG to the gate G,
 the FAST timer (RT, CT1, inverters, NOR) that bypasses RF for the first 250 ns after EN, and the EN preset:
-for about 35 ns (PRE) the gate is tied to a replica diode MREP (1/4 of MT) carrying 25 x IREF, so the tail
+for about 35 ns (PRE) the gate is tied to a replica diode MREP (1/4 of MT) carrying 39 x IREF, so the tail
 starts near its settled current instead of waiting for the ota to slew CF from VDD. Hand-written.} -40 -620 0 0 0.3 0.3 {}
 C {iopin.sym} -200 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 -380 0 0 {name=p2 lab=VSS}
@@ -178,9 +178,11 @@ C {lab_pin.sym} 2280 -100 0 0 {name=l118 lab=EN}
 C {lab_pin.sym} 2320 -70 0 1 {name=l119 lab=G}
 C {lab_pin.sym} 2320 -100 0 1 {name=l120 lab=VDD}
 T {MOFF: holds G at VDD while EN is low (tail off)} 2340 -50 0 0 0.2 0.2 {}
-T {Preset: during PRE, SRN/SRP tie the replica's drain RD to G and SRS lets MPS (25u/0.5u on VBN: about 500 uA; L = 0.5u keeps its gate load on VBN small) pull on it,
-so G settles at the replica's gate voltage for 500 uA, which puts 4 x 500 uA = 2 mA in MT (within 30% of 1.8 to 3.1 mA);
-500 uA slews CF by 0.6 V in about 12 ns. Outside PRE the replica's drain floats and it carries nothing.} 1500 80 0 0 0.2 0.2 {}
+T {Preset: during PRE, SRN/SRP tie the replica's drain RD to G and SRS lets MPS (39u/0.5u on VBN: about 780 uA; L = 0.5u keeps its gate load on VBN small) pull on it,
+so G settles at the replica's gate voltage, which puts 4 x the replica's current in MT. DR-1 asks for 30% of the settled current 30 ns after EN at
+ss, 1.08 V: settled 1.47 mA at -25 C and 3.08 mA at 125 C, a flat preset can't sit near both. 25u read -24% and -54% (start-up 190 ns hot),
+40u +32% and -28%, 39u +28% and -30% (run bench): a narrow fit; a preset that follows the coil's temperature would widen it.
+780 uA slews CF by 0.6 V in about 8 ns. Outside PRE the replica's drain floats and it carries nothing.} 1500 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 250 0 0 {name=MREP l=0.3u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 220 0 1 {name=l121 lab=VDD}
 C {lab_pin.sym} 1480 250 0 0 {name=l122 lab=G}
@@ -201,7 +203,7 @@ C {lab_pin.sym} 2120 220 0 1 {name=l133 lab=RD}
 C {lab_pin.sym} 2080 250 0 0 {name=l134 lab=PRE}
 C {lab_pin.sym} 2120 280 0 1 {name=l135 lab=RS}
 C {lab_pin.sym} 2120 250 0 1 {name=l136 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 250 0 0 {name=MPS l=0.5u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 250 0 0 {name=MPS l=0.5u w=39u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 220 0 1 {name=l137 lab=RS}
 C {lab_pin.sym} 2280 250 0 0 {name=l138 lab=VBN}
 C {lab_pin.sym} 2320 280 0 1 {name=l139 lab=VSS}

@@ -18,8 +18,21 @@ from diatank.sim import SimError, read_table
 from diatank.startup import swing_dev_pct, t_start
 from diatank.waves import InvalidRun, crossings, guard, transient
 
-VECTORS = ["time", "v(tp)", "v(tn)", "v(outp)", "v(outn)", "v(xf.en)", "i(vsup)", "i(xf.vict)",
+VECTORS = ["time", "v(tp)", "v(tn)", "v(outp)", "v(outn)", "v(xf.en)", "i(vsup)", "i(v.xf.vict)",
            "v(xf.xdut.xtail.g)"]
+
+
+I30_SPAN = 2e-9     # s: about the window of the 30 ns tail-current mean
+
+
+def _mean_over(t, v, t0, t1):
+    """Time-weighted mean of v from t0 to t1 (linear between samples)."""
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise InvalidRun(f"the record does not span {t0 * 1e9:.1f} to {t1 * 1e9:.1f} ns")
+    inner = (t > t0) & (t < t1)
+    tt = np.concatenate(([t0], t[inner], [t1]))
+    vv = np.concatenate(([np.interp(t0, t, v)], v[inner], [np.interp(t1, t, v)]))
+    return float(np.sum((vv[1:] + vv[:-1]) * np.diff(tt)) / 2 / (t1 - t0))
 
 
 def figures(table, vdd, band=4):
@@ -36,10 +49,13 @@ def figures(table, vdd, band=4):
     if not i_sup > 0:
         raise InvalidRun(f"supply current {i_sup} A is not drawn from VDD")
     out = table["v(outp)"][t >= t[-1] - 50e-9]
-    # DR-1: the preset puts the tail within 30% of its settled current 30 ns after EN
+    # DR-1: the preset puts the tail within 30% of its settled current 30 ns after EN. Once the
+    # tank swings, the centre tap carries 2 f0 ripple: the current at 30 ns is the time-weighted
+    # mean over the whole carrier periods (settled f0) nearest to 2 ns around it, not one sample.
     t30 = float(en[0]) + 30e-9
-    i_tail = table["i(xf.vict)"]
-    i30 = float(np.interp(t30, t, i_tail))
+    i_tail = table["i(v.xf.vict)"]
+    half = max(1, round(I30_SPAN * ok["f"])) / ok["f"] / 2
+    i30 = _mean_over(t, i_tail, t30 - half, t30 + half)
     i_end = float(np.mean(i_tail[last]))
     if not i_end > 0:
         raise InvalidRun(f"settled tail current {i_end} A does not flow into the centre tap")

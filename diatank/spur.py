@@ -11,7 +11,7 @@ injection rises with f0), so the bench works at the top of the required band, 2.
 Every deck integrates by the trapezoidal rule (OPTIONS below: gear's phase error raised the
 floor), and the fixture's seeded tank noise stops at 300 ns (T_QUIET), after start-up. The
 steps:
-1. Trim search by short transients (200 ns, 5 ps maximum step, frequency over the last
+1. Trim search by short transients (200 ns, 10 ps maximum step, frequency over the last
    50 ns, in the loop's FAST phase) with the neighbour attached and undriven, since its
    network pulls f0 by a few MHz: bisection over the band codes with VTUNE mid, then
    regula falsi in VTUNE (diatank.tuning.find_point), to within 2 MHz.
@@ -67,7 +67,9 @@ T_QUIET = 300e-9
 
 SEARCH_STOP = 200e-9    # s: a search run's length (FAST phase, swing within 10%)
 SEARCH_KEEP = 50e-9     # s: frequency and envelope over the last 50 ns
-SEARCH_TMAX = 5e-12     # as the records, so that the search's f0 is the records' f0
+# s: the search's maximum step. Trap at 10 ps read f within 0.1% of 5 ps (tune bench's scratch
+# runs), well inside the records' 1% tolerance (F0_TOL), in two thirds of the time.
+SEARCH_TMAX = 10e-12
 SEARCH_TOL = 2e6        # Hz
 SEARCH_RUNS = 10        # at most this many search runs
 
@@ -80,6 +82,9 @@ SEARCH_RUNS = 10        # at most this many search runs
 RECORD_LEN = 450e-9
 RECORD_STOP = T_SETTLED + RECORD_LEN
 FIXTURE = {"t_quiet": T_QUIET}      # fixture parameters beyond code, vt, t_en, vsup
+# s: the records' maximum step. At 10 ps the whole bench read floor -86.8 dBc and spur -59.06 dBc
+# (tt, 25 C, 45 um), against -108.4 and -57.7 dBc at 5 ps with the previous cells: the floor is
+# the step's, so the records keep 5 ps.
 RECORD_TMAX = 5e-12
 RECORD_NODES = ("tp", "tn", "outp", "outn")
 

@@ -3,10 +3,10 @@
 A command bench (signoff runs it once per corner and row, from the project's root, with
 $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR and $SIGNOFF_VDD set). Each point is the
 whole IP in its fixture (benches/fixture.spice) at one band code and VTUNE 0.2 V ("lo") or
-VDD - 0.2 V ("hi"), EN at 5 ns, run to 400 ns with a 5 ps maximum step; the last 150 ns of
-v(tp), v(tn) are kept and
-the validity guard (diatank.waves.guard, the band's window in diatank.design) measures the
-frequency over the last 100 ns, or refuses the point. At most 4 ngspice runs at once, one
+VDD - 0.2 V ("hi"), EN at 5 ns, run to 400 ns by the trapezoidal rule with a 10 ps maximum
+step; the last 150 ns of v(tp), v(tn) are kept and the validity guard (diatank.waves.guard,
+the band's window in diatank.design) measures the frequency over the last 100 ns, or refuses
+the point. At most 4 ngspice runs at once, one
 thread each.
 
 Prints, as `name = number`:
@@ -32,11 +32,13 @@ from diatank.tuning import (BAND_CODES, F_COVER, F_KVCO, T_SETTLED, TuneError, b
 from diatank.waves import InvalidRun, guard
 
 T_KEEP = 150e-9         # s kept: the guard's last 100 ns, and 240 cycles or more at 1.6 GHz
-# s: maximum time step. At band 4, VTUNE 1.0 V (tt, 25 C, reltol 1e-4, a stand-in tail)
-# f read 2.41868 GHz at 10 ps, 2.42510 at 5 ps and 2.42762 at 2.5 ps (gear's phase error;
-# the trapezoidal rule read 2.42765 at 5 ps): 5 ps is about 0.2% low, and took the same time
-# as 10 ps (the error control already stepped near 5 ps), 2.5 ps twice as long.
-T_MAX = 5e-12
+# s: maximum time step, and the integration rule (OPTIONS, after the header's gear). Band 3,
+# VTUNE 0.2 V, tt 25 C, reltol 1e-3, 400 ns (scratch runs of the bench's own deck, one thread
+# each, three at once): gear 5 ps read 2.27652 GHz in about 135 s, trap 5 ps 2.27861 in 149 s,
+# trap 10 ps 2.27663 in 96 s, gear 10 ps 2.27242 in 110 s. Trap at 10 ps is within 0.1% of
+# the others and the fastest (design review DR-12: short tune transients).
+T_MAX = 10e-12
+OPTIONS = ".options method=trap"
 PARALLEL = 4            # ngspice runs at once
 
 
@@ -62,7 +64,7 @@ def measure_point(env, band, end, vtune):
     """Run one point and return its guarded frequency (Hz); its swing and drift go to
     stderr for the record."""
     name = point_name(band, end)
-    table = run_vco(env, name, band, vtune, T_SETTLED, T_KEEP, T_MAX)
+    table = run_vco(env, name, band, vtune, T_SETTLED, T_KEEP, T_MAX, extra=OPTIONS)
     try:
         ok = point_check(table, band)
     except InvalidRun as exc:

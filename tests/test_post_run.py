@@ -13,15 +13,16 @@ T_EN = 20e-9
 TAU = 20e-9
 
 
-def record(a_final=0.9, i_tail_30=2.0e-3, i_tail_end=2.5e-3, i_sup=4.0e-3, vdd=1.2):
+def record(a_final=0.9, i_tail_30=2.0e-3, i_tail_end=2.5e-3, i_sup=4.0e-3, vdd=1.2, ripple=0.0):
     t = np.arange(0.0, 800e-9, 5e-12)
     grow = np.where(t > T_EN, 1.0 - np.exp(-(t - T_EN) / TAU), 0.0)
     vd = a_final * grow * np.sin(2 * np.pi * F0 * t) + 1e-6 * np.sin(2 * np.pi * F0 * t)
     en = np.clip((t - T_EN + 50e-12) / 100e-12, 0.0, 1.0) * vdd
-    i_tail = np.where(t < T_EN + 31e-9, i_tail_30, i_tail_end)
+    # the step lies outside the 2 ns window around 30 ns; ripple at 2 f0 as the centre tap carries
+    i_tail = np.where(t < T_EN + 32e-9, i_tail_30, i_tail_end) + ripple * np.sin(4 * np.pi * F0 * t + 0.3)
     return {"time": t, "v(tp)": 0.6 + vd / 2, "v(tn)": 0.6 - vd / 2,
             "v(outp)": 0.5 + 0.35 * np.sin(2 * np.pi * F0 * t), "v(outn)": 0.5 - 0.35 * np.sin(2 * np.pi * F0 * t),
-            "v(xf.en)": en, "i(vsup)": -i_sup * np.ones_like(t), "i(xf.vict)": i_tail,
+            "v(xf.en)": en, "i(vsup)": -i_sup * np.ones_like(t), "i(v.xf.vict)": i_tail,
             "v(xf.xdut.xtail.g)": np.where(t < T_EN + 31e-9, 0.62, 0.60)}
 
 
@@ -40,6 +41,13 @@ def test_known_answers():
     assert f["vg_30ns_v"] == pytest.approx(0.62) and f["vg_settled_v"] == pytest.approx(0.60)
 
 
+def test_tail_current_at_30ns_is_a_mean_over_the_ripple():
+    # 1.5 mA of 2 f0 ripple on 2 mA: one sample could read anything from 0.5 to 3.5 mA
+    f = figures(record(ripple=1.5e-3), 1.2)
+    assert f["itail_30ns_ma"] == pytest.approx(2.0, abs=0.01)
+    assert f["itail_settled_ma"] == pytest.approx(2.5, abs=0.01)
+
+
 def test_preset_error_sign_both_ways():
     assert figures(record(i_tail_30=3.0e-3), 1.2)["preset_err_pct"] == pytest.approx(20.0, abs=0.1)
 
@@ -48,6 +56,6 @@ def test_refuses_a_dead_run_and_a_missing_vector():
     with pytest.raises(InvalidRun):
         figures(record(a_final=0.0), 1.2)
     r = record()
-    del r["i(xf.vict)"]
+    del r["i(v.xf.vict)"]
     with pytest.raises(KeyError):
         figures(r, 1.2)

@@ -247,7 +247,7 @@ def test_measure_all_fails_on_one_bad_point():
 def test_deck_saves_two_nodes_and_keeps_the_tail():
     body = vco_deck("tune_b2_hi", 2, 1.0, tune.T_SETTLED, tune.T_KEEP, tune.T_MAX)
     assert ".save v(tp) v(tn)\n" in body
-    assert ".tran 5e-12 4e-07 2.5e-07 5e-12" in body
+    assert ".tran 1e-11 4e-07 2.5e-07 1e-11" in body
     assert "vco_fixture code=2 vt=1.000000 t_en=5e-09 vsup={vdd}" in body
     assert "wrdata tune_b2_hi.txt v(tp) v(tn)" in body
     with pytest.raises(TuneError):

@@ -64,3 +64,25 @@ folder under build/ (not committed); the others are the project's benches.
     as inserting RF, or a second filter pole ahead of the tail gate, with the margin checked.
 14. **The buffer drew 1.02 uA with EN low at ff, 125 C, 1.32 V** (buffer's own deck), just over
     the 1 uA budget. Cause: leakage of the follower and sink in series. Not fixed yet.
+15. **The run bench stopped with "no such function as i"** (run bench, ss, 125 C, 1.08 V). Cause:
+    the tail-current ammeter Vict sits inside the fixture's subcircuit, where ngspice names its
+    branch v.xf.vict, so i(xf.vict) named no vector; the post script's own tests fed it a made-up
+    record and never met the name. Fix: the deck and the post script read i(v.xf.vict).
+16. **The preset left the tail at half its current when slow and hot** (run bench, ss, 125 C,
+    1.08 V: 1.42 mA 30 ns after EN against 3.06 mA settled, -54%; design review DR-1 asks for
+    30%; start-up 189.6 ns against 200). Cause: the preset is a fixed copy of IREF (25 x IREF
+    through the replica, 2 mA nominal, less in the ss mirror), while the settled current rises
+    with the coil's resistance when hot. Fix, part: MPS 39u instead of 25u; ss runs then read +28%
+    at -25 C and -30% at 125 C (start-up 47 and 136 ns); 40u read +32% and -28%. A flat preset
+    can't sit near 1.47 and 3.08 mA at once: a preset that follows the coil's temperature would
+    give margin; not done yet.
+17. **The tail current at 30 ns read 6.3 mA at ff, -25 C** (run bench's DR-1 figure, against
+    2.1 mA settled). Cause: by 30 ns that corner oscillates, and one sample of the centre-tap
+    current caught its 2 f0 ripple. Fix: the figure is the mean over whole carrier periods
+    within about 2 ns of 30 ns; the same record then read 2.08 mA (-3.4%).
+18. **The tune bench refused ss, 125 C** (tune bench, band 0, VTUNE 0.2 V: envelope drift 1.27%
+    over the last 100 ns of 400 ns, guard limit 1%). Cause: the amplitude loop settles slowly
+    there: after the preset the swing still creeps up for 300 ns or more (run bench, ss, 125 C:
+    0.831 V at 330 to 380 ns against 0.845 V at the end, also with the stronger preset). The
+    guard is right to refuse the point. Not fixed yet: the loop's settling at slow, hot corners
+    comes with the corner work.
