@@ -11,6 +11,7 @@
 #   make pm-check               design review DR-3: the fast phase's margin by injection against pm
 #   make pm-cross               design review DR-2: pm at ff, -25 C, 1.32 V with wcs passives
 #   make tail-max               design review DR-8: tail current at the ota's lowest output, ss 125 C
+#   make core-width             design review DR-6: q_loaded with the core's pair at 0.7, 1 and 1.3 x width
 #   make extract, make model    not yet: they come with the layout and the behavioural model
 #   make clean                  remove build/
 #
@@ -61,7 +62,7 @@ CELLS := $(sort core band tail pkdet ota buffer $(basename $(notdir $(wildcard c
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all cells test startup tune pn spur pm-check pm-cross tail-max extract model clean
+.PHONY: all cells test startup tune pn spur pm-check pm-cross tail-max core-width extract model clean
 
 all: cells
 	$(call sim,run)
@@ -134,6 +135,23 @@ pm-cross: cells
 	  'include = "signoff/diatank.toml"' '[[corner]]' 'name = "ff_wcs"' \
 	  'process = "ff"' 'vdd = 1.32' 'temp = -25' 'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' > $(CONFIG)
 	$(call sim,pm)
+
+# DR-6: the pn bench at tt, 25 C on copies of the leaves whose cross-coupled pair (XM1, XM2 in
+# core) is 0.7, 1 and 1.3 times as wide; q_loaded must move by under 5%. Copies in build/.
+core-width: cells
+	@mkdir -p build/make; rm -f build/make/core-width.*; for s in 0.7 1 1.3; do \
+	  d=build/cells_w$$s; rm -rf $$d; mkdir -p $$d; cp build/cells/*.spice $$d/; \
+	  awk -v s=$$s '/^XM[12] / { for (i = 1; i <= NF; i++) if ($$i ~ /^w=[0-9.]+u$$/) { w = substr($$i, 3) + 0; $$i = sprintf("w=%gu", w * s) } } { print }' \
+	    build/cells/core.spice > $$d/core.spice; \
+	  { signoff sim $(CONFIG) pn -D cells_dir=$$d --corner tt --samples 0 --at temp=25 --at vdd=1.20 \
+	    --out build/signoff/core_w$$s > build/make/core-width.$$s.log 2>&1; echo $$? > build/make/core-width.$$s.rc; } & \
+	done; wait; \
+	for s in 0.7 1 1.3; do grep XM1 build/cells_w$$s/core.spice; \
+	  q=$$(sed -n 's/^pn tt.*q_loaded=\([-0-9.e+]*\).*/\1/p' build/make/core-width.$$s.log); \
+	  [ -n "$$q" ] || { echo "make core-width: the pn run at $$s x width printed no q_loaded (see build/make/core-width.$$s.log)" >&2; exit 1; }; \
+	  echo "q_loaded_w$$s = $$q  (source: schematic, bench pn, corner tt temp=25 vdd=1.2, core pair $$s x width)"; echo "$$s $$q" >> build/make/core-width.q; done; \
+	awk '$$1 == 1 { n = $$2 } { q[$$1] = $$2 } END { m = 0; for (s in q) { d = 100 * (q[s] / n - 1); if (d < 0) d = -d; if (d > m) m = d } \
+	  printf "q_loaded_change_pct = %.3g  (largest change against 1 x width; DR-6 asks for under 5)\n", m; exit !(m < 5) }' build/make/core-width.q
 
 extract:
 	@echo "make extract: nothing ran. Extraction arrives with the layout of core, band and tail (later work)."; exit 2

@@ -354,15 +354,19 @@ def solve_level(x, y, target):
     return float(x[i] + (target - y[i]) * (x[i + 1] - x[i]) / (y[i + 1] - y[i]))
 
 
-def vpk_for_gate(env, name, band, vtune, g_target):
+def vpk_for_gate(env, name, band, vtune, g_target, fast=None):
     """The VPK level (ideal source at the ota's + input, EN held high) that puts the tail gate
     at g_target at DC: a coarse .dc sweep of VPK from 0 to VDD, then a fine one around the
-    crossing. Returns (vpk, vset): VSET as the detector's replica makes it at DC."""
+    crossing. fast True or False forces FAST as h1() will (None leaves the timer's own level,
+    low at DC). The phase matters when hot: leakage into G through the off switches drops
+    across RF in the slow phase (36 mV at ff, 125 C), not in the fast one, so each phase needs
+    its own level. Returns (vpk, vset): VSET as the detector's replica makes it at DC."""
     vdd = env["vdd"]
     lo, hi, step = 0.0, vdd, 2e-3
+    forced = [] if fast is None else [force_fast(fast)]
     for k in range(2):
         body = "\n".join([
-            fixture_lines(band, vtune), en_high(), f"Vfix_vpk {NODE_VPK} 0 0",
+            fixture_lines(band, vtune), en_high(), *forced, f"Vfix_vpk {NODE_VPK} 0 0",
             ".control",
             f"dc Vfix_vpk {_v(lo)} {_v(hi)} {_v(step)}",
             "set wr_singlescale", "set wr_vecnames",

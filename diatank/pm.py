@@ -26,7 +26,8 @@ point).
    25 C), and the fast-phase margin read 2.9 deg below DR-3's injection check.
 3. The driving side H1 = G / (VPK - VSET) by .ac in each phase: EN held high, FAST forced
    high (fast phase: RF bypassed) or low (slow phase), VSET held at its DC value and VPK
-   held at the DC level that puts G at G0 (found by .dc sweeps), AC 1 on VPK; G is free,
+   held at the DC level that puts G at G0 in that phase (found by .dc sweeps with FAST forced
+   the same way), AC 1 on VPK; G is free,
    loaded by the tail gate and everything else on it.
 4. T = -H1 H2 on the .ac grid up to the highest tone (H2 interpolated: from DC to 5 MHz its
    log-magnitude and phase linearly in f, between tones linearly in log f). The phase margin
@@ -112,9 +113,13 @@ def measure_at(env, p, vt, tag="pm"):
     g0 = p["g"]
 
     def small_signal():
-        vpk, vset = lg.vpk_for_gate(env, f"{tag}_dc", BAND, vt, g0)
-        return {ph: lg.h1(env, f"{tag}_h1_{ph}", BAND, vt, vpk, vset, ph == "fast", g0)
-                for ph in PHASES}
+        # each phase balanced at its own VPK (leakage into G drops across RF only in the slow
+        # phase: lg.vpk_for_gate)
+        out = {}
+        for ph in PHASES:
+            vpk, vset = lg.vpk_for_gate(env, f"{tag}_dc_{ph}", BAND, vt, g0, ph == "fast")
+            out[ph] = lg.h1(env, f"{tag}_h1_{ph}", BAND, vt, vpk, vset, ph == "fast", g0)
+        return out
 
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         lo = pool.submit(lg.held_point, env, f"{tag}_step_lo", BAND, vt, g0 - lg.STEP_V)

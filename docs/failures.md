@@ -80,9 +80,16 @@ folder under build/ (not committed); the others are the project's benches.
     2.1 mA settled). Cause: by 30 ns that corner oscillates, and one sample of the centre-tap
     current caught its 2 f0 ripple. Fix: the figure is the mean over whole carrier periods
     within about 2 ns of 30 ns; the same record then read 2.08 mA (-3.4%).
-18. **The tune bench refused ss, 125 C** (tune bench, band 0, VTUNE 0.2 V: envelope drift 1.27%
-    over the last 100 ns of 400 ns, guard limit 1%). Cause: the amplitude loop settles slowly
+18. **The tune bench refused ss, 125 C** (tune bench: band 0, VTUNE 0.2 V, envelope drift 1.27%
+    over the last 100 ns of 400 ns with the 25u preset; band 2, 1.15% with the 39u preset in
+    CI; the guard allows 1%). Cause: the amplitude loop settles slowly
     there: after the preset the swing still creeps up for 300 ns or more (run bench, ss, 125 C:
     0.831 V at 330 to 380 ns against 0.845 V at the end, also with the stronger preset). The
     guard is right to refuse the point. Not fixed yet: the loop's settling at slow, hot corners
     comes with the corner work.
+19. **The pm bench refused every 125 C point** (pm bench in CI: "the .op puts G at 0.6666 V, not
+    within 1 mV of 0.7023 V" at ff, 125 C; 8.4 mV off at tt and 1.8 mV at ss). Cause: the .dc
+    sweep that balances the ota ran in the slow phase, where leakage into the tail gate through
+    the off switches (about 70 nA at ff, 125 C) drops across RF (0.52 Mohm), and the fast phase's
+    .ac then found G 36 mV away. Fix: each phase is balanced by its own sweep with FAST forced
+    as in its .ac. The leakage itself stays: the loop takes it up as an offset of VG.
