@@ -33,7 +33,38 @@ cells/): VDD VSS EN BAND2 BAND1 BAND0 VTUNE IREF OUTP OUTN TP TN CT.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/diatank.toml` in CI, on a clean clone of commit fae5e93
+(2026-12-25, 8 cores), on the schematic: the six leaves netlisted by xschem with the kit's
+junction areas and estimated wire loads (no layout yet), with the coil's temperature-dependent
+macro model. A row's worst point is taken over the corners (tt 1.20 V; ss 1.08 V with wcs
+passives; ff 1.32 V with bcs passives) and, where the row asks, -25 and 125 C; the mismatch row
+runs 10 seeded samples at tt. Status is signoff's. Phase noise is a Leeson-form estimate from
+.ac and .noise at the settled bias, not a simulated phase noise.
+
+| row (bench) | limit | worst (where) | range over the points | status |
+|---|---|---|---|---|
+| run_tt: settled swing against 0.9 V, typical (run) | -15 to 15 % | +0.97 % (tt) | | met |
+| run_corners: the same, every corner (run) | -15 to 15 % | -9.34 % (ss) | -9.34 to +8.05 % | met |
+| startup: to within 10% of final swing (run) | at most 200 ns | 135.7 ns (ss, 125 C) | 23.7 to 135.7 ns | met |
+| startup_mismatch (run, 10 samples) | at most 200 ns | 26.8 ns (tt, sample 3) | 24.0 to 26.8 ns | met |
+| swing: -25 to 125 C (run) | -15 to 15 % | -9.34 % (ss, -25 C) | -9.34 to +8.73 % | met |
+| power (run) | at most 10 mW | 3.98 mW (tt) | | met |
+| cover_low (tune) | at most 2.30 GHz | none: ss, 125 C refused by the guard | 1.866 to 2.054 GHz at the other five points | not measured, listed |
+| cover_high (tune) | at least 2.60 GHz | none: ss, 125 C refused by the guard | 2.806 to 3.075 GHz at the other five points | not measured, listed |
+| pn: at 1 MHz from 2.44 GHz, estimate (pn) | at most -110 dBc/Hz | -81.4 (tt, 125 C) | -95.5 to -81.4 | missed, listed |
+| pn_stretch (pn) | at most -117 dBc/Hz | -81.4 (tt, 125 C) | | missed (stretch, gates nothing) |
+| spur: 45 um, at 2.60 GHz (spur) | at most -55 dBc | -57.6 (ss, 125 C) | -62.2 to -57.6 | met |
+| spur_stretch: 95 um (spur) | at most -65 dBc | -60.1 (ss, 125 C) | -64.8 to -60.1 | missed (stretch, gates nothing) |
+| pm: amplitude-loop phase margin (pm) | at least 55 deg | 85.2 deg (ss, -25 C) | 85.2 to 89.9 deg | met |
+| model_match, logic_bench, logic_reset, flow_* | | not built yet | | listed |
+
+At typical (run bench, tt, 25 C, 1.20 V, band 4, VTUNE 0.6 V; same CI run): start-up 24.9 ns,
+swing 0.909 V, 2.417 GHz, 3.98 mW, buffer output 0.346 V peak into its next stage. The phase-noise
+estimate is set by the amplitude loop's own noise (the loop term; the tank term is -123.7 to
+-128.6 dBc/Hz): the loop's slow phase is not slow enough yet (Design failures, entry 13).
+
+CI's wall time on 8 cores (design review DR-12): 68 min 9 s (4089 s), the run of .ci/run on a clean clone of commit fae5e93 with an empty HOME, 2026-12-25 14:17 to 15:25 UTC. The review asks for under 60 minutes;
+that is not met yet and stands on the pending list.
 
 ## Set up and run
 
@@ -43,8 +74,12 @@ On a machine with the tools below (the kit in $PDK_ROOT, default /opt/pdk):
     make test     # what CI runs: the Python tests, then `signoff run` on each configuration in signoff/
 
 One bench at one point: `make startup CORNER=ss TEMP=125 VDD=1.08`, `make tune BAND=0..7`,
-`make pn`, `make spur DIST=45`. `make extract` and `make model` say that they arrive with the
-layout and the model. `.ci/run` installs what the tests use and runs `make test`.
+`make pn`, `make spur DIST=45`. The design review's own runs, which no row reads and CI leaves
+out: `make pm-check` (DR-3), `make pm-cross` (DR-2), `make tail-max` (DR-8) and
+`make core-width` (DR-6). `make extract` and `make model` say that they arrive with the layout
+and the model. `.ci/run` installs what the tests use and runs `make test`. A `make tune` over a
+subset of the bands prints the per-band figures and exits 1, since signoff can't measure the
+coverage rows from a subset.
 
 Tools: ngspice 45 (with the kit's OSDI models), xschem, the IHP SG13G2 kit, Python 3 with NumPy
 and pytest, GNU make, and `signoff`, the project's sign-off command (read `signoff help`). Only
@@ -58,4 +93,5 @@ coil, neighbour, next stage), benches/ (plain decks and the bench fixture), diat
 measurement package: deck runner, waveform helpers and validity guard, Leeson arithmetic;
 start-up, spectrum; one entry per command bench), signoff/ (configuration, locked limits,
 pending list), tests/ (pytest; cases the project writes in tests/cases/), docs/ (review table,
-design failures). build/ is generated and never committed.
+design failures), doc/ (the record of the plan's second review). build/ is generated and never
+committed.
