@@ -21,7 +21,7 @@ junction-area computation and estimated cparasitic wire loads), not from a layou
 | DR-9 VTUNE's top end follows VDD | Band 0 at VTUNE VDD - 0.2 V is the top of the range; the tune bench runs VTUNE to VDD - 0.2 V at each corner's supply. | tune at ss, 125 C (CI); `make tune CORNER=tt VDD=1.08` | `make tune CORNER=tt VDD=1.08` (commit a1198aa): band 0 reaches 2.9605 GHz at VTUNE 0.88 V (2.92 asked): met. ss, 125 C: refused by the guard in the CI run (fae5e93): the envelope still drifts 1.15% over the last 100 ns (band 2, VTUNE 0.2 V), so cover_high is not measured there (listed); at ss, -25 C, f_high is 2.932 GHz. |
 | DR-10 small-signal capacitances misplace the model | Not built: the behavioural model comes later (pending list). | the model bench | Not built yet. |
 | DR-11 the spur row has little margin, and f0 moves with the neighbour | A_nom 0.9 V; the spur bench finds band and VTUNE for 2.60 GHz with the neighbour attached and undriven, refuses a floor at -80 dBc or above, then drives the neighbour at f0 + 20 MHz. | spur bench at every corner, both temperatures (CI, spur row): spur_dbc, floor_dbc | CI run (fae5e93), 45 um: spur_dbc -62.2 to -57.6 dBc (worst ss, 125 C), floor_dbc -112.7 to -92.6 (all below -80), f0 2.591 to 2.613 GHz. Met. 95 um (stretch): -64.8 to -60.1, missed. |
-| DR-12 CI time | Tune by the trapezoidal rule at 10 ps (about 30% less time than gear at 5 ps in a scratch run at tt), spur searches at 10 ps; the review runs (pm_check, tail_max, pm-cross) stay out of CI as make targets. | CI's wall time on 8 cores (README) | 68 min 9 s on 8 cores: .ci/run on a clean clone of fae5e93 (README). Not met: the review asks for under 60 minutes; listed (ci-time). |
+| DR-12 CI time | Tune by the trapezoidal rule at 10 ps (about 30% less time than gear at 5 ps in a scratch run at tt), spur searches at 10 ps; the review runs (pm_check, tail_max, pm-cross) stay out of CI as make targets. | CI's wall time on 8 cores (the README, Results) | 68 min 9 s on 8 cores: .ci/run on a clean clone of fae5e93 (the README, Results). Not met: the review asks for under 60 minutes; listed (ci-time). |
 | DR-13 IREF lacked rppd's temperature coefficient | The fixture's IREF is 20 uA x 260 / rsh_rppd divided by rppd's own temperature factor, as the chip's bias makes it. | swing row at -25 and 125 C (CI) | CI run (fae5e93): swing row -9.34 to +8.73% over the six points. Met. |
 
 ## Second review (cases found by reading the plan and the specification)
