@@ -180,8 +180,9 @@ C {lab_pin.sym} 2320 -100 0 1 {name=l120 lab=VDD}
 T {MOFF: holds G at VDD while EN is low (tail off)} 2340 -50 0 0 0.2 0.2 {}
 T {Preset: during PRE, SRN/SRP tie the replica's drain RD to G and SRS lets MPS (39u/0.5u on VBN: about 780 uA; L = 0.5u keeps its gate load on VBN small) pull on it,
 so G settles at the replica's gate voltage, which puts 4 x the replica's current in MT. DR-1 asks for 30% of the settled current 30 ns after EN at
-ss, 1.08 V: settled 1.47 mA at -25 C and 3.08 mA at 125 C, a flat preset can't sit near both. 25u read -24% and -54% (start-up 190 ns hot),
-40u +32% and -28%, 39u +28% and -30% (run bench): a narrow fit; a preset that follows the coil's temperature would widen it.
+ss, 1.08 V: settled 1.52 mA at -25 C and 3.17 mA at 125 C, and a flat preset can't sit within 30% of both. 25u read -26% and -55% (start-up 190 ns hot),
+40u +28% and -30.04%, 39u +24% and -32% (run bench, time-weighted means): DR-1 is missed hot; 39u keeps cold margin. A preset that follows the coil's
+temperature is the fix (not done yet).
 780 uA slews CF by 0.6 V in about 8 ns. Outside PRE the replica's drain floats and it carries nothing.} 1500 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 250 0 0 {name=MREP l=0.3u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 220 0 1 {name=l121 lab=VDD}

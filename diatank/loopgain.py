@@ -30,7 +30,8 @@ from diatank import design
 from diatank.sim import read_figures, read_table, run_deck
 from diatank.tuning import BAND_CODES, T_EN, T_SETTLED, vco_deck
 from diatank.waves import (A_TOL, InvalidRun, _positive, _record, _scalar, _window,
-                           crossings, envelope, frequency, guard, transient)
+                           crossings, envelope, frequency, guard, mean_over, transient,
+                           whole_periods)
 
 
 class LoopError(ValueError):
@@ -182,28 +183,6 @@ def run_small_signal(env, name, body, tables):
     for file, vectors in tables.items():
         out[file] = read_table(Path(env["dir"]) / name / file, vectors)
     return out, log
-
-
-def whole_periods(t, vd, t0, t1):
-    """(ta, tb): the span of whole carrier periods of vd between its first and last rising
-    zero crossings inside [t0, t1]; at least 10 periods, else InvalidRun."""
-    t, vd = _record(t, vd)
-    tc = crossings(t, vd, 0.0, rising=True)
-    tc = tc[(tc >= t0) & (tc <= t1)]
-    if tc.size < 11:
-        raise InvalidRun(f"{tc.size} rising crossings in [{t0 * 1e9:.1f}, {t1 * 1e9:.1f}] ns; "
-                         "need 11")
-    return float(tc[0]), float(tc[-1])
-
-
-def mean_over(t, x, ta, tb):
-    """Time average of x over [ta, tb] (trapezoid on the record's own points)."""
-    t, x = _record(t, x)
-    ta, tb = _window(t, ta, tb)
-    sel = (t > ta) & (t < tb)
-    tt = np.concatenate(([ta], t[sel], [tb]))
-    xx = np.concatenate(([np.interp(ta, t, x)], x[sel], [np.interp(tb, t, x)]))
-    return float(np.sum(0.5 * (xx[1:] + xx[:-1]) * np.diff(tt)) / (tb - ta))
 
 
 def point_figures(t, v, band, vdd):

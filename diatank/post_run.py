@@ -16,23 +16,14 @@ import numpy as np
 from diatank import design
 from diatank.sim import SimError, read_table
 from diatank.startup import swing_dev_pct, t_start
-from diatank.waves import InvalidRun, crossings, guard, transient
+from diatank.waves import InvalidRun, crossings, guard, mean_over, transient, whole_periods
 
 VECTORS = ["time", "v(tp)", "v(tn)", "v(outp)", "v(outn)", "v(xf.en)", "i(vsup)", "i(v.xf.vict)",
            "v(xf.xdut.xtail.g)"]
 
 
 I30_SPAN = 2e-9     # s: about the window of the 30 ns tail-current mean
-
-
-def _mean_over(t, v, t0, t1):
-    """Time-weighted mean of v from t0 to t1 (linear between samples)."""
-    if not (t[0] <= t0 < t1 <= t[-1]):
-        raise InvalidRun(f"the record does not span {t0 * 1e9:.1f} to {t1 * 1e9:.1f} ns")
-    inner = (t > t0) & (t < t1)
-    tt = np.concatenate(([t0], t[inner], [t1]))
-    vv = np.concatenate(([np.interp(t0, t, v)], v[inner], [np.interp(t1, t, v)]))
-    return float(np.sum((vv[1:] + vv[:-1]) * np.diff(tt)) / 2 / (t1 - t0))
+SETTLED_SPAN = 100e-9   # s: settled means over the whole carrier periods of the last 100 ns
 
 
 def figures(table, vdd, band=4):
@@ -44,8 +35,15 @@ def figures(table, vdd, band=4):
     en = crossings(t, table["v(xf.en)"], level=vdd / 2, rising=True)
     if en.size != 1:
         raise InvalidRun(f"EN crosses half swing {en.size} times, not once")
-    last = t >= t[-1] - 100e-9
-    i_sup = -float(np.mean(table["i(vsup)"][last]))
+    # Settled means are time-weighted over whole carrier periods: ngspice steps more finely
+    # where the currents turn, so a mean of the samples leans towards the ripple's peaks (the
+    # tail current read 3 to 8% low that way at tt, ss 125 C and ff -25 C).
+    ta, tb = whole_periods(t, vd, t[-1] - SETTLED_SPAN, t[-1])
+
+    def settled(v):
+        return mean_over(t, v, ta, tb)
+
+    i_sup = -settled(table["i(vsup)"])
     if not i_sup > 0:
         raise InvalidRun(f"supply current {i_sup} A is not drawn from VDD")
     out = table["v(outp)"][t >= t[-1] - 50e-9]
@@ -55,8 +53,10 @@ def figures(table, vdd, band=4):
     t30 = float(en[0]) + 30e-9
     i_tail = table["i(v.xf.vict)"]
     half = max(1, round(I30_SPAN * ok["f"])) / ok["f"] / 2
-    i30 = _mean_over(t, i_tail, t30 - half, t30 + half)
-    i_end = float(np.mean(i_tail[last]))
+    if t30 - half < t[0]:
+        raise InvalidRun("the record starts after 30 ns from EN")
+    i30 = mean_over(t, i_tail, t30 - half, t30 + half)
+    i_end = settled(i_tail)
     if not i_end > 0:
         raise InvalidRun(f"settled tail current {i_end} A does not flow into the centre tap")
     g = table["v(xf.xdut.xtail.g)"]
@@ -68,7 +68,7 @@ def figures(table, vdd, band=4):
         "power_mw": vdd * i_sup * 1e3,
         "out_vpk": (float(np.max(out)) - float(np.min(out))) / 2,
         "vg_30ns_v": float(np.interp(t30, t, g)),
-        "vg_settled_v": float(np.mean(g[last])),
+        "vg_settled_v": settled(g),
         "itail_30ns_ma": i30 * 1e3,
         "itail_settled_ma": i_end * 1e3,
         "preset_err_pct": 100 * (i30 / i_end - 1),

@@ -13,8 +13,14 @@ T_EN = 20e-9
 TAU = 20e-9
 
 
-def record(a_final=0.9, i_tail_30=2.0e-3, i_tail_end=2.5e-3, i_sup=4.0e-3, vdd=1.2, ripple=0.0):
+def record(a_final=0.9, i_tail_30=2.0e-3, i_tail_end=2.5e-3, i_sup=4.0e-3, vdd=1.2, ripple=0.0,
+           uneven=False):
     t = np.arange(0.0, 800e-9, 5e-12)
+    if uneven:
+        # as ngspice steps: four times finer where the 2 f0 ripple is positive
+        fine = np.arange(0.0, 800e-9, 1.25e-12)
+        up = np.sin(4 * np.pi * F0 * fine + 0.3) > 0
+        t = fine[up | (np.arange(fine.size) % 4 == 0)]
     grow = np.where(t > T_EN, 1.0 - np.exp(-(t - T_EN) / TAU), 0.0)
     vd = a_final * grow * np.sin(2 * np.pi * F0 * t) + 1e-6 * np.sin(2 * np.pi * F0 * t)
     en = np.clip((t - T_EN + 50e-12) / 100e-12, 0.0, 1.0) * vdd
@@ -46,6 +52,15 @@ def test_tail_current_at_30ns_is_a_mean_over_the_ripple():
     f = figures(record(ripple=1.5e-3), 1.2)
     assert f["itail_30ns_ma"] == pytest.approx(2.0, abs=0.01)
     assert f["itail_settled_ma"] == pytest.approx(2.5, abs=0.01)
+
+
+def test_settled_means_are_time_weighted_on_an_uneven_grid():
+    # 1.5 mA of ripple sampled four times as densely on its positive half: a mean of the
+    # samples would read about 2.5 + 1.5 * (2/pi) * 0.6 = 3.07 mA
+    f = figures(record(ripple=1.5e-3, uneven=True), 1.2)
+    assert f["itail_settled_ma"] == pytest.approx(2.5, abs=0.01)
+    assert f["itail_30ns_ma"] == pytest.approx(2.0, abs=0.01)
+    assert f["preset_err_pct"] == pytest.approx(-20.0, abs=0.5)
 
 
 def test_preset_error_sign_both_ways():

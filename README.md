@@ -48,7 +48,7 @@ runs 10 seeded samples at tt. Status is signoff's. Phase noise is a Leeson-form 
 | startup: to within 10% of final swing (run) | at most 200 ns | 135.7 ns (ss, 125 C) | 23.7 to 135.7 ns | met |
 | startup_mismatch (run, 10 samples) | at most 200 ns | 26.8 ns (tt, sample 3) | 24.0 to 26.8 ns | met |
 | swing: -25 to 125 C (run) | -15 to 15 % | -9.34 % (ss, -25 C) | -9.34 to +8.73 % | met |
-| power (run) | at most 10 mW | 3.98 mW (tt) | | met |
+| power (run) | at most 10 mW | 3.99 mW (tt) | | met |
 | cover_low (tune) | at most 2.30 GHz | none: ss, 125 C refused by the guard | 1.866 to 2.054 GHz at the other five points | not measured, listed |
 | cover_high (tune) | at least 2.60 GHz | none: ss, 125 C refused by the guard | 2.806 to 3.075 GHz at the other five points | not measured, listed |
 | pn: at 1 MHz from 2.44 GHz, estimate (pn) | at most -110 dBc/Hz | -81.4 (tt, 125 C) | -95.5 to -81.4 | missed, listed |
@@ -59,7 +59,7 @@ runs 10 seeded samples at tt. Status is signoff's. Phase noise is a Leeson-form 
 | model_match, logic_bench, logic_reset, flow_* | | not built yet | | listed |
 
 At typical (run bench, tt, 25 C, 1.20 V, band 4, VTUNE 0.6 V; same CI run): start-up 24.9 ns,
-swing 0.909 V, 2.417 GHz, 3.98 mW, buffer output 0.346 V peak into its next stage. The phase-noise
+swing 0.909 V, 2.417 GHz, 3.99 mW, buffer output 0.346 V peak into its next stage. The phase-noise
 estimate is set by the amplitude loop's own noise (the loop term; the tank term is -123.7 to
 -128.6 dBc/Hz): the loop's slow phase is not slow enough yet (Design failures, entry 13).
 

@@ -69,17 +69,17 @@ folder under build/ (not committed); the others are the project's benches.
     branch v.xf.vict, so i(xf.vict) named no vector; the post script's own tests fed it a made-up
     record and never met the name. Fix: the deck and the post script read i(v.xf.vict).
 16. **The preset left the tail at half its current when slow and hot** (run bench, ss, 125 C,
-    1.08 V: 1.42 mA 30 ns after EN against 3.06 mA settled, -54%; design review DR-1 asks for
+    1.08 V: 1.42 mA 30 ns after EN against 3.14 mA settled, -55%; design review DR-1 asks for
     30%; start-up 189.6 ns against 200). Cause: the preset is a fixed copy of IREF (25 x IREF
-    through the replica, 2 mA nominal, less in the ss mirror), while the settled current rises
-    with the coil's resistance when hot. Fix, part: MPS 39u instead of 25u; ss runs then read +28%
-    at -25 C and -30% at 125 C (start-up 47 and 136 ns); 40u read +32% and -28%. A flat preset
-    can't sit near 1.47 and 3.08 mA at once: a preset that follows the coil's temperature would
-    give margin; not done yet.
+    through the replica, 2 mA nominal, less in the ss mirror), while the settled current
+    doubles from cold to hot with the coil's resistance. Fix, part: MPS 39u instead of 25u;
+    start-up at ss, 125 C is then 135.7 ns, and the preset reads +24% at -25 C and -32% at
+    125 C (40u: +28% and -30.04%). No flat preset sits within 30% at both ends, so DR-1 stays
+    missed hot (pending list); a preset that follows the coil's temperature is the fix.
 17. **The tail current at 30 ns read 6.3 mA at ff, -25 C** (run bench's DR-1 figure, against
     2.1 mA settled). Cause: by 30 ns that corner oscillates, and one sample of the centre-tap
     current caught its 2 f0 ripple. Fix: the figure is the mean over whole carrier periods
-    within about 2 ns of 30 ns; the same record then read 2.08 mA (-3.4%).
+    within about 2 ns of 30 ns; the same record then read 2.08 mA (-3.4% against the settled figure of that time, itself a sample mean: entry 20).
 18. **The tune bench refused ss, 125 C** (tune bench: band 0, VTUNE 0.2 V, envelope drift 1.27%
     over the last 100 ns of 400 ns with the 25u preset; band 2, 1.15% with the 39u preset in
     CI; the guard allows 1%). Cause: the amplitude loop settles slowly
@@ -93,3 +93,10 @@ folder under build/ (not committed); the others are the project's benches.
     the off switches (about 70 nA at ff, 125 C) drops across RF (0.52 Mohm), and the fast phase's
     .ac then found G 36 mV away. Fix: each phase is balanced by its own sweep with FAST forced
     as in its .ac. The leakage itself stays: the loop takes it up as an offset of VG.
+20. **The run bench's settled currents read 3 to 8% low** (post script, tail current at tt,
+    ss 125 C and ff -25 C; supply current 0.1 to 0.4% low). Cause: the settled means were
+    means of the samples, and ngspice steps more finely where the currents turn, so the mean
+    leaned towards one side of the 2 f0 ripple. DR-1's preset error at ss, 125 C read -29.7%
+    that way (met) and is -31.7% (missed). Fix: time-weighted means over whole carrier periods
+    (the helpers the loop benches already used, now shared from the waveform module), and a
+    test on an uneven time grid that the old mean fails.
