@@ -83,8 +83,9 @@ RECORD_LEN = 450e-9
 RECORD_STOP = T_SETTLED + RECORD_LEN
 FIXTURE = {"t_quiet": T_QUIET}      # fixture parameters beyond code, vt, t_en, vsup
 # s: the records' maximum step. At 10 ps the whole bench read floor -86.8 dBc and spur -59.06 dBc
-# (tt, 25 C, 45 um), against -108.4 and -57.7 dBc at 5 ps with the previous cells: the floor is
-# the step's, so the records keep 5 ps.
+# (tt, 25 C, 45 um), against -108.4 and -57.7 dBc at 5 ps with the previous cells. The two runs
+# differ in cells as well as step, so the 22 dB are not all shown to be the step's; the
+# records keep 5 ps.
 RECORD_TMAX = 5e-12
 RECORD_NODES = ("tp", "tn", "outp", "outn")
 

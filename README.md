@@ -33,7 +33,7 @@ cells/): VDD VSS EN BAND2 BAND1 BAND0 VTUNE IREF OUTP OUTN TP TN CT.
 
 ## Results
 
-Figures from `signoff run signoff/diatank.toml` in CI, on a clean clone of commit fae5e93
+Figures from `signoff run signoff/diatank.toml` in CI, on a clean clone of commit 906f840
 (2026-12-25, 8 cores), on the schematic: the six leaves netlisted by xschem with the kit's
 junction areas and estimated wire loads (no layout yet), with the coil's temperature-dependent
 macro model. A row's worst point is taken over the corners (tt 1.20 V; ss 1.08 V with wcs
@@ -63,7 +63,9 @@ swing 0.909 V, 2.417 GHz, 3.99 mW, buffer output 0.346 V peak into its next stag
 estimate is set by the amplitude loop's own noise (the loop term; the tank term is -123.7 to
 -128.6 dBc/Hz): the loop's slow phase is not slow enough yet (Design failures, entry 13).
 
-CI's wall time on 8 cores (design review DR-12): 68 min 9 s (4089 s), the run of .ci/run on a clean clone of commit fae5e93 with an empty HOME, 2026-12-25 14:17 to 15:25 UTC. The review asks for under 60 minutes;
+CI's wall time on 8 cores (design review DR-12): 70 min 6 s (4206 s), the run of .ci/run on a clean clone of commit 906f840 with an empty HOME, 2026-12-25 15:31 to 16:41 UTC (the one before it, of fae5e93, took 68 min 9 s). That clone had no shared folder beside it,
+so signoff's lock comparison had nothing to compare (N/A); in the fae5e93 run, with it, the lock
+check passed. The review asks for under 60 minutes;
 that is not met yet and stands on the pending list.
 
 ## Set up and run
