@@ -153,18 +153,21 @@ C {lab_pin.sym} 1020 620 0 1 {name=l101 lab=VDD}
 C {lab_pin.sym} 980 650 0 0 {name=l102 lab=PRE}
 C {lab_pin.sym} 1020 680 0 1 {name=l103 lab=PREB}
 C {lab_pin.sym} 1020 650 0 1 {name=l104 lab=VDD}
-T {Loop filter: RF (rppd 0.5u x 1000u, about 0.5 Mohm) from VG to G and CF (cmim 82u x 82u, about 10 pF) from G to VDD:
-CF with the ota's 0.3 mS and the RF path's gain (VPK/VG near 1.3, run bench at tt) sets the FAST crossover near 6 MHz; after FAST, RF slows the loop and
-filters the ota's and detector's noise. SFN, SFP: the FAST bypass (transmission gate, a few kohm)} 1500 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1520 -100 0 0 {name=RF w=0.5e-6 l=1000e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {Loop filter: RF (rppd 0.5u x 3850u, about 2 Mohm) from VG to G and CF (cmim 82u x 82u, about 10 pF) from G to VDD, C1V at VG.
+Both phases integrate on C1V + CF + the tail gate (11 pF): FAST with the ota's fast core (0.14 mS: 2.5 MHz crossover at tt), the slow phase with its
+slow core alone (gm 50 times lower: about 40 kHz). SFN, SFP: the FAST bypass across RF (transmission gate, a few kohm; its pole with C1V is far above
+both crossovers). In the slow phase RF and C1V are a second pole near 0.3 MHz. RF's own thermal noise at G is sqrt(4kT/RF) / (2 pi f CF) at 1 MHz,
+1.0 to 1.6 nV/rtHz: it sets the loop's noise there (2 Mohm: .noise at G, scratch), so RF is made large rather than C1V.
+Leakage into G and VG after FAST: about 5 nA at ff, 125 C, 1.32 V, mostly MT's gate current (3 nA); the switches on G are off with VGS below zero} 1500 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1520 -100 0 0 {name=RF w=0.5e-6 l=3850e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1520 -130 0 1 {name=l105 lab=VG}
 C {lab_pin.sym} 1520 -70 0 1 {name=l106 lab=G}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -100 0 0 {name=SFN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -100 0 0 {name=SFN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 -130 0 1 {name=l107 lab=VG}
 C {lab_pin.sym} 1680 -100 0 0 {name=l108 lab=FAST}
 C {lab_pin.sym} 1720 -70 0 1 {name=l109 lab=G}
 C {lab_pin.sym} 1720 -100 0 1 {name=l110 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -100 0 0 {name=SFP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -100 0 0 {name=SFP l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 -130 0 1 {name=l111 lab=VG}
 C {lab_pin.sym} 1880 -100 0 0 {name=l112 lab=FASTB}
 C {lab_pin.sym} 1920 -70 0 1 {name=l113 lab=G}
@@ -172,39 +175,38 @@ C {lab_pin.sym} 1920 -100 0 1 {name=l114 lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 2100 -100 0 0 {name=CF model=cap_cmim w=82.0e-6 l=82.0e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 2100 -130 0 1 {name=l115 lab=G}
 C {lab_pin.sym} 2100 -70 0 1 {name=l116 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -100 0 0 {name=MOFF l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -100 0 0 {name=MOFF l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 -130 0 1 {name=l117 lab=VDD}
 C {lab_pin.sym} 2280 -100 0 0 {name=l118 lab=EN}
 C {lab_pin.sym} 2320 -70 0 1 {name=l119 lab=G}
 C {lab_pin.sym} 2320 -100 0 1 {name=l120 lab=VDD}
-T {MOFF: holds G at VDD while EN is low (tail off)} 2340 -50 0 0 0.2 0.2 {}
-T {Preset: during PRE, SRN/SRP tie the replica's drain RD to G and SRS lets MPS (39u/0.5u on VBN: about 780 uA; L = 0.5u keeps its gate load on VBN small) pull on it,
-so G settles at the replica's gate voltage, which puts 4 x the replica's current in MT. DR-1 asks for 30% of the settled current 30 ns after EN at
-ss, 1.08 V: settled 1.52 mA at -25 C and 3.17 mA at 125 C, and a flat preset can't sit within 30% of both. 25u read -26% and -55% (start-up 190 ns hot),
-40u +28% and -30.04%, 39u +24% and -32% (run bench, time-weighted means): DR-1 is missed hot; 39u keeps cold margin. A preset that follows the coil's
-temperature is the fix (not done yet).
-780 uA slews CF by 0.6 V in about 8 ns. Outside PRE the replica's drain floats and it carries nothing.} 1500 80 0 0 0.2 0.2 {}
+T {MOFF: holds G at VDD while EN is low (tail off); 0.5u/2u: it leaks 0.5 nA into G at ff, 125 C, 1.32 V (2u/0.13u: 17 nA)} 2340 -50 0 0 0.2 0.2 {}
+T {Preset: during PRE, SRN and SRP1, SRP2 tie the replica MREP's drain RD (its gate is G; 1/4 of MT) to G and SRS lets MPS (52u/0.2u on VBN) pull on it,
+so G settles at the replica's gate voltage and MT carries 4 x MPS's current (3.5 x by the run bench, 30 ns after EN). The settled current doubles
+from -25 to 125 C (the coil's Rs), and a flat copy of IREF missed DR-1's 30% hot (39u/0.5u: +24% cold, -32% hot). MPS's short L = 0.2u
+makes it follow that law: against M0 (2u/1u) its current rises 1.97 x from ss -25 C to ss 125 C (the settled tail current 2.07 x), and at
+every corner it stays 56 to 67 times smaller than the settled tail current (scratch DC sweep against the run bench's settled currents).
+MPS first pulls RD far below G, so the pass gate carries G's charge with a large VDS (with MREP's gate on RD instead, RD sat
+at the diode's level and G crept down through the pass gate: G 0.71 V at 30 ns, ss, -25 C, scratch). MREP's gate current (1.7 nA at ff, 125 C)
+reaches G; SRN's PMOS half is a series pair (the single PMOS
+of the old pass gate leaked about 60 nA into G at ff, 125 C with RD at VDD); SRN off has its gate at VSS and its source at G, VGS -0.4 to -0.8 V.
+Outside PRE, RD rises towards VDD and MREP carries nothing. 600 uA slews G's 11 pF by 0.6 V in about 11 ns} 1500 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 250 0 0 {name=MREP l=0.3u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 220 0 1 {name=l121 lab=VDD}
 C {lab_pin.sym} 1480 250 0 0 {name=l122 lab=G}
 C {lab_pin.sym} 1520 280 0 1 {name=l123 lab=RD}
 C {lab_pin.sym} 1520 250 0 1 {name=l124 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 250 0 0 {name=SRN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 250 0 0 {name=SRN l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 220 0 1 {name=l125 lab=RD}
 C {lab_pin.sym} 1680 250 0 0 {name=l126 lab=PRE}
 C {lab_pin.sym} 1720 280 0 1 {name=l127 lab=G}
 C {lab_pin.sym} 1720 250 0 1 {name=l128 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 250 0 0 {name=SRP l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1920 220 0 1 {name=l129 lab=RD}
-C {lab_pin.sym} 1880 250 0 0 {name=l130 lab=PREB}
-C {lab_pin.sym} 1920 280 0 1 {name=l131 lab=G}
-C {lab_pin.sym} 1920 250 0 1 {name=l132 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 250 0 0 {name=SRS l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 220 0 1 {name=l133 lab=RD}
 C {lab_pin.sym} 2080 250 0 0 {name=l134 lab=PRE}
 C {lab_pin.sym} 2120 280 0 1 {name=l135 lab=RS}
 C {lab_pin.sym} 2120 250 0 1 {name=l136 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 250 0 0 {name=MPS l=0.5u w=39u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 250 0 0 {name=MPS l=0.2u w=52u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 220 0 1 {name=l137 lab=RS}
 C {lab_pin.sym} 2280 250 0 0 {name=l138 lab=VBN}
 C {lab_pin.sym} 2320 280 0 1 {name=l139 lab=VSS}
@@ -228,3 +230,27 @@ C {sg13g2_pr/cap_cpara.sym} 2100 500 0 0 {name=C2 model=cparasitic C=10f spicepr
 C {lab_pin.sym} 2100 470 0 1 {name=l149 lab=VG}
 C {lab_pin.sym} 2100 530 0 1 {name=l150 lab=VSS}
 T {C2: VG from the ota, about 50 um (estimated wire load)} 2120 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2500 -100 0 0 {name=C1V model=cap_cmim w=13.0e-6 l=13.0e-6 spiceprefix=X m=1}
+C {lab_pin.sym} 2500 -130 0 1 {name=l200 lab=VG}
+C {lab_pin.sym} 2500 -70 0 1 {name=l201 lab=VDD}
+T {C1V (cmim 13u x 13u, about 0.26 pF): the ota's output node in the slow phase, so that VG is no bare 10 fF node; with RF it is
+the slow phase's second pole, 1/(2 pi RF C1V) near 0.3 MHz, at least 8x the slow crossover: it takes the loop's noise at 1 MHz
+down another 3x. The integrator's capacitance is C1V + CF + the tail gate (11 pF) in both phases} 2520 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 250 0 0 {name=SRP1 l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 220 0 1 {name=l210 lab=G}
+C {lab_pin.sym} 2580 250 0 0 {name=l211 lab=PREB}
+C {lab_pin.sym} 2620 280 0 1 {name=l212 lab=XP}
+C {lab_pin.sym} 2620 250 0 1 {name=l213 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 250 0 0 {name=SRP2 l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 220 0 1 {name=l214 lab=RD}
+C {lab_pin.sym} 2780 250 0 0 {name=l215 lab=PREB}
+C {lab_pin.sym} 2820 280 0 1 {name=l216 lab=XP}
+C {lab_pin.sym} 2820 250 0 1 {name=l217 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 250 0 0 {name=SPD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 220 0 1 {name=l218 lab=XP}
+C {lab_pin.sym} 3020 280 0 1 {name=l219 lab=VSS}
+C {lab_pin.sym} 2980 250 0 0 {name=l220 lab=PREB}
+C {lab_pin.sym} 3020 250 0 1 {name=l221 lab=VSS}
+T {SRP1, SRP2: the PMOS half of the preset's pass gate, which pulls G down from VDD (SRN alone has VGS near its threshold at ss, -25 C),
+as a series pair: after PRE, SPD holds their middle XP at VSS, so SRP1 has its source at G and its gate at VDD (VGS +0.4 to +0.8 V off)
+and leaks picoamperes into G; SRP2's leakage from RD goes into SPD} 2600 310 0 0 0.2 0.2 {}

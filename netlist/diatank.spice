@@ -12,8 +12,9 @@ Xband  TP TN BAND2 BAND1 BAND0 VTUNE VDD VSS band
 Xtail  VDD VSS VG CT EN VBN FAST tail
 * peak detector with its replica; VSET = replica + Iset x Rset
 Xpkdet TP TN VPK VSET VBN VDD VSS EN pkdet
-* five-transistor amplitude-control OTA and the IREF diode that gives VBN to every block
-Xota   VPK VSET VG IREF VBN VDD VSS EN ota
+* five-transistor amplitude-control OTA and the IREF diode that gives VBN to every block;
+* FAST switches its tail: 20 uA in the fast phase, 0.1 uA in the slow one
+Xota   VPK VSET VG IREF VBN VDD VSS EN FAST ota
 * source-follower buffer into the next stage
 Xbuf   TP TN OUTP OUTN VBN VDD VSS EN buffer
 .ends diatank
