@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {ota: five-transistor amplitude-control OTA (PMOS pair M1, M2, NMOS mirror M3, M4, tail M5) and the IREF diode M0 that
-gives VBN to every block. VPK below VSET (swing too small) pulls OUT down, which opens the PMOS tail. Hand-written.} -40 -420 0 0 0.3 0.3 {}
+gives VBN to every block. VPK below VSET (swing too small) pulls OUT down, which opens the PMOS tail. FAST (the top net, high in the
+fast phase) adds the fast core to the always-on slow core (M1S..M5S, 1/50 of it). Hand-written.} -40 -420 0 0 0.3 0.3 {}
 C {iopin.sym} -200 -300 0 0 {name=p1 lab=VPK}
 C {iopin.sym} -200 -280 0 0 {name=p2 lab=VSET}
 C {iopin.sym} -200 -260 0 0 {name=p3 lab=OUT}
@@ -195,7 +196,7 @@ C {lab_pin.sym} 2380 400 0 0 {name=l143 lab=FAST}
 C {lab_pin.sym} 2420 430 0 1 {name=l144 lab=OUTF}
 C {lab_pin.sym} 2420 400 0 1 {name=l145 lab=VDD}
 T {SWD, SWO: the fast core's drains D1F, OUTF join D1 and OUT while FAST is high. After FAST, PUD and PUO pull D1F and OUTF to VDD:
-SWD and SWO then have their gate at VSS and their source at D1 or OUT, VGS of -0.2 to -0.8 V, so the off fast core (100 times the slow
+SWD and SWO then have their gate at VSS and their source at D1 or OUT, VGS of -0.2 to -0.8 V, so the off fast core (50 times the slow
 core's width; at ff, 125 C it leaked 126 nA into OUT with its mirror's gate at VSS alone) leaks picoamperes into the loop's node} 1800 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 650 0 0 {name=MDN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 620 0 1 {name=l150 lab=XD}
