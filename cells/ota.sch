@@ -104,12 +104,12 @@ runs at the same current densities and node voltages (D1, the pair's sources, OU
 the loop at the slow phase's own balance. Both cores run in FAST; after it the fast core is off (M5's gate at VDD, the mirror's gate
 D1B at VSS) and only the slow core drives OUT: gm about 50 times lower, output resistance 50 times higher, a DC gain near 90.
 The slow crossover is then near 40 kHz (tt) with the 11 pF of the tail cell, the slow phase's one dominant pole} 1200 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -150 0 0 {name=M5S l=6u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -150 0 0 {name=M5S l=9u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -180 0 1 {name=l70 lab=VDD}
 C {lab_pin.sym} 1280 -150 0 0 {name=l71 lab=PB}
 C {lab_pin.sym} 1320 -120 0 1 {name=l72 lab=TLA}
 C {lab_pin.sym} 1320 -150 0 1 {name=l73 lab=VDD}
-T {M5S: slow tail, always on: 0.5u/6u against MPB's 8u/1u, about 0.3 uA at tt (1/50 of M5)} 1340 -230 0 0 0.2 0.2 {}
+T {M5S: slow tail, always on: 0.5u/9u against MPB's 8u/1u, about 0.2 uA at tt (1/75 of M5): the slow crossover at ff, -25 C read 64 kHz with 0.5u/6u} 1340 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=M1S l=6u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 1 {name=l74 lab=TLA}
 C {lab_pin.sym} 1280 0 0 0 {name=l75 lab=VPK}
