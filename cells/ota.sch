@@ -6,7 +6,7 @@ S {}
 E {}
 T {ota: five-transistor amplitude-control OTA (PMOS pair M1, M2, NMOS mirror M3, M4, tail M5) and the IREF diode M0 that
 gives VBN to every block. VPK below VSET (swing too small) pulls OUT down, which opens the PMOS tail. FAST (the top net, high in the
-fast phase) adds the fast core to the always-on slow core (M1S..M5S, 1/50 of it). Hand-written.} -40 -420 0 0 0.3 0.3 {}
+fast phase) adds the fast core to the always-on slow core (M1S..M5S, 1/75 of its current). Hand-written.} -40 -420 0 0 0.3 0.3 {}
 C {iopin.sym} -200 -300 0 0 {name=p1 lab=VPK}
 C {iopin.sym} -200 -280 0 0 {name=p2 lab=VSET}
 C {iopin.sym} -200 -260 0 0 {name=p3 lab=OUT}
@@ -99,11 +99,11 @@ C {sg13g2_pr/cap_cpara.sym} 400 450 0 0 {name=C1 model=cparasitic C=20f spicepre
 C {lab_pin.sym} 400 420 0 1 {name=l41 lab=VBN}
 C {lab_pin.sym} 400 480 0 1 {name=l42 lab=VSS}
 T {C1: VBN runs to all six blocks, about 300 um of Metal2 (estimated wire load)} 420 500 0 0 0.2 0.2 {}
-T {Two speeds from one OTA: a slow core (M1S..M5S) that is the fast core (M1..M5) scaled to about 1/50 in W/L and current, and so
-runs at the same current densities and node voltages (D1, the pair's sources, OUT): same systematic offset, so the FAST phase leaves
+T {Two speeds from one OTA: a slow core (M1S..M5S) that is the fast core (M1..M5) scaled to 1/48 in W/L and 1/75 in current, and so
+runs at nearly the same current densities and node voltages (D1, the pair's sources, OUT): same systematic offset, so the FAST phase leaves
 the loop at the slow phase's own balance. Both cores run in FAST; after it the fast core is off (M5's gate at VDD, the mirror's gate
-D1B at VSS) and only the slow core drives OUT: gm about 50 times lower, output resistance 50 times higher, a DC gain near 90.
-The slow crossover is then near 40 kHz (tt) with the 11 pF of the tail cell, the slow phase's one dominant pole} 1200 -420 0 0 0.2 0.2 {}
+D1B at VSS) and only the slow core drives OUT: gm about 75 times lower, output resistance 75 times higher, a DC gain near 100.
+The slow crossover is then near 30 kHz (tt) with the 11 pF of the tail cell, the slow phase's one dominant pole} 1200 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -150 0 0 {name=M5S l=9u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -180 0 1 {name=l70 lab=VDD}
 C {lab_pin.sym} 1280 -150 0 0 {name=l71 lab=PB}
@@ -196,7 +196,7 @@ C {lab_pin.sym} 2380 400 0 0 {name=l143 lab=FAST}
 C {lab_pin.sym} 2420 430 0 1 {name=l144 lab=OUTF}
 C {lab_pin.sym} 2420 400 0 1 {name=l145 lab=VDD}
 T {SWD, SWO: the fast core's drains D1F, OUTF join D1 and OUT while FAST is high. After FAST, PUD and PUO pull D1F and OUTF to VDD:
-SWD and SWO then have their gate at VSS and their source at D1 or OUT, VGS of -0.2 to -0.8 V, so the off fast core (50 times the slow
+SWD and SWO then have their gate at VSS and their source at D1 or OUT, VGS of -0.2 to -0.8 V, so the off fast core (48 times the slow
 core's width; at ff, 125 C it leaked 126 nA into OUT with its mirror's gate at VSS alone) leaks picoamperes into the loop's node} 1800 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 650 0 0 {name=MDN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 620 0 1 {name=l150 lab=XD}
