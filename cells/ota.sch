@@ -6,7 +6,7 @@ S {}
 E {}
 T {ota: five-transistor amplitude-control OTA (PMOS pair M1, M2, NMOS mirror M3, M4, tail M5) and the IREF diode M0 that
 gives VBN to every block. VPK below VSET (swing too small) pulls OUT down, which opens the PMOS tail. FAST (the top net, high in the
-fast phase) adds the fast core to the always-on slow core (M1S..M5S, 1/75 of its current). Hand-written.} -40 -420 0 0 0.3 0.3 {}
+fast phase) adds the fast core to the always-on slow core (M1S..M5S, 1/90 of its current). Hand-written.} -40 -420 0 0 0.3 0.3 {}
 C {iopin.sym} -200 -300 0 0 {name=p1 lab=VPK}
 C {iopin.sym} -200 -280 0 0 {name=p2 lab=VSET}
 C {iopin.sym} -200 -260 0 0 {name=p3 lab=OUT}
@@ -99,17 +99,17 @@ C {sg13g2_pr/cap_cpara.sym} 400 450 0 0 {name=C1 model=cparasitic C=20f spicepre
 C {lab_pin.sym} 400 420 0 1 {name=l41 lab=VBN}
 C {lab_pin.sym} 400 480 0 1 {name=l42 lab=VSS}
 T {C1: VBN runs to all six blocks, about 300 um of Metal2 (estimated wire load)} 420 500 0 0 0.2 0.2 {}
-T {Two speeds from one OTA: a slow core (M1S..M5S) that is the fast core (M1..M5) scaled to 1/48 in W/L and 1/75 in current, and so
+T {Two speeds from one OTA: a slow core (M1S..M5S) that is the fast core (M1..M5) scaled to 1/48 in W/L and 1/90 in current, and so
 runs at nearly the same current densities and node voltages (D1, the pair's sources, OUT): same systematic offset, so the FAST phase leaves
 the loop at the slow phase's own balance. Both cores run in FAST; after it the fast core is off (M5's gate at VDD, the mirror's gate
-D1B at VSS) and only the slow core drives OUT: gm about 75 times lower, output resistance 75 times higher, a DC gain near 100.
+D1B at VSS) and only the slow core drives OUT: gm about 90 times lower, output resistance 90 times higher, a DC gain near 100.
 The slow crossover is then near 30 kHz (tt) with the 11 pF of the tail cell, the slow phase's one dominant pole} 1200 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -150 0 0 {name=M5S l=9u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -150 0 0 {name=M5S l=11u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -180 0 1 {name=l70 lab=VDD}
 C {lab_pin.sym} 1280 -150 0 0 {name=l71 lab=PB}
 C {lab_pin.sym} 1320 -120 0 1 {name=l72 lab=TLA}
 C {lab_pin.sym} 1320 -150 0 1 {name=l73 lab=VDD}
-T {M5S: slow tail, always on: 0.5u/9u against MPB's 8u/1u, about 0.2 uA at tt (1/75 of M5): the slow crossover at ff, -25 C read 64 kHz with 0.5u/6u} 1340 -230 0 0 0.2 0.2 {}
+T {M5S: slow tail, always on: 0.5u/11u against MPB's 8u/1u, about 0.17 uA at tt (1/90 of M5): the slow crossover at ff, -25 C read 64 kHz with 0.5u/6u and 50.1 kHz with 0.5u/9u} 1340 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=M1S l=6u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 1 {name=l74 lab=TLA}
 C {lab_pin.sym} 1280 0 0 0 {name=l75 lab=VPK}

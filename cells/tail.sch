@@ -155,7 +155,7 @@ C {lab_pin.sym} 1020 680 0 1 {name=l103 lab=PREB}
 C {lab_pin.sym} 1020 650 0 1 {name=l104 lab=VDD}
 T {Loop filter: RF (rppd 0.5u x 3850u, about 2 Mohm) from VG to G and CF (cmim 82u x 82u, about 10 pF) from G to VDD, C1V at VG.
 Both phases integrate on C1V + CF + the tail gate (11 pF): FAST with the ota's fast core (0.14 mS: 2.5 MHz crossover at tt), the slow phase with its
-slow core alone (gm about 75 times lower: near 30 kHz). SFN, SFP: the FAST bypass across RF (transmission gate, a few kohm; its pole with C1V is far above
+slow core alone (gm about 90 times lower: 25 to 45 kHz). SFN, SFP: the FAST bypass across RF (transmission gate, a few kohm; its pole with C1V is far above
 both crossovers). In the slow phase RF and C1V are a second pole near 0.3 MHz. RF's own thermal noise at G is sqrt(4kT/RF) / (2 pi f CF) at 1 MHz,
 1.0 to 1.6 nV/rtHz: it sets the loop's noise there (2 Mohm: .noise at G, scratch), so RF is made large rather than C1V.
 Leakage into G and VG after FAST: about 5 nA at ff, 125 C, 1.32 V, mostly MT's gate current (3 nA); the switches on G are off with VGS below zero} 1500 -220 0 0 0.2 0.2 {}
