@@ -126,14 +126,14 @@ C {lab_pin.sym} 1320 120 0 1 {name=l82 lab=D1}
 C {lab_pin.sym} 1280 150 0 0 {name=l83 lab=D1}
 C {lab_pin.sym} 1320 180 0 1 {name=l84 lab=VSS}
 C {lab_pin.sym} 1320 150 0 1 {name=l85 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 150 0 0 {name=M4S l=24u w=0.52u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 150 0 0 {name=M4S l=24u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 120 0 1 {name=l86 lab=OUT}
 C {lab_pin.sym} 1480 150 0 0 {name=l87 lab=D1}
 C {lab_pin.sym} 1520 180 0 1 {name=l88 lab=VSS}
 C {lab_pin.sym} 1520 150 0 1 {name=l89 lab=VSS}
-T {M3S, M4S: slow mirror, W/L 1/48 of M3, M4 (0.5u/24u); M4S 4% wider (0.52u): a slow-core offset of n Vt ln 1.04 (+1.3 mV at tt)
-that matches the fast core's own offset, (G - D1) / its DC gain (+2 to +3.5 mV), so that both phases balance within about 2 mV
-(DC sweeps of each phase at the settled gate, leakage included: -3.7 mV at ff, 125 C without it)} 1540 200 0 0 0.2 0.2 {}
+T {M3S, M4S: slow mirror, W/L 1/48 of M3, M4 (0.5u/24u). A 4% wider M4S (an offset of n Vt ln 1.04 to match the fast core's
+finite-gain offset in DC sweeps) was tried and left out: in oscillation the slow core already balances about 3.5 mV higher than its DC
+sweep says (5 us run, ss, 125 C), and the trim adds to that} 1540 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -150 0 0 {name=MGN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -180 0 1 {name=l90 lab=PB}
 C {lab_pin.sym} 1780 -150 0 0 {name=l91 lab=FAST}
