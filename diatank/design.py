@@ -16,3 +16,22 @@ BAND_WINDOW_HZ = {b: (1.6e9, 3.4e9) for b in range(8)}
 
 # EN's edge in the run deck, and the record's length
 RUN_EN_S = 20e-9
+
+# s: the amplitude loop's slow-phase time constant, which the validity guard multiplies by the
+# envelope's drift rate to extrapolate the remainder still to come (design review FC-8). For now
+# 1/(2 pi 50 kHz) = 3.2 us, the architecture's slow crossover; the tail's slow-phase figure (its
+# measured crossover, pm bench fc_slow_mhz, or its time constant) sets it once that is designed.
+# The first cut's slow phase is faster (fc_slow about 1 MHz), so on it this guard is strict.
+TAU_SLOW_S = 3.2e-6
+
+
+def parallel(default=4):
+    """ngspice runs a command bench keeps going at once: $DIATANK_JOBS (a positive count, for a
+    machine with few cores or one shared by others), else default. Anything else is refused."""
+    import os
+    text = os.environ.get("DIATANK_JOBS")
+    if text is None or text.strip() == "":
+        return default
+    if not text.strip().isdigit() or int(text) < 1:
+        raise ValueError(f"DIATANK_JOBS={text!r} is not a positive count")
+    return int(text)

@@ -8,6 +8,8 @@ empty, non-finite, non-monotonic, too short or garbled record.
 
 import numpy as np
 
+from diatank.design import TAU_SLOW_S
+
 # Windows of the guard and of the start-up measurement, in seconds.
 SETTLE_WINDOW = 50e-9   # settled envelope: mean over the last 50 ns
 DRIFT_WINDOW = 100e-9   # drift and frequency: the last 100 ns
@@ -15,6 +17,8 @@ DRIFT_EDGE = 20e-9      # drift compares the first and last 20 ns of that window
 
 A_TOL = 0.30            # settled envelope within 30% of A_nom
 DRIFT_MAX_PCT = 1.0     # envelope drift over the last 100 ns, % of settled value
+REMAINDER_MAX_PCT = 1.0 # extrapolated remainder (drift rate x slow time constant), % (FC-8)
+F_DRIFT_MAX_PCT = 0.02  # frequency drift over the last 100 ns, % of f (FC-7)
 
 MIN_POINTS = 4          # fewer samples than this is no record
 MAX_GRID = 50_000_000   # a uniform grid longer than this is a garbled dt
@@ -212,16 +216,62 @@ def mean_over(t, x, ta, tb):
     return float(np.sum(0.5 * (xx[1:] + xx[:-1]) * np.diff(tt)) / (tb - ta))
 
 
+def slope(x, y):
+    """Least-squares slope dy/dx of points (x, y): at least 3 points, x not all equal."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or x.size < 3:
+        raise ValueError("slope needs two equal 1-D arrays of 3 or more points")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise ValueError("slope: NaN or infinite points")
+    xc = x - x.mean()
+    sxx = float(np.sum(xc * xc))
+    if not sxx > 0.0:
+        raise ValueError("slope: x does not vary")
+    return float(np.sum(xc * (y - y.mean())) / sxx)
+
+
+def drift_rates(t, v, t0, t1):
+    """(envelope slope in V/s, frequency slope in Hz/s, mean frequency in Hz) of v over
+    [t0, t1]: least-squares lines through the half-cycle peaks (diatank.waves.envelope) and
+    through the frequency of each carrier period (1 / the time between successive rising
+    zero crossings, placed at the period's middle). InvalidRun when the window holds under
+    10 peaks or periods."""
+    t, v = _record(t, v)
+    t0, t1 = _window(t, t0, t1)
+    try:
+        tp, ap = envelope(t, v)
+    except ValueError as exc:
+        raise InvalidRun(f"no oscillation: {exc}") from None
+    sel = (tp >= t0) & (tp <= t1)
+    tc = crossings(t, v, 0.0, rising=True)
+    tc = tc[(tc >= t0) & (tc <= t1)]
+    if np.count_nonzero(sel) < 10 or tc.size < 11:
+        raise InvalidRun(f"{np.count_nonzero(sel)} peaks and {tc.size} rising crossings in "
+                         f"[{t0 * 1e9:.1f}, {t1 * 1e9:.1f}] ns; need 10 and 11")
+    period = np.diff(tc)
+    fi = 1.0 / period
+    return (slope(tp[sel], ap[sel]), slope(0.5 * (tc[1:] + tc[:-1]), fi),
+            float((tc.size - 1) / (tc[-1] - tc[0])))
+
+
 # ---------------------------------------------------------------- the guard
 
-def guard(t, v, a_nom, f_lo, f_hi, min_cycles=200):
-    """The validity guard (DR-7). Refuses, with InvalidRun and its reason, a record
+def guard(t, v, a_nom, f_lo, f_hi, min_cycles=200, tau_slow=TAU_SLOW_S):
+    """The validity guard (DR-7, FC-7, FC-8). Refuses, with InvalidRun and its reason, a record
     - that holds no oscillation, or fewer than min_cycles rising zero crossings;
     - whose settled envelope (mean over the last 50 ns) is outside 30% of a_nom;
     - whose envelope drifts more than 1% of the settled value over the last
       100 ns (mean of its last 20 ns against mean of its first 20 ns);
+    - whose extrapolated remainder, the envelope's drift rate over the last 100 ns (a
+      least-squares line through its peaks) times the slow phase's time constant tau_slow
+      (s, diatank.design.TAU_SLOW_S), exceeds 1% of the settled swing (FC-8: settled means
+      within 1% of the slow phase's equilibrium, not a quiet 100 ns);
+    - whose frequency drifts more than 0.02% over the last 100 ns (a least-squares line
+      through the frequency of each carrier period; FC-7: the varactor's bias settling);
     - whose frequency over the last 100 ns is outside [f_lo, f_hi].
-    Returns dict(a_settled, f, drift_pct, cycles) when the record passes.
+    Returns dict(a_settled, f, drift_pct, remainder_pct, f_drift_pct, cycles) when the
+    record passes.
     """
     t, v = _record(t, v)
     a_nom = _positive("a_nom", a_nom)
@@ -233,6 +283,7 @@ def guard(t, v, a_nom, f_lo, f_hi, min_cycles=200):
     if mc.ndim != 0 or mc.dtype.kind not in "iu" or int(mc) < 1:
         raise ValueError(f"min_cycles must be a positive integer, got {min_cycles!r}")
     min_cycles = int(mc)
+    tau_slow = _positive("tau_slow", tau_slow)
 
     t_end = t[-1]
     if t_end - t[0] < DRIFT_WINDOW:
@@ -265,7 +316,19 @@ def guard(t, v, a_nom, f_lo, f_hi, min_cycles=200):
         raise InvalidRun(f"frequency {f / 1e9:.5g} GHz is outside "
                          f"[{f_lo / 1e9:.5g}, {f_hi / 1e9:.5g}] GHz")
 
+    a_rate, f_rate, _ = drift_rates(t, v, w0, t_end)
+    remainder_pct = 100.0 * a_rate * tau_slow / a_settled
+    if abs(remainder_pct) > REMAINDER_MAX_PCT:
+        raise InvalidRun(f"extrapolated remainder {remainder_pct:+.3g}% of the settled swing "
+                         f"(envelope drift {a_rate * 1e-6 * 1e3:+.4g} mV/us times the slow "
+                         f"time constant {tau_slow * 1e6:.3g} us; limit {REMAINDER_MAX_PCT}%)")
+    f_drift_pct = 100.0 * f_rate * DRIFT_WINDOW / f
+    if abs(f_drift_pct) > F_DRIFT_MAX_PCT:
+        raise InvalidRun(f"frequency drifts {f_drift_pct:+.3g}% over the last 100 ns "
+                         f"({f_rate * 1e-12:+.4g} MHz/us; limit {F_DRIFT_MAX_PCT}%)")
+
     if cycles < min_cycles:
         raise InvalidRun(f"{cycles} cycles in the record; need {min_cycles}")
 
-    return {"a_settled": a_settled, "f": f, "drift_pct": drift_pct, "cycles": cycles}
+    return {"a_settled": a_settled, "f": f, "drift_pct": drift_pct,
+            "remainder_pct": remainder_pct, "f_drift_pct": f_drift_pct, "cycles": cycles}

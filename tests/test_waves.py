@@ -150,7 +150,8 @@ def settled(t_end=300e-9, amp=A_NOM, f=F0, seed=1):
 def test_guard_passes_a_clean_settled_record():
     t, v = settled()
     r = guard(t, v, A_NOM, F_LO, F_HI)
-    assert set(r) == {"a_settled", "f", "drift_pct", "cycles"}
+    assert set(r) == {"a_settled", "f", "drift_pct", "remainder_pct", "f_drift_pct", "cycles"}
+    assert abs(r["remainder_pct"]) < 0.01 and abs(r["f_drift_pct"]) < 1e-4
     assert r["a_settled"] == pytest.approx(A_NOM, rel=1e-3)
     assert r["f"] == pytest.approx(F0, rel=1e-6)
     assert abs(r["drift_pct"]) < 0.01
@@ -197,12 +198,81 @@ def test_guard_drift_both_signs(slope_pct, ok):
     t = grid(300e-9)
     amp = A_NOM * (1.0 + slope_pct / 100.0 * (t - 250e-9) / 80e-9)
     v = tone(t, amp)
+    # a slow time constant of 20 ns keeps the extrapolated remainder (0.125% for 0.5% per
+    # 80 ns) out of this test of the 100 ns drift alone
     if ok:
-        r = guard(t, v, A_NOM, F_LO, F_HI)
+        r = guard(t, v, A_NOM, F_LO, F_HI, tau_slow=20e-9)
         assert r["drift_pct"] == pytest.approx(slope_pct, abs=0.05)
     else:
-        with pytest.raises(InvalidRun, match="drifts"):
+        with pytest.raises(InvalidRun, match="envelope drifts"):
+            guard(t, v, A_NOM, F_LO, F_HI, tau_slow=20e-9)
+
+
+def approach(t, remainder, tau, t_end=300e-9):
+    """A_NOM x (1 - remainder exp(-(t_end - t)/tau)... ): an envelope settling exponentially
+    with time constant tau, still `remainder` (a fraction) from its equilibrium at t_end."""
+    return A_NOM * (1.0 - remainder * np.exp((t_end - t) / tau))
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_guard_refuses_a_10pct_remainder_with_a_5us_time_constant(sign):
+    # FC-8's case: 10% still to come with a 5 us time constant moves the envelope by only
+    # 0.2% in 100 ns (the 1% drift test passes it), but its drift rate times the guard's
+    # 3.2 us gives a remainder of 6.4%: refused, whichever way it creeps
+    t = grid(300e-9)
+    v = tone(t, approach(t, sign * 0.10, 5e-6))
+    with pytest.raises(InvalidRun, match="remainder"):
+        guard(t, v, A_NOM, F_LO, F_HI)
+    # the same record with a slow phase of 100 ns would be within 1%: 0.2% of A_NOM per
+    # 100 ns, over the settled swing A_NOM (1 - sign 0.1), rising when below equilibrium
+    r = guard(t, v, A_NOM, F_LO, F_HI, tau_slow=100e-9)
+    assert r["remainder_pct"] == pytest.approx(sign * 0.10 * 100e-9 / 5e-6 * 100
+                                               / (1 - sign * 0.10), rel=0.02)
+
+
+@pytest.mark.parametrize("remainder,ok", [(0.004, True), (-0.004, True), (0.012, False),
+                                          (-0.012, False)])
+def test_guard_remainder_known_answer_both_signs(remainder, ok):
+    # an exponential with the guard's own time constant: the extrapolated remainder is the
+    # true one. 0.4% passes; 1.2% (not 2 x 0.6: a factor of 2 or a swapped sign is caught
+    # by the value below) is refused.
+    t = grid(300e-9)
+    v = tone(t, approach(t, remainder, 3.2e-6))
+    if ok:
+        r = guard(t, v, A_NOM, F_LO, F_HI)
+        # envelope rises when still below (remainder > 0): a positive drift
+        assert r["remainder_pct"] == pytest.approx(100 * remainder, rel=0.1)
+    else:
+        with pytest.raises(InvalidRun, match="remainder"):
             guard(t, v, A_NOM, F_LO, F_HI)
+
+
+def chirp(t, f0, rate, t_mid=250e-9):
+    """sin of a phase whose frequency is f0 + rate (t - t_mid) (Hz, Hz/s)."""
+    return A_NOM * np.sin(2 * np.pi * (f0 * t + 0.5 * rate * (t - t_mid) ** 2) + 0.3)
+
+
+@pytest.mark.parametrize("rate", [+5e6 / 1e-6, -5e6 / 1e-6])
+def test_guard_refuses_a_5mhz_per_us_sweep(rate):
+    # FC-7's case: 5 MHz/us is 0.5 MHz in 100 ns, 0.0205% of 2.44 GHz (limit 0.02%)
+    t = grid(300e-9)
+    with pytest.raises(InvalidRun, match="frequency drifts"):
+        guard(t, chirp(t, F0, rate), A_NOM, F_LO, F_HI)
+
+
+@pytest.mark.parametrize("rate", [+2.4e6 / 1e-6, -2.4e6 / 1e-6])
+def test_guard_frequency_drift_known_answer(rate):
+    # 2.4 MHz/us: 0.24 MHz in 100 ns, 0.00984% of 2.44 GHz, passes with its sign
+    t = grid(300e-9)
+    r = guard(t, chirp(t, F0, rate), A_NOM, F_LO, F_HI)
+    assert r["f_drift_pct"] == pytest.approx(100 * rate * 100e-9 / F0, rel=0.02)
+
+
+@pytest.mark.parametrize("tau", [0.0, -1e-6, np.nan, "3.2e-6", None])
+def test_guard_refuses_a_bad_time_constant(tau):
+    t, v = settled()
+    with pytest.raises(ValueError):
+        guard(t, v, A_NOM, F_LO, F_HI, tau_slow=tau)
 
 
 def test_guard_refuses_a_still_growing_envelope():
@@ -210,7 +280,7 @@ def test_guard_refuses_a_still_growing_envelope():
     # last 100 ns, while its settled value is within 30% of A_nom
     t = grid(300e-9)
     amp = A_NOM * (1.0 - np.exp(-t / 60e-9))
-    with pytest.raises(InvalidRun, match="drifts"):
+    with pytest.raises(InvalidRun, match="envelope drifts"):
         guard(t, tone(t, amp), A_NOM, F_LO, F_HI)
 
 
@@ -279,3 +349,18 @@ def test_transient_refuses_backwards_time_and_missing_vector():
         transient({"time": np.array([0.0, 2.0, 1.0]), "v": np.zeros(3)}, ["v"])
     with pytest.raises(KeyError):
         transient({"time": np.array([0.0, 1.0, 2.0])}, ["v"])
+
+
+def test_settle_timeline_known_answer():
+    from diatank.settle import timeline
+    # a swing creeping 1% per us from 0.9 V and a frequency rising 1 MHz per us, 3 us
+    t = grid(3e-6 + 1e-9, dt=20e-12)
+    amp = A_NOM * (1 + 0.01 * t / 1e-6)
+    v = amp * np.sin(2 * np.pi * (F0 * t + 0.5 * 1e6 / 1e-6 * t * t))
+    line = timeline(t, v)
+    assert [round(x[0] * 1e6, 6) for x in line] == [1.0, 2.0, 3.0]
+    for tk, a, f in line:
+        assert a == pytest.approx(A_NOM * (1 + 0.01 * (tk - 25e-9) / 1e-6), rel=2e-3)
+        assert f == pytest.approx(F0 + 1e12 * (tk - 50e-9), rel=2e-5)
+    with pytest.raises(InvalidRun):
+        timeline(t, np.where(t > 1.5e-6, 0.0, v))
