@@ -216,19 +216,21 @@ def need(v, names):
 SETTLE_NODES = ("tp", "tn", NODE_G, NODE_VG, NODE_VPK, NODE_VSET, NODE_FAST)
 
 
-def settle(env, name, band, vtune):
-    """The whole IP from EN (the real sequence: preset, FAST phase, slow phase) to
-    T_SETTLED, guarded. Returns point_figures() of its last 150 ns; InvalidRun if the guard
-    refuses it or FAST is still high at the end (the loop must be in its slow phase)."""
-    body = fixture_lines(band, vtune)
-    t, v = run_tran(env, name, body, T_SETTLED, SETTLE_KEEP, SETTLE_NODES, (TAIL_BRANCH,))
+def settle(env, name, band, vtune, extra="", t_stop=None):
+    """The whole IP from EN (the real sequence: preset, FAST phase, slow phase) to t_stop
+    (default T_SETTLED), guarded; extra: more deck lines (an integration rule). Returns
+    point_figures() of its last 150 ns; InvalidRun if the guard refuses it or FAST is still
+    high at the end (the loop must be in its slow phase)."""
+    t_stop = T_SETTLED if t_stop is None else _positive("t_stop", t_stop)
+    body = fixture_lines(band, vtune) + ("\n" + extra.rstrip("\n") if extra else "")
+    t, v = run_tran(env, name, body, t_stop, SETTLE_KEEP, SETTLE_NODES, (TAIL_BRANCH,))
     try:
         p = point_figures(t, v, band, env["vdd"])
     except InvalidRun as exc:
         raise InvalidRun(f"{name} (band {band}, VTUNE {vtune:.4f} V): {exc}") from None
     if not p["fast"] < 0.5 * env["vdd"]:
         raise InvalidRun(f"{name}: FAST is still high ({p['fast']:.3f} V) at "
-                         f"{T_SETTLED * 1e9:.0f} ns: not the slow phase")
+                         f"{t_stop * 1e9:.0f} ns: not the slow phase")
     return p
 
 
@@ -583,3 +585,105 @@ def worst_phase(margins):
     for name, pm in margins.items():
         _scalar(f"margin of {name}", pm)
     return min(margins.items(), key=lambda kv: (kv[1], kv[0]))
+
+
+# ------------------------------------------------------------------ small-signal resonance
+
+RES_SPAN = (1.5e9, 3.6e9)   # Hz: the resonance's .ac sweep
+RES_POINTS = 211
+
+
+def resonance(f, y):
+    """The frequency where Im(y) crosses zero upwards (a parallel resonance: capacitive
+    above), linearly interpolated; exactly one such crossing on the grid, else LoopError."""
+    f = np.asarray(f, dtype=float)
+    y = np.asarray(y, dtype=complex)
+    if f.ndim != 1 or f.shape != y.shape or f.size < 2:
+        raise ValueError("f and y must be equal 1-D arrays of 2 or more points")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(y))) or np.any(np.diff(f) <= 0):
+        raise ValueError("f must rise and f, y be finite")
+    b = y.imag
+    idx = np.nonzero((b[:-1] < 0) & (b[1:] >= 0))[0]
+    if idx.size != 1:
+        raise LoopError(f"{idx.size} parallel resonances between {f[0] / 1e9:.3g} and "
+                        f"{f[-1] / 1e9:.3g} GHz, need exactly one")
+    i = idx[0]
+    return float(f[i] - b[i] * (f[i + 1] - f[i]) / (b[i + 1] - b[i]))
+
+
+def resonance_deck(band, vtune, g, extra="", probe=None):
+    """.op and .ac of the whole circuit, tail gate held at g and EN high (measurement
+    fixtures), a 1 A AC current across TP-TN: writes res.txt (frequency, y = 1/v(tp,tn)).
+    extra: more lines (the spur bench's neighbour, a DC step). probe: nodes (a name or a
+    list) whose DC levels the .op prints (for a sensitivity's DC step)."""
+    lines = [fixture_lines(band, vtune), en_high(), hold_gate(g)]
+    if extra:
+        lines.append(extra.rstrip("\n"))
+    lines += ["Iin tn tp dc 0 ac 1", ".control", "op"]
+    probes = [probe] if isinstance(probe, str) else list(probe or ())
+    for node in probes:
+        lines.append(f"print v({node})")
+    lines += [f"ac lin {RES_POINTS} {RES_SPAN[0]:.6g} {RES_SPAN[1]:.6g}",
+              "let y = 1 / v(tp,tn)",
+              "set wr_singlescale", "set wr_vecnames",
+              "wrdata res.txt y",
+              ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def small_signal_resonance(env, name, band, vtune, g, extra="", probe=None):
+    """The whole circuit's small-signal parallel resonance (Hz), tail gate held at g (and,
+    with probe, (resonance, the probe node's DC level), or for a list of nodes (resonance,
+    {node: level}))."""
+    tabs, log = run_small_signal(env, name, resonance_deck(band, vtune, g, extra, probe),
+                                 {"res.txt": ["frequency", "y"]})
+    t = tabs["res.txt"]
+    f = resonance(np.real(t["frequency"]), t["y"])
+    if probe is None:
+        return f
+    figs = read_figures(log)
+    levels = {}
+    for node in ([probe] if isinstance(probe, str) else probe):
+        level = figs.get(f"v({node})")
+        if level is None:
+            raise LoopError(f"{name}: the .op printed no level of {node}")
+        levels[node] = level
+    return (f, levels[probe]) if isinstance(probe, str) else (f, levels)
+
+
+def balanced_gate(env, band, vtune, name="pn_balance", extra=""):
+    """The tail gate with the ota balanced (VPK tied to VSET by a 0 V source) at DC: a first
+    bias for a resonance search before any transient has settled."""
+    lines = [fixture_lines(band, vtune), en_high(), f"Vfix_bal {NODE_VPK} {NODE_VSET} 0"]
+    if extra:
+        lines.append(extra.rstrip("\n"))
+    body = "\n".join(lines + [".control", "op", f"print v({NODE_G})", ".endc"]) + "\n"
+    g = read_figures(run(env, name, body)).get(f"v({NODE_G})")
+    if g is None:
+        raise LoopError(f"{name}: no operating point of the tail gate")
+    return g
+
+
+def offset_s2(f_large, f_small):
+    """The large-signal offset of a point as a capacitance, in the unit 1/w^2 = L C (s^2): 
+    1/(2 pi f_large)^2 - 1/(2 pi f_small)^2. Divided by the tank's L(T) it is the extra
+    capacitance the swing adds (a frequency offset would scale as f^3: FC-10)."""
+    for what, f in (("large-signal", f_large), ("small-signal", f_small)):
+        _positive(f"{what} frequency", f)
+    return 1.0 / (2 * math.pi * f_large) ** 2 - 1.0 / (2 * math.pi * f_small) ** 2
+
+
+def corrected(f_small, offset):
+    """The large-signal frequency that a small-signal resonance f_small predicts with an
+    offset (s^2, offset_s2()) taken as a capacitance: 1 / (2 pi sqrt(1/(2 pi f)^2 + offset))."""
+    f_small = _positive("small-signal frequency", f_small)
+    offset = _scalar("offset", offset)
+    lc = 1.0 / (2 * math.pi * f_small) ** 2 + offset
+    if not lc > 0:
+        raise LoopError(f"the offset {offset:.4g} s^2 leaves no positive L C")
+    return 1.0 / (2 * math.pi * math.sqrt(lc))
+
+
+def target_small(f_target, offset):
+    """The small-signal resonance that corrected() maps onto f_target (its inverse)."""
+    return corrected(_positive("target", f_target), -_scalar("offset", offset))

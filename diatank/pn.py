@@ -60,12 +60,16 @@ Any failed simulation, refused run or missing figure prints nothing and exits 1.
 
 import math
 import sys
+from pathlib import Path
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+from diatank import design
 from diatank import loopgain as lg
 from diatank.leeson import fm_term, tank_term, total
+# the whole circuit's small-signal resonance (shared with the tune and spur benches)
+from diatank.loopgain import balanced_gate, resonance, small_signal_resonance
 from diatank.sim import SimError, read_figures
 from diatank.tuning import BAND_CODES, TuneError, bench_env, find_point, vtune_ends
 from diatank.waves import InvalidRun, _positive, _scalar
@@ -80,9 +84,7 @@ HELD_RUNS = 10          # short held-gate transients allowed the second pass (4 
 DV_TUNE = 0.05          # V: KVCO from held runs at VTUNE +- 50 mV
 DV_NEWTON = 0.025       # V: the correction step's slope from held runs at VTUNE +- 25 mV
 I_TOL = 0.05            # .op tail current within 5% of the transient's
-PARALLEL = 4
-RES_SPAN = (1.5e9, 3.6e9)   # Hz: the resonance search's .ac sweep
-RES_POINTS = 211
+PARALLEL = design.parallel()   # ngspice runs at once ($DIATANK_JOBS, default 4)
 
 
 class PnError(ValueError):
@@ -90,24 +92,6 @@ class PnError(ValueError):
 
 
 # ------------------------------------------------------------------ arithmetic
-
-def resonance(f, y):
-    """The frequency where Im(y) crosses zero upwards (a parallel resonance: capacitive
-    above), linearly interpolated; exactly one such crossing on the grid, else PnError."""
-    f = np.asarray(f, dtype=float)
-    y = np.asarray(y, dtype=complex)
-    if f.ndim != 1 or f.shape != y.shape or f.size < 2:
-        raise ValueError("f and y must be equal 1-D arrays of 2 or more points")
-    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(y))) or np.any(np.diff(f) <= 0):
-        raise ValueError("f must rise and f, y be finite")
-    b = y.imag
-    idx = np.nonzero((b[:-1] < 0) & (b[1:] >= 0))[0]
-    if idx.size != 1:
-        raise PnError(f"{idx.size} parallel resonances between {f[0] / 1e9:.3g} and "
-                      f"{f[-1] / 1e9:.3g} GHz, need exactly one")
-    i = idx[0]
-    return float(f[i] - b[i] * (f[i + 1] - f[i]) / (b[i + 1] - b[i]))
-
 
 def tank(f, y_total, y_full, y_split):
     """Loaded tank without the core's negative conductance: Y = y_total - Re(y_full - y_split)
@@ -169,47 +153,13 @@ def op_figures(figs):
 
 def estimate(terms):
     """pn_1mhz_dbc: the power sum of the terms {name: dBc/Hz}; every term required."""
-    for k in ("pn_tank_dbc", "pn_vtune_dbc", "pn_am_dbc", "pn_loop_dbc"):
+    for k in ("pn_tank_dbc", "pn_control_dbc", "pn_am_dbc", "pn_loop_dbc"):
         if k not in terms:
             raise PnError(f"term {k} is missing")
     return total(list(terms.values()))
 
 
 # ------------------------------------------------------------------ decks
-
-def _resonance_deck(band, vtune, g):
-    return "\n".join([
-        lg.fixture_lines(band, vtune), lg.en_high(), lg.hold_gate(g),
-        "Iin tn tp dc 0 ac 1",
-        ".control",
-        f"ac lin {RES_POINTS} {RES_SPAN[0]:.6g} {RES_SPAN[1]:.6g}",
-        "let y = 1 / v(tp,tn)",
-        "set wr_singlescale", "set wr_vecnames",
-        "wrdata res.txt y",
-        ".endc"]) + "\n"
-
-
-def small_signal_resonance(env, name, band, vtune, g):
-    """The whole circuit's small-signal parallel resonance (Hz), tail gate held at g."""
-    tabs, _ = lg.run_small_signal(env, name, _resonance_deck(band, vtune, g),
-                                  {"res.txt": ["frequency", "y"]})
-    t = tabs["res.txt"]
-    return resonance(np.real(t["frequency"]), t["y"])
-
-
-def balanced_gate(env, band, vtune):
-    """The tail gate with the ota balanced (VPK tied to VSET by a 0 V source) at DC: the
-    first pass's bias for the resonance search."""
-    body = "\n".join([
-        lg.fixture_lines(band, vtune), lg.en_high(),
-        f"Vfix_bal {lg.NODE_VPK} {lg.NODE_VSET} 0",
-        ".control", "op", f"print v({lg.NODE_G})", ".endc"]) + "\n"
-    log = lg.run(env, "pn_balance", body)
-    g = read_figures(log).get(f"v({lg.NODE_G})")
-    if g is None:
-        raise PnError("pn_balance: no operating point of the tail gate")
-    return g
-
 
 def op_deck(band, vtune, g):
     return "\n".join([
@@ -254,11 +204,75 @@ def tank_deck(band, vtune, g, v_core, f0):
         ".endc"]) + "\n"
 
 
-def tail_deck(band, vtune, g):
+# The varactor's control and bias nodes whose noise reaches its capacitance (design review
+# DR-5): the VTUNE pin (after the bench's 100 ohm and 10 pF), and once the varactor is
+# AC-coupled, its gate bias nodes in the band cell and their shared quiet bias node.
+CONTROL_NODES = {"vtune": lg.NODE_VTUNE, "vgp": "xf.xdut.xband.vgp",
+                 "vgn": "xf.xdut.xband.vgn", "vbias": "xf.xdut.xband.vbias"}
+AC_COUPLED = ("vgp", "vgn", "vbias")
+K_STEP_V = 5e-3         # V: the DC step at a control node for its sensitivity
+K_PROBE_I = 1e-6        # A: the first current step, which sizes the second to K_STEP_V
+
+
+def _band_lines(text):
+    """The lines of `.subckt band ... .ends` in a netlist's text (continuations joined)."""
+    lines, inside, out = [], False, []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        tok = line.split()
+        if not tok:
+            continue
+        if tok[0].lower() == ".subckt" and len(tok) > 1 and tok[1].lower() == "band":
+            inside = True
+            out.append(line)
+        elif inside:
+            out.append(line)
+            if tok[0].lower() == ".ends":
+                return out
+    raise PnError("the netlist holds no complete .subckt band")
+
+
+def control_nodes(netlist_text):
+    """The labels of CONTROL_NODES that the control term takes, read from the band cell in
+    the netlist: its MOS varactors are the MOS devices with drain tied to source. If every
+    varactor touches TP or TN (gate or drain-source), it is not AC-coupled and only VTUNE's
+    noise reaches it: ['vtune']. Otherwise the band cell must hold the nets VGP, VGN and VBIAS
+    (all four labels), or PnError names the missing ones; no varactor at all is PnError."""
+    lines = _band_lines(netlist_text)
+    nets, varactors = set(), []
+    for line in lines[1:-1]:
+        tok = [w for w in line.split() if "=" not in w]
+        if not tok or tok[0][:1].lower() not in "xm" or line.lstrip().startswith("*"):
+            continue
+        nets.update(w.lower() for w in tok[1:-1])
+        model = tok[-1].lower()
+        if ("nmos" in model or "pmos" in model) and len(tok) >= 6 and \
+                tok[1].lower() == tok[3].lower():
+            varactors.append((tok[0], tok[2].lower(), tok[1].lower()))
+    if not varactors:
+        raise PnError("the band cell holds no MOS varactor (a MOS with drain tied to source)")
+    tank = {"tp", "tn"}
+    if all(g in tank or ds in tank for _, g, ds in varactors):
+        return ["vtune"]
+    missing = [n for n in AC_COUPLED if n not in nets]
+    if missing:
+        raise PnError("the band cell's varactor is AC-coupled (" + ", ".join(
+            v[0] for v in varactors if v[1] not in tank and v[2] not in tank) +
+            " touch neither TP nor TN) but it holds no net " + ", ".join(missing).upper() +
+            ": the control term can't take the noise of its bias nodes")
+    return ["vtune"] + list(AC_COUPLED)
+
+
+def tail_deck(band, vtune, g, controls=("vtune",)):
     """Noise at 1 MHz of the tail current (through the coil's centre-tap inductor L3), of the
-    VTUNE pin and of the detector's output VPK (its followers conducting at their DC point);
-    .ac at 1 MHz of a current into CT gives v(XC, CT) / i(L3) = jwL3."""
-    return "\n".join([
+    detector's output VPK (its followers conducting at their DC point) and of each control
+    node (CONTROL_NODES[label]: control_<label>.txt); .ac at 1 MHz of a current into CT gives
+    v(XC, CT) / i(L3) = jwL3."""
+    lines = [
         lg.fixture_lines(band, vtune), lg.en_high(), lg.hold_gate(g),
         "Ict 0 ct dc 0 ac 1",
         ".control",
@@ -269,13 +283,76 @@ def tail_deck(band, vtune, g):
         "noise v(xf.xcoil.xc,ct) ict dec 10 100k 10meg",
         "setplot noise1",
         "wrdata tail_noise.txt onoise_spectrum",
-        f"noise v({lg.NODE_VTUNE}) ict dec 10 100k 10meg",
-        "setplot noise3",
-        "wrdata vtune_noise.txt onoise_spectrum",
         f"noise v({lg.NODE_VPK}) ict dec 10 100k 10meg",
-        "setplot noise5",
-        "wrdata vpk_noise.txt onoise_spectrum",
-        ".endc"]) + "\n"
+        "setplot noise3",
+        "wrdata vpk_noise.txt onoise_spectrum"]
+    for i, label in enumerate(controls):
+        lines += [f"noise v({CONTROL_NODES[label]}) ict dec 10 100k 10meg",
+                  f"setplot noise{5 + 2 * i}",
+                  f"wrdata control_{label}.txt onoise_spectrum"]
+    return "\n".join(lines + [".endc"]) + "\n"
+
+
+def sensitivities(env, band, vtune, g, controls):
+    """{label: df/dV (Hz/V)}: the small-signal resonance's sensitivity to each control node's
+    DC level, tail gate held at g. A DC current into the node (an ideal current source: no
+    AC load on it) steps its level; a first step of K_PROBE_I sizes a second to about
+    K_STEP_V, and df/dV is the resonance's change over the node's change in that run against
+    the run without a step."""
+    nodes = [CONTROL_NODES[c] for c in controls]
+    f0, lv0 = lg.small_signal_resonance(env, "pn_k_nom", band, vtune, g, probe=nodes)
+    out = {}
+    for label in controls:
+        node = CONTROL_NODES[label]
+        step = K_PROBE_I
+        for k in range(2):
+            f1, lv1 = lg.small_signal_resonance(env, f"pn_k_{label}_{k}", band, vtune, g,
+                                                extra=f"Ik_step 0 {node} dc {step:.6g}",
+                                                probe=node)
+            dv = lv1 - lv0[node]
+            if not abs(dv) > 1e-7:
+                raise PnError(f"pn_k_{label}: {step:.3g} A into {node} moves it "
+                              f"{dv * 1e6:.3g} uV: no DC path to size a step by")
+            if k == 0:
+                step *= K_STEP_V / abs(dv)
+        out[label] = (f1 - f0) / dv
+    return out
+
+
+def control_term(k_vco, ctl, df=DF):
+    """The control path's FM term (dBc/Hz) and each node's share {label: dBc/Hz}: every
+    node's noise vn (V/rtHz at df) times its large-signal sensitivity, the small-signal one
+    k_ss scaled by KVCO (large-signal, from the held runs) over VTUNE's own small-signal
+    sensitivity, (K vn)^2 / (2 df^2), power-summed. ctl: {label: {'vn': V/rtHz, 'k_ss':
+    Hz/V}}, VTUNE required. The nodes' noise is summed as if uncorrelated: the shared bias
+    node's noise, which also reaches VGP and VGN, is counted at each of them (an upper
+    bound)."""
+    if "vtune" not in ctl:
+        raise PnError("the control term needs the VTUNE node")
+    k_ref = _scalar("VTUNE's small-signal sensitivity", ctl["vtune"]["k_ss"])
+    k_vco = _scalar("KVCO", k_vco)
+    if not k_ref * k_vco > 0:
+        raise PnError(f"VTUNE's small-signal sensitivity {k_ref / 1e6:.4g} MHz/V and KVCO "
+                      f"{k_vco / 1e6:.4g} MHz/V differ in sign")
+    scale = k_vco / k_ref
+    shares = {}
+    for label, c in ctl.items():
+        k = _scalar(f"sensitivity at {label}", c["k_ss"]) * scale
+        shares[label] = fm_term(abs(k), _scalar(f"noise at {label}", c["vn"]), df)
+    return total(list(shares.values())), shares
+
+
+def slow_crossover(f, h1, k_dc):
+    """The slow phase's crossover (Hz): where |T| = |H1 k_dc| falls through 1 on the .ac
+    grid (T = -H1 H2 with H2 at its DC value k_dc, the settled steps': the RF path's poles
+    lie decades above). The lowest crossing; PnError when there is none."""
+    try:
+        cs = lg.crossovers(f, -np.asarray(h1, dtype=complex) * _scalar("k_dc", k_dc))
+    except lg.LoopError as exc:
+        raise PnError(f"slow phase: {exc}") from None
+    if not cs:
+        raise PnError("slow phase: |T| does not cross 1 on the .ac grid")
+    return cs[0][0]
 
 
 def loop_noise_deck(band, vtune, vpk):
@@ -385,26 +462,33 @@ def small_signal(env, band, vtune, p):
     out["tank"] = tank(np.real(ac["frequency"]), ac["ytot"], ac["yfull"], ac["ysplit"])
     nz = tabs["tank_noise.txt"]
     out["in_f0"] = at(np.real(nz["frequency"]), np.real(nz["inoise_spectrum"]), p["f"])
-    # tail current and VTUNE noise at 1 MHz
+    # tail current, detector and control-node noise at 1 MHz
+    controls = control_nodes(Path(env["netlist"]).read_text(errors="replace"))
+    if controls == ["vtune"]:
+        print("pn: the band cell's varactor is not AC-coupled (it sits on TP, TN): the "
+              "control term takes VTUNE alone", file=sys.stderr)
+    files = {f"control_{c}.txt": ["frequency", "onoise_spectrum"] for c in controls}
     tabs, _ = lg.run_small_signal(
-        env, "pn_tail", tail_deck(band, vtune, g0),
+        env, "pn_tail", tail_deck(band, vtune, g0, controls),
         {"tail_ac.txt": ["frequency", "zl3"], "tail_noise.txt": ["frequency", "onoise_spectrum"],
-         "vtune_noise.txt": ["frequency", "onoise_spectrum"],
-         "vpk_noise.txt": ["frequency", "onoise_spectrum"]})
+         "vpk_noise.txt": ["frequency", "onoise_spectrum"], **files})
     zl3 = abs(at(np.real(tabs["tail_ac.txt"]["frequency"]),
                  np.abs(tabs["tail_ac.txt"]["zl3"]), DF))
     if not zl3 > 0:
         raise PnError("pn_tail: |jwL3| is zero")
     out["in_tail"] = at(np.real(tabs["tail_noise.txt"]["frequency"]),
                         np.real(tabs["tail_noise.txt"]["onoise_spectrum"]), DF) / zl3
-    out["vn_tune"] = at(np.real(tabs["vtune_noise.txt"]["frequency"]),
-                        np.real(tabs["vtune_noise.txt"]["onoise_spectrum"]), DF)
+    k_ss = sensitivities(env, band, vtune, g0, controls)
+    out["control"] = {c: {"vn": at(np.real(tabs[f"control_{c}.txt"]["frequency"]),
+                                   np.real(tabs[f"control_{c}.txt"]["onoise_spectrum"]), DF),
+                          "k_ss": k_ss[c]} for c in controls}
     vn_pk = at(np.real(tabs["vpk_noise.txt"]["frequency"]),
                np.real(tabs["vpk_noise.txt"]["onoise_spectrum"]), DF)
     # the loop: VPK level for the settled gate, slow-phase H1 and the noise at G
     vpk, vset = lg.vpk_for_gate(env, "pn_dc", band, vtune, g0)
     f1, h1 = lg.h1(env, "pn_h1_slow", band, vtune, vpk, vset, False, g0)
     out["h1_1mhz"] = complex(np.interp(DF, f1, h1.real) + 1j * np.interp(DF, f1, h1.imag))
+    out["h1_f"], out["h1"] = f1, h1
     tabs, log = lg.run_small_signal(env, "pn_loop", loop_noise_deck(band, vtune, vpk),
                                     {"loop_noise.txt": ["frequency", "onoise_spectrum"]})
     figs = read_figures(log)
@@ -426,14 +510,21 @@ def figures(p, st, k_vco, ss):
     tk = ss["tank"]
     t1 = -ss["h1_1mhz"] * st["k_dc"]                # slow-phase T at 1 MHz (H2 = its DC value)
     shape = 1.0 / abs(1.0 + t1)
+    control, shares = control_term(k_vco, ss["control"])
     terms = {
         "pn_tank_dbc": tank_term(tk["q"], tk["rp"], ss["in_f0"] ** 2, p["a"], p["f"], DF),
-        "pn_vtune_dbc": fm_term(abs(k_vco), ss["vn_tune"], DF),
+        "pn_control_dbc": control,
         "pn_am_dbc": fm_term(abs(st["df_di"]), ss["in_tail"] * shape, DF),
         "pn_loop_dbc": fm_term(abs(st["df_dg"]), ss["vn_g"] * shape, DF),
     }
     figs = {"pn_1mhz_dbc": estimate(terms)}
     figs.update(terms)
+    for label, term in shares.items():
+        figs[f"pn_ctl_{label}_dbc"] = term
+    scale = k_vco / ss["control"]["vtune"]["k_ss"]
+    for label, c in ss["control"].items():
+        figs[f"k_{label}_mhz_per_v"] = c["k_ss"] * scale / 1e6
+    figs["fc_slow_khz"] = slow_crossover(ss["h1_f"], ss["h1"], st["k_dc"]) / 1e3
     figs.update({
         "q_loaded": tk["q"], "rp_ohm": tk["rp"], "f0_ghz": p["f"] / 1e9,
         "itail_op_ma": ss["itail_op"] * 1e3, "itail_tran_ma": p["itail"] * 1e3,

@@ -1,23 +1,44 @@
-"""Top floor: the tune bench. Every band code at both VTUNE ends, 16 oscillating transients.
+"""Top floor: the tune bench. Coverage and KVCO from every band code at both VTUNE ends.
 
 A command bench (signoff runs it once per corner and row, from the project's root, with
-$SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR and $SIGNOFF_VDD set). Each point is the
-whole IP in its fixture (benches/fixture.spice) at one band code and VTUNE 0.2 V ("lo") or
-VDD - 0.2 V ("hi"), EN at 5 ns, run to 400 ns by the trapezoidal rule with a 10 ps maximum
-step; the last 150 ns of v(tp), v(tn) are kept and the validity guard (diatank.waves.guard,
-the band's window in diatank.design) measures the frequency over the last 100 ns, or refuses
-the point. At most 4 ngspice runs at once, one
-thread each.
+$SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR and $SIGNOFF_VDD set). Each settled point is
+the whole IP in its fixture (benches/fixture.spice) at one band code and VTUNE 0.2 V ("lo")
+or VDD - 0.2 V ("hi"), EN at 5 ns, run to T_SETTLED by the trapezoidal rule with a 10 ps
+maximum step, refused or measured by the validity guard (diatank.waves.guard, the band's
+window in diatank.design) over its last 100 ns.
+
+In CI (the economy; architecture, tune row; design review FC-10):
+1. Settled transients at the two coverage ends only: band 7 at VTUNE lo (its most-capacitive
+   end: f_low) and band 0 at VTUNE hi (f_high), in parallel. Each gives its frequency and
+   its tail gate's settled mean G.
+2. All 16 band and VTUNE ends by the whole circuit's small-signal resonance
+   (diatank.loopgain.small_signal_resonance, the pn bench's measure: .op and .ac, tail gate
+   held at the settled mean G of the transient at the same VTUNE end, EN high).
+3. The large-signal offset of each VTUNE end, from its transient against its resonance,
+   taken as a capacitance: 1/w^2 = L(T) C, so the offset is dC = (1/w_large^2 -
+   1/w_small^2) / L(T), and each band at that end is 1/(2 pi sqrt(L (C_small + dC))). (An
+   offset in frequency would scale as f^3 across the bands: FC-10.)
+4. One transient at the smallest predicted overlap of adjacent bands: at the one of its two
+   ends that lies farther (in band codes) from its end's calibration band. It replaces the
+   prediction there, and the prediction's error at that point is printed; an error beyond a
+   quarter of the smallest overlap refuses the run (the economy can't be trusted there).
+`make tune` (DIATANK_TUNE=all) runs all 16 points as settled transients instead, the
+reference the economy is compared with (once, at tt 25 C and ss 125 C, recorded).
 
 Prints, as `name = number`:
   f_b<B>_lo_ghz, f_b<B>_hi_ghz    frequency of band B at VTUNE 0.2 V and at VDD - 0.2 V
-  kvco_b<B>_mhz_per_v             band B's mean KVCO over its VTUNE range
+  kvco_b<B>_mhz_per_v             band B's mean KVCO over its VTUNE range (bands 0 and 7 too)
   f_low_ghz, f_high_ghz           the continuous part of the union of the band ranges that
                                   contains 2.45 GHz (a gap between bands ends it)
   kvco_mhz_per_v                  KVCO of the band a search with VTUNE mid picks for 2.44 GHz
+  overlap_b<B>_pct                overlap of bands B and B+1: 100 (f_B+1,hi - f_B,lo) / f_B,lo
+                                  (negative: a gap)
+  overlap_min_pct                 the smallest of them
+  and in the economy: check_band, check_err_mhz (transient minus prediction at the check
+  point), dc_lo_ff, dc_hi_ff (each end's large-signal offset as a capacitance through L(T)).
 All 16 points are required: a missing or refused point, or 2.45 GHz in no band, prints
-nothing and exits 1. DIATANK_BANDS=A..B (for `make tune`) runs a subset and prints only the
-per-band figures, since coverage and KVCO need every band.
+nothing and exits 1. DIATANK_BANDS=A..B (with DIATANK_TUNE=all, for `make tune BAND=..`)
+runs a subset and prints only the per-band figures, since coverage and KVCO need every band.
 """
 
 import os
@@ -25,10 +46,11 @@ import sys
 from concurrent.futures import ThreadPoolExecutor, as_completed
 
 from diatank import design
+from diatank import loopgain as lg
 from diatank.sim import SimError
 from diatank.tuning import (BAND_CODES, F_COVER, F_KVCO, T_SETTLED, TuneError, band_near,
-                            band_ranges, bench_env, continuous_range, kvco_hz_per_v,
-                            parse_bands, run_vco, vtune_ends)
+                            band_ranges, bench_env, coil_l, continuous_range, header_temp,
+                            kvco_hz_per_v, parse_bands, run_vco, vtune_ends)
 from diatank.waves import InvalidRun, guard
 
 T_KEEP = 150e-9         # s kept: the guard's last 100 ns, and 240 cycles or more at 1.6 GHz
@@ -39,7 +61,7 @@ T_KEEP = 150e-9         # s kept: the guard's last 100 ns, and 240 cycles or mor
 # the others and the fastest (design review DR-12: short tune transients).
 T_MAX = 10e-12
 OPTIONS = ".options method=trap"
-PARALLEL = 4            # ngspice runs at once
+PARALLEL = design.parallel()   # ngspice runs at once ($DIATANK_JOBS, default 4)
 
 
 def point_name(band, end):
@@ -108,17 +130,127 @@ def figures(points, codes, v_lo, v_hi):
         figs["f_high_ghz"] = f_high / 1e9
         b = band_near(points, codes, F_KVCO)
         figs["kvco_mhz_per_v"] = figs[f"kvco_b{b}_mhz_per_v"]
+        ov = overlaps(points)
+        for k, pct in ov.items():
+            figs[f"overlap_b{k}_pct"] = pct
+        figs["overlap_min_pct"] = min(ov.values())
     return figs
+
+
+# ------------------------------------------------------------------ the economy
+
+CALIBRATION = {"lo": 7, "hi": 0}    # the transient at each VTUNE end: the coverage ends
+# s: the economy's settled transients, from EN at 5 ns. The guard's extrapolated remainder
+# (FC-8: drift rate x the slow time constant, diatank.design.TAU_SLOW_S) must be 1% or less:
+# the run bench's record (band 4, tt 25 C, EN at 20 ns) read -12.6% at 300 ns, -1.35% at
+# 400 ns, -0.87% at 500 ns, -0.56% at 600 ns and 0.00% at 800 ns (the estimate's own scatter
+# is about +-0.5% there); the first cut's 400 ns tune records read -5.9% (band 0, VTUNE hi) to
+# +8.7% (band 2, VTUNE lo). A handover that starts the slow phase at its equilibrium (the
+# tail's work) is what lets this shorten. At 800 ns the economy's band 7 at VTUNE lo (tt 25 C)
+# still read +1.83% and was refused: 1.2 us.
+ECONOMY_STOP = 1.2e-6
+CHECK_SHARE = 0.25      # the check point's error must stay under this share of the smallest
+                        # overlap (design review FC-10)
+
+
+def overlaps(points):
+    """{b: overlap of bands b and b+1 in % of f(b, lo)} for b = 0..6 from {(band, end): f}:
+    100 (f(b+1, hi) - f(b, lo)) / f(b, lo); negative is a gap. Every point required."""
+    band_ranges(points, BAND_CODES)
+    return {b: 100.0 * (points[(b + 1, "hi")] - points[(b, "lo")]) / points[(b, "lo")]
+            for b in BAND_CODES[:-1]}
+
+
+def check_point(ov):
+    """(b, (band, end)): the smallest overlap {b: pct} (ties to the lower code) and the end
+    of it farther in band codes from its end's calibration band: (b, lo), calibrated from
+    band 7 at lo, or (b + 1, hi), from band 0 at hi (the nearer one when both are equal
+    goes to lo)."""
+    if not ov:
+        raise TuneError("no overlaps")
+    b = min(ov, key=lambda k: (ov[k], k))
+    lo_far = abs(b - CALIBRATION["lo"])
+    hi_far = abs(b + 1 - CALIBRATION["hi"])
+    return b, ((b, "lo") if lo_far >= hi_far else (b + 1, "hi"))
+
+
+def predict(small, calib):
+    """{(band, end): f} for every point, from the small-signal resonances small {(band, end):
+    f} and each end's settled transient calib {end: (band, f)}: the end's offset
+    lg.offset_s2(f_transient, f_small) taken as a capacitance and added at every band
+    (lg.corrected). Returns (points, {end: offset in s^2})."""
+    band_ranges(small, BAND_CODES)
+    offsets = {}
+    for end in ("lo", "hi"):
+        if end not in calib:
+            raise TuneError(f"no settled transient at VTUNE {end}")
+        b, f = calib[end]
+        offsets[end] = lg.offset_s2(f, small[(b, end)])
+    points = {k: lg.corrected(f, offsets[k[1]]) for k, f in small.items()}
+    for end, (b, f) in calib.items():
+        points[(b, end)] = f                    # the transient itself, not its prediction
+    return points, offsets
+
+
+def economy(env, v_lo, v_hi, parallel=PARALLEL):
+    """The CI path: 2 + 1 settled transients and 16 small-signal resonances. Returns
+    (points, extra figures)."""
+    vt = {"lo": v_lo, "hi": v_hi}
+
+    def settled(band, end):
+        p = lg.settle(env, point_name(band, end), band, vt[end], extra=OPTIONS,
+                      t_stop=ECONOMY_STOP)
+        print(f"{point_name(band, end)}: VTUNE {vt[end]:.3f} V, {p['f'] / 1e9:.5f} GHz, "
+              f"swing {p['a']:.3f} V, gate {p['g']:.4f} V (settled transient)", file=sys.stderr)
+        return p
+
+    with ThreadPoolExecutor(max_workers=parallel) as pool:
+        ends = {end: pool.submit(settled, b, end) for end, b in CALIBRATION.items()}
+        cal = {end: f.result() for end, f in ends.items()}
+        jobs = {(b, end): pool.submit(lg.small_signal_resonance, env, f"res_b{b}_{end}", b,
+                                      vt[end], cal[end]["g"])
+                for b in BAND_CODES for end in ("lo", "hi")}
+        small = {k: f.result() for k, f in jobs.items()}
+    points, offsets = predict(small, {end: (CALIBRATION[end], cal[end]["f"]) for end in cal})
+    ov = overlaps(points)
+    b, (cb, cend) = check_point(ov)
+    p = settled(cb, cend)
+    err = p["f"] - points[(cb, cend)]
+    smallest = min(ov.values()) / 100.0 * points[(b, "lo")]
+    for (band, end), f in sorted(small.items()):
+        print(f"res_b{band}_{end}: small-signal {f / 1e9:.5f} GHz, predicted "
+              f"{points[(band, end)] / 1e9:.5f} GHz", file=sys.stderr)
+    if not abs(err) < CHECK_SHARE * abs(smallest):
+        raise TuneError(f"the check transient at band {cb} VTUNE {cend} reads "
+                        f"{p['f'] / 1e9:.5f} GHz against a predicted "
+                        f"{points[(cb, cend)] / 1e9:.5f} GHz: {err / 1e6:+.2f} MHz, not under "
+                        f"a quarter of the smallest overlap ({smallest / 1e6:.2f} MHz, bands "
+                        f"{b}/{b + 1})")
+    points[(cb, cend)] = p["f"]
+    l_t = coil_l(header_temp(env["header"]))
+    extra = {"check_band": cb, "check_err_mhz": err / 1e6,
+             "dc_lo_ff": offsets["lo"] / l_t * 1e15, "dc_hi_ff": offsets["hi"] / l_t * 1e15}
+    return points, extra
 
 
 def main():
     points = {}
     try:
         env = bench_env()
+        mode = os.environ.get("DIATANK_TUNE", "")
+        if mode not in ("", "all"):
+            raise TuneError(f"DIATANK_TUNE={mode!r} is not 'all' or unset")
         codes = parse_bands(os.environ.get("DIATANK_BANDS"))
+        if mode != "all" and codes != list(BAND_CODES):
+            raise TuneError("DIATANK_BANDS needs DIATANK_TUNE=all: the economy runs all bands")
         v_lo, v_hi = vtune_ends(env["vdd"])
-        points = measure_all(env, codes, v_lo, v_hi)
+        extra = {}
+        if mode == "all":
+            points = measure_all(env, codes, v_lo, v_hi)
+        else:
+            points, extra = economy(env, v_lo, v_hi)
         figs = figures(points, codes, v_lo, v_hi)
+        figs.update(extra)
     except (SimError, InvalidRun, TuneError, ValueError) as exc:
         print(f"tune refused: {exc}", file=sys.stderr)
         for (b, end), f in sorted(points.items()):      # what was measured, for the record

@@ -251,6 +251,41 @@ T_SETTLED = 400e-9      # s: the loop has settled by here (FAST ends about 250 n
                         # interim figure until the loop's own settling time is measured)
 
 
+# The coil's series inductance Ls (H) against temperature (C): the coil model's -25, 0, 25 and
+# 200 C sets (specification, "The coil's source data"; netlist/coil.spice), linear between.
+COIL_LS = ((-25.0, 1.94e-9), (0.0, 1.94e-9), (25.0, 1.99e-9), (200.0, 2.39e-9))
+
+
+def coil_l(temp):
+    """L(T): the coil's inductance (H) at temp (C), interpolated as the coil model does;
+    outside -25..200 C refused."""
+    if isinstance(temp, bool) or not isinstance(temp, (int, float)) or not math.isfinite(temp):
+        raise TuneError(f"temperature {temp!r} is not a finite number")
+    ts = [p[0] for p in COIL_LS]
+    if not ts[0] <= temp <= ts[-1]:
+        raise TuneError(f"temperature {temp} C is outside the coil's sets {ts[0]}..{ts[-1]} C")
+    return float(np.interp(temp, ts, [p[1] for p in COIL_LS]))
+
+
+def header_temp(path):
+    """The temperature (C) that a sign-off header's `.temp` line sets; TuneError if none or
+    more than one."""
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as exc:
+        raise TuneError(f"can't read {path}: {exc}") from None
+    temps = re.findall(r"(?im)^\s*\.temp\s+(\S+)", text)
+    if len(temps) != 1:
+        raise TuneError(f"{path} sets .temp {len(temps)} times, not once")
+    try:
+        value = float(temps[0])
+    except ValueError:
+        raise TuneError(f"{path}: .temp {temps[0]!r} is not a number") from None
+    if not math.isfinite(value):
+        raise TuneError(f"{path}: .temp {temps[0]!r} is not finite")
+    return value
+
+
 class BenchEnvError(TuneError):
     """The bench was started without what signoff gives a command bench."""
 

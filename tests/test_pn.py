@@ -11,6 +11,7 @@ import numpy as np
 import pytest
 
 from diatank import pn
+from diatank.loopgain import LoopError
 from diatank.leeson import fm_term, tank_term
 from diatank.sim import SimError, read_figures, read_table
 
@@ -78,13 +79,13 @@ def test_resonance_needs_exactly_one():
     f = np.linspace(1.5e9, 3.6e9, 211)
     f0 = 1 / (2 * np.pi * math.sqrt(L_DIFF * C_TANK))
     assert pn.resonance(f, rlc(f, R_TANK, L_DIFF, C_TANK)) == pytest.approx(f0, rel=2e-4)
-    with pytest.raises(pn.PnError, match="0 parallel"):
+    with pytest.raises(LoopError, match="0 parallel"):
         pn.resonance(f, rlc(f, R_TANK, L_DIFF * 100, C_TANK))     # below the sweep
     # a series LC branch resonant at 3.0 GHz inside the sweep: two parallel resonances
     w = 2 * np.pi * f
     l2, c2 = 10e-9, 1 / ((2 * np.pi * 3.0e9) ** 2 * 10e-9)
     two = rlc(f, R_TANK, L_DIFF, C_TANK) + 1 / (1j * w * l2 + 1 / (1j * w * c2) + 5.0)
-    with pytest.raises(pn.PnError, match="2 parallel"):
+    with pytest.raises(LoopError, match="2 parallel"):
         pn.resonance(f, two)
 
 
@@ -98,10 +99,16 @@ def test_resonance_scales_with_the_inductance():
 
 # ------------------------------------------------------------ the terms and the estimate
 
-def raw(**over):
+H1_F = np.logspace(2, 8, 301)
+H1_SLOW = 100.0 / (1 + 1j * H1_F / 2e3)   # with k_dc = -1, T = H1: |T| = 1 at 199.99 kHz
+
+
+def raw(vn_tune=1.3e-9, **over):
     ss = {"tank": {"q": 16.0, "rp": 500.0, "f_r": 2.44e9, "c": 2.1e-12},
-          "in_f0": 10e-12, "in_tail": 50e-12, "vn_tune": 1.3e-9,
-          "h1_1mhz": complex(0.0, -0.2), "vn_g": 40e-9, "itail_op": 2.0e-3}
+          "in_f0": 10e-12, "in_tail": 50e-12,
+          "control": {"vtune": {"vn": vn_tune, "k_ss": 1.6e8}},
+          "h1_1mhz": complex(0.0, -0.2), "vn_g": 40e-9, "itail_op": 2.0e-3,
+          "h1_f": H1_F, "h1": H1_SLOW}
     ss.update(over)
     return ss
 
@@ -114,14 +121,17 @@ def test_figures_hand_values():
     figs = pn.figures(P, STEPS, 1.6e8, raw())
     # tank: |Z| = 500 * 2.44e9 / (2 * 16 * 1e6) = 38.125 kohm; L = 1e-22 * |Z|^2 / 0.81
     assert figs["pn_tank_dbc"] == pytest.approx(10 * math.log10(1e-22 * 38125.0 ** 2 / 0.81))
-    # VTUNE: (1.6e8 * 1.3e-9)^2 / (2 * 1e12)
-    assert figs["pn_vtune_dbc"] == pytest.approx(10 * math.log10((0.208) ** 2 / 2e12))
+    # VTUNE: (1.6e8 * 1.3e-9)^2 / (2 * 1e12), VTUNE the only control node
+    assert figs["pn_control_dbc"] == pytest.approx(10 * math.log10((0.208) ** 2 / 2e12))
+    assert figs["pn_ctl_vtune_dbc"] == figs["pn_control_dbc"]
+    assert figs["k_vtune_mhz_per_v"] == pytest.approx(160.0)
+    assert figs["fc_slow_khz"] == pytest.approx(199.99, rel=2e-3)
     # T = -H1 K = -(-0.2j)(-1) = -0.2j: |1 + T| = sqrt(1.04)
     shape = 1 / math.sqrt(1.04)
     assert figs["t_slow_1mhz"] == pytest.approx(0.2)
     assert figs["pn_am_dbc"] == pytest.approx(fm_term(4e10, 50e-12 * shape, 1e6))
     assert figs["pn_loop_dbc"] == pytest.approx(fm_term(3e8, 40e-9 * shape, 1e6))
-    terms = [figs[k] for k in ("pn_tank_dbc", "pn_vtune_dbc", "pn_am_dbc", "pn_loop_dbc")]
+    terms = [figs[k] for k in ("pn_tank_dbc", "pn_control_dbc", "pn_am_dbc", "pn_loop_dbc")]
     assert figs["pn_1mhz_dbc"] == pytest.approx(10 * math.log10(sum(10 ** (x / 10) for x in terms)))
     assert figs["pn_1mhz_dbc"] > max(terms)                       # a power sum, not a max
     assert figs["q_loaded"] == 16.0 and figs["rp_ohm"] == 500.0
@@ -142,11 +152,12 @@ def test_control_path_resistance_times_five_moves_the_term_7_db():
     # DR-5's test on the arithmetic: 5x the noise resistance is sqrt(5)x the noise voltage
     a = pn.figures(P, STEPS, 3e8, raw(vn_tune=math.sqrt(4 * 1.380649e-23 * 398 * 1e3)))
     b = pn.figures(P, STEPS, 3e8, raw(vn_tune=math.sqrt(4 * 1.380649e-23 * 398 * 5e3)))
-    assert b["pn_vtune_dbc"] - a["pn_vtune_dbc"] == pytest.approx(10 * math.log10(5), abs=1e-9)
+    assert b["pn_control_dbc"] - a["pn_control_dbc"] == pytest.approx(10 * math.log10(5),
+                                                                      abs=1e-9)
 
 
 def test_estimate_needs_every_term():
-    terms = {"pn_tank_dbc": -125.0, "pn_vtune_dbc": -135.0, "pn_am_dbc": -128.0}
+    terms = {"pn_tank_dbc": -125.0, "pn_control_dbc": -135.0, "pn_am_dbc": -128.0}
     with pytest.raises(pn.PnError, match="pn_loop_dbc"):
         pn.estimate(terms)
     terms["pn_loop_dbc"] = float("nan")
@@ -229,3 +240,80 @@ def test_newton_step_from_held_slope(monkeypatch):
     assert pn.newton_held({}, 3, 0.34, {"f": 2.00e9, "g": 0.59}, 0.2, 1.0, []) is None
     monkeypatch.setattr(pn.lg, "held_frequency", lambda *a: 2.5e9 - 1e8 * a[3])
     assert pn.newton_held({}, 3, 0.34, {"f": 2.42e9, "g": 0.59}, 0.2, 1.0, []) is None
+
+
+# ------------------------------------------------------------ the control term (DR-5)
+
+def test_control_term_sums_every_node_scaled_to_kvco():
+    # small-signal K: VTUNE 100 MHz/V, VGP -40 MHz/V; KVCO (large-signal) 150 MHz/V scales both
+    # by 1.5; noise 2 and 30 nV/rtHz: shares (150e6 2e-9)^2/2e12 and (60e6 30e-9)^2/2e12
+    ctl = {"vtune": {"vn": 2e-9, "k_ss": 1e8}, "vgp": {"vn": 30e-9, "k_ss": -4e7}}
+    total_dbc, shares = pn.control_term(1.5e8, ctl)
+    a = (1.5e8 * 2e-9) ** 2 / 2e12
+    b = (6e7 * 30e-9) ** 2 / 2e12
+    assert shares["vtune"] == pytest.approx(10 * math.log10(a))
+    assert shares["vgp"] == pytest.approx(10 * math.log10(b))
+    assert total_dbc == pytest.approx(10 * math.log10(a + b))
+    # the nodes swapped in value: the same sum (no node is dropped as the lesser)
+    ctl2 = {"vtune": {"vn": 30e-9 * 0.4, "k_ss": 1e8}, "vgp": {"vn": 2e-9 * 2.5, "k_ss": -4e7}}
+    t2, s2 = pn.control_term(1.5e8, ctl2)
+    assert t2 == pytest.approx(10 * math.log10((1.5e8 * 12e-9) ** 2 / 2e12
+                                               + (6e7 * 5e-9) ** 2 / 2e12))
+
+
+def test_control_term_refuses_missing_vtune_or_a_sign_mismatch():
+    with pytest.raises(pn.PnError, match="VTUNE"):
+        pn.control_term(1.5e8, {"vgp": {"vn": 1e-9, "k_ss": 1e8}})
+    with pytest.raises(pn.PnError, match="sign"):
+        pn.control_term(-1.5e8, {"vtune": {"vn": 1e-9, "k_ss": 1e8}})
+    with pytest.raises(ValueError):
+        pn.control_term(1.5e8, {"vtune": {"vn": float("nan"), "k_ss": 1e8}})
+
+
+BAND_DIRECT = """* the first cut: varactor gates on the tank
+.subckt band TP TN BAND2 BAND1 BAND0 VTUNE VDD VSS
+XMS0 A0 SG0 B0 VSS sg13_lv_nmos w=120u l=0.13u ng=24 m=1
+XMV1 VTUNE TP VTUNE VSS sg13_lv_nmos w=480u l=0.5u ng=96 m=1
+XMV2 VTUNE TN VTUNE VSS sg13_lv_nmos w=480u l=0.5u ng=96 m=1
+.ends
+"""
+BAND_AC = """.subckt band TP TN BAND2 BAND1 BAND0 VTUNE VDD VSS
+XCP TP VGP cap_cmim w=20u l=20u m=1
+XCN TN VGN cap_cmim w=20u l=20u m=1
+XRP VGP VBIAS VSS rppd w=0.5u l=50u m=1 b=0
+XRN VGN VBIAS VSS rppd w=0.5u l=50u m=1 b=0
+XMV1 VTUNE VGP VTUNE VSS sg13_lv_nmos w=480u l=0.5u ng=96 m=1
+XMV2 VTUNE VGN
++ VTUNE VSS sg13_lv_nmos w=480u l=0.5u ng=96 m=1
+.ends
+"""
+
+
+def test_control_nodes_from_the_band_cell():
+    assert pn.control_nodes(BAND_DIRECT) == ["vtune"]
+    assert pn.control_nodes(BAND_AC) == ["vtune", "vgp", "vgn", "vbias"]
+    assert pn.CONTROL_NODES["vgp"] == "xf.xdut.xband.vgp"
+    assert pn.CONTROL_NODES["vbias"] == "xf.xdut.xband.vbias"
+
+
+def test_control_nodes_fail_loudly_when_named_nodes_are_missing():
+    renamed = BAND_AC.replace("VBIAS", "VQUIET")
+    with pytest.raises(pn.PnError, match="VBIAS"):
+        pn.control_nodes(renamed)
+    with pytest.raises(pn.PnError, match="no MOS varactor"):
+        pn.control_nodes(BAND_DIRECT.replace("XMV1 VTUNE TP VTUNE", "XMV1 VTUNE TP VSS")
+                         .replace("XMV2 VTUNE TN VTUNE", "XMV2 VTUNE TN VSS"))
+    with pytest.raises(pn.PnError, match="subckt band"):
+        pn.control_nodes(BAND_DIRECT.replace(".ends", ""))
+    with pytest.raises(pn.PnError, match="subckt band"):
+        pn.control_nodes("")
+
+
+def test_slow_crossover_known_answer_and_refusals():
+    assert pn.slow_crossover(H1_F, H1_SLOW, -1.0) == pytest.approx(199.99e3, rel=2e-3)
+    # a loop gain of a quarter as much crosses four times lower (not twice)
+    assert pn.slow_crossover(H1_F, H1_SLOW, -0.25) == pytest.approx(49.99e3, rel=2e-3)
+    with pytest.raises(pn.PnError):
+        pn.slow_crossover(H1_F, H1_SLOW * 1e-3, -1.0)          # never reaches 1
+    with pytest.raises(pn.PnError):
+        pn.slow_crossover(H1_F, H1_SLOW, +1.0)                 # positive feedback

@@ -294,3 +294,101 @@ def test_main_without_signoff_env_prints_nothing(monkeypatch, capsys):
     out = capsys.readouterr()
     assert out.out == ""
     assert "SIGNOFF_HEADER" in out.err
+
+
+# ------------------------------------------------------------ the economy (FC-10)
+
+L_T = 2.0e-9
+
+
+def lc_f(c):
+    return 1.0 / (2 * np.pi * np.sqrt(L_T * c))
+
+
+def tank_points(dc_lo=0.06e-12, dc_hi=0.03e-12):
+    """A tank of L_T with band b's capacitance 1.5 + 0.18 b pF and the varactor's 0.35 pF at
+    VTUNE lo, 0.05 pF at hi: (small-signal points, large-signal points with each end's extra
+    large-signal capacitance dc_lo, dc_hi)."""
+    small, large = {}, {}
+    for b in range(8):
+        for end, cv, dc in (("lo", 0.35e-12, dc_lo), ("hi", 0.05e-12, dc_hi)):
+            c = 1.5e-12 + 0.18e-12 * b + cv
+            small[(b, end)] = lc_f(c)
+            large[(b, end)] = lc_f(c + dc)
+    return small, large
+
+
+def test_predict_takes_the_offset_as_a_capacitance():
+    small, large = tank_points()
+    pts, off = tune.predict(small, {"lo": (7, large[(7, "lo")]), "hi": (0, large[(0, "hi")])})
+    for k in large:
+        assert pts[k] == pytest.approx(large[k], rel=1e-12)
+    # the offset in L C: L_T dC at each end, with its sign (the swing adds capacitance)
+    assert off["lo"] == pytest.approx(L_T * 0.06e-12, rel=1e-9)
+    assert off["hi"] == pytest.approx(L_T * 0.03e-12, rel=1e-9)
+    # a frequency offset taken from band 0 would be wrong at band 7 by about the f^3 ratio
+    shift = large[(0, "hi")] - small[(0, "hi")]
+    wrong = small[(7, "hi")] + shift
+    true_shift = large[(7, "hi")] - small[(7, "hi")]
+    ratio = (small[(7, "hi")] / small[(0, "hi")]) ** 3
+    assert true_shift / shift == pytest.approx(ratio, rel=0.03)
+    assert abs(wrong - large[(7, "hi")]) > 0.3 * abs(shift)
+
+
+def test_predict_refuses_a_missing_point_or_end():
+    small, large = tank_points()
+    cal = {"lo": (7, large[(7, "lo")]), "hi": (0, large[(0, "hi")])}
+    part = dict(small)
+    del part[(3, "hi")]
+    with pytest.raises(TuneError, match="missing"):
+        tune.predict(part, cal)
+    with pytest.raises(TuneError, match="VTUNE hi"):
+        tune.predict(small, {"lo": cal["lo"]})
+    bad = dict(small)
+    bad[(2, "lo")] = float("nan")
+    with pytest.raises(TuneError):
+        tune.predict(bad, cal)
+
+
+def test_overlaps_known_answer_and_sign():
+    pts = plan_points()             # bands 100 MHz apart, 160 MHz wide
+    ov = tune.overlaps(pts)
+    assert set(ov) == set(range(7))
+    # bands 0/1: f(1, hi) = 2.82, f(0, lo) = 2.76: +60 MHz over 2.76 GHz
+    assert ov[0] == pytest.approx(100 * 0.06 / 2.76)
+    gap = dict(pts)
+    gap[(4, "hi")] = pts[(3, "lo")] - 0.02e9        # a 20 MHz gap between bands 3 and 4
+    assert tune.overlaps(gap)[3] == pytest.approx(-100 * 0.02 / (pts[(3, "lo")] / GHZ))
+
+
+@pytest.mark.parametrize("b,point", [(1, (1, "lo")), (5, (6, "hi")), (3, (3, "lo")),
+                                     (6, (7, "hi"))])
+def test_check_point_is_the_smallest_overlap_far_end(b, point):
+    # the smallest overlap at b; its far end from the calibration (band 7 lo, band 0 hi)
+    ov = {k: 5.0 + k for k in range(7)}
+    ov[b] = 1.0
+    assert tune.check_point(ov) == (b, point)
+    # unequal values in both orders: the smallest wins wherever it sits
+    rev = {k: ov[6 - k] for k in range(7)}
+    assert tune.check_point(rev)[0] == 6 - b
+
+
+def test_figures_print_overlaps():
+    figs = tune.figures(plan_points(), range(8), 0.2, 1.0)
+    assert figs["overlap_min_pct"] == pytest.approx(min(figs[f"overlap_b{b}_pct"]
+                                                        for b in range(7)))
+    assert figs["overlap_b6_pct"] == pytest.approx(100 * 0.06 / 2.16)
+
+
+def test_offset_corrected_and_target_are_inverse():
+    from diatank import loopgain as lg
+    f_small, f_large = lc_f(2.0e-12), lc_f(2.05e-12)
+    off = lg.offset_s2(f_large, f_small)
+    assert off == pytest.approx(L_T * 0.05e-12, rel=1e-9)        # positive: capacitance added
+    assert lg.corrected(f_small, off) == pytest.approx(f_large, rel=1e-12)
+    assert lg.target_small(f_large, off) == pytest.approx(f_small, rel=1e-12)
+    for bad in (0.0, -1e9, float("nan"), "2e9", None):
+        with pytest.raises(ValueError):
+            lg.offset_s2(bad, f_small)
+    with pytest.raises(ValueError):
+        lg.corrected(f_small, -1.0)                              # no positive L C left
