@@ -27,8 +27,9 @@ def _bh4(n):
     return a0 - a1 * np.cos(x) + a2 * np.cos(2 * x) - a3 * np.cos(3 * x)
 
 
-def _lines(t, v, f0, fm, t0, t1):
-    """Shared core: (lower, upper, f0_measured) as power ratios to the carrier."""
+def _lines(t, v, f0, fm, t0, t1, spectrum=False):
+    """Shared core: (lower, upper, f0_measured) as power ratios to the carrier; with
+    spectrum, also (p, kc, fm_bins): the bins' powers, the carrier's bin, fm in bins."""
     t, v = _record(t, v)
     f0 = _positive("f0", f0)
     fm = _positive("fm", fm)
@@ -80,6 +81,8 @@ def _lines(t, v, f0, fm, t0, t1):
     pc = line(kc)
     if not pc > 0.0:
         raise ValueError("no carrier power")
+    if spectrum:
+        return line(kl) / pc, line(ku) / pc, f0_meas, p / pc, kc, fm_bins
     return line(kl) / pc, line(ku) / pc, f0_meas
 
 
@@ -105,3 +108,32 @@ def floor_dbc(t, v, f0, fm, t0, t1):
     """The floor at the sideband positions of a record without the tone (the
     undriven neighbour): the worse of f0 - fm and f0 + fm, in dBc."""
     return sidebands(t, v, f0, fm, t0, t1)["worse_dbc"]
+
+
+CLEAR = 4           # a floor bin lies at least this many bins (the window's first null) from
+                    # every line: the carrier and its sidebands at +-1, 2, 3 fm
+FLOOR_LINES = 3     # the lines at +-1..3 fm that a driven record may hold (the tone, its
+                    # harmonics and intermodulation), which no floor bin may be near
+FLOOR_REACH = 2     # floor bins lie within this many fm of the carrier (the sideband's
+                    # neighbourhood: the carrier's skirt is highest nearest it)
+
+
+def floor_away(t, v, f0, fm, t0, t1):
+    """The floor of a driven record (the neighbour's tone on) from the same spectrum: on each
+    side of the carrier, the mean power of the bins within FLOOR_REACH fm of it that lie CLEAR
+    bins or more from the carrier and from every line at +-1..3 fm, times the 2 LOBE + 1 bins a line
+    sums (so that it reads as a line of noise would at a sideband's place), in dBc; the worse
+    side. ValueError when a side has no such bin."""
+    _, _, _, p, kc, fm_bins = _lines(t, v, f0, fm, t0, t1, spectrum=True)
+    lines = np.array([kc + n * fm_bins for n in range(-FLOOR_LINES, FLOOR_LINES + 1)])
+    worst = None
+    for side in (-1, 1):
+        ks = np.arange(1, int(np.floor(FLOOR_REACH * fm_bins)) + 1) * side + kc
+        ks = ks[(ks >= 1) & (ks < p.size)]
+        clear = np.min(np.abs(ks[:, None] - lines[None, :]), axis=1) >= CLEAR
+        if not np.any(clear):
+            raise ValueError("no bin clear of the carrier and its sidebands on the "
+                             f"{'lower' if side < 0 else 'upper'} side")
+        level = _dbc((2 * LOBE + 1) * float(np.mean(p[ks[clear]])))
+        worst = level if worst is None else max(worst, level)
+    return worst

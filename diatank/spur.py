@@ -8,24 +8,32 @@ attached at the victim coil's substrate nodes.
 
 The injected sideband grows as f0^4 (the tank's capacitance falls as 1/f0^2 and the Cox
 injection rises with f0), so the bench works at the top of the required band, 2.60 GHz.
-Every deck integrates by the trapezoidal rule (OPTIONS below: gear's phase error raised the
-floor), and the fixture's seeded tank noise stops at 300 ns (T_QUIET), after start-up. The
-steps:
-1. Trim search by short transients (200 ns, 10 ps maximum step, frequency over the last
-   50 ns, in the loop's FAST phase) with the neighbour attached and undriven, since its
-   network pulls f0 by a few MHz: bisection over the band codes with VTUNE mid, then
-   regula falsi in VTUNE (diatank.tuning.find_point), to within 2 MHz.
-2. Undriven record: to 850 ns with a 5 ps maximum step, kept from 400 ns (after loop
-   settling): 450 ns, 9 periods of 20 MHz (RECORD_LEN below). The validity guard on
-   v(tp)-v(tn) gives f0; the floor at f0 +- 20 MHz in OUTP-OUTN must be below -80 dBc,
-   or the figure is refused (before the driven run).
-3. Driven record: the same with the neighbour's generator at f0 + 20 MHz, 0 dBm available
-   from 50 ohm (0.632 V peak EMF). FFT of OUTP-OUTN over whole carrier periods after
-   settling (diatank.spectrum.sidebands): the worse sideband is the spur.
+Every transient integrates by the trapezoidal rule (OPTIONS below: gear's phase error raised
+the floor), and the fixture's seeded tank noise stops at 300 ns (T_QUIET), after start-up.
+The steps:
+1. Small-signal search with the neighbour attached and undriven (its network pulls f0 by a
+   few MHz; it is linear, so .ac sees it): find_point over the band codes and VTUNE with the
+   whole circuit's small-signal resonance as its measure (diatank.loopgain, the pn and tune
+   benches' measure; tail gate held at the ota's DC balance), to within 2 MHz.
+2. One settled correction: a settled transient (guarded) at that point gives the large-signal
+   frequency and the settled gate. Its offset from the resonance, taken as a capacitance
+   (diatank.loopgain.offset_s2), moves the search's target; a second small-signal search
+   (gate held at the settled mean) in that band and its neighbours finds the VTUNE whose
+   corrected frequency is 2.60 GHz, unless the settled run is already within 2 MHz.
+3. One driven record: to 850 ns with a 5 ps maximum step, kept from 400 ns (after loop
+   settling): 450 ns, 9 periods of 20 MHz (RECORD_LEN below), the neighbour's generator at
+   the predicted f0 + 20 MHz, 0 dBm available from 50 ohm (0.632 V peak EMF). The validity
+   guard on v(tp)-v(tn) gives f0 (within 1% of 2.60 GHz); the tone must sit 20 MHz +- 1 MHz
+   from it. FFT of OUTP-OUTN over whole carrier periods (diatank.spectrum.sidebands): the
+   worse sideband is the spur; the floor comes from the same spectrum's bins away from the
+   carrier and its sidebands (diatank.spectrum.floor_away), and must be below -80 dBc or the
+   figure is refused.
+`make spur-floor` runs the old undriven record instead (bench spur_floor; DIATANK_SPUR=floor):
+the floor at f0 +- 20 MHz with the neighbour undriven.
 
 Prints, as `name = number`: spur_dbc (worse sideband), spur_lower_dbc, spur_upper_dbc,
-floor_dbc (undriven), f0_ghz (the driven record's carrier), band_code and vtune_v (the
-point the search found). A failed simulation, a refused record, a target out of reach, a
+floor_dbc (same record), f0_ghz (the driven record's carrier), fm_mhz (the tone's offset from
+it), band_code and vtune_v. A failed simulation, a refused record, a target out of reach, a
 floor at -80 dBc or above, or a fixture that does not declare t_quiet prints nothing and
 exits 1.
 """
@@ -36,8 +44,9 @@ import sys
 import numpy as np
 
 from diatank import design
+from diatank import loopgain as lg
 from diatank.sim import SimError
-from diatank.spectrum import floor_dbc, sidebands
+from diatank.spectrum import floor_away, floor_dbc, sidebands
 from diatank.tuning import (BAND_CODES, T_SETTLED, TuneError, bench_env, find_point,
                             run_vco, vtune_ends)
 from diatank.waves import A_TOL, InvalidRun, envelope, frequency, guard
@@ -65,13 +74,15 @@ OPTIONS = ".options method=trap"
 # carrier -85 with it on against -102 with it off at 300 ns.
 T_QUIET = 300e-9
 
-SEARCH_STOP = 200e-9    # s: a search run's length (FAST phase, swing within 10%)
-SEARCH_KEEP = 50e-9     # s: frequency and envelope over the last 50 ns
-# s: the search's maximum step. Trap at 10 ps read f within 0.1% of 5 ps (tune bench's scratch
-# runs), well inside the records' 1% tolerance (F0_TOL), in two thirds of the time.
+SEARCH_STOP = 200e-9    # s: a transient search run's length (FAST phase, swing within 10%;
+SEARCH_KEEP = 50e-9     # s: frequency and envelope over the last 50 ns; `make spur-floor`)
+# s: the transient search's maximum step. Trap at 10 ps read f within 0.1% of 5 ps (tune
+# bench's scratch runs), well inside the records' 1% tolerance (F0_TOL), in two thirds of the
+# time.
 SEARCH_TMAX = 10e-12
 SEARCH_TOL = 2e6        # Hz
-SEARCH_RUNS = 10        # at most this many search runs
+SEARCH_RUNS = 10        # at most this many search runs (small-signal, each pass)
+FM_TOL = 1e6            # Hz: the driven tone within 20 MHz +- 1 MHz of the record's carrier
 
 # s kept after settling: 9 periods of 20 MHz. The spectrum's line sums +-3 bins, so at 20 MHz
 # it spans 6 to 12 bins from the carrier, clear of the edge of the carrier's 7-bin lobe. With
@@ -157,17 +168,61 @@ def undriven_figures(rec, band, f_target=F_TARGET):
     return f0, floor
 
 
-def driven_figures(rec, band, f_target=F_TARGET):
-    """The driven record's sidebands at its carrier +- 20 MHz in OUTP-OUTN: dict(spur_dbc
-    (the worse), spur_lower_dbc, spur_upper_dbc, f0_ghz). InvalidRun as undriven_figures."""
+def driven_figures(rec, band, f_target=F_TARGET, f_drive=None):
+    """The driven record's sidebands in OUTP-OUTN at its carrier +- the tone's offset
+    (f_drive - f0; F_OFFSET when f_drive is None), which must be F_OFFSET +- FM_TOL, and the
+    floor from the same spectrum away from them (below -80 dBc): dict(spur_dbc (the worse),
+    spur_lower_dbc, spur_upper_dbc, floor_dbc, f0_ghz, fm_mhz). InvalidRun as
+    undriven_figures."""
     f0 = _record_f0(rec, band, "driven", f_target)
+    fm = F_OFFSET if f_drive is None else float(f_drive) - f0
+    if not abs(fm - F_OFFSET) <= FM_TOL:
+        raise InvalidRun(f"driven record: the tone sits {fm / 1e6:.3f} MHz from the carrier "
+                         f"{f0 / 1e9:.5f} GHz, not {F_OFFSET / 1e6:g} +- {FM_TOL / 1e6:g} MHz")
     t = rec["time"]
-    sb = sidebands(t, rec["v(outp)"] - rec["v(outn)"], f0, F_OFFSET, t[0], t[-1])
+    vo = rec["v(outp)"] - rec["v(outn)"]
+    sb = sidebands(t, vo, f0, fm, t[0], t[-1])
+    floor = floor_away(t, vo, f0, fm, t[0], t[-1])
+    if not floor < FLOOR_MAX_DBC:
+        raise InvalidRun(f"driven record: floor {floor:.1f} dBc away from the sidebands is "
+                         f"not below {FLOOR_MAX_DBC:g} dBc")
     return {"spur_dbc": sb["worse_dbc"], "spur_lower_dbc": sb["lower_dbc"],
-            "spur_upper_dbc": sb["upper_dbc"], "f0_ghz": sb["f0_measured"] / 1e9}
+            "spur_upper_dbc": sb["upper_dbc"], "floor_dbc": floor,
+            "f0_ghz": sb["f0_measured"] / 1e9, "fm_mhz": fm / 1e6}
 
 
-def main():
+def search(env, v_lo, v_hi, runs):
+    """Steps 1 and 2: (band, vtune, predicted large-signal f0 in Hz) for 2.60 GHz by the
+    small-signal resonance with one settled correction. runs collects (name, band, vtune, f)."""
+    nb = neighbour_lines()
+    g_bias = lg.balanced_gate(env, 4, 0.5 * (v_lo + v_hi), "spur_balance", extra=nb)
+
+    def resonance_at(g, tag):
+        def measure(band, vtune):
+            name = f"spur_{tag}_{len(runs) + 1}"
+            f = lg.small_signal_resonance(env, name, band, round(vtune, 6), g, extra=nb)
+            runs.append((name, band, vtune, f))
+            return f
+        return measure
+
+    pt = find_point(resonance_at(g_bias, "res"), F_TARGET, BAND_CODES, v_lo, v_hi,
+                    SEARCH_TOL, SEARCH_RUNS)
+    band, v1 = pt["band"], round(pt["vtune"], 6)
+    p = lg.settle(env, "spur_settle", band, v1, extra=deck_lines())
+    runs.append(("spur_settle", band, v1, p["f"]))
+    if abs(p["f"] - F_TARGET) <= SEARCH_TOL:
+        return band, v1, p["f"]
+    offset = lg.offset_s2(p["f"], pt["f"])
+    codes = [b for b in (band - 1, band, band + 1) if b in BAND_CODES]
+    pt2 = find_point(resonance_at(p["g"], "cor"), lg.target_small(F_TARGET, offset), codes,
+                     v_lo, v_hi, SEARCH_TOL / 4, SEARCH_RUNS)
+    return pt2["band"], round(pt2["vtune"], 6), lg.corrected(pt2["f"], offset)
+
+
+def floor_main():
+    """`make spur-floor`: the transient search and the undriven record (the floor with the
+    neighbour undriven at f0 +- 20 MHz), the bench as it was before the driven record's own
+    floor; prints floor_dbc, f0_ghz, band_code, vtune_v."""
     runs = []
     try:
         env = bench_env(extra=("SIGNOFF_DIST_UM",))
@@ -191,10 +246,29 @@ def main():
         undriven = run_vco(env, "spur_undriven", band, vtune, RECORD_STOP, RECORD_LEN,
                            RECORD_TMAX, RECORD_NODES, deck_lines(), FIXTURE)
         f0, floor = undriven_figures(undriven, band)
+    except (SimError, InvalidRun, TuneError, ValueError) as exc:
+        print(f"spur-floor refused: {exc}", file=sys.stderr)
+        for name, b, v, f in runs:
+            print(f"  {name}: band {b} VTUNE {v:.4f} V: {f / 1e9:.6f} GHz", file=sys.stderr)
+        return 1
+    for name, value in (("floor_dbc", floor), ("f0_ghz", f0 / 1e9), ("band_code", band),
+                        ("vtune_v", vtune)):
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def main(argv=("spur",)):
+    if len(argv) > 1 and argv[1] == "floor":
+        return floor_main()
+    runs = []
+    try:
+        env = bench_env(extra=("SIGNOFF_DIST_UM",))
+        v_lo, v_hi = vtune_ends(env["vdd"])
+        band, vtune, f_pred = search(env, v_lo, v_hi, runs)
+        f_drive = f_pred + F_OFFSET
         driven = run_vco(env, "spur_driven", band, vtune, RECORD_STOP, RECORD_LEN,
-                         RECORD_TMAX, RECORD_NODES, deck_lines(f0 + F_OFFSET), FIXTURE)
-        figs = driven_figures(driven, band)
-        figs["floor_dbc"] = floor
+                         RECORD_TMAX, RECORD_NODES, deck_lines(f_drive), FIXTURE)
+        figs = driven_figures(driven, band, f_drive=f_drive)
     except (SimError, InvalidRun, TuneError, ValueError) as exc:
         print(f"spur refused: {exc}", file=sys.stderr)
         for name, b, v, f in runs:
@@ -203,6 +277,8 @@ def main():
     for name, b, v, f in runs:
         print(f"spur search {name}: band {b} VTUNE {v:.4f} V: {f / 1e9:.6f} GHz",
               file=sys.stderr)
+    print(f"spur drive: {f_drive / 1e9:.6f} GHz (predicted f0 {f_pred / 1e9:.6f} GHz)",
+          file=sys.stderr)
     figs["band_code"] = band
     figs["vtune_v"] = vtune
     for name, value in figs.items():
@@ -211,4 +287,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

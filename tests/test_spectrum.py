@@ -155,3 +155,36 @@ def test_garbled_inputs(bad):
     for fn in (sidebands, floor_dbc):
         with pytest.raises(ValueError):
             fn(t, v, f0, fm, t0, t1)
+
+
+# ------------------------------------------------------------ floor from a driven record
+
+def test_floor_away_known_answer_both_sides():
+    from diatank.spectrum import floor_away
+    # 40 periods of fm: fm spans about 40 bins; the clear bins on a side within 2 fm are
+    # 4..36 and 44..76 from the carrier (66 bins). A -95 dBc tone on a bin 20 away puts all
+    # its power in them: the floor reads -95 + 10 log10(7 / 66) dBc on that side.
+    t1 = T0 + 40.0 / FM
+    t = grid(t1 + 5 * NS, dt=4e-12)
+    tk = (np.ceil(T0 * F0 + 0.3 / (2 * np.pi)) - 0.3 / (2 * np.pi)) / F0
+    n = int(round((t1 - tk) * F0 - 0.5))           # whole periods inside the window
+    bin_hz = F0 / n
+    for side in (+1, -1):
+        v = three_tones(-50.0, -52.0, t=t) + A * 10 ** (-95 / 20) * np.cos(
+            2 * np.pi * (F0 + side * 20 * bin_hz) * t)
+        got = floor_away(t, v, F0, FM, T0, t1)
+        assert got == pytest.approx(-95 + 10 * np.log10(7 / 66), abs=0.3)
+    # the sidebands alone (no floor) leave it far below (resampling's own error, about
+    # -124 dBc here): the -50 dBc sidebands don't count
+    assert floor_away(t, three_tones(-50.0, -52.0, t=t), F0, FM, T0, t1) < -115
+
+
+def test_floor_away_refuses_garbled_or_short_input():
+    from diatank.spectrum import floor_away
+    v = three_tones(-50.0, -52.0)
+    with pytest.raises(ValueError):
+        floor_away(T, v[:-3], F0, FM, T0, T1)
+    with pytest.raises(ValueError):
+        floor_away(T, np.where(T > T0 + 50 * NS, np.nan, v), F0, FM, T0, T1)
+    with pytest.raises(ValueError):
+        floor_away(T, v, F0, FM, T0, T0 + 5.0 / FM)     # under 7 periods of fm

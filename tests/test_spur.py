@@ -118,14 +118,18 @@ def test_search_refuses_garbled_arguments():
 
 # ------------------------------------------------------------ records
 
-T0, T1, DT = 400e-9, 760e-9, 5e-12
+T0, T1, DT = 400e-9, 850e-9, 5e-12     # the bench's record: 450 ns, 9 periods of 20 MHz
 T = np.arange(T0, T1 + DT / 2, DT)
 
 
-def record(f0=2.601e9, lower=None, upper=None, a=0.9, out=0.3, t=T):
-    w0, wm = 2 * np.pi * f0, 2 * np.pi * spur.F_OFFSET
+def record(f0=2.601e9, lower=None, upper=None, a=0.9, out=0.3, t=T, fm=None, floor=None):
+    """A record with sidebands at f0 -+ fm (default 20 MHz) of the given dBc, and with floor
+    = (offset Hz, dBc), one more tone there."""
+    w0, wm = 2 * np.pi * f0, 2 * np.pi * (spur.F_OFFSET if fm is None else fm)
     vd = a * np.sin(w0 * t + 0.4)
     vo = out * np.sin(w0 * t + 0.9)
+    if floor is not None:
+        vo = vo + out * 10 ** (floor[1] / 20) * np.cos((w0 + 2 * np.pi * floor[0]) * t)
     if lower is not None:
         vo = vo + out * 10 ** (lower / 20) * np.cos((w0 - wm) * t + 0.2)
     if upper is not None:
@@ -158,6 +162,32 @@ def test_driven_worse_sideband_both_orders(lower, upper):
     assert figs["spur_lower_dbc"] == pytest.approx(lower, abs=0.1)
     assert figs["spur_upper_dbc"] == pytest.approx(upper, abs=0.1)
     assert figs["f0_ghz"] == pytest.approx(2.601, abs=1e-5)
+
+
+def test_driven_floor_from_the_same_spectrum():
+    figs = spur.driven_figures(record(lower=-60.0, upper=-52.0), 1)
+    assert figs["floor_dbc"] < -100.0               # the sidebands are not the floor
+    # a -80 dBc tone halfway to the sideband (10 MHz, 4.5 bins: clear of both lobes) spreads
+    # over the clear bins 4, 5 of that side: it reads above -80 and refuses the figure
+    for side in (+1, -1):
+        with pytest.raises(InvalidRun, match="floor"):
+            spur.driven_figures(record(lower=-60.0, upper=-52.0, floor=(side * 10e6, -80.0)), 1)
+    ok = spur.driven_figures(record(lower=-60.0, upper=-52.0, floor=(10e6, -95.0)), 1)
+    assert -100.0 < ok["floor_dbc"] < -85.0
+
+
+def test_driven_tone_offset_is_checked_and_used():
+    # the tone 20.6 MHz from the carrier (the drive 0.6 MHz off the prediction): the
+    # sidebands are read there, not at 20 MHz
+    f0 = 2.601e9
+    figs = spur.driven_figures(record(f0=f0, lower=-60.0, upper=-52.0, fm=20.6e6), 1,
+                               f_drive=f0 + 20.6e6)
+    assert figs["spur_dbc"] == pytest.approx(-52.0, abs=0.2)
+    assert figs["fm_mhz"] == pytest.approx(20.6, abs=0.01)
+    for off in (21.5e6, 18.5e6):
+        with pytest.raises(InvalidRun, match="tone sits"):
+            spur.driven_figures(record(f0=f0, lower=-60.0, upper=-52.0, fm=off), 1,
+                                f_drive=f0 + off)
 
 
 def test_record_off_target_is_refused():
