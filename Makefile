@@ -5,9 +5,17 @@
 #   make cells                  xschem netlists of cells/*.sch into build/cells/
 #   make test                   cells, Python tests, then `signoff run` on each configuration
 #   make startup CORNER=ss TEMP=125 VDD=1.08    run bench (start-up: t_start_ns) at one point
-#   make tune BAND=0..7         tune bench over bands A..B (or one band N)
+#   make tune BAND=0..7         tune bench, all 16 points as settled transients (bands A..B, or one
+#                               band N): the reference that CI's economy (2 + 1 transients and 16
+#                               small-signal resonances) is compared with, once at tt 25 C and at
+#                               ss 125 C 1.08 V, error under a quarter of the smallest overlap
 #   make pn                     phase-noise estimate at 1 MHz offset
 #   make spur DIST=45           neighbour spur at DIST um spacing (default 45, the binding row's)
+#   make spur-floor DIST=45     the undriven record's floor at f0 +- 20 MHz (not in CI)
+#   make settle                 10 us from EN at ss 125 C 1.08 V and ff 125 C 1.32 V: swing and
+#                               frequency each us (FC-2, FC-6..8; about 40 min each, not in CI)
+#   make am-pm                  DR-4: df/dA from a 1 MHz tone on VSET, beside the pn bench's
+#                               df_da_mhz_per_v (not in CI)
 #   make pm-check               design review DR-3: the fast phase's margin by injection against pm
 #   make pm-cross               design review DR-2: pm at ff, -25 C, 1.32 V with wcs passives
 #   make tail-max               design review DR-8: tail current at the ota's lowest output, ss 125 C
@@ -62,7 +70,7 @@ CELLS := $(sort core band tail pkdet ota buffer $(basename $(notdir $(wildcard c
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all cells test startup tune pn spur pm-check pm-cross tail-max core-width extract model clean
+.PHONY: all cells test startup tune pn spur spur-floor settle am-pm pm-check pm-cross tail-max core-width extract model clean
 
 all: cells
 	$(call sim,run)
@@ -103,8 +111,10 @@ test: cells
 startup: cells
 	$(call sim,run)
 
-# the tune bench reads its bands from DIATANK_BANDS=A..B
+# the tune bench reads its bands from DIATANK_BANDS=A..B; DIATANK_TUNE=all runs every point as a
+# settled transient (CI runs the economy)
 tune: export DIATANK_BANDS = $(BANDS)
+tune: export DIATANK_TUNE = all
 tune: cells
 	$(call sim,tune)
 
@@ -113,6 +123,25 @@ pn: cells
 
 spur: cells
 	$(call sim,spur,--at dist_um=$(DIST))
+
+spur-floor: cells
+	$(call sim,spur_floor,--at dist_um=$(DIST))
+
+# DR-4: the tone run and the pn bench at the same point (two benches in one signoff sim)
+am-pm: cells
+	$(call sim,am_pm)
+	$(call sim,pn)
+
+# FC-2, FC-6..8: 10 us at the two hot corners, both at once (two ngspice runs)
+settle: cells
+	@mkdir -p build/make; rc=0; \
+	for p in "ss 125 1.08" "ff 125 1.32"; do set -- $$p; \
+	  { signoff sim $(CONFIG) settle --corner $$1 --samples 0 --at temp=$$2 --at vdd=$$3 \
+	    --out build/signoff/settle_$$1 > build/make/settle_$$1.log 2>&1; echo $$? > build/make/settle_$$1.rc; } & \
+	done; wait; layout=$$(grep -c '^[[:space:]]*layout[[:space:]]*=' $(CONFIG) || :); \
+	for c in ss ff; do cat build/make/settle_$$c.log; \
+	  awk -v bench=settle -v layout=$$layout "$$FIGURES" build/make/settle_$$c.log || rc=1; \
+	  [ "$$(cat build/make/settle_$$c.rc)" = 0 ] || rc=1; done; exit $$rc
 
 # design review runs that no row reads (signoff run leaves them out)
 pm-check: cells

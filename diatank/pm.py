@@ -66,7 +66,7 @@ TONES = ((5e6, 2e-3), (15e6, 2e-3), (35e6, 2e-3))   # (Hz, V peak) on the held g
 TONE_T0 = 100e-9        # s: the swing is within 3% in 20 ns and VPK settles in 40 ns from the
                         # held start; at ss, -25 C the swing keeps a 40 ns tail
 TONE_WINDOW = 200e-9    # s: one period of 5 MHz, three of 15, seven of 35
-PARALLEL = 4
+PARALLEL = design.parallel()   # ngspice runs at once ($DIATANK_JOBS, default 4)
 PHASES = ("fast", "slow")
 
 
@@ -198,10 +198,11 @@ def _blocks(text):
     return out
 
 
-def injection_netlists(cells_text, top_text, fixture_text):
-    """diatank_inj and vco_fixture_inj: the top cell with the ota's VPK input on its own net
-    VPK_INJ (so that a source can sit in series with it), and the fixture around it. Derived
-    from the project's own files at run time; raises ValueError when their shape differs."""
+def injection_netlists(cells_text, top_text, fixture_text, port="VPK"):
+    """diatank_inj and vco_fixture_inj: the top cell with the ota's input `port` (VPK, or
+    VSET for the AM-PM run) on its own net PORT_INJ (so that a source can sit in series with
+    it), and the fixture around it. Derived from the project's own files at run time; raises
+    ValueError when their shape differs."""
     cells, top, fix = _blocks(cells_text), _blocks(top_text), _blocks(fixture_text)
     for what, blocks, name in (("cells", cells, "ota"), ("top", top, "diatank"),
                                ("fixture", fix, "vco_fixture")):
@@ -209,14 +210,14 @@ def injection_netlists(cells_text, top_text, fixture_text):
             raise ValueError(f"no .subckt {name} in the {what}")
     ports = cells["ota"][0].split()[2:]
     ports = [p for p in ports if "=" not in p]
-    if "VPK" not in ports:
-        raise ValueError("the ota has no VPK port")
-    k = ports.index("VPK")
+    if port not in ports:
+        raise ValueError(f"the ota has no {port} port")
+    k = ports.index(port)
     out_top, hits = [], 0
     for line in top["diatank"]:
         tok = line.split()
         if tok and tok[0][:1].upper() == "X" and tok[-1] == "ota":
-            tok[1 + k] = "VPK_INJ"
+            tok[1 + k] = f"{port}_INJ"
             line = " ".join(tok)
             hits += 1
         elif tok and tok[0].lower() == ".subckt":

@@ -432,3 +432,33 @@ def test_injection_t_of_a_known_loop():
     t_meas, g_mean = pm.injection_t(t, v, f_tone)
     assert t_meas == pytest.approx(t_true, abs=2e-4)
     assert g_mean == pytest.approx(0.6, abs=1e-6)
+
+
+# ------------------------------------------------------------ AM-PM from a tone (DR-4)
+
+@pytest.mark.parametrize("k", [-50e6, +80e6])
+def test_am_pm_demodulation_known_answer_and_sign(k):
+    from diatank import am_pm
+    # swing 0.9 + 10 mV cos(wm t + 0.4); frequency 2.44 GHz + k x that change: df/dA = k
+    fm, a, ph = 1e6, 10e-3, 0.4
+    t = np.arange(0.0, 2.2e-6, 8e-12)
+    wm = 2 * np.pi * fm
+    amp = 0.9 + a * np.cos(wm * t + ph)
+    phase = 2 * np.pi * 2.44e9 * t + 2 * np.pi * k * a * np.sin(wm * t + ph) / wm
+    vd = amp * np.sin(phase)
+    a1, f1, a0, f0 = am_pm.demodulate(t, vd, fm, 0.1e-6, 2.1e-6)
+    assert abs(a1) == pytest.approx(a, rel=0.02)
+    assert abs(f1) == pytest.approx(abs(k) * a, rel=0.02)
+    got, deg = am_pm.df_da(a1, f1)
+    assert got == pytest.approx(k, rel=0.02)
+    assert abs(deg) < 3 or abs(abs(deg) - 180) < 3
+    assert a0 == pytest.approx(0.9, rel=1e-3) and f0 == pytest.approx(2.44e9, rel=1e-5)
+
+
+def test_am_pm_refuses_a_record_without_am():
+    from diatank import am_pm
+    with pytest.raises(InvalidRun):
+        am_pm.df_da(0j, 1e5 + 0j)
+    t = np.arange(0.0, 0.5e-6, 8e-12)
+    with pytest.raises(ValueError):
+        am_pm.demodulate(t, 0.9 * np.sin(2 * np.pi * 2.44e9 * t), 1e6, 0.1e-6, 2.1e-6)
