@@ -5,7 +5,7 @@ The top cell and the fixture are derived at run time with the ota's VSET input o
 VSET_INJ (diatank.pm.injection_netlists), and a 1 MHz tone of TONE_V sits in series between
 the detector's VSET and the ota's input: the loop moves the swing by the tone, and the swing
 moves the frequency through the varactor's AM-PM. The whole IP runs from EN (band 4, VTUNE =
-VDD / 2, the run bench's point) to T_SETTLED plus two tone periods. Over those two whole
+VDD / 2, the run bench's point) to SETTLE_STOP (800 ns) plus two tone periods. Over those two whole
 periods the record is demodulated: the envelope (its half-cycle peaks) and the frequency of
 each carrier period are each locked in at 1 MHz (diatank.loopgain.lock_in, with their mean
 and linear drift fitted alongside). The carrier's AM sidebands are (A1 / A0) / 2 and its FM
@@ -28,7 +28,7 @@ from diatank import design
 from diatank import loopgain as lg
 from diatank.pm import injection_netlists
 from diatank.sim import SimError
-from diatank.tuning import T_SETTLED, TuneError, bench_env
+from diatank.tuning import TuneError, bench_env
 from diatank.waves import InvalidRun, _record, crossings, envelope
 
 BAND = 4
@@ -77,7 +77,7 @@ def main():
         body = "\n".join([derived, inst,
                           f"Vinj xf.xdut.vset_inj {lg.NODE_VSET} sin(0 {TONE_V:g} {TONE_HZ:g})"])
         span = PERIODS / TONE_HZ
-        t, v = lg.run_tran(env, "am_pm", body, T_SETTLED + span, span + 10e-9, ("tp", "tn"))
+        t, v = lg.run_tran(env, "am_pm", body, lg.SETTLE_STOP + span, span + 10e-9, ("tp", "tn"))
         vd = v["v(tp)"] - v["v(tn)"]
         t1 = t[-1] - 1e-9
         t0 = t1 - span

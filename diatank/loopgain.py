@@ -52,6 +52,12 @@ TAIL_BRANCH = "l.xf.xcoil.l3#branch"
 
 T_MAX = 10e-12          # s: maximum time step of every oscillating deck (as tune and spur)
 SETTLE_KEEP = 150e-9    # s kept of the settled run: the guard's last 100 ns and more
+# s: a settled run's length from EN at 5 ns (settle()). The validity guard's extrapolated
+# remainder (FC-8) must be 1% or less: on the run bench's record (band 4, tt 25 C, EN at 20 ns)
+# it read -1.35% at 400 ns, -0.87% at 500 ns, -0.56% at 600 ns and 0.00% at 800 ns, so the
+# first cut's 400 ns is refused; 800 ns, as the run bench. A clean FAST-to-slow handover (the
+# tail's work) is what lets this shorten.
+SETTLE_STOP = 800e-9
 MEAN_WINDOW = 50e-9     # s: settled means over the last 50 ns (whole carrier periods)
 HELD_STOP = 200e-9      # s: a held-gate run from its operating point: the swing is within 3%
                         # in 20 ns, but at ss, -25 C it still drifted 1.02% over 50..150 ns
@@ -218,10 +224,10 @@ SETTLE_NODES = ("tp", "tn", NODE_G, NODE_VG, NODE_VPK, NODE_VSET, NODE_FAST)
 
 def settle(env, name, band, vtune, extra="", t_stop=None):
     """The whole IP from EN (the real sequence: preset, FAST phase, slow phase) to t_stop
-    (default T_SETTLED), guarded; extra: more deck lines (an integration rule). Returns
+    (default SETTLE_STOP), guarded; extra: more deck lines (an integration rule). Returns
     point_figures() of its last 150 ns; InvalidRun if the guard refuses it or FAST is still
     high at the end (the loop must be in its slow phase)."""
-    t_stop = T_SETTLED if t_stop is None else _positive("t_stop", t_stop)
+    t_stop = SETTLE_STOP if t_stop is None else _positive("t_stop", t_stop)
     body = fixture_lines(band, vtune) + ("\n" + extra.rstrip("\n") if extra else "")
     t, v = run_tran(env, name, body, t_stop, SETTLE_KEEP, SETTLE_NODES, (TAIL_BRANCH,))
     try:

@@ -6,7 +6,7 @@ $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR and $SIGNOFF_VDD set). Every dec
 the whole IP in its fixture (benches/fixture.spice) at band 4, VTUNE = VDD/2 (the run bench's
 point).
 
-1. Settle: the whole IP from EN to 400 ns (preset, FAST, slow phase), guarded; the tail
+1. Settle: the whole IP from EN to 800 ns (preset, FAST, slow phase), guarded; the tail
    gate's settled mean G0 over whole carrier periods of the last 50 ns.
 2. The RF path H2 = (VPK - VSET) / G, with G held by an ideal source (a measurement fixture)
    and EN held high from DC, each run starting from its operating point and the seeded

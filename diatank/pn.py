@@ -10,7 +10,7 @@ the whole IP in its fixture (benches/fixture.spice).
    at 2.44 GHz, first with the whole circuit's small-signal resonance as its measure (.op
    and .ac, tail gate held at the ota's balanced DC output, EN high): a dozen runs of a
    second each, right about the band.
-2. Settle: the whole IP from EN to 400 ns at that point (preset, FAST, slow phase), guarded
+2. Settle: the whole IP from EN to 800 ns at that point (preset, FAST, slow phase), guarded
    (diatank.waves.guard): swing, f0, and the means of the tail gate G, VPK, VSET and the tail
    current over whole carrier periods of its last 50 ns. If f0 is more than 0.5% from
    2.44 GHz (the MOS varactor's small-signal capacitance turns sharply at low VTUNE, where

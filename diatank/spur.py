@@ -15,8 +15,10 @@ The steps:
    few MHz; it is linear, so .ac sees it): find_point over the band codes and VTUNE with the
    whole circuit's small-signal resonance as its measure (diatank.loopgain, the pn and tune
    benches' measure; tail gate held at the ota's DC balance), to within 2 MHz.
-2. One settled correction: a settled transient (guarded) at that point gives the large-signal
-   frequency and the settled gate. Its offset from the resonance, taken as a capacitance
+2. One large-signal correction: a transient from EN to 400 ns (T_SETTLED, the slow phase
+   begun; its frequency over the last 100 ns, oscillating and in its window: a search step,
+   not a figure, so the guard's 1% remainder is left to the record) at that point gives the
+   large-signal frequency and the tail gate's mean. Its offset from the resonance, taken as a capacitance
    (diatank.loopgain.offset_s2), moves the search's target; a second small-signal search
    (gate held at the settled mean) in that band and its neighbours finds the VTUNE whose
    corrected frequency is 2.60 GHz, unless the settled run is already within 2 MHz.
@@ -208,7 +210,11 @@ def search(env, v_lo, v_hi, runs):
     pt = find_point(resonance_at(g_bias, "res"), F_TARGET, BAND_CODES, v_lo, v_hi,
                     SEARCH_TOL, SEARCH_RUNS)
     band, v1 = pt["band"], round(pt["vtune"], 6)
-    p = lg.settle(env, "spur_settle", band, v1, extra=deck_lines())
+    t, v = lg.run_tran(env, "spur_settle", lg.fixture_lines(band, v1) + "\n" + deck_lines(),
+                       T_SETTLED, 110e-9, ("tp", "tn", lg.NODE_G))
+    vd = v["v(tp)"] - v["v(tn)"]
+    p = {"f": lg.oscillating(t, vd, t[-1] - 100e-9, t[-1], band, "spur_settle"),
+         "g": lg.mean_over(t, v[f"v({lg.NODE_G})"], t[-1] - 100e-9, t[-1])}
     runs.append(("spur_settle", band, v1, p["f"]))
     if abs(p["f"] - F_TARGET) <= SEARCH_TOL:
         return band, v1, p["f"]

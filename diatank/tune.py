@@ -3,7 +3,7 @@
 A command bench (signoff runs it once per corner and row, from the project's root, with
 $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR and $SIGNOFF_VDD set). Each settled point is
 the whole IP in its fixture (benches/fixture.spice) at one band code and VTUNE 0.2 V ("lo")
-or VDD - 0.2 V ("hi"), EN at 5 ns, run to T_SETTLED by the trapezoidal rule with a 10 ps
+or VDD - 0.2 V ("hi"), EN at 5 ns, run to SETTLED_STOP by the trapezoidal rule with a 10 ps
 maximum step, refused or measured by the validity guard (diatank.waves.guard, the band's
 window in diatank.design) over its last 100 ns.
 
@@ -48,7 +48,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from diatank import design
 from diatank import loopgain as lg
 from diatank.sim import SimError
-from diatank.tuning import (BAND_CODES, F_COVER, F_KVCO, T_SETTLED, TuneError, band_near,
+from diatank.tuning import (BAND_CODES, F_COVER, F_KVCO, TuneError, band_near,
                             band_ranges, bench_env, coil_l, continuous_range, header_temp,
                             kvco_hz_per_v, parse_bands, run_vco, vtune_ends)
 from diatank.waves import InvalidRun, guard
@@ -61,6 +61,15 @@ T_KEEP = 150e-9         # s kept: the guard's last 100 ns, and 240 cycles or mor
 # the others and the fastest (design review DR-12: short tune transients).
 T_MAX = 10e-12
 OPTIONS = ".options method=trap"
+# s: every settled tune transient (the economy's and `make tune`'s), from EN at 5 ns. The guard's extrapolated remainder
+# (FC-8: drift rate x the slow time constant, diatank.design.TAU_SLOW_S) must be 1% or less:
+# the run bench's record (band 4, tt 25 C, EN at 20 ns) read -12.6% at 300 ns, -1.35% at
+# 400 ns, -0.87% at 500 ns, -0.56% at 600 ns and 0.00% at 800 ns (the estimate's own scatter
+# is about +-0.5% there); the first cut's 400 ns tune records read -5.9% (band 0, VTUNE hi) to
+# +8.7% (band 2, VTUNE lo). A handover that starts the slow phase at its equilibrium (the
+# tail's work) is what lets this shorten. At 800 ns the economy's band 7 at VTUNE lo (tt 25 C)
+# still read +1.83% and was refused: 1.2 us.
+SETTLED_STOP = 1.2e-6
 PARALLEL = design.parallel()   # ngspice runs at once ($DIATANK_JOBS, default 4)
 
 
@@ -86,7 +95,7 @@ def measure_point(env, band, end, vtune):
     """Run one point and return its guarded frequency (Hz); its swing and drift go to
     stderr for the record."""
     name = point_name(band, end)
-    table = run_vco(env, name, band, vtune, T_SETTLED, T_KEEP, T_MAX, extra=OPTIONS)
+    table = run_vco(env, name, band, vtune, SETTLED_STOP, T_KEEP, T_MAX, extra=OPTIONS)
     try:
         ok = point_check(table, band)
     except InvalidRun as exc:
@@ -140,15 +149,6 @@ def figures(points, codes, v_lo, v_hi):
 # ------------------------------------------------------------------ the economy
 
 CALIBRATION = {"lo": 7, "hi": 0}    # the transient at each VTUNE end: the coverage ends
-# s: the economy's settled transients, from EN at 5 ns. The guard's extrapolated remainder
-# (FC-8: drift rate x the slow time constant, diatank.design.TAU_SLOW_S) must be 1% or less:
-# the run bench's record (band 4, tt 25 C, EN at 20 ns) read -12.6% at 300 ns, -1.35% at
-# 400 ns, -0.87% at 500 ns, -0.56% at 600 ns and 0.00% at 800 ns (the estimate's own scatter
-# is about +-0.5% there); the first cut's 400 ns tune records read -5.9% (band 0, VTUNE hi) to
-# +8.7% (band 2, VTUNE lo). A handover that starts the slow phase at its equilibrium (the
-# tail's work) is what lets this shorten. At 800 ns the economy's band 7 at VTUNE lo (tt 25 C)
-# still read +1.83% and was refused: 1.2 us.
-ECONOMY_STOP = 1.2e-6
 CHECK_SHARE = 0.25      # the check point's error must stay under this share of the smallest
                         # overlap (design review FC-10)
 
@@ -199,7 +199,7 @@ def economy(env, v_lo, v_hi, parallel=PARALLEL):
 
     def settled(band, end):
         p = lg.settle(env, point_name(band, end), band, vt[end], extra=OPTIONS,
-                      t_stop=ECONOMY_STOP)
+                      t_stop=SETTLED_STOP)
         print(f"{point_name(band, end)}: VTUNE {vt[end]:.3f} V, {p['f'] / 1e9:.5f} GHz, "
               f"swing {p['a']:.3f} V, gate {p['g']:.4f} V (settled transient)", file=sys.stderr)
         return p

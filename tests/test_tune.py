@@ -245,9 +245,9 @@ def test_measure_all_fails_on_one_bad_point():
 
 
 def test_deck_saves_two_nodes_and_keeps_the_tail():
-    body = vco_deck("tune_b2_hi", 2, 1.0, tune.T_SETTLED, tune.T_KEEP, tune.T_MAX)
+    body = vco_deck("tune_b2_hi", 2, 1.0, tune.SETTLED_STOP, tune.T_KEEP, tune.T_MAX)
     assert ".save v(tp) v(tn)\n" in body
-    assert ".tran 1e-11 4e-07 2.5e-07 1e-11" in body
+    assert ".tran 1e-11 1.2e-06 1.05e-06 1e-11" in body
     assert "vco_fixture code=2 vt=1.000000 t_en=5e-09 vsup={vdd}" in body
     assert "wrdata tune_b2_hi.txt v(tp) v(tn)" in body
     with pytest.raises(TuneError):
@@ -284,7 +284,7 @@ def test_renamed_fixture_parameter_is_refused(tmp_path, monkeypatch):
     path.write_text(".subckt vco_fixture VDD VSS code=4 vtune=0.6 t_en=10n vsup=1.2\n.ends\n")
     monkeypatch.setattr(tuning, "DECK_INCLUDES", (DECK_INCLUDES[0], path))
     with pytest.raises(TuneError, match="declares no parameter vt "):
-        vco_deck("tune_b2_hi", 2, 1.0, tune.T_SETTLED, tune.T_KEEP, tune.T_MAX)
+        vco_deck("tune_b2_hi", 2, 1.0, tune.SETTLED_STOP, tune.T_KEEP, tune.T_MAX)
 
 
 def test_main_without_signoff_env_prints_nothing(monkeypatch, capsys):
