@@ -265,12 +265,12 @@ def test_record_deck_step_window_and_quiet_noise(quiet_fixture):
     body = vco_deck("spur_driven", 1, 0.634, spur.RECORD_STOP, spur.RECORD_LEN,
                     spur.RECORD_TMAX, spur.RECORD_NODES, spur.deck_lines(2.62e9),
                     spur.FIXTURE)
-    assert ".tran 5e-12 8.5e-07 4e-07 5e-12" in body
+    assert ".tran 5e-12 1e-06 5.5e-07 5e-12" in body
     assert ".save v(tp) v(tn) v(outp) v(outn)" in body
     assert "dist={dist_um}" in body
     assert ".options method=trap" in body
     assert "vco_fixture code=1 vt=0.634000 t_en=5e-09 vsup={vdd} t_quiet=3e-07" in body
-    assert spur.T_QUIET < tuning.T_SETTLED                  # quiet before the record
+    assert spur.T_QUIET < spur.RECORD_STOP - spur.RECORD_LEN  # quiet before the record
     assert spur.RECORD_LEN * spur.F_OFFSET >= 9.0           # line sums clear of the lobe
 
 
