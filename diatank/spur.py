@@ -49,8 +49,8 @@ from diatank import design
 from diatank import loopgain as lg
 from diatank.sim import SimError
 from diatank.spectrum import floor_away, floor_dbc, sidebands
-from diatank.tuning import (BAND_CODES, T_SETTLED, TuneError, bench_env, find_point,
-                            run_vco, vtune_ends)
+from diatank.tuning import (BAND_CODES, SPUR_RECORD, T_SETTLED, TuneError, bench_env,
+                            find_point, point_values, run_template, run_vco, vtune_ends)
 from diatank.waves import A_TOL, InvalidRun, envelope, frequency, guard
 
 F_TARGET = 2.60e9       # Hz: top of the required 2.30-2.60 GHz band
@@ -123,6 +123,17 @@ def neighbour_lines(drive_hz=None):
         "Xnb sp sn drv 0 neighbour dist={dist_um}",
         source,
     ])
+
+
+def record_values(band, vtune, drive_hz=None):
+    """The .params of the record's plain deck (benches/spur_record.sp): the point, the
+    record's span and step, the noise's stop, and the generator (EMF 0 when undriven)."""
+    if drive_hz is not None and not (isinstance(drive_hz, float) and math.isfinite(drive_hz)
+                                     and drive_hz > 0):
+        raise TuneError(f"drive frequency {drive_hz!r} is not a positive number")
+    return point_values(band, vtune, RECORD_STOP, RECORD_LEN, RECORD_TMAX, quiet=T_QUIET,
+                        emf=0.0 if drive_hz is None else EMF_PEAK,
+                        fdrv=F_TARGET + F_OFFSET if drive_hz is None else drive_hz)
 
 
 def deck_lines(drive_hz=None):
@@ -255,8 +266,8 @@ def floor_main():
         point = find_point(measure, F_TARGET, BAND_CODES, v_lo, v_hi, SEARCH_TOL,
                            SEARCH_RUNS)
         band, vtune = point["band"], round(point["vtune"], 6)
-        undriven = run_vco(env, "spur_undriven", band, vtune, RECORD_STOP, RECORD_LEN,
-                           RECORD_TMAX, RECORD_NODES, deck_lines(), FIXTURE)
+        undriven = run_template(env, "spur_undriven", SPUR_RECORD,
+                                record_values(band, vtune, None), RECORD_NODES)
         f0, floor = undriven_figures(undriven, band)
     except (SimError, InvalidRun, TuneError, ValueError) as exc:
         print(f"spur-floor refused: {exc}", file=sys.stderr)
@@ -278,8 +289,8 @@ def main(argv=("spur",)):
         v_lo, v_hi = vtune_ends(env["vdd"])
         band, vtune, f_pred = search(env, v_lo, v_hi, runs)
         f_drive = f_pred + F_OFFSET
-        driven = run_vco(env, "spur_driven", band, vtune, RECORD_STOP, RECORD_LEN,
-                         RECORD_TMAX, RECORD_NODES, deck_lines(f_drive), FIXTURE)
+        driven = run_template(env, "spur_driven", SPUR_RECORD,
+                              record_values(band, vtune, f_drive), RECORD_NODES)
         figs = driven_figures(driven, band, f_drive=f_drive)
     except (SimError, InvalidRun, TuneError, ValueError) as exc:
         print(f"spur refused: {exc}", file=sys.stderr)

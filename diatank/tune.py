@@ -50,7 +50,8 @@ from diatank import loopgain as lg
 from diatank.sim import SimError
 from diatank.tuning import (BAND_CODES, F_COVER, F_KVCO, TuneError, band_near,
                             band_ranges, bench_env, coil_l, continuous_range, header_temp,
-                            kvco_hz_per_v, parse_bands, run_vco, vtune_ends)
+                            kvco_hz_per_v, parse_bands, point_values, run_template,
+                            TUNE_POINT, vtune_ends)
 from diatank.waves import InvalidRun, guard
 
 T_KEEP = 150e-9         # s kept: the guard's last 100 ns, and 240 cycles or more at 1.6 GHz
@@ -60,7 +61,7 @@ T_KEEP = 150e-9         # s kept: the guard's last 100 ns, and 240 cycles or mor
 # trap 10 ps 2.27663 in 96 s, gear 10 ps 2.27242 in 110 s. Trap at 10 ps is within 0.1% of
 # the others and the fastest (design review DR-12: short tune transients).
 T_MAX = 10e-12
-OPTIONS = ".options method=trap"
+OPTIONS = ".options method=trap"    # (benches/tune_point.sp writes the same rule)
 # s: every settled tune transient (the economy's and `make tune`'s), from EN at 5 ns. The guard's extrapolated remainder
 # (FC-8: drift rate x the slow time constant, diatank.design.TAU_SLOW_S) must be 1% or less:
 # the run bench's record (band 4, tt 25 C, EN at 20 ns) read -12.6% at 300 ns, -1.35% at
@@ -95,7 +96,8 @@ def measure_point(env, band, end, vtune):
     """Run one point and return its guarded frequency (Hz); its swing and drift go to
     stderr for the record."""
     name = point_name(band, end)
-    table = run_vco(env, name, band, vtune, SETTLED_STOP, T_KEEP, T_MAX, extra=OPTIONS)
+    table = run_template(env, name, TUNE_POINT,
+                         point_values(band, vtune, SETTLED_STOP, T_KEEP, T_MAX), ("tp", "tn"))
     try:
         ok = point_check(table, band)
     except InvalidRun as exc:

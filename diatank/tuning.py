@@ -245,6 +245,8 @@ ROOT = Path(__file__).resolve().parents[1]
 # the levels above the leaves, which every deck includes itself (the configuration lists only
 # the leaves, whose schematic or extracted netlists come in $SIGNOFF_NETLIST)
 DECK_INCLUDES = (ROOT / "netlist" / "diatank.spice", ROOT / "benches" / "fixture.spice")
+TUNE_POINT = ROOT / "benches" / "tune_point.sp"      # plain decks whose .params the benches set
+SPUR_RECORD = ROOT / "benches" / "spur_record.sp"
 
 T_EN = 5e-9             # s: EN rises here in every tune and spur deck
 T_SETTLED = 400e-9      # s: the loop has settled by here (FAST ends about 250 ns after EN;
@@ -403,6 +405,87 @@ def run_vco(env, name, band, vtune, t_stop, t_keep, t_max, nodes=("tp", "tn"), e
     table = read_table(folder / (name + ".txt"), ["time"] + [f"v({n})" for n in nodes])
     # ngspice can write one time twice (a breakpoint's repeated point): keep the later row.
     # Any other disorder stays in and is refused by the measurement.
+    t = table["time"]
+    keep = np.r_[t[1:] != t[:-1], True]
+    return {k: v[keep] for k, v in table.items()}
+
+
+# ------------------------------------------------------------------ plain decks in benches/
+
+def template_params(text):
+    """{name: value text} of the one `.param` line (continuations joined) of a plain deck;
+    TuneError when there is none or more than one."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    found = [l for l in lines if l.split()[:1] and l.split()[0].lower() == ".param"]
+    if len(found) != 1:
+        raise TuneError(f"the deck holds {len(found)} .param lines, not one")
+    body = re.sub(r"\s*=\s*", "=", found[0]).split()[1:]
+    out = {}
+    for word in body:
+        if "=" not in word:
+            raise TuneError(f"the deck's .param line holds {word!r}, not name=value")
+        k, v = word.split("=", 1)
+        out[k.lower()] = v
+    return out
+
+
+def template_deck(path, values):
+    """The text of the plain deck at path with its `.param` line set to values {name:
+    number}: every name the deck declares must be given and no other, else TuneError. The
+    deck's circuit, analysis and output stay as written."""
+    try:
+        text = Path(path).read_text()
+    except OSError as exc:
+        raise TuneError(f"can't read {path}: {exc}") from None
+    declared = template_params(text)
+    given = {k.lower(): v for k, v in values.items()}
+    if set(given) != set(declared):
+        raise TuneError(f"{path} declares {sorted(declared)}; the bench sets {sorted(given)}")
+    for k, v in given.items():
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+            raise TuneError(f"{path}: {k} = {v!r} is not a finite number")
+    out, skip = [], False
+    for line in text.splitlines():
+        if skip and line.startswith("+"):
+            continue
+        skip = False
+        if line.split()[:1] and line.split()[0].lower() == ".param":
+            out.append(".param " + " ".join(f"{k}={_si(v)}" for k, v in given.items()))
+            skip = True
+            continue
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def point_values(band, vtune, t_stop, t_keep, t_max, **more):
+    """The .param values every oscillating plain deck takes: p_code, p_vt, p_ten, p_tstop,
+    p_tstart, p_tmax (and more p_ names as given), checked."""
+    if band not in BAND_CODES:
+        raise TuneError(f"band code {band!r} is not one of {BAND_CODES}")
+    if isinstance(vtune, bool) or not isinstance(vtune, (int, float)) \
+            or not math.isfinite(vtune):
+        raise TuneError(f"VTUNE {vtune!r} is not a finite number")
+    if not 0.0 < t_keep <= t_stop - T_EN:
+        raise TuneError(f"keeping {t_keep} s of a {t_stop} s transient")
+    values = {"p_code": band, "p_vt": round(float(vtune), 6), "p_ten": T_EN, "p_tstop": t_stop,
+              "p_tstart": t_stop - t_keep, "p_tmax": t_max}
+    values.update({f"p_{k}": v for k, v in more.items()})
+    return values
+
+
+def run_template(env, name, path, values, nodes):
+    """Run the plain deck at path (template_deck(path, values)) in env['dir']/NAME after the
+    header, the leaves' netlist and DECK_INCLUDES; return its record.txt's vectors {'time':
+    ..., 'v(node)': ...} with ngspice's repeated breakpoint rows dropped (the later kept)."""
+    folder = Path(env["dir"]) / name
+    run_deck(template_deck(path, values), folder, name, header=env["header"],
+             netlist=env["netlist"], includes=DECK_INCLUDES)
+    table = read_table(folder / "record.txt", ["time"] + [f"v({n})" for n in nodes])
     t = table["time"]
     keep = np.r_[t[1:] != t[:-1], True]
     return {k: v[keep] for k, v in table.items()}

@@ -392,3 +392,41 @@ def test_offset_corrected_and_target_are_inverse():
             lg.offset_s2(bad, f_small)
     with pytest.raises(ValueError):
         lg.corrected(f_small, -1.0)                              # no positive L C left
+
+
+# ------------------------------------------------------------ plain decks in benches/
+
+def test_template_deck_sets_only_its_params(tmp_path):
+    deck = tmp_path / "d.sp"
+    deck.write_text("* d\n.param p_a=1 p_b = 2\n+ p_c=3\nR1 a 0 {p_a}\n.tran 1p {p_b}\n")
+    text = tuning.template_deck(deck, {"p_a": 5.0, "p_b": 2e-9, "p_c": 7})
+    assert ".param p_a=5 p_b=2e-09 p_c=7\nR1 a 0 {p_a}\n.tran 1p {p_b}\n" in text
+    assert "+ p_c=3" not in text
+    with pytest.raises(TuneError, match="declares"):
+        tuning.template_deck(deck, {"p_a": 5.0, "p_b": 2e-9})                 # one missing
+    with pytest.raises(TuneError, match="declares"):
+        tuning.template_deck(deck, {"p_a": 5.0, "p_b": 2e-9, "p_c": 7, "p_d": 1})
+    with pytest.raises(TuneError, match="finite"):
+        tuning.template_deck(deck, {"p_a": float("nan"), "p_b": 2e-9, "p_c": 7})
+    two = tmp_path / "two.sp"
+    two.write_text(".param p_a=1\n.param p_b=2\n")
+    with pytest.raises(TuneError, match="2 .param"):
+        tuning.template_deck(two, {"p_a": 1, "p_b": 2})
+    with pytest.raises(TuneError):
+        tuning.template_deck(tmp_path / "missing.sp", {})
+
+
+def test_the_benches_plain_decks_take_what_the_benches_set():
+    from diatank import spur
+    v = tuning.point_values(3, 0.2, tune.SETTLED_STOP, tune.T_KEEP, tune.T_MAX)
+    text = tuning.template_deck(tuning.TUNE_POINT, v)
+    assert ".param p_code=3 p_vt=0.2 p_ten=5e-09 p_tstop=1.2e-06 p_tstart=1.05e-06 " \
+           "p_tmax=1e-11" in text
+    assert ".options method=trap" in text and "wrdata record.txt v(tp) v(tn)" in text
+    drv = tuning.template_deck(tuning.SPUR_RECORD, spur.record_values(2, 0.485, 2.62e9))
+    assert "p_emf=0.632455532" in drv and "p_fdrv=2.62e+09" in drv and "p_quiet=3e-07" in drv
+    und = tuning.template_deck(tuning.SPUR_RECORD, spur.record_values(2, 0.485))
+    assert "p_emf=0 " in und
+    assert "dist={dist_um}" in und and "p_tstart=5.5e-07" in und
+    with pytest.raises(TuneError):
+        tuning.point_values(8, 0.2, 1e-6, 1e-7, 1e-11)
