@@ -58,8 +58,14 @@ T_KEEP = 150e-9         # s kept: the guard's last 100 ns, and 240 cycles or mor
 # s: maximum time step, and the integration rule (OPTIONS, after the header's gear). Band 3,
 # VTUNE 0.2 V, tt 25 C, reltol 1e-3, 400 ns (scratch runs of the bench's own deck, one thread
 # each, three at once): gear 5 ps read 2.27652 GHz in about 135 s, trap 5 ps 2.27861 in 149 s,
-# trap 10 ps 2.27663 in 96 s, gear 10 ps 2.27242 in 110 s. Trap at 10 ps is within 0.1% of
-# the others and the fastest (design review DR-12: short tune transients).
+# trap 10 ps 2.27663 in 96 s, gear 10 ps 2.27242 in 110 s. The largest step within 0.1% of a
+# 10 ps run (design review DR-12), from held-gate runs (band 4, VTUNE 0.6 V, gate 0.5919 V,
+# tt 25 C, 105 ns, f over the last 50 ns; build/timing/steps.py, one thread): trap 10 ps
+# 2.421993 GHz (22 s), 15 ps 2.419762 (-0.092%, 19 s), 20 ps 2.415597 (-0.264%, 15 s), 25 ps
+# 2.419445 (-0.105%, 19 s); gear 10 ps 2.416516 (-0.226% against trap 10 ps, 24 s), 15 ps
+# 2.415728 (-0.033% against gear 10 ps, 24 s), 20 ps 2.409467 (-0.29%), 25 ps 2.415819. Trap
+# 15 ps is the largest within 0.1% but saves only 14% (the error control keeps the steps
+# short) and reads f 0.09% low, which eats into cover_high; trap at 10 ps stays.
 T_MAX = 10e-12
 OPTIONS = ".options method=trap"    # (benches/tune_point.sp writes the same rule)
 # s: every settled tune transient (the economy's and `make tune`'s), from EN at 5 ns. The guard's extrapolated remainder
