@@ -147,16 +147,17 @@ def run(env, name, body):
     return run_deck(body, Path(env["dir"]) / name, name, header=env["header"],
                     netlist=env["netlist"], includes=includes(env))
 
-def _tran_deck(name, body, t_stop, t_keep, vectors):
-    """A transient to t_stop with T_MAX steps whose last t_keep seconds of vectors are
-    written to NAME.txt."""
+def _tran_deck(name, body, t_stop, t_keep, vectors, t_max=None):
+    """A transient to t_stop with T_MAX steps (or t_max) whose last t_keep seconds of vectors
+    are written to NAME.txt."""
+    step = T_MAX if t_max is None else _positive("t_max", t_max)
     if not 0.0 < t_keep < t_stop:
         raise ValueError(f"keeping {t_keep} s of a {t_stop} s transient")
     saved = " ".join(vectors)
     return "\n".join([
         body.rstrip("\n"),
         f".save {saved}",
-        f".tran {_v(T_MAX)} {_v(t_stop)} {_v(t_stop - t_keep)} {_v(T_MAX)}",
+        f".tran {_v(step)} {_v(t_stop)} {_v(t_stop - t_keep)} {_v(step)}",
         ".control",
         "run",
         "set wr_singlescale",
@@ -166,11 +167,12 @@ def _tran_deck(name, body, t_stop, t_keep, vectors):
     ]) + "\n"
 
 
-def run_tran(env, name, body, t_stop, t_keep, nodes, currents=()):
-    """Run a transient deck in env['dir']/NAME; return (t, {vector: array}) with ngspice's
-    repeated breakpoint points dropped. Vectors are 'v(node)' and the currents as named."""
+def run_tran(env, name, body, t_stop, t_keep, nodes, currents=(), t_max=None):
+    """Run a transient deck in env['dir']/NAME (maximum step T_MAX, or t_max); return (t,
+    {vector: array}) with ngspice's repeated breakpoint points dropped. Vectors are
+    'v(node)' and the currents as named."""
     vectors = [f"v({n})" for n in nodes] + list(currents)
-    run(env, name, _tran_deck(name, body, t_stop, t_keep, vectors))
+    run(env, name, _tran_deck(name, body, t_stop, t_keep, vectors, t_max))
     return read_tran(Path(env["dir"]) / name / (name + ".txt"), vectors)
 
 

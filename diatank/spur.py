@@ -15,13 +15,13 @@ The steps:
    few MHz; it is linear, so .ac sees it): find_point over the band codes and VTUNE with the
    whole circuit's small-signal resonance as its measure (diatank.loopgain, the pn and tune
    benches' measure; tail gate held at the ota's DC balance), to within 2 MHz.
-2. One large-signal correction: a transient from EN to 400 ns (T_SETTLED, the slow phase
-   begun; its frequency over the last 100 ns, oscillating and in its window: a search step,
-   not a figure, so the guard's 1% remainder is left to the record) at that point gives the
-   large-signal frequency and the tail gate's mean. Its offset from the resonance, taken as a capacitance
-   (diatank.loopgain.offset_s2), moves the search's target; a second small-signal search
-   (gate held at the settled mean) in that band and its neighbours finds the VTUNE whose
-   corrected frequency is 2.60 GHz, unless the settled run is already within 2 MHz.
+2. A run at that point to 800 ns (CORRECT_STOP) with the record's rule and step and the
+   neighbour undriven: its f0 over the last 100 ns sets the drive. If f0 is more than 1% (F0_TOL) from 2.60 GHz, one correction: a
+   Newton step in VTUNE with the large-signal slope of two short held-gate runs at VTUNE
+   -+ 25 mV (gate at the settled mean), and a second settled run there. (The offset taken as a
+   capacitance was tried first, tt 25 C: the first cut's varactor, on the tank's common mode,
+   turns sharply at low VTUNE where the swing averages it, so the offset moved from -48 MHz
+   at VTUNE 0.41 V to -10 MHz at 0.57 V and the corrected point read 2.6416 GHz.)
 3. One driven record: to 1 us with a 5 ps maximum step, kept from 550 ns (after loop
    settling): 450 ns, 9 periods of 20 MHz (RECORD_LEN below), the neighbour's generator at
    the predicted f0 + 20 MHz, 0 dBm available from 50 ohm (0.632 V peak EMF). The validity
@@ -210,36 +210,60 @@ def driven_figures(rec, band, f_target=F_TARGET, f_drive=None):
             "f0_ghz": sb["f0_measured"] / 1e9, "fm_mhz": fm / 1e6}
 
 
+DV_SLOPE = 0.025        # V: the correction's large-signal slope from held runs at VTUNE -+ 25 mV
+# s: the correction's run, whose f0 sets the drive: the record's tone must sit 20 +- 1 MHz
+# from the record's own carrier, and the first cut's carrier still rose 1.04 MHz from 500 to
+# 850 ns (old undriven record, tt 25 C, 45 um), by about 0.3 MHz more after 800 ns.
+CORRECT_STOP = 800e-9
+
+
 def search(env, v_lo, v_hi, runs):
-    """Steps 1 and 2: (band, vtune, predicted large-signal f0 in Hz) for 2.60 GHz by the
-    small-signal resonance with one settled correction. runs collects (name, band, vtune, f)."""
+    """Steps 1 and 2: (band, vtune, f0 in Hz) for 2.60 GHz: the small-signal search, then the
+    settled run there (its f0 sets the drive). If that f0 is more than F0_TOL from 2.60 GHz,
+    one correction: a Newton step in VTUNE with the large-signal slope of two short held-gate
+    runs at VTUNE -+ 25 mV (gate at the settled mean), and a second settled run there. runs
+    collects (name, band, vtune, f)."""
     nb = neighbour_lines()
     g_bias = lg.balanced_gate(env, 4, 0.5 * (v_lo + v_hi), "spur_balance", extra=nb)
 
-    def resonance_at(g, tag):
-        def measure(band, vtune):
-            name = f"spur_{tag}_{len(runs) + 1}"
-            f = lg.small_signal_resonance(env, name, band, round(vtune, 6), g, extra=nb)
-            runs.append((name, band, vtune, f))
-            return f
-        return measure
+    def measure(band, vtune):
+        name = f"spur_res_{len(runs) + 1}"
+        f = lg.small_signal_resonance(env, name, band, round(vtune, 6), g_bias, extra=nb)
+        runs.append((name, band, vtune, f))
+        return f
 
-    pt = find_point(resonance_at(g_bias, "res"), F_TARGET, BAND_CODES, v_lo, v_hi,
-                    SEARCH_TOL, SEARCH_RUNS)
+    pt = find_point(measure, F_TARGET, BAND_CODES, v_lo, v_hi, SEARCH_TOL, SEARCH_RUNS)
     band, v1 = pt["band"], round(pt["vtune"], 6)
-    t, v = lg.run_tran(env, "spur_settle", lg.fixture_lines(band, v1) + "\n" + deck_lines(),
-                       T_SETTLED, 110e-9, ("tp", "tn", lg.NODE_G))
-    vd = v["v(tp)"] - v["v(tn)"]
-    p = {"f": lg.oscillating(t, vd, t[-1] - 100e-9, t[-1], band, "spur_settle"),
-         "g": lg.mean_over(t, v[f"v({lg.NODE_G})"], t[-1] - 100e-9, t[-1])}
-    runs.append(("spur_settle", band, v1, p["f"]))
-    if abs(p["f"] - F_TARGET) <= SEARCH_TOL:
-        return band, v1, p["f"]
-    offset = lg.offset_s2(p["f"], pt["f"])
-    codes = [b for b in (band - 1, band, band + 1) if b in BAND_CODES]
-    pt2 = find_point(resonance_at(p["g"], "cor"), lg.target_small(F_TARGET, offset), codes,
-                     v_lo, v_hi, SEARCH_TOL / 4, SEARCH_RUNS)
-    return pt2["band"], round(pt2["vtune"], 6), lg.corrected(pt2["f"], offset)
+
+    def settled(name, vtune):
+        # the record's own rule and step, the neighbour undriven, to CORRECT_STOP: its f0
+        # over the last 100 ns sets the drive (a search step, checked as oscillating in its
+        # band's window; the guard's figures are the record's)
+        t, v = lg.run_tran(env, name, lg.fixture_lines(band, vtune) + "\n" + deck_lines(),
+                           CORRECT_STOP, 110e-9, ("tp", "tn", lg.NODE_G), t_max=RECORD_TMAX)
+        vd = v["v(tp)"] - v["v(tn)"]
+        p = {"f": lg.oscillating(t, vd, t[-1] - 100e-9, t[-1], band, name),
+             "g": lg.mean_over(t, v[f"v({lg.NODE_G})"], t[-1] - 100e-9, t[-1])}
+        runs.append((name, band, vtune, p["f"]))
+        return p
+
+    p1 = settled("spur_settle1", v1)
+    if abs(p1["f"] / F_TARGET - 1.0) <= F0_TOL:
+        return band, v1, p1["f"]
+    va, vb = max(v_lo, v1 - DV_SLOPE), min(v_hi, v1 + DV_SLOPE)
+    fs = [lg.held_frequency(env, f"spur_slope_{i}", band, v, p1["g"])
+          for i, v in enumerate((va, vb))]
+    runs += [("spur_slope", band, v, f) for v, f in zip((va, vb), fs)]
+    k = (fs[1] - fs[0]) / (vb - va)
+    if not k > 0:
+        raise TuneError(f"band {band}: f does not rise with VTUNE near {v1:.4f} V "
+                        f"({fs[0] / 1e9:.5f} -> {fs[1] / 1e9:.5f} GHz)")
+    v2 = round(v1 + (F_TARGET - p1["f"]) / k, 6)
+    if not v_lo <= v2 <= v_hi:
+        raise TuneError(f"band {band}: the correction asks VTUNE {v2:.4f} V, outside "
+                        f"{v_lo:.3g}..{v_hi:.3g} V")
+    p2 = settled("spur_settle2", v2)
+    return band, v2, p2["f"]
 
 
 def floor_main():
