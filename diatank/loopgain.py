@@ -59,9 +59,13 @@ SETTLE_KEEP = 150e-9    # s kept of the settled run: the guard's last 100 ns and
 # tail's work) is what lets this shorten.
 SETTLE_STOP = 800e-9
 MEAN_WINDOW = 50e-9     # s: settled means over the last 50 ns (whole carrier periods)
-HELD_STOP = 200e-9      # s: a held-gate run from its operating point: the swing is within 3%
+HELD_STOP = 300e-9      # s: a held-gate run from its operating point: the swing is within 3%
                         # in 20 ns, but at ss, -25 C it still drifted 1.02% over 50..150 ns
-                        # (a 40 ns tail); the guard takes the last 100 ns
+                        # (a 40 ns tail). The guard takes the last 100 ns, and its remainder
+                        # (drift rate x TAU_SLOW_S, FC-8) refused the 200 ns run: pm_step_lo at
+                        # tt 25 C read -1.08% over 100..200 ns, the tail still at -21 mV/us at
+                        # 100 ns and gone by 160 ns (within the seeded noise's +-4 mV/us scatter
+                        # over 40 ns windows after it); 300 ns puts the window after it.
 STEP_V = 2.5e-3         # V: the held gate's settled steps are +-2.5 mV about the mean
                         # (about +-1% of tail current: small, and well above the noise)
 
