@@ -22,7 +22,7 @@ The steps:
    capacitance was tried first, tt 25 C: the first cut's varactor, on the tank's common mode,
    turns sharply at low VTUNE where the swing averages it, so the offset moved from -48 MHz
    at VTUNE 0.41 V to -10 MHz at 0.57 V and the corrected point read 2.6416 GHz.)
-3. One driven record: to 1 us with a 5 ps maximum step, kept from 550 ns (after loop
+3. One driven record: to 1.2 us with a 5 ps maximum step, kept from 750 ns (after loop
    settling): 450 ns, 9 periods of 20 MHz (RECORD_LEN below), the neighbour's generator at
    the predicted f0 + 20 MHz, 0 dBm available from 50 ohm (0.632 V peak EMF). The validity
    guard on v(tp)-v(tn) gives f0 (within 1% of 2.60 GHz); the tone must sit 20 MHz +- 1 MHz
@@ -96,10 +96,11 @@ RECORD_LEN = 450e-9
 # s: the record ends here (from EN at 5 ns). The validity guard's extrapolated remainder (FC-8)
 # on the old undriven record (band 2, VTUNE 0.485 V, tt 25 C, 45 um, 400 to 850 ns): -4.93%
 # at 500 ns, -3.35% at 600, -2.28% at 700, -1.55% at 800 and -1.25% at 850 ns (refused),
-# falling with a time constant of about 250 ns: the first cut's slow phase. Ending at 1 us
-# leaves about -0.7%. A handover that starts the slow phase at its equilibrium (the tail's
-# work) is what lets it shorten again.
-RECORD_STOP = 1.0e-6
+# falling with a time constant of about 250 ns: the first cut's slow phase. The driven record
+# ending at 1 us (band 2, VTUNE 0.495 V) still read -1.04% and was refused: 1.2 us. A
+# handover that starts the slow phase at its equilibrium (the tail's work) is what lets it
+# shorten again.
+RECORD_STOP = 1.2e-6
 FIXTURE = {"t_quiet": T_QUIET}      # fixture parameters beyond code, vt, t_en, vsup
 # s: the records' maximum step. At 10 ps the whole bench read floor -86.8 dBc and spur -59.06 dBc
 # (tt, 25 C, 45 um), against -108.4 and -57.7 dBc at 5 ps with the previous cells. The two runs

@@ -427,6 +427,6 @@ def test_the_benches_plain_decks_take_what_the_benches_set():
     assert "p_emf=0.632455532" in drv and "p_fdrv=2.62e+09" in drv and "p_quiet=3e-07" in drv
     und = tuning.template_deck(tuning.SPUR_RECORD, spur.record_values(2, 0.485))
     assert "p_emf=0 " in und
-    assert "dist={dist_um}" in und and "p_tstart=5.5e-07" in und
+    assert "dist={dist_um}" in und and "p_tstart=7.5e-07" in und
     with pytest.raises(TuneError):
         tuning.point_values(8, 0.2, 1e-6, 1e-7, 1e-11)
