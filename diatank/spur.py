@@ -15,10 +15,11 @@ The steps:
    few MHz; it is linear, so .ac sees it): find_point over the band codes and VTUNE with the
    whole circuit's small-signal resonance as its measure (diatank.loopgain, the pn and tune
    benches' measure; tail gate held at the ota's DC balance), to within 2 MHz.
-2. A run at that point to 800 ns (CORRECT_STOP) with the record's rule and step and the
-   neighbour undriven: its f0 over the last 100 ns sets the drive. If f0 is more than 1% (F0_TOL) from 2.60 GHz, one correction: a
-   Newton step in VTUNE with the large-signal slope of two short held-gate runs at VTUNE
-   -+ 25 mV (gate at the settled mean), and a second settled run there. (The offset taken as a
+2. One large-signal correction: a 400 ns run there (10 ps steps, the neighbour undriven);
+   if its f0 is more than 0.5% from 2.60 GHz, a Newton step in VTUNE with the large-signal
+   slope of two short held-gate runs at VTUNE -+ 25 mV (gate at that run's mean). Then a run
+   to 800 ns (CORRECT_STOP) with the record's rule and step at the final VTUNE: its f0 over
+   the last 100 ns sets the drive. (The offset taken as a
    capacitance was tried first, tt 25 C: the first cut's varactor, on the tank's common mode,
    turns sharply at low VTUNE where the swing averages it, so the offset moved from -48 MHz
    at VTUNE 0.41 V to -10 MHz at 0.57 V and the corrected point read 2.6416 GHz.)
@@ -236,36 +237,38 @@ def search(env, v_lo, v_hi, runs):
     pt = find_point(measure, F_TARGET, BAND_CODES, v_lo, v_hi, SEARCH_TOL, SEARCH_RUNS)
     band, v1 = pt["band"], round(pt["vtune"], 6)
 
-    def settled(name, vtune):
-        # the record's own rule and step, the neighbour undriven, to CORRECT_STOP: its f0
-        # over the last 100 ns sets the drive (a search step, checked as oscillating in its
-        # band's window; the guard's figures are the record's)
+    def run_at(name, vtune, t_stop, t_max):
+        # the neighbour undriven, trapezoidal: f0 over the last 100 ns (checked as oscillating
+        # in its band's window; a search step, the guard's figures are the record's) and the
+        # tail gate's mean there
         t, v = lg.run_tran(env, name, lg.fixture_lines(band, vtune) + "\n" + deck_lines(),
-                           CORRECT_STOP, 110e-9, ("tp", "tn", lg.NODE_G), t_max=RECORD_TMAX)
+                           t_stop, 110e-9, ("tp", "tn", lg.NODE_G), t_max=t_max)
         vd = v["v(tp)"] - v["v(tn)"]
         p = {"f": lg.oscillating(t, vd, t[-1] - 100e-9, t[-1], band, name),
              "g": lg.mean_over(t, v[f"v({lg.NODE_G})"], t[-1] - 100e-9, t[-1])}
         runs.append((name, band, vtune, p["f"]))
         return p
 
-    p1 = settled("spur_settle1", v1)
-    if abs(p1["f"] / F_TARGET - 1.0) <= F0_TOL:
-        return band, v1, p1["f"]
-    va, vb = max(v_lo, v1 - DV_SLOPE), min(v_hi, v1 + DV_SLOPE)
-    fs = [lg.held_frequency(env, f"spur_slope_{i}", band, v, p1["g"])
-          for i, v in enumerate((va, vb))]
-    runs += [("spur_slope", band, v, f) for v, f in zip((va, vb), fs)]
-    k = (fs[1] - fs[0]) / (vb - va)
-    if not k > 0:
-        raise TuneError(f"band {band}: f does not rise with VTUNE near {v1:.4f} V "
-                        f"({fs[0] / 1e9:.5f} -> {fs[1] / 1e9:.5f} GHz)")
-    v2 = round(v1 + (F_TARGET - p1["f"]) / k, 6)
-    if not v_lo <= v2 <= v_hi:
-        raise TuneError(f"band {band}: the correction asks VTUNE {v2:.4f} V, outside "
-                        f"{v_lo:.3g}..{v_hi:.3g} V")
-    p2 = settled("spur_settle2", v2)
+    # the correction: a short run (400 ns, 10 ps steps: within 0.1% of 5 ps, the step study
+    # in diatank/tune.py) and, more than F0_TOL / 2 off, a Newton step by the held-gate slope
+    p1 = run_at("spur_correct", v1, T_SETTLED, SEARCH_TMAX)
+    v2 = v1
+    if abs(p1["f"] / F_TARGET - 1.0) > F0_TOL / 2:
+        va, vb = max(v_lo, v1 - DV_SLOPE), min(v_hi, v1 + DV_SLOPE)
+        fs = [lg.held_frequency(env, f"spur_slope_{i}", band, v, p1["g"])
+              for i, v in enumerate((va, vb))]
+        runs += [("spur_slope", band, v, f) for v, f in zip((va, vb), fs)]
+        k = (fs[1] - fs[0]) / (vb - va)
+        if not k > 0:
+            raise TuneError(f"band {band}: f does not rise with VTUNE near {v1:.4f} V "
+                            f"({fs[0] / 1e9:.5f} -> {fs[1] / 1e9:.5f} GHz)")
+        v2 = round(v1 + (F_TARGET - p1["f"]) / k, 6)
+        if not v_lo <= v2 <= v_hi:
+            raise TuneError(f"band {band}: the correction asks VTUNE {v2:.4f} V, outside "
+                            f"{v_lo:.3g}..{v_hi:.3g} V")
+    # the drive's frequency: the record's own step, to CORRECT_STOP
+    p2 = run_at("spur_drive", v2, CORRECT_STOP, RECORD_TMAX)
     return band, v2, p2["f"]
-
 
 def floor_main():
     """`make spur-floor`: the transient search and the undriven record (the floor with the
