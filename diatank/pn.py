@@ -10,7 +10,7 @@ the whole IP in its fixture (benches/fixture.spice).
    at 2.44 GHz, first with the whole circuit's small-signal resonance as its measure (.op
    and .ac, tail gate held at the ota's balanced DC output, EN high): a dozen runs of a
    second each, right about the band.
-2. Settle: the whole IP from EN to 800 ns at that point (preset, FAST, slow phase), guarded
+2. Settle: the whole IP from EN to 1.2 us at that point (preset, FAST, slow phase), guarded
    (diatank.waves.guard): swing, f0, and the means of the tail gate G, VPK, VSET and the tail
    current over whole carrier periods of its last 50 ns. If f0 is more than 0.5% from
    2.44 GHz (the MOS varactor's small-signal capacitance turns sharply at low VTUNE, where
@@ -81,6 +81,10 @@ SEARCH_TOL = 1e6        # Hz: the first pass's tolerance on its resonance
 SEARCH_RUNS = 12        # .ac runs allowed the first pass
 DV_TUNE = 0.05          # V: KVCO from held runs at VTUNE +- 50 mV
 I_TOL = 0.05            # .op tail current within 5% of the transient's
+# s: the settled runs' length from EN. The guard's extrapolated remainder (FC-8) refused the
+# 800 ns run of the loop benches here (band 3, VTUNE 0.380 V, tt 25 C: +1.01%); the tune
+# bench's 1.2 us passed band 7 at VTUNE 0.2 V there.
+SETTLE_STOP = 1.2e-6
 PARALLEL = design.parallel()   # ngspice runs at once ($DIATANK_JOBS, default 4)
 
 
@@ -511,20 +515,20 @@ def main():
         g_bias = balanced_gate(env, 4, 0.5 * (v_lo + v_hi))
         pt = search_ac(env, v_lo, v_hi, g_bias, record)
         band, vtune = pt["band"], round(pt["vtune"], 6)
-        p = lg.settle(env, "pn_settle1", band, vtune)
+        p = lg.settle(env, "pn_settle1", band, vtune, t_stop=SETTLE_STOP)
         record.append(("settled", band, vtune, p["f"]))
         if abs(p["f"] - F_TARGET) > F_TOL:
             first = (band, vtune, p["f"])
             pt = search_corrected(env, band, v_lo, v_hi, p, pt["f"], record)
             band, vtune = pt["band"], round(pt["vtune"], 6)
-            p = lg.settle(env, "pn_settle2", band, vtune)
+            p = lg.settle(env, "pn_settle2", band, vtune, t_stop=SETTLE_STOP)
             record.append(("settled", band, vtune, p["f"]))
             if abs(p["f"] - F_TARGET) > F_TOL and band == first[0] and p["f"] != first[2]:
                 # the held runs keep the gate, the loop keeps the swing: with a strong AM-PM
                 # their slopes differ. The secant through the two settled runs.
                 v3 = vtune + (F_TARGET - p["f"]) * (vtune - first[1]) / (p["f"] - first[2])
                 vtune = round(min(max(v3, v_lo), v_hi), 6)
-                p = lg.settle(env, "pn_settle3", band, vtune)
+                p = lg.settle(env, "pn_settle3", band, vtune, t_stop=SETTLE_STOP)
                 record.append(("settled", band, vtune, p["f"]))
             if abs(p["f"] - F_TARGET) > F_TOL:
                 raise PnError(f"settled f0 {p['f'] / 1e9:.5f} GHz is more than "
