@@ -14,11 +14,12 @@ the whole IP in its fixture (benches/fixture.spice).
    (diatank.waves.guard): swing, f0, and the means of the tail gate G, VPK, VSET and the tail
    current over whole carrier periods of its last 50 ns. If f0 is more than 0.5% from
    2.44 GHz (the MOS varactor's small-signal capacitance turns sharply at low VTUNE, where
-   the swing averages it), one large-signal correction: the settled run's offset from its
-   resonance, taken as a capacitance, moves the target of a second small-signal search
-   (gate held at the settled mean) over the band and its neighbours. Settle there. If that
-   misses too, a third settled run at the secant of the two settled points in the same band.
-   A miss after that prints nothing and exits 1.
+   the swing averages it), a Newton step in VTUNE with the slope of two 55 ns held-gate runs
+   at VTUNE -+ 25 mV (gate at the settled mean); if that leaves the band, find_point again
+   over the band and its neighbours by such runs (its first four in parallel). Settle there.
+   If that misses too (the held runs keep the gate where the loop keeps the swing, and with
+   a strong AM-PM their slopes differ), a third settled run at the secant of the two settled
+   points in the same band. A miss after that prints nothing and exits 1.
 3. At that point, with the tail gate held at the run's settled mean G (a measurement fixture:
    .op, .ac and .noise solve a DC point, where the loop would rail) and EN held high:
    - .op tail current (the coil's centre-tap branch) within 5% of the transient's, or the
@@ -79,7 +80,9 @@ F_TOL = 0.005 * 2.44e9  # Hz: the settled f0 within 0.5% of the target (the spur
                         # tolerance; the tank term moves 0.04 dB over it)
 SEARCH_TOL = 1e6        # Hz: the first pass's tolerance on its resonance
 SEARCH_RUNS = 12        # .ac runs allowed the first pass
+HELD_RUNS = 10          # short held-gate transients allowed the second pass (4 of them at once)
 DV_TUNE = 0.05          # V: KVCO from held runs at VTUNE +- 50 mV
+DV_NEWTON = 0.025       # V: the correction step's slope from held runs at VTUNE +- 25 mV
 I_TOL = 0.05            # .op tail current within 5% of the transient's
 # s: the settled runs' length from EN. The guard's extrapolated remainder (FC-8) refused the
 # 800 ns run of the loop benches here (band 3, VTUNE 0.380 V, tt 25 C: +1.01%); the tune
@@ -392,24 +395,52 @@ def search_ac(env, v_lo, v_hi, g_bias, log):
     return find_point(measure, F_TARGET, BAND_CODES, v_lo, v_hi, SEARCH_TOL, SEARCH_RUNS)
 
 
-def search_corrected(env, band, v_lo, v_hi, p, f_small, log):
-    """Second pass, the one large-signal correction: the settled run p's offset from the
-    small-signal resonance f_small at its point, taken as a capacitance
-    (diatank.loopgain.offset_s2), moves the target; find_point by the small-signal resonance
-    again (tail gate held at the settled mean) over the band and its neighbours, to the
-    resonance whose corrected frequency is 2.44 GHz."""
-    offset = lg.offset_s2(p["f"], f_small)
+def newton_held(env, band, v1, p1, v_lo, v_hi, log):
+    """One Newton step in VTUNE from a settled point p1 at (band, v1): the local large-signal
+    KVCO from two held-gate runs at v1 -+ 25 mV (gate at the settled mean, in parallel).
+    Returns the VTUNE that the step predicts for 2.44 GHz, or None when it falls outside
+    the band's VTUNE range or KVCO is not positive."""
+    va, vb = max(v_lo, v1 - DV_NEWTON), min(v_hi, v1 + DV_NEWTON)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        fa, fb = pool.map(lambda v: lg.held_frequency(env, f"pn_slope_{v:.4f}".replace(".", "p"),
+                                                      band, round(v, 6), p1["g"]), (va, vb))
+    log.extend([("held", band, va, fa), ("held", band, vb, fb)])
+    k = (fb - fa) / (vb - va)
+    if not k > 0:
+        return None
+    v2 = v1 + (F_TARGET - p1["f"]) / k
+    return v2 if v_lo <= v2 <= v_hi else None
+
+
+def search_held(env, band, v_lo, v_hi, g0, v_settled, log):
+    """Second pass: find_point by short held-gate transients at the settled gate g0 (the
+    large-signal frequency at the settled tail current) over the first pass's band and its
+    neighbours. The points its bisection asks first (each band at mid VTUNE, and the first
+    band's VTUNE end on the target's side of the settled run) run in parallel beforehand;
+    find_point then reads them and runs the rest, one at a time."""
     codes = [b for b in (band - 1, band, band + 1) if b in BAND_CODES]
-    count = [0]
+    v_mid = 0.5 * (v_lo + v_hi)
+    first = [(b, v_mid) for b in codes] + [(band, v_lo if v_settled < v_mid else v_hi)]
+    done = {}
+
+    def run(b, vtune):
+        key = (b, round(vtune, 6))
+        name = f"pn_find_b{b}_{key[1]:.4f}".replace(".", "p")
+        f = lg.held_frequency(env, name, b, key[1], g0)
+        log.append(("held", b, key[1], f))
+        return key, f
+
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        for key, f in pool.map(lambda a: run(*a), first):
+            done[key] = f
 
     def measure(b, vtune):
-        count[0] += 1
-        f = small_signal_resonance(env, f"pn_cor{count[0]}", b, vtune, p["g"])
-        log.append(("ac", b, vtune, f))
-        return f
+        key = (b, round(vtune, 6))
+        if key not in done:
+            done[key] = run(*key)[1]
+        return done[key]
 
-    return find_point(measure, lg.target_small(F_TARGET, offset), codes, v_lo, v_hi,
-                      SEARCH_TOL / 2, SEARCH_RUNS)
+    return find_point(measure, F_TARGET, codes, v_lo, v_hi, F_TOL / 2, HELD_RUNS)
 
 
 def small_signal(env, band, vtune, p):
@@ -519,8 +550,15 @@ def main():
         record.append(("settled", band, vtune, p["f"]))
         if abs(p["f"] - F_TARGET) > F_TOL:
             first = (band, vtune, p["f"])
-            pt = search_corrected(env, band, v_lo, v_hi, p, pt["f"], record)
-            band, vtune = pt["band"], round(pt["vtune"], 6)
+            # the held-gate slope, not the settled offset taken as a capacitance: on the first
+            # cut's varactor (gate on the tank's common mode) that offset moved from -26 MHz at
+            # VTUNE 0.380 V to -106 MHz at 0.318 V (tt 25 C), and the corrected run missed by
+            # 79 MHz; the spur bench's held-slope step landed within 0.7%
+            v2 = newton_held(env, band, vtune, p, v_lo, v_hi, record)
+            if v2 is None:                      # the target lies outside this band
+                pt = search_held(env, band, v_lo, v_hi, p["g"], vtune, record)
+                band, v2 = pt["band"], pt["vtune"]
+            vtune = round(v2, 6)
             p = lg.settle(env, "pn_settle2", band, vtune, t_stop=SETTLE_STOP)
             record.append(("settled", band, vtune, p["f"]))
             if abs(p["f"] - F_TARGET) > F_TOL and band == first[0] and p["f"] != first[2]:

@@ -221,24 +221,25 @@ def test_op_log_with_failed_value_fails():
 
 # ------------------------------------------------------------ the correction step
 
-def test_corrected_search_moves_the_target_by_the_offset_as_a_capacitance(monkeypatch):
-    # resonance f_ss(v) = 2.30 GHz + 400 MHz/V (v - 0.3) in band 3; the settled run at 0.5 V
-    # read 2.35 GHz against its resonance 2.38 GHz. The second search must find the VTUNE
-    # whose resonance maps onto 2.44 GHz through that offset in 1/w^2, held at the settled gate.
+def test_newton_step_from_held_slope(monkeypatch):
+    # held runs see f = 2.40 GHz + 500 MHz/V (v - 0.3): from a settled 2.42 GHz at 0.34 V the
+    # step lands where the held slope says 2.44 GHz is
     seen = []
 
     def fake(env, name, band, vtune, g):
-        seen.append((band, g))
-        return (2.30e9 + 4e8 * (vtune - 0.3)) * (1.0 if band == 3 else 1.05 ** (3 - band))
-    monkeypatch.setattr(pn, "small_signal_resonance", fake)
+        seen.append((band, vtune, g))
+        return 2.40e9 + 5e8 * (vtune - 0.3)
+    monkeypatch.setattr(pn.lg, "held_frequency", fake)
     log = []
-    pt = pn.search_corrected({}, 3, 0.2, 1.0, {"f": 2.35e9, "g": 0.59}, 2.38e9, log)
-    off = 1 / (2 * math.pi * 2.35e9) ** 2 - 1 / (2 * math.pi * 2.38e9) ** 2
-    want = 1 / math.sqrt(1 / 2.44e9 ** 2 - off * (2 * math.pi) ** 2)
-    assert pt["band"] == 3
-    assert pt["f"] == pytest.approx(want, abs=pn.SEARCH_TOL / 2)
-    assert want > 2.44e9 + 25e6                   # not the uncorrected target
-    assert all(g == 0.59 for _, g in seen) and {b for b, _ in seen} <= {2, 3, 4}
+    v2 = pn.newton_held({}, 3, 0.34, {"f": 2.42e9, "g": 0.59}, 0.2, 1.0, log)
+    assert v2 == pytest.approx(0.34 + 20e6 / 5e8)
+    assert sorted(v for _, v, _ in seen) == pytest.approx([0.315, 0.365])
+    assert all(b == 3 and g == 0.59 for b, _, g in seen)
+    assert len(log) == 2
+    # a step that leaves the band's VTUNE range, or a slope of the wrong sign: None
+    assert pn.newton_held({}, 3, 0.34, {"f": 2.00e9, "g": 0.59}, 0.2, 1.0, []) is None
+    monkeypatch.setattr(pn.lg, "held_frequency", lambda *a: 2.5e9 - 1e8 * a[3])
+    assert pn.newton_held({}, 3, 0.34, {"f": 2.42e9, "g": 0.59}, 0.2, 1.0, []) is None
 
 
 # ------------------------------------------------------------ the control term (DR-5)
