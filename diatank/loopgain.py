@@ -52,10 +52,20 @@ TAIL_BRANCH = "l.xf.xcoil.l3#branch"
 
 T_MAX = 10e-12          # s: maximum time step of every oscillating deck (as tune and spur)
 SETTLE_KEEP = 150e-9    # s kept of the settled run: the guard's last 100 ns and more
+# s: a settled run's length from EN at 5 ns (settle()). The validity guard's extrapolated
+# remainder (FC-8) must be 1% or less: on the run bench's record (band 4, tt 25 C, EN at 20 ns)
+# it read -1.35% at 400 ns, -0.87% at 500 ns, -0.56% at 600 ns and 0.00% at 800 ns, so the
+# first cut's 400 ns is refused; 800 ns, as the run bench. A clean FAST-to-slow handover (the
+# tail's work) is what lets this shorten.
+SETTLE_STOP = 800e-9
 MEAN_WINDOW = 50e-9     # s: settled means over the last 50 ns (whole carrier periods)
-HELD_STOP = 200e-9      # s: a held-gate run from its operating point: the swing is within 3%
+HELD_STOP = 300e-9      # s: a held-gate run from its operating point: the swing is within 3%
                         # in 20 ns, but at ss, -25 C it still drifted 1.02% over 50..150 ns
-                        # (a 40 ns tail); the guard takes the last 100 ns
+                        # (a 40 ns tail). The guard takes the last 100 ns, and its remainder
+                        # (drift rate x TAU_SLOW_S, FC-8) refused the 200 ns run: pm_step_lo at
+                        # tt 25 C read -1.08% over 100..200 ns, the tail still at -21 mV/us at
+                        # 100 ns and gone by 160 ns (within the seeded noise's +-4 mV/us scatter
+                        # over 40 ns windows after it); 300 ns puts the window after it.
 STEP_V = 2.5e-3         # V: the held gate's settled steps are +-2.5 mV about the mean
                         # (about +-1% of tail current: small, and well above the noise)
 
@@ -141,16 +151,17 @@ def run(env, name, body):
     return run_deck(body, Path(env["dir"]) / name, name, header=env["header"],
                     netlist=env["netlist"], includes=includes(env))
 
-def _tran_deck(name, body, t_stop, t_keep, vectors):
-    """A transient to t_stop with T_MAX steps whose last t_keep seconds of vectors are
-    written to NAME.txt."""
+def _tran_deck(name, body, t_stop, t_keep, vectors, t_max=None):
+    """A transient to t_stop with T_MAX steps (or t_max) whose last t_keep seconds of vectors
+    are written to NAME.txt."""
+    step = T_MAX if t_max is None else _positive("t_max", t_max)
     if not 0.0 < t_keep < t_stop:
         raise ValueError(f"keeping {t_keep} s of a {t_stop} s transient")
     saved = " ".join(vectors)
     return "\n".join([
         body.rstrip("\n"),
         f".save {saved}",
-        f".tran {_v(T_MAX)} {_v(t_stop)} {_v(t_stop - t_keep)} {_v(T_MAX)}",
+        f".tran {_v(step)} {_v(t_stop)} {_v(t_stop - t_keep)} {_v(step)}",
         ".control",
         "run",
         "set wr_singlescale",
@@ -160,11 +171,12 @@ def _tran_deck(name, body, t_stop, t_keep, vectors):
     ]) + "\n"
 
 
-def run_tran(env, name, body, t_stop, t_keep, nodes, currents=()):
-    """Run a transient deck in env['dir']/NAME; return (t, {vector: array}) with ngspice's
-    repeated breakpoint points dropped. Vectors are 'v(node)' and the currents as named."""
+def run_tran(env, name, body, t_stop, t_keep, nodes, currents=(), t_max=None):
+    """Run a transient deck in env['dir']/NAME (maximum step T_MAX, or t_max); return (t,
+    {vector: array}) with ngspice's repeated breakpoint points dropped. Vectors are
+    'v(node)' and the currents as named."""
     vectors = [f"v({n})" for n in nodes] + list(currents)
-    run(env, name, _tran_deck(name, body, t_stop, t_keep, vectors))
+    run(env, name, _tran_deck(name, body, t_stop, t_keep, vectors, t_max))
     return read_tran(Path(env["dir"]) / name / (name + ".txt"), vectors)
 
 
@@ -216,19 +228,21 @@ def need(v, names):
 SETTLE_NODES = ("tp", "tn", NODE_G, NODE_VG, NODE_VPK, NODE_VSET, NODE_FAST)
 
 
-def settle(env, name, band, vtune):
-    """The whole IP from EN (the real sequence: preset, FAST phase, slow phase) to
-    T_SETTLED, guarded. Returns point_figures() of its last 150 ns; InvalidRun if the guard
-    refuses it or FAST is still high at the end (the loop must be in its slow phase)."""
-    body = fixture_lines(band, vtune)
-    t, v = run_tran(env, name, body, T_SETTLED, SETTLE_KEEP, SETTLE_NODES, (TAIL_BRANCH,))
+def settle(env, name, band, vtune, extra="", t_stop=None):
+    """The whole IP from EN (the real sequence: preset, FAST phase, slow phase) to t_stop
+    (default SETTLE_STOP), guarded; extra: more deck lines (an integration rule). Returns
+    point_figures() of its last 150 ns; InvalidRun if the guard refuses it or FAST is still
+    high at the end (the loop must be in its slow phase)."""
+    t_stop = SETTLE_STOP if t_stop is None else _positive("t_stop", t_stop)
+    body = fixture_lines(band, vtune) + ("\n" + extra.rstrip("\n") if extra else "")
+    t, v = run_tran(env, name, body, t_stop, SETTLE_KEEP, SETTLE_NODES, (TAIL_BRANCH,))
     try:
         p = point_figures(t, v, band, env["vdd"])
     except InvalidRun as exc:
         raise InvalidRun(f"{name} (band {band}, VTUNE {vtune:.4f} V): {exc}") from None
     if not p["fast"] < 0.5 * env["vdd"]:
         raise InvalidRun(f"{name}: FAST is still high ({p['fast']:.3f} V) at "
-                         f"{T_SETTLED * 1e9:.0f} ns: not the slow phase")
+                         f"{t_stop * 1e9:.0f} ns: not the slow phase")
     return p
 
 
@@ -583,3 +597,105 @@ def worst_phase(margins):
     for name, pm in margins.items():
         _scalar(f"margin of {name}", pm)
     return min(margins.items(), key=lambda kv: (kv[1], kv[0]))
+
+
+# ------------------------------------------------------------------ small-signal resonance
+
+RES_SPAN = (1.5e9, 3.6e9)   # Hz: the resonance's .ac sweep
+RES_POINTS = 211
+
+
+def resonance(f, y):
+    """The frequency where Im(y) crosses zero upwards (a parallel resonance: capacitive
+    above), linearly interpolated; exactly one such crossing on the grid, else LoopError."""
+    f = np.asarray(f, dtype=float)
+    y = np.asarray(y, dtype=complex)
+    if f.ndim != 1 or f.shape != y.shape or f.size < 2:
+        raise ValueError("f and y must be equal 1-D arrays of 2 or more points")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(y))) or np.any(np.diff(f) <= 0):
+        raise ValueError("f must rise and f, y be finite")
+    b = y.imag
+    idx = np.nonzero((b[:-1] < 0) & (b[1:] >= 0))[0]
+    if idx.size != 1:
+        raise LoopError(f"{idx.size} parallel resonances between {f[0] / 1e9:.3g} and "
+                        f"{f[-1] / 1e9:.3g} GHz, need exactly one")
+    i = idx[0]
+    return float(f[i] - b[i] * (f[i + 1] - f[i]) / (b[i + 1] - b[i]))
+
+
+def resonance_deck(band, vtune, g, extra="", probe=None):
+    """.op and .ac of the whole circuit, tail gate held at g and EN high (measurement
+    fixtures), a 1 A AC current across TP-TN: writes res.txt (frequency, y = 1/v(tp,tn)).
+    extra: more lines (the spur bench's neighbour, a DC step). probe: nodes (a name or a
+    list) whose DC levels the .op prints (for a sensitivity's DC step)."""
+    lines = [fixture_lines(band, vtune), en_high(), hold_gate(g)]
+    if extra:
+        lines.append(extra.rstrip("\n"))
+    lines += ["Iin tn tp dc 0 ac 1", ".control", "op"]
+    probes = [probe] if isinstance(probe, str) else list(probe or ())
+    for node in probes:
+        lines.append(f"print v({node})")
+    lines += [f"ac lin {RES_POINTS} {RES_SPAN[0]:.6g} {RES_SPAN[1]:.6g}",
+              "let y = 1 / v(tp,tn)",
+              "set wr_singlescale", "set wr_vecnames",
+              "wrdata res.txt y",
+              ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def small_signal_resonance(env, name, band, vtune, g, extra="", probe=None):
+    """The whole circuit's small-signal parallel resonance (Hz), tail gate held at g (and,
+    with probe, (resonance, the probe node's DC level), or for a list of nodes (resonance,
+    {node: level}))."""
+    tabs, log = run_small_signal(env, name, resonance_deck(band, vtune, g, extra, probe),
+                                 {"res.txt": ["frequency", "y"]})
+    t = tabs["res.txt"]
+    f = resonance(np.real(t["frequency"]), t["y"])
+    if probe is None:
+        return f
+    figs = read_figures(log)
+    levels = {}
+    for node in ([probe] if isinstance(probe, str) else probe):
+        level = figs.get(f"v({node})")
+        if level is None:
+            raise LoopError(f"{name}: the .op printed no level of {node}")
+        levels[node] = level
+    return (f, levels[probe]) if isinstance(probe, str) else (f, levels)
+
+
+def balanced_gate(env, band, vtune, name="pn_balance", extra=""):
+    """The tail gate with the ota balanced (VPK tied to VSET by a 0 V source) at DC: a first
+    bias for a resonance search before any transient has settled."""
+    lines = [fixture_lines(band, vtune), en_high(), f"Vfix_bal {NODE_VPK} {NODE_VSET} 0"]
+    if extra:
+        lines.append(extra.rstrip("\n"))
+    body = "\n".join(lines + [".control", "op", f"print v({NODE_G})", ".endc"]) + "\n"
+    g = read_figures(run(env, name, body)).get(f"v({NODE_G})")
+    if g is None:
+        raise LoopError(f"{name}: no operating point of the tail gate")
+    return g
+
+
+def offset_s2(f_large, f_small):
+    """The large-signal offset of a point as a capacitance, in the unit 1/w^2 = L C (s^2): 
+    1/(2 pi f_large)^2 - 1/(2 pi f_small)^2. Divided by the tank's L(T) it is the extra
+    capacitance the swing adds (a frequency offset would scale as f^3: FC-10)."""
+    for what, f in (("large-signal", f_large), ("small-signal", f_small)):
+        _positive(f"{what} frequency", f)
+    return 1.0 / (2 * math.pi * f_large) ** 2 - 1.0 / (2 * math.pi * f_small) ** 2
+
+
+def corrected(f_small, offset):
+    """The large-signal frequency that a small-signal resonance f_small predicts with an
+    offset (s^2, offset_s2()) taken as a capacitance: 1 / (2 pi sqrt(1/(2 pi f)^2 + offset))."""
+    f_small = _positive("small-signal frequency", f_small)
+    offset = _scalar("offset", offset)
+    lc = 1.0 / (2 * math.pi * f_small) ** 2 + offset
+    if not lc > 0:
+        raise LoopError(f"the offset {offset:.4g} s^2 leaves no positive L C")
+    return 1.0 / (2 * math.pi * math.sqrt(lc))
+
+
+def target_small(f_target, offset):
+    """The small-signal resonance that corrected() maps onto f_target (its inverse)."""
+    return corrected(_positive("target", f_target), -_scalar("offset", offset))

@@ -8,24 +8,35 @@ attached at the victim coil's substrate nodes.
 
 The injected sideband grows as f0^4 (the tank's capacitance falls as 1/f0^2 and the Cox
 injection rises with f0), so the bench works at the top of the required band, 2.60 GHz.
-Every deck integrates by the trapezoidal rule (OPTIONS below: gear's phase error raised the
-floor), and the fixture's seeded tank noise stops at 300 ns (T_QUIET), after start-up. The
-steps:
-1. Trim search by short transients (200 ns, 10 ps maximum step, frequency over the last
-   50 ns, in the loop's FAST phase) with the neighbour attached and undriven, since its
-   network pulls f0 by a few MHz: bisection over the band codes with VTUNE mid, then
-   regula falsi in VTUNE (diatank.tuning.find_point), to within 2 MHz.
-2. Undriven record: to 850 ns with a 5 ps maximum step, kept from 400 ns (after loop
-   settling): 450 ns, 9 periods of 20 MHz (RECORD_LEN below). The validity guard on
-   v(tp)-v(tn) gives f0; the floor at f0 +- 20 MHz in OUTP-OUTN must be below -80 dBc,
-   or the figure is refused (before the driven run).
-3. Driven record: the same with the neighbour's generator at f0 + 20 MHz, 0 dBm available
-   from 50 ohm (0.632 V peak EMF). FFT of OUTP-OUTN over whole carrier periods after
-   settling (diatank.spectrum.sidebands): the worse sideband is the spur.
+Every transient integrates by the trapezoidal rule (OPTIONS below: gear's phase error raised
+the floor), and the fixture's seeded tank noise stops at 300 ns (T_QUIET), after start-up.
+The steps:
+1. Small-signal search with the neighbour attached and undriven (its network pulls f0 by a
+   few MHz; it is linear, so .ac sees it): find_point over the band codes and VTUNE with the
+   whole circuit's small-signal resonance as its measure (diatank.loopgain, the pn and tune
+   benches' measure; tail gate held at the ota's DC balance), to within 2 MHz.
+2. One large-signal correction: a 400 ns run there (10 ps steps, the neighbour undriven);
+   if its f0 is more than 0.5% from 2.60 GHz, a Newton step in VTUNE with the large-signal
+   slope of two short held-gate runs at VTUNE -+ 25 mV (gate at that run's mean). Then a run
+   to 800 ns (CORRECT_STOP) with the record's rule and step at the final VTUNE: its f0 over
+   the last 100 ns sets the drive. (The offset taken as a
+   capacitance was tried first, tt 25 C: the first cut's varactor, on the tank's common mode,
+   turns sharply at low VTUNE where the swing averages it, so the offset moved from -48 MHz
+   at VTUNE 0.41 V to -10 MHz at 0.57 V and the corrected point read 2.6416 GHz.)
+3. One driven record: to 1.2 us with a 5 ps maximum step, kept from 750 ns (after loop
+   settling): 450 ns, 9 periods of 20 MHz (RECORD_LEN below), the neighbour's generator at
+   the predicted f0 + 20 MHz, 0 dBm available from 50 ohm (0.632 V peak EMF). The validity
+   guard on v(tp)-v(tn) gives f0 (within 1% of 2.60 GHz); the tone must sit 20 MHz +- 1 MHz
+   from it. FFT of OUTP-OUTN over whole carrier periods (diatank.spectrum.sidebands): the
+   worse sideband is the spur; the floor comes from the same spectrum's bins away from the
+   carrier and its sidebands (diatank.spectrum.floor_away), and must be below -80 dBc or the
+   figure is refused.
+`make spur-floor` runs the old undriven record instead (bench spur_floor; DIATANK_SPUR=floor):
+the floor at f0 +- 20 MHz with the neighbour undriven.
 
 Prints, as `name = number`: spur_dbc (worse sideband), spur_lower_dbc, spur_upper_dbc,
-floor_dbc (undriven), f0_ghz (the driven record's carrier), band_code and vtune_v (the
-point the search found). A failed simulation, a refused record, a target out of reach, a
+floor_dbc (same record), f0_ghz (the driven record's carrier), fm_mhz (the tone's offset from
+it), band_code and vtune_v. A failed simulation, a refused record, a target out of reach, a
 floor at -80 dBc or above, or a fixture that does not declare t_quiet prints nothing and
 exits 1.
 """
@@ -36,10 +47,11 @@ import sys
 import numpy as np
 
 from diatank import design
+from diatank import loopgain as lg
 from diatank.sim import SimError
-from diatank.spectrum import floor_dbc, sidebands
-from diatank.tuning import (BAND_CODES, T_SETTLED, TuneError, bench_env, find_point,
-                            run_vco, vtune_ends)
+from diatank.spectrum import floor_away, floor_dbc, sidebands
+from diatank.tuning import (BAND_CODES, SPUR_RECORD, T_SETTLED, TuneError, bench_env,
+                            find_point, point_values, run_template, run_vco, vtune_ends)
 from diatank.waves import A_TOL, InvalidRun, envelope, frequency, guard
 
 F_TARGET = 2.60e9       # Hz: top of the required 2.30-2.60 GHz band
@@ -65,13 +77,15 @@ OPTIONS = ".options method=trap"
 # carrier -85 with it on against -102 with it off at 300 ns.
 T_QUIET = 300e-9
 
-SEARCH_STOP = 200e-9    # s: a search run's length (FAST phase, swing within 10%)
-SEARCH_KEEP = 50e-9     # s: frequency and envelope over the last 50 ns
-# s: the search's maximum step. Trap at 10 ps read f within 0.1% of 5 ps (tune bench's scratch
-# runs), well inside the records' 1% tolerance (F0_TOL), in two thirds of the time.
+SEARCH_STOP = 200e-9    # s: a transient search run's length (FAST phase, swing within 10%;
+SEARCH_KEEP = 50e-9     # s: frequency and envelope over the last 50 ns; `make spur-floor`)
+# s: the transient search's maximum step. Trap at 10 ps read f within 0.1% of 5 ps (tune
+# bench's scratch runs), well inside the records' 1% tolerance (F0_TOL), in two thirds of the
+# time.
 SEARCH_TMAX = 10e-12
 SEARCH_TOL = 2e6        # Hz
-SEARCH_RUNS = 10        # at most this many search runs
+SEARCH_RUNS = 10        # at most this many search runs (small-signal, each pass)
+FM_TOL = 1e6            # Hz: the driven tone within 20 MHz +- 1 MHz of the record's carrier
 
 # s kept after settling: 9 periods of 20 MHz. The spectrum's line sums +-3 bins, so at 20 MHz
 # it spans 6 to 12 bins from the carrier, clear of the edge of the carrier's 7-bin lobe. With
@@ -80,7 +94,14 @@ SEARCH_RUNS = 10        # at most this many search runs
 # tt 25 C, 45 um). With 450 ns and T_QUIET the whole bench read floor -108.4 dBc and spur
 # -57.7 dBc there.
 RECORD_LEN = 450e-9
-RECORD_STOP = T_SETTLED + RECORD_LEN
+# s: the record ends here (from EN at 5 ns). The validity guard's extrapolated remainder (FC-8)
+# on the old undriven record (band 2, VTUNE 0.485 V, tt 25 C, 45 um, 400 to 850 ns): -4.93%
+# at 500 ns, -3.35% at 600, -2.28% at 700, -1.55% at 800 and -1.25% at 850 ns (refused),
+# falling with a time constant of about 250 ns: the first cut's slow phase. The driven record
+# ending at 1 us (band 2, VTUNE 0.495 V) still read -1.04% and was refused: 1.2 us. A
+# handover that starts the slow phase at its equilibrium (the tail's work) is what lets it
+# shorten again.
+RECORD_STOP = 1.2e-6
 FIXTURE = {"t_quiet": T_QUIET}      # fixture parameters beyond code, vt, t_en, vsup
 # s: the records' maximum step. At 10 ps the whole bench read floor -86.8 dBc and spur -59.06 dBc
 # (tt, 25 C, 45 um), against -108.4 and -57.7 dBc at 5 ps with the previous cells. The two runs
@@ -104,6 +125,17 @@ def neighbour_lines(drive_hz=None):
         "Xnb sp sn drv 0 neighbour dist={dist_um}",
         source,
     ])
+
+
+def record_values(band, vtune, drive_hz=None):
+    """The .params of the record's plain deck (benches/spur_record.sp): the point, the
+    record's span and step, the noise's stop, and the generator (EMF 0 when undriven)."""
+    if drive_hz is not None and not (isinstance(drive_hz, float) and math.isfinite(drive_hz)
+                                     and drive_hz > 0):
+        raise TuneError(f"drive frequency {drive_hz!r} is not a positive number")
+    return point_values(band, vtune, RECORD_STOP, RECORD_LEN, RECORD_TMAX, quiet=T_QUIET,
+                        emf=0.0 if drive_hz is None else EMF_PEAK,
+                        fdrv=F_TARGET + F_OFFSET if drive_hz is None else drive_hz)
 
 
 def deck_lines(drive_hz=None):
@@ -157,17 +189,91 @@ def undriven_figures(rec, band, f_target=F_TARGET):
     return f0, floor
 
 
-def driven_figures(rec, band, f_target=F_TARGET):
-    """The driven record's sidebands at its carrier +- 20 MHz in OUTP-OUTN: dict(spur_dbc
-    (the worse), spur_lower_dbc, spur_upper_dbc, f0_ghz). InvalidRun as undriven_figures."""
+def driven_figures(rec, band, f_target=F_TARGET, f_drive=None):
+    """The driven record's sidebands in OUTP-OUTN at its carrier +- the tone's offset
+    (f_drive - f0; F_OFFSET when f_drive is None), which must be F_OFFSET +- FM_TOL, and the
+    floor from the same spectrum away from them (below -80 dBc): dict(spur_dbc (the worse),
+    spur_lower_dbc, spur_upper_dbc, floor_dbc, f0_ghz, fm_mhz). InvalidRun as
+    undriven_figures."""
     f0 = _record_f0(rec, band, "driven", f_target)
+    fm = F_OFFSET if f_drive is None else float(f_drive) - f0
+    if not abs(fm - F_OFFSET) <= FM_TOL:
+        raise InvalidRun(f"driven record: the tone sits {fm / 1e6:.3f} MHz from the carrier "
+                         f"{f0 / 1e9:.5f} GHz, not {F_OFFSET / 1e6:g} +- {FM_TOL / 1e6:g} MHz")
     t = rec["time"]
-    sb = sidebands(t, rec["v(outp)"] - rec["v(outn)"], f0, F_OFFSET, t[0], t[-1])
+    vo = rec["v(outp)"] - rec["v(outn)"]
+    sb = sidebands(t, vo, f0, fm, t[0], t[-1])
+    floor = floor_away(t, vo, f0, fm, t[0], t[-1])
+    if not floor < FLOOR_MAX_DBC:
+        raise InvalidRun(f"driven record: floor {floor:.1f} dBc away from the sidebands is "
+                         f"not below {FLOOR_MAX_DBC:g} dBc")
     return {"spur_dbc": sb["worse_dbc"], "spur_lower_dbc": sb["lower_dbc"],
-            "spur_upper_dbc": sb["upper_dbc"], "f0_ghz": sb["f0_measured"] / 1e9}
+            "spur_upper_dbc": sb["upper_dbc"], "floor_dbc": floor,
+            "f0_ghz": sb["f0_measured"] / 1e9, "fm_mhz": fm / 1e6}
 
 
-def main():
+DV_SLOPE = 0.025        # V: the correction's large-signal slope from held runs at VTUNE -+ 25 mV
+# s: the correction's run, whose f0 sets the drive: the record's tone must sit 20 +- 1 MHz
+# from the record's own carrier, and the first cut's carrier still rose 1.04 MHz from 500 to
+# 850 ns (old undriven record, tt 25 C, 45 um), by about 0.3 MHz more after 800 ns.
+CORRECT_STOP = 800e-9
+
+
+def search(env, v_lo, v_hi, runs):
+    """Steps 1 and 2: (band, vtune, f0 in Hz) for 2.60 GHz: the small-signal search, then the
+    settled run there (its f0 sets the drive). If that f0 is more than F0_TOL from 2.60 GHz,
+    one correction: a Newton step in VTUNE with the large-signal slope of two short held-gate
+    runs at VTUNE -+ 25 mV (gate at the settled mean), and a second settled run there. runs
+    collects (name, band, vtune, f)."""
+    nb = neighbour_lines()
+    g_bias = lg.balanced_gate(env, 4, 0.5 * (v_lo + v_hi), "spur_balance", extra=nb)
+
+    def measure(band, vtune):
+        name = f"spur_res_{len(runs) + 1}"
+        f = lg.small_signal_resonance(env, name, band, round(vtune, 6), g_bias, extra=nb)
+        runs.append((name, band, vtune, f))
+        return f
+
+    pt = find_point(measure, F_TARGET, BAND_CODES, v_lo, v_hi, SEARCH_TOL, SEARCH_RUNS)
+    band, v1 = pt["band"], round(pt["vtune"], 6)
+
+    def run_at(name, vtune, t_stop, t_max):
+        # the neighbour undriven, trapezoidal: f0 over the last 100 ns (checked as oscillating
+        # in its band's window; a search step, the guard's figures are the record's) and the
+        # tail gate's mean there
+        t, v = lg.run_tran(env, name, lg.fixture_lines(band, vtune) + "\n" + deck_lines(),
+                           t_stop, 110e-9, ("tp", "tn", lg.NODE_G), t_max=t_max)
+        vd = v["v(tp)"] - v["v(tn)"]
+        p = {"f": lg.oscillating(t, vd, t[-1] - 100e-9, t[-1], band, name),
+             "g": lg.mean_over(t, v[f"v({lg.NODE_G})"], t[-1] - 100e-9, t[-1])}
+        runs.append((name, band, vtune, p["f"]))
+        return p
+
+    # the correction: a short run (400 ns, 10 ps steps: within 0.1% of 5 ps, the step study
+    # in diatank/tune.py) and, more than F0_TOL / 2 off, a Newton step by the held-gate slope
+    p1 = run_at("spur_correct", v1, T_SETTLED, SEARCH_TMAX)
+    v2 = v1
+    if abs(p1["f"] / F_TARGET - 1.0) > F0_TOL / 2:
+        va, vb = max(v_lo, v1 - DV_SLOPE), min(v_hi, v1 + DV_SLOPE)
+        fs = [lg.held_frequency(env, f"spur_slope_{i}", band, v, p1["g"])
+              for i, v in enumerate((va, vb))]
+        runs += [("spur_slope", band, v, f) for v, f in zip((va, vb), fs)]
+        k = (fs[1] - fs[0]) / (vb - va)
+        if not k > 0:
+            raise TuneError(f"band {band}: f does not rise with VTUNE near {v1:.4f} V "
+                            f"({fs[0] / 1e9:.5f} -> {fs[1] / 1e9:.5f} GHz)")
+        v2 = round(v1 + (F_TARGET - p1["f"]) / k, 6)
+        if not v_lo <= v2 <= v_hi:
+            raise TuneError(f"band {band}: the correction asks VTUNE {v2:.4f} V, outside "
+                            f"{v_lo:.3g}..{v_hi:.3g} V")
+    # the drive's frequency: the record's own step, to CORRECT_STOP
+    p2 = run_at("spur_drive", v2, CORRECT_STOP, RECORD_TMAX)
+    return band, v2, p2["f"]
+
+def floor_main():
+    """`make spur-floor`: the transient search and the undriven record (the floor with the
+    neighbour undriven at f0 +- 20 MHz), the bench as it was before the driven record's own
+    floor; prints floor_dbc, f0_ghz, band_code, vtune_v."""
     runs = []
     try:
         env = bench_env(extra=("SIGNOFF_DIST_UM",))
@@ -188,13 +294,32 @@ def main():
         point = find_point(measure, F_TARGET, BAND_CODES, v_lo, v_hi, SEARCH_TOL,
                            SEARCH_RUNS)
         band, vtune = point["band"], round(point["vtune"], 6)
-        undriven = run_vco(env, "spur_undriven", band, vtune, RECORD_STOP, RECORD_LEN,
-                           RECORD_TMAX, RECORD_NODES, deck_lines(), FIXTURE)
+        undriven = run_template(env, "spur_undriven", SPUR_RECORD,
+                                record_values(band, vtune, None), RECORD_NODES)
         f0, floor = undriven_figures(undriven, band)
-        driven = run_vco(env, "spur_driven", band, vtune, RECORD_STOP, RECORD_LEN,
-                         RECORD_TMAX, RECORD_NODES, deck_lines(f0 + F_OFFSET), FIXTURE)
-        figs = driven_figures(driven, band)
-        figs["floor_dbc"] = floor
+    except (SimError, InvalidRun, TuneError, ValueError) as exc:
+        print(f"spur-floor refused: {exc}", file=sys.stderr)
+        for name, b, v, f in runs:
+            print(f"  {name}: band {b} VTUNE {v:.4f} V: {f / 1e9:.6f} GHz", file=sys.stderr)
+        return 1
+    for name, value in (("floor_dbc", floor), ("f0_ghz", f0 / 1e9), ("band_code", band),
+                        ("vtune_v", vtune)):
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def main(argv=("spur",)):
+    if len(argv) > 1 and argv[1] == "floor":
+        return floor_main()
+    runs = []
+    try:
+        env = bench_env(extra=("SIGNOFF_DIST_UM",))
+        v_lo, v_hi = vtune_ends(env["vdd"])
+        band, vtune, f_pred = search(env, v_lo, v_hi, runs)
+        f_drive = f_pred + F_OFFSET
+        driven = run_template(env, "spur_driven", SPUR_RECORD,
+                              record_values(band, vtune, f_drive), RECORD_NODES)
+        figs = driven_figures(driven, band, f_drive=f_drive)
     except (SimError, InvalidRun, TuneError, ValueError) as exc:
         print(f"spur refused: {exc}", file=sys.stderr)
         for name, b, v, f in runs:
@@ -203,6 +328,8 @@ def main():
     for name, b, v, f in runs:
         print(f"spur search {name}: band {b} VTUNE {v:.4f} V: {f / 1e9:.6f} GHz",
               file=sys.stderr)
+    print(f"spur drive: {f_drive / 1e9:.6f} GHz (predicted f0 {f_pred / 1e9:.6f} GHz)",
+          file=sys.stderr)
     figs["band_code"] = band
     figs["vtune_v"] = vtune
     for name, value in figs.items():
@@ -211,4 +338,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))
