@@ -40,6 +40,8 @@ class Sch:
         self.two("cap_cmim", x, y, f"name={name} model=cap_cmim w={w} l={l} m=1 spiceprefix=X", p, m, why)
     def rppd(self, x, y, name, w, l, p, m, why, body="VSS"):
         self.two("rppd", x, y, f"name={name} w={w} l={l} model=rppd body={body} spiceprefix=X b=0 m=1", p, m, why)
+    def rhigh(self, x, y, name, w, l, p, m, why, body="VSS"):
+        self.two("rhigh", x, y, f"name={name} w={w} l={l} model=rhigh body={body} spiceprefix=X b=0 m=1", p, m, why)
     def cpara(self, x, y, name, c, p, m, why):
         self.two("cap_cpara", x, y, f"name={name} model=cparasitic C={c} spiceprefix=X", p, m, why)
     def text(self):
@@ -48,10 +50,29 @@ class Sch:
 # ---- sizes -------------------------------------------------------------------------------
 CORE_W, CORE_NG = "80u", 16
 SW_W, SW_NG = "120u", 24          # band switch per unit
-CU = "16.4u"
+CU = "15.3u"
 RB_L = "96u"                       # band switch-node bias rppd, w=0.5u
-VAR_W, VAR_L, VAR_NG = "480u", "0.5u", 96
-CF = "15.8u"
+VAR_W, VAR_L, VAR_NG = "240u", "0.5u", 48
+CF = "17.9u"
+CC_V = "36.5u"                       # varactor coupling MIM side
+RG_V = "1350u"                     # varactor gate bias rhigh length, w=0.5u
+RS_L = "19.4u"                     # FAST path rppd length, w=0.5u (10 kohm)
+RV1_L, RV2_L = "20.8u", "18.1u"    # vm divider rppd lengths, w=1u (5.36 and 4.68 kohm)
+RVT_L = "62u"                      # vbias feed rppd length, w=1u (16 kohm)
+MD_W, MD_L, MD_NG = "64u", "1u", 8 # vbias diode
+CVB = "26u"                        # vbias decoupling MIM side
+CU_WHY = "unit {k} (bit {b}): square MIM a side"
+SW_WHY = "band switch"
+VAR_WHY = "varactor"
+CC_WHY = "coupling"
+RG_WHY = "gate bias"
+RS_WHY = "FAST path"
+MSW_WHY = "FAST switch"
+VM_WHY = "vm divider"
+VT_WHY = "vbias feed"
+MD_WHY = "vbias diode"
+CVB_WHY = "vbias decoupling"
+CF_WHY = "fixed MIM"
 CC = "18u"                       # buffer coupling MIM side
 RG_L = "78u"                       # buffer gate bias rppd, w=0.5u
 SF_W, SF_NG = "60u", 12
@@ -75,11 +96,10 @@ def core():
 
 def band():
     s = Sch()
-    ports = ["TP", "TN", "BAND2", "BAND1", "BAND0", "VTUNE", "VDD", "VSS"]
+    ports = ["TP", "TN", "BAND2", "BAND1", "BAND0", "VTUNE", "VDD", "VSS", "FAST"]
     for i, p in enumerate(ports, 1):
         s.port(i, -600, -300 + 60 * i, p)
     # inverters: per bit, BANDb -> BBb (bias of the switch nodes), BBb -> SGb (switch gates)
-    y = 0
     for b in range(3):
         x0 = -400 + 600 * b
         s.mos("pmos", x0, -600, f"MPA{b}", f"BB{b}", f"BAND{b}", "VDD", "VDD", "2u", "0.13u", 1,
@@ -95,27 +115,43 @@ def band():
         x = 200 * k * 3
         y = 200
         a, bb = f"A{k}", f"B{k}"
-        s.mim(x, y, f"CA{k}", CU, CU, "TP", a,
-              f"unit {k} (bit {b}): {CU} square MIM, 0.41 pF a side; a unit adds 0.175 pF differential")
+        s.mim(x, y, f"CA{k}", CU, CU, "TP", a, CU_WHY.format(k=k, b=b))
         s.mim(x, y + 300, f"CB{k}", CU, CU, "TN", bb, "unit's TN-side MIM, equal to the TP side")
-        s.mos("nmos", x + 200, y + 150, f"MS{k}", a, f"SG{b}", bb, "VSS", SW_W, "0.13u", SW_NG,
-              f"switch {SW_W} (5u fingers): 5.5 ohm on; switched-cap Q 63 at 2.4 GHz (band .ac); "
-              "off: 0.56 fF/um junction keeps Coff near 30 fF differential")
+        s.mos("nmos", x + 200, y + 150, f"MS{k}", a, f"SG{b}", bb, "VSS", SW_W, "0.13u", SW_NG, SW_WHY)
         s.rppd(x + 400, y, f"RA{k}", "0.5u", RB_L, a, f"BB{b}",
-               "switch node to inverse bit (VDD when off, VSS when on): 50 kohm; the whole band cell "
-               "at code 0 loads the tank by 4% (band .ac)")
+               "switch node to inverse bit (VDD when off, VSS when on): 50 kohm, under 0.5% of the "
+               "tank's loss")
         s.rppd(x + 400, y + 300, f"RB{k}", "0.5u", RB_L, bb, f"BB{b}", "same as RA, TN side")
     y = 1000
-    s.mos("nmos", 0, y, "MV1", "VTUNE", "TP", "VTUNE", "VSS", VAR_W, VAR_L, VAR_NG,
-          f"varactor w={VAR_W} l={VAR_L} ng={VAR_NG}: inversion-mode; VTUNE high = channel off = "
-          "less C; sized for overlap of 0.38 band or more; l=0.5u for channel Q")
-    s.mos("nmos", 400, y, "MV2", "VTUNE", "TN", "VTUNE", "VSS", VAR_W, VAR_L, VAR_NG, "varactor TN side = MV1")
-    s.mim(800, y, "CF1", CF, CF, "TP", "TN",
-          "fixed MIM pair (top plate to TP in one, to TN in the other, so the pair is symmetric): "
-          "fills the tank to 1.46 pF at code 0, VTUNE 0.88 (2.95 GHz), so 7 steps and the varactor span 1.46 to 2.94 pF")
-    s.mim(1100, y, "CF2", CF, CF, "TN", "TP", "fixed MIM, TN top plate")
-    s.cpara(1400, y, "CW1", "15f", "TP", "VSS", "estimate: TP bus across the 7 units and varactor, about 150 um")
-    s.cpara(1700, y, "CW2", "15f", "TN", "VSS", "estimate: TN bus, as TP")
+    # varactor: gate (tank-facing) on vgp/vgn, AC-coupled by CCP/CCN, biased from vbias through
+    # RGP/RGN; source and drain on VTUNE
+    s.mos("nmos", 0, y, "MV1", "VTUNE", "vgp", "VTUNE", "VSS", VAR_W, VAR_L, VAR_NG, VAR_WHY)
+    s.mos("nmos", 400, y, "MV2", "VTUNE", "vgn", "VTUNE", "VSS", VAR_W, VAR_L, VAR_NG, "varactor TN side = MV1")
+    s.mim(800, y, "CCP", CC_V, CC_V, "vgp", "TP", CC_WHY)
+    s.mim(1100, y, "CCN", CC_V, CC_V, "vgn", "TN", "coupling MIM, TN side = CCP")
+    s.rhigh(1400, y, "RGP", "0.5u", RG_V, "vgp", "vbias", RG_WHY)
+    s.rhigh(1700, y, "RGN", "0.5u", RG_V, "vgn", "vbias", "gate bias, TN side = RGP")
+    # FAST: vgp, vgn tied to vbias through RSP/RSN and PMOS switches while FAST is high
+    s.rppd(2000, y, "RSP", "0.5u", RS_L, "vgp", "xsp", RS_WHY)
+    s.rppd(2300, y, "RSN", "0.5u", RS_L, "vgn", "xsn", "TN side = RSP")
+    s.mos("pmos", 2600, y, "MSP", "xsp", "FASTB", "vbias", "VDD", "1u", "0.13u", 1, MSW_WHY)
+    s.mos("pmos", 2900, y, "MSN", "xsn", "FASTB", "vbias", "VDD", "1u", "0.13u", 1, "TN side = MSP")
+    s.mos("pmos", 3200, y, "MFP", "FASTB", "FAST", "VDD", "VDD", "1u", "0.13u", 1,
+          "FAST inverter: FASTB low (switches on) while FAST is high")
+    s.mos("nmos", 3200, y + 200, "MFN", "FASTB", "FAST", "VSS", "VSS", "0.5u", "0.13u", 1, "FAST inverter nmos")
+    # the bias level: vbias = vm + VGS(MD), vm from the RV1/RV2 divider near VDD/2, MD fed by RVT
+    y = 1500
+    s.rppd(0, y, "RV1", "1u", RV1_L, "VDD", "vm", VM_WHY)
+    s.rppd(300, y, "RV2", "1u", RV2_L, "vm", "VSS", "lower arm of the vm divider = RV1")
+    s.rppd(600, y, "RVT", "1u", RVT_L, "VDD", "vbias", VT_WHY)
+    s.mos("nmos", 900, y, "MD", "vbias", "vbias", "vm", "VSS", MD_W, MD_L, MD_NG, MD_WHY)
+    s.mim(1200, y, "CVB", CVB, CVB, "vbias", "VSS", CVB_WHY)
+    s.mim(800, 1000 + 600, "CF1", CF, CF, "TP", "TN", CF_WHY)
+    s.mim(1100, 1000 + 600, "CF2", CF, CF, "TN", "TP", "fixed MIM, TN top plate")
+    s.cpara(1400, 1600, "CW1", "15f", "TP", "VSS", "estimate: TP bus across the 7 units and varactor, about 150 um")
+    s.cpara(1700, 1600, "CW2", "15f", "TN", "VSS", "estimate: TN bus, as TP")
+    s.cpara(2000, 1600, "CW3", "5f", "vgp", "VSS", "estimate: vgp route, coupling MIM to varactor, about 40 um")
+    s.cpara(2300, 1600, "CW4", "5f", "vgn", "VSS", "estimate: vgn route, as vgp")
     return s
 
 def buffer():

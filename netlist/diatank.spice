@@ -7,7 +7,7 @@
 * NMOS cross-coupled pair: the tank's negative conductance
 Xcore  TP TN VSS core
 * 3-bit switched cap_cmim bank and MOS varactor
-Xband  TP TN BAND2 BAND1 BAND0 VTUNE VDD VSS band
+Xband  TP TN BAND2 BAND1 BAND0 VTUNE VDD VSS FAST band
 * PMOS tail into the centre tap, its rppd/cap_cmim loop filter, FAST timer and EN preset
 Xtail  VDD VSS VG CT EN VBN FAST tail
 * peak detector with its replica; VSET = replica + Iset x Rset
