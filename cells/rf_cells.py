@@ -52,31 +52,56 @@ CORE_W, CORE_NG = "80u", 16
 SW_W, SW_NG = "120u", 24          # band switch per unit
 CU = "15.3u"
 RB_L = "96u"                       # band switch-node bias rppd, w=0.5u
-VAR_W, VAR_L, VAR_NG = "240u", "0.5u", 48
+VAR_W, VAR_L, VAR_NG = "150u", "0.5u", 30
 CF = "17.9u"
-CC_V = "36.5u"                       # varactor coupling MIM side
-RG_V = "1350u"                     # varactor gate bias rhigh length, w=0.5u
+CC_V = "48.3u"                       # varactor coupling MIM side
+RG_V = "2700u"                     # varactor gate bias rhigh length, w=0.5u
 RS_L = "19.4u"                     # FAST path rppd length, w=0.5u (10 kohm)
 RV1_L, RV2_L = "20.8u", "18.1u"    # vm divider rppd lengths, w=1u (5.36 and 4.68 kohm)
 RVT_L = "62u"                      # vbias feed rppd length, w=1u (16 kohm)
 MD_W, MD_L, MD_NG = "64u", "1u", 8 # vbias diode
 CVB = "26u"                        # vbias decoupling MIM side
-CU_WHY = "unit {k} (bit {b}): square MIM a side"
-SW_WHY = "band switch"
-VAR_WHY = "varactor"
-CC_WHY = "coupling"
-RG_WHY = "gate bias"
-RS_WHY = "FAST path"
-MSW_WHY = "FAST switch"
-VM_WHY = "vm divider"
-VT_WHY = "vbias feed"
-MD_WHY = "vbias diode"
-CVB_WHY = "vbias decoupling"
-CF_WHY = "fixed MIM"
 CC = "18u"                       # buffer coupling MIM side
 RG_L = "78u"                       # buffer gate bias rppd, w=0.5u
 SF_W, SF_NG = "60u", 12
 SK_W, SK_L, SK_NG = "24u", "0.3u", 6
+CU_WHY = ("unit {k} (bit {b}): 15.3u square MIM, 0.35 pF a side; a unit adds 0.148 pF differential, 0.57 of "
+          "the varactor's large-signal span, so adjacent bands overlap by about 0.4 of a band (scratch "
+          "transients of the whole IP, tt 25 C)")
+SW_WHY = (f"switch {SW_W} (5u fingers): 5.5 ohm on; switched-cap Q 63 at 2.4 GHz (band .ac); "
+          "off: 0.56 fF/um junction keeps Coff near 30 fF differential")
+VAR_WHY = (f"varactor w={VAR_W} l={VAR_L} ng={VAR_NG}, inversion mode: gate on vgp (tank side, through CCP), "
+           "source and drain on VTUNE, so its bias is vbias - VTUNE and VTUNE high = less C = higher f; "
+           "0.31 to 1.45 pF small-signal; with CCP a large-signal span of about 0.26 pF differential "
+           "(KVCO about 200 MHz/V near 2.44 GHz); l=0.5u for channel Q")
+CC_WHY = ("coupling MIM 36.5u square, 2.0 pF, top plate on vgp: keeps the tank's DC common mode (which "
+          "follows the tail current) off the gate; at 1 MHz the gate still follows the common mode by "
+          "CC/(CC+Cv), 0.6 to 0.85. Larger CC widens the span and lowers RGP's noise (as 1/C^2) but slows "
+          "the FAST settling (RSP x (CC+Cv))")
+RG_WHY = ("gate bias rhigh 0.5u x 2700u, about 8 Mohm (6.2 at 125 C, tc -2300 ppm): corner with CC+Cv "
+          "(2.9 pF) at 7 kHz. Control-path noise at 1 MHz, hand calculation: vn = sqrt(4kT/R)/(2 pi f C) = "
+          "2.5 nV/rtHz at 25 C, 3.3 at 125 C; K = KVCO/2 = 100 MHz/V at the gate; (K vn)^2/(2 df^2) = "
+          "-135 dBc/Hz a side at 25 C, -133 at 125 C; both sides -132 and -130 (budget -124 with VTUNE's "
+          "source). 4 Mohm read 4.2 nV/rtHz at vgp in .noise (tt 25 C), 8 Mohm 3.2: RG is most of it. "
+          "No DC current flows, so its 1/f noise is nil; over 1 MHz the gate holds its charge")
+RS_WHY = ("FAST path 10 kohm rppd: while FAST is high it ties vgp to vbias, settling the tank's common-mode "
+          "step at EN (0.3 V on the gate) with about 40 ns (RS x (CC+Cv) plus vbias's own); it loads the tank "
+          "by under 1% while closed (the swing moved 0.2% at the handover with 15 kohm, run of the whole IP, "
+          "tt 25 C). The resistor sits on the RF side so the switch sees no RF")
+MSW_WHY = ("FAST switch, PMOS (passes vbias near 0.9 V where an NMOS would not at 1.08 V): on while FASTB is "
+           "low; off, its drain and source sit at vbias and vgp (equal in DC), so it leaks only junction "
+           "current; 1u/0.13u injects under 1 fC (0.3 mV on 2.9 pF) at the handover")
+VM_WHY = ("vm divider, 5.36 and 4.68 kohm: vm = 0.47 VDD, so vbias follows VDD by about 0.55 V/V as "
+          "the middle of VTUNE's range does (0.5 V/V)")
+VT_WHY = "vbias feed, 16 kohm: 16 uA into the diode MD at tt 1.2 V"
+MD_WHY = ("vbias = vm + VGS(MD): MD's source sits near VDD/2 as the varactor's does (VTUNE mid), so its "
+          "body effect and threshold track the varactor's over process and temperature; 64u/1u in weak "
+          "inversion at 16 uA (more negative tc). The varactor's large-signal C-V edge then sits within "
+          "about 40 mV of VTUNE's middle at tt, ss and ff, -25 to 125 C, 1.08 to 1.32 V (small-signal "
+          "inflection of the band cell's C-V against VDD/2 over nine corners, scratch .ac)")
+CVB_WHY = "vbias decoupling, 26u square, 1 pF: holds vbias against the FAST path's kick and its own noise"
+CF_WHY = ("fixed MIM pair (top plate to TP in one, to TN in the other, so the pair is symmetric): "
+          "0.48 pF each, sets band 0 at VTUNE 0.88 V to 2.90 GHz at tt 25 C (whole IP, scratch transient)")
 
 def core():
     s = Sch()
