@@ -52,10 +52,10 @@ CORE_W, CORE_NG = "80u", 16
 SW_W, SW_NG = "120u", 24          # band switch per unit
 CU = "15.3u"
 RB_L = "96u"                       # band switch-node bias rppd, w=0.5u
-VAR_W, VAR_L, VAR_NG = "150u", "0.5u", 30
+VAR_W, VAR_L, VAR_NG = "240u", "0.5u", 48
 CF = "17.9u"
-CC_V = "48.3u"                       # varactor coupling MIM side
-RG_V = "2700u"                     # varactor gate bias rhigh length, w=0.5u
+CC_V = "36.5u"                       # varactor coupling MIM side
+RG_V1, RG_V = "100u", "2600u"      # varactor gate bias rhigh lengths, w=0.5u: short one at the gate, long one
 RS_L = "19.4u"                     # FAST path rppd length, w=0.5u (10 kohm)
 RV1_L, RV2_L = "20.8u", "18.1u"    # vm divider rppd lengths, w=1u (5.36 and 4.68 kohm)
 RVT_L = "62u"                      # vbias feed rppd length, w=1u (16 kohm)
@@ -65,29 +65,36 @@ CC = "18u"                       # buffer coupling MIM side
 RG_L = "78u"                       # buffer gate bias rppd, w=0.5u
 SF_W, SF_NG = "60u", 12
 SK_W, SK_L, SK_NG = "24u", "0.3u", 6
-CU_WHY = ("unit {k} (bit {b}): 15.3u square MIM, 0.35 pF a side; a unit adds 0.148 pF differential, 0.57 of "
-          "the varactor's large-signal span, so adjacent bands overlap by about 0.4 of a band (scratch "
-          "transients of the whole IP, tt 25 C)")
+CU_WHY = ("unit {k} (bit {b}): 15.3u square MIM, 0.35 pF a side; a unit adds 0.148 pF differential, about "
+          "0.57 of the varactor's large-signal span, so adjacent bands overlap by about 0.4 of a band at tt")
 SW_WHY = (f"switch {SW_W} (5u fingers): 5.5 ohm on; switched-cap Q 63 at 2.4 GHz (band .ac); "
           "off: 0.56 fF/um junction keeps Coff near 30 fF differential")
-VAR_WHY = (f"varactor w={VAR_W} l={VAR_L} ng={VAR_NG}, inversion mode: gate on vgp (tank side, through CCP), "
-           "source and drain on VTUNE, so its bias is vbias - VTUNE and VTUNE high = less C = higher f; "
-           "0.31 to 1.45 pF small-signal; with CCP a large-signal span of about 0.26 pF differential "
-           "(KVCO about 200 MHz/V near 2.44 GHz); l=0.5u for channel Q")
+VAR_WHY = (f"varactor w={VAR_W} l={VAR_L} ng={VAR_NG} (5u fingers), inversion mode: gate on vgp (tank side, "
+           "through CCP), source and drain on VTUNE, so its bias is vbias - VTUNE and VTUNE high = less C = "
+           "higher f; 0.31 to 1.45 pF small-signal; with CCP a large-signal span of about 0.24 pF "
+           "differential (band 3, tt 25 C: 150 MHz over VTUNE 0.2 to 1.0 V, mean KVCO 188 MHz/V). 150u "
+           "with a 3.5 pF CCP (more gate swing, a more linear curve) read df/dA -116 MHz/V and q_loaded 14.6 "
+           "in the pn bench against -91 and 16.1 here; l=0.5u for channel Q")
 CC_WHY = ("coupling MIM 36.5u square, 2.0 pF, top plate on vgp: keeps the tank's DC common mode (which "
-          "follows the tail current) off the gate; at 1 MHz the gate still follows the common mode by "
-          "CC/(CC+Cv), 0.6 to 0.85. Larger CC widens the span and lowers RGP's noise (as 1/C^2) but slows "
-          "the FAST settling (RSP x (CC+Cv))")
+          "follows the tail current) off the gate; the gate keeps 0.58 to 0.87 of its side's swing. Above "
+          "RGP's corner (1 MHz too) the gate holds its charge and follows the common mode by CC/(CC+Cv). "
+          "Larger CC lowers RGP's noise at the gate (as 1/C^2) but slows the FAST settling (RSP x (CC+Cv))")
 RG_WHY = ("gate bias rhigh 0.5u x 2700u, about 8 Mohm (6.2 at 125 C, tc -2300 ppm): corner with CC+Cv "
-          "(2.9 pF) at 7 kHz. Control-path noise at 1 MHz, hand calculation: vn = sqrt(4kT/R)/(2 pi f C) = "
-          "2.5 nV/rtHz at 25 C, 3.3 at 125 C; K = KVCO/2 = 100 MHz/V at the gate; (K vn)^2/(2 df^2) = "
-          "-135 dBc/Hz a side at 25 C, -133 at 125 C; both sides -132 and -130 (budget -124 with VTUNE's "
-          "source). 4 Mohm read 4.2 nV/rtHz at vgp in .noise (tt 25 C), 8 Mohm 3.2: RG is most of it. "
-          "No DC current flows, so its 1/f noise is nil; over 1 MHz the gate holds its charge")
-RS_WHY = ("FAST path 10 kohm rppd: while FAST is high it ties vgp to vbias, settling the tank's common-mode "
-          "step at EN (0.3 V on the gate) with about 40 ns (RS x (CC+Cv) plus vbias's own); it loads the tank "
-          "by under 1% while closed (the swing moved 0.2% at the handover with 15 kohm, run of the whole IP, "
-          "tt 25 C). The resistor sits on the RF side so the switch sees no RF")
+          "(about 4 pF) at 5 kHz. Control-path noise at 1 MHz, hand calculation: RGP alone gives vn = "
+          "sqrt(4kT/R)/(2 pi f C) = 1.8 nV/rtHz at 25 C, 2.4 at 125 C; .noise at vgp (band, core and coil "
+          "at 1.8 mA, VTUNE mid from 100 ohm) reads 2.7 and 3.2 nV/rtHz, the rest from the tank's common "
+          "mode and VTUNE's source. K at the gate is KVCO/2; with KVCO at its steepest, 240 MHz/V, and the "
+          "two gates taken as fully correlated (KVCO vn)^2/(2 df^2) = -127 dBc/Hz at 25 C, -125 at 125 C "
+          "(uncorrelated -130, -128; budget -124 with VTUNE). vbias's own noise (7.6 nV/rtHz) reaches "
+          "the gates through RG and CC+Cv, 1/200 at 1 MHz. No DC current flows in RG, so no 1/f noise")
+RG1_WHY = ("gate bias, first 100u (0.3 Mohm) of rhigh: keeps the long resistor's terminal capacitance "
+           "(about 0.13 pF behind its contact resistance) off the RF gate. In one piece of 2700u it loaded "
+           "the tank by 0.12 mS more (band, core and coil .ac at 2.44 GHz, tt 25 C: 1.69 against 1.53 mS "
+           "split; the coil alone is 1.40 mS)")
+RS_WHY = ("FAST path 10 kohm rppd: while FAST is high it ties vgp to vbias, settling the gate after the "
+          "tank's common-mode step at EN (0.15 V on the gate) with about 50 ns (RS x (CC+Cv) plus vbias's "
+          "own); it loads the tank by under 1% while closed (the swing moved 0.2% at the handover with "
+          "15 kohm, whole IP, tt 25 C). The resistor sits on the RF side so the switch sees no RF")
 MSW_WHY = ("FAST switch, PMOS (passes vbias near 0.9 V where an NMOS would not at 1.08 V): on while FASTB is "
            "low; off, its drain and source sit at vbias and vgp (equal in DC), so it leaks only junction "
            "current; 1u/0.13u injects under 1 fC (0.3 mV on 2.9 pF) at the handover")
@@ -101,7 +108,7 @@ MD_WHY = ("vbias = vm + VGS(MD): MD's source sits near VDD/2 as the varactor's d
           "inflection of the band cell's C-V against VDD/2 over nine corners, scratch .ac)")
 CVB_WHY = "vbias decoupling, 26u square, 1 pF: holds vbias against the FAST path's kick and its own noise"
 CF_WHY = ("fixed MIM pair (top plate to TP in one, to TN in the other, so the pair is symmetric): "
-          "0.48 pF each, sets band 0 at VTUNE 0.88 V to 2.90 GHz at tt 25 C (whole IP, scratch transient)")
+          "0.48 pF each, sets band 0 at VTUNE 0.88 V near 2.9 GHz at tt 25 C (whole IP, scratch transient)")
 
 def core():
     s = Sch()
@@ -154,8 +161,10 @@ def band():
     s.mos("nmos", 400, y, "MV2", "VTUNE", "vgn", "VTUNE", "VSS", VAR_W, VAR_L, VAR_NG, "varactor TN side = MV1")
     s.mim(800, y, "CCP", CC_V, CC_V, "vgp", "TP", CC_WHY)
     s.mim(1100, y, "CCN", CC_V, CC_V, "vgn", "TN", "coupling MIM, TN side = CCP")
-    s.rhigh(1400, y, "RGP", "0.5u", RG_V, "vgp", "vbias", RG_WHY)
-    s.rhigh(1700, y, "RGN", "0.5u", RG_V, "vgn", "vbias", "gate bias, TN side = RGP")
+    s.rhigh(1400, y, "RGP", "0.5u", RG_V1, "vgp", "vrp", RG1_WHY)
+    s.rhigh(1400, y + 300, "RGP2", "0.5u", RG_V, "vrp", "vbias", RG_WHY)
+    s.rhigh(1700, y, "RGN", "0.5u", RG_V1, "vgn", "vrn", "gate bias, TN side = RGP")
+    s.rhigh(1700, y + 300, "RGN2", "0.5u", RG_V, "vrn", "vbias", "gate bias, TN side = RGP2")
     # FAST: vgp, vgn tied to vbias through RSP/RSN and PMOS switches while FAST is high
     s.rppd(2000, y, "RSP", "0.5u", RS_L, "vgp", "xsp", RS_WHY)
     s.rppd(2300, y, "RSN", "0.5u", RS_L, "vgn", "xsn", "TN side = RSP")
