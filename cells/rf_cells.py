@@ -55,7 +55,7 @@ RB_L = "96u"                       # band switch-node bias rppd, w=0.5u
 VAR_W, VAR_L, VAR_NG = "240u", "0.5u", 48
 CF = "17.9u"
 CC_V = "36.5u"                       # varactor coupling MIM side
-RG_V1, RG_V = "100u", "2600u"      # varactor gate bias rhigh lengths, w=0.5u: short one at the gate, long one
+RG_V = "1350u"                     # varactor gate bias rhigh length, w=0.5u
 RS_L = "19.4u"                     # FAST path rppd length, w=0.5u (10 kohm)
 RV1_L, RV2_L = "20.8u", "18.1u"    # vm divider rppd lengths, w=1u (5.36 and 4.68 kohm)
 RVT_L = "62u"                      # vbias feed rppd length, w=1u (16 kohm)
@@ -79,18 +79,18 @@ CC_WHY = ("coupling MIM 36.5u square, 2.0 pF, top plate on vgp: keeps the tank's
           "follows the tail current) off the gate; the gate keeps 0.58 to 0.87 of its side's swing. Above "
           "RGP's corner (1 MHz too) the gate holds its charge and follows the common mode by CC/(CC+Cv). "
           "Larger CC lowers RGP's noise at the gate (as 1/C^2) but slows the FAST settling (RSP x (CC+Cv))")
-RG_WHY = ("gate bias rhigh 0.5u x 2700u, about 8 Mohm (6.2 at 125 C, tc -2300 ppm): corner with CC+Cv "
-          "(about 4 pF) at 5 kHz. Control-path noise at 1 MHz, hand calculation: RGP alone gives vn = "
-          "sqrt(4kT/R)/(2 pi f C) = 1.8 nV/rtHz at 25 C, 2.4 at 125 C; .noise at vgp (band, core and coil "
-          "at 1.8 mA, VTUNE mid from 100 ohm) reads 2.7 and 3.2 nV/rtHz, the rest from the tank's common "
-          "mode and VTUNE's source. K at the gate is KVCO/2; with KVCO at its steepest, 240 MHz/V, and the "
-          "two gates taken as fully correlated (KVCO vn)^2/(2 df^2) = -127 dBc/Hz at 25 C, -125 at 125 C "
-          "(uncorrelated -130, -128; budget -124 with VTUNE). vbias's own noise (7.6 nV/rtHz) reaches "
-          "the gates through RG and CC+Cv, 1/200 at 1 MHz. No DC current flows in RG, so no 1/f noise")
-RG1_WHY = ("gate bias, first 100u (0.3 Mohm) of rhigh: keeps the long resistor's terminal capacitance "
-           "(about 0.13 pF behind its contact resistance) off the RF gate. In one piece of 2700u it loaded "
-           "the tank by 0.12 mS more (band, core and coil .ac at 2.44 GHz, tt 25 C: 1.69 against 1.53 mS "
-           "split; the coil alone is 1.40 mS)")
+RG_WHY = ("gate bias rhigh 0.5u x 1350u, about 4 Mohm (3.1 at 125 C, tc -2300 ppm): corner with CC+Cv "
+          "(about 2.9 pF) at 14 kHz. Control-path noise at 1 MHz, hand calculation: RGP alone gives vn = "
+          "sqrt(4kT/R)/(2 pi f C) = 3.5 nV/rtHz at 25 C, 4.7 at 125 C; .noise at vgp (band, core and coil "
+          "at 1.8 mA, VTUNE mid from 100 ohm) reads 4.2 (25 C) and 5.2 (125 C) nV/rtHz. K at each gate is KVCO/2: at the pn "
+          "bench's point (KVCO 51 MHz/V, tt) (K vn)^2/(2 df^2) is -142 dBc/Hz a side; at the band's steepest "
+          "KVCO, 280 MHz/V, with both gates fully correlated, (KVCO vn)^2/(2 df^2) = -121.6 dBc/Hz at 25 C "
+          "(uncorrelated -124.6; budget -124 with VTUNE's source). vbias's own noise (7.6 nV/rtHz) reaches "
+          "the gates through RG and CC+Cv, 1/90 at 1 MHz. No DC current flows in RG (17 pA of gate leakage "
+          "at tt 25 C), so no 1/f noise. 2700u halves the noise power but its terminal capacitance (0.13 pF "
+          "behind the contact resistance) loaded the tank by 0.12 mS (.ac at 2.44 GHz; the coil is 1.40 mS) "
+          "and q_loaded fell; a split (100u at the gate, 2600u on) kept the loss off but its middle node's "
+          "capacitance let the short piece's noise through (4.6 nV/rtHz at vgp)")
 RS_WHY = ("FAST path 10 kohm rppd: while FAST is high it ties vgp to vbias, settling the gate after the "
           "tank's common-mode step at EN (0.15 V on the gate) with about 50 ns (RS x (CC+Cv) plus vbias's "
           "own); it loads the tank by under 1% while closed (the swing moved 0.2% at the handover with "
@@ -161,10 +161,8 @@ def band():
     s.mos("nmos", 400, y, "MV2", "VTUNE", "vgn", "VTUNE", "VSS", VAR_W, VAR_L, VAR_NG, "varactor TN side = MV1")
     s.mim(800, y, "CCP", CC_V, CC_V, "vgp", "TP", CC_WHY)
     s.mim(1100, y, "CCN", CC_V, CC_V, "vgn", "TN", "coupling MIM, TN side = CCP")
-    s.rhigh(1400, y, "RGP", "0.5u", RG_V1, "vgp", "vrp", RG1_WHY)
-    s.rhigh(1400, y + 300, "RGP2", "0.5u", RG_V, "vrp", "vbias", RG_WHY)
-    s.rhigh(1700, y, "RGN", "0.5u", RG_V1, "vgn", "vrn", "gate bias, TN side = RGP")
-    s.rhigh(1700, y + 300, "RGN2", "0.5u", RG_V, "vrn", "vbias", "gate bias, TN side = RGP2")
+    s.rhigh(1400, y, "RGP", "0.5u", RG_V, "vgp", "vbias", RG_WHY)
+    s.rhigh(1700, y, "RGN", "0.5u", RG_V, "vgn", "vbias", "gate bias, TN side = RGP")
     # FAST: vgp, vgn tied to vbias through RSP/RSN and PMOS switches while FAST is high
     s.rppd(2000, y, "RSP", "0.5u", RS_L, "vgp", "xsp", RS_WHY)
     s.rppd(2300, y, "RSN", "0.5u", RS_L, "vgn", "xsn", "TN side = RSP")
