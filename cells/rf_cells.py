@@ -52,7 +52,7 @@ CORE_W, CORE_NG = "80u", 16
 SW_W, SW_NG = "120u", 24          # band switch per unit
 CU = "15.3u"
 RB_L = "96u"                       # band switch-node bias rppd, w=0.5u
-VAR_W, VAR_L, VAR_NG = "240u", "0.5u", 48
+VAR_W, VAR_L, VAR_NG = "280u", "0.5u", 56
 CF = "17.9u"
 CC_V = "36.5u"                       # varactor coupling MIM side
 RG_V = "1350u"                     # varactor gate bias rhigh length, w=0.5u
@@ -71,10 +71,12 @@ SW_WHY = (f"switch {SW_W} (5u fingers): 5.5 ohm on; switched-cap Q 63 at 2.4 GHz
           "off: 0.56 fF/um junction keeps Coff near 30 fF differential")
 VAR_WHY = (f"varactor w={VAR_W} l={VAR_L} ng={VAR_NG} (5u fingers), inversion mode: gate on vgp (tank side, "
            "through CCP), source and drain on VTUNE, so its bias is vbias - VTUNE and VTUNE high = less C = "
-           "higher f; 0.31 to 1.45 pF small-signal; with CCP a large-signal span of about 0.24 pF "
-           "differential (band 3, tt 25 C: 150 MHz over VTUNE 0.2 to 1.0 V, mean KVCO 188 MHz/V). 150u "
-           "with a 3.5 pF CCP (more gate swing, a more linear curve) read df/dA -116 MHz/V and q_loaded 14.6 "
-           "in the pn bench against -91 and 16.1 here; l=0.5u for channel Q")
+           "higher f; 0.36 to 1.7 pF small-signal. 240u gave band 3 150 MHz over VTUNE 0.2 to 1.0 V at tt "
+           "(mean KVCO 188 MHz/V) but bands 0/1 overlapped by only 31.5% of band 0 at ss 125 C 1.08 V (tune "
+           "bench; wcs MIM units are 10% larger); 280u gives 36% there (scratch transient), tt 25 C 2.11 GHz "
+           "(band 7, VTUNE 0.2 V) to 2.88 GHz (band 0, VTUNE 0.88 V). 150u with a 3.5 pF CCP (more gate "
+           "swing, a more linear curve) read df/dA -116 MHz/V and q_loaded 14.6 in the pn bench, against "
+           "-91 and 16.1 for 240u on 2 pF; l=0.5u for channel Q")
 CC_WHY = ("coupling MIM 36.5u square, 2.0 pF, top plate on vgp: keeps the tank's DC common mode (which "
           "follows the tail current) off the gate; the gate keeps 0.58 to 0.87 of its side's swing. Above "
           "RGP's corner (1 MHz too) the gate holds its charge and follows the common mode by CC/(CC+Cv). "
