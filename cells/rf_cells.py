@@ -84,7 +84,7 @@ CC_WHY = ("coupling MIM 36.5u square, 2.0 pF, top plate on vgp: keeps the tank's
 RG_WHY = ("gate bias rhigh 0.5u x 1350u, about 4 Mohm (3.1 at 125 C, tc -2300 ppm): corner with CC+Cv "
           "(about 2.9 pF) at 14 kHz. Control-path noise at 1 MHz, hand calculation: RGP alone gives vn = "
           "sqrt(4kT/R)/(2 pi f C) = 3.5 nV/rtHz at 25 C, 4.7 at 125 C; .noise at vgp (band, core and coil "
-          "at 1.8 mA, VTUNE mid from 100 ohm) reads 4.2 (25 C) and 5.2 (125 C) nV/rtHz. K at each gate is KVCO/2: at the pn "
+          "at 1.8 mA, VTUNE mid from 100 ohm) reads 4.1 (25 C) and 5.0 (125 C) nV/rtHz. K at each gate is KVCO/2: at the pn "
           "bench's point (KVCO 51 MHz/V, tt) (K vn)^2/(2 df^2) is -142 dBc/Hz a side; at the band's steepest "
           "KVCO, 280 MHz/V, with both gates fully correlated, (KVCO vn)^2/(2 df^2) = -121.6 dBc/Hz at 25 C "
           "(uncorrelated -124.6; budget -124 with VTUNE's source). vbias's own noise (7.6 nV/rtHz) reaches "
