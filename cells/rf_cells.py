@@ -40,6 +40,8 @@ class Sch:
         self.two("cap_cmim", x, y, f"name={name} model=cap_cmim w={w} l={l} m=1 spiceprefix=X", p, m, why)
     def rppd(self, x, y, name, w, l, p, m, why, body="VSS"):
         self.two("rppd", x, y, f"name={name} w={w} l={l} model=rppd body={body} spiceprefix=X b=0 m=1", p, m, why)
+    def rhigh(self, x, y, name, w, l, p, m, why, body="VSS"):
+        self.two("rhigh", x, y, f"name={name} w={w} l={l} model=rhigh body={body} spiceprefix=X b=0 m=1", p, m, why)
     def cpara(self, x, y, name, c, p, m, why):
         self.two("cap_cpara", x, y, f"name={name} model=cparasitic C={c} spiceprefix=X", p, m, why)
     def text(self):
@@ -48,14 +50,67 @@ class Sch:
 # ---- sizes -------------------------------------------------------------------------------
 CORE_W, CORE_NG = "80u", 16
 SW_W, SW_NG = "120u", 24          # band switch per unit
-CU = "16.4u"
+CU = "15.3u"
 RB_L = "96u"                       # band switch-node bias rppd, w=0.5u
-VAR_W, VAR_L, VAR_NG = "480u", "0.5u", 96
-CF = "15.8u"
+VAR_W, VAR_L, VAR_NG = "280u", "0.5u", 56
+CF = "17.9u"
+CC_V = "36.5u"                       # varactor coupling MIM side
+RG_V = "1350u"                     # varactor gate bias rhigh length, w=0.5u
+RS_L = "19.4u"                     # FAST path rppd length, w=0.5u (10 kohm)
+RV1_L, RV2_L = "20.8u", "18.1u"    # vm divider rppd lengths, w=1u (5.36 and 4.68 kohm)
+RVT_L = "62u"                      # vbias feed rppd length, w=1u (16 kohm)
+MD_W, MD_L, MD_NG = "64u", "1u", 8 # vbias diode
+CVB = "26u"                        # vbias decoupling MIM side
 CC = "18u"                       # buffer coupling MIM side
 RG_L = "78u"                       # buffer gate bias rppd, w=0.5u
 SF_W, SF_NG = "60u", 12
 SK_W, SK_L, SK_NG = "24u", "0.3u", 6
+CU_WHY = ("unit {k} (bit {b}): 15.3u square MIM, 0.35 pF a side; a unit adds 0.148 pF differential, about "
+          "0.57 of the varactor's large-signal span, so adjacent bands overlap by about 0.4 of a band at tt")
+SW_WHY = (f"switch {SW_W} (5u fingers): 5.5 ohm on; switched-cap Q 63 at 2.4 GHz (band .ac); "
+          "off: 0.56 fF/um junction keeps Coff near 30 fF differential")
+VAR_WHY = (f"varactor w={VAR_W} l={VAR_L} ng={VAR_NG} (5u fingers), inversion mode: gate on vgp (tank side, "
+           "through CCP), source and drain on VTUNE, so its bias is vbias - VTUNE and VTUNE high = less C = "
+           "higher f; 0.36 to 1.7 pF small-signal. 240u gave band 3 150 MHz over VTUNE 0.2 to 1.0 V at tt "
+           "(mean KVCO 188 MHz/V) but bands 0/1 overlapped by only 31.5% of band 0 at ss 125 C 1.08 V (tune "
+           "bench; wcs MIM units are 10% larger); 280u gives 36% there (scratch transient), tt 25 C 2.11 GHz "
+           "(band 7, VTUNE 0.2 V) to 2.88 GHz (band 0, VTUNE 0.88 V). 150u with a 3.5 pF CCP (more gate "
+           "swing, a more linear curve) read df/dA -116 MHz/V and q_loaded 14.6 in the pn bench, against "
+           "-91 and 16.1 for 240u on 2 pF; l=0.5u for channel Q")
+CC_WHY = ("coupling MIM 36.5u square, 2.0 pF, top plate on vgp: keeps the tank's DC common mode (which "
+          "follows the tail current) off the gate; the gate keeps 0.58 to 0.87 of its side's swing. Above "
+          "RGP's corner (1 MHz too) the gate holds its charge and follows the common mode by CC/(CC+Cv). "
+          "Larger CC lowers RGP's noise at the gate (as 1/C^2) but slows the FAST settling (RSP x (CC+Cv))")
+RG_WHY = ("gate bias rhigh 0.5u x 1350u, about 4 Mohm (3.1 at 125 C, tc -2300 ppm): corner with CC+Cv "
+          "(about 2.9 pF) at 14 kHz. Control-path noise at 1 MHz, hand calculation: RGP alone gives vn = "
+          "sqrt(4kT/R)/(2 pi f C) = 3.5 nV/rtHz at 25 C, 4.7 at 125 C; .noise at vgp (band, core and coil "
+          "at 1.8 mA, VTUNE mid from 100 ohm) reads 4.1 (25 C) and 5.0 (125 C) nV/rtHz. K at each gate is KVCO/2: at the pn "
+          "bench's point (KVCO 51 MHz/V, tt) (K vn)^2/(2 df^2) is -142 dBc/Hz a side; at the band's steepest "
+          "KVCO, 280 MHz/V, with both gates fully correlated, (KVCO vn)^2/(2 df^2) = -121.6 dBc/Hz at 25 C "
+          "(uncorrelated -124.6; budget -124 with VTUNE's source). vbias's own noise (7.6 nV/rtHz) reaches "
+          "the gates through RG and CC+Cv, 1/90 at 1 MHz. No DC current flows in RG (17 pA of gate leakage "
+          "at tt 25 C), so no 1/f noise. 2700u halves the noise power but its terminal capacitance (0.13 pF "
+          "behind the contact resistance) loaded the tank by 0.12 mS (.ac at 2.44 GHz; the coil is 1.40 mS) "
+          "and q_loaded fell; a split (100u at the gate, 2600u on) kept the loss off but its middle node's "
+          "capacitance let the short piece's noise through (4.6 nV/rtHz at vgp)")
+RS_WHY = ("FAST path 10 kohm rppd: while FAST is high it ties vgp to vbias, settling the gate after the "
+          "tank's common-mode step at EN (0.15 V on the gate) with about 50 ns (RS x (CC+Cv) plus vbias's "
+          "own); it loads the tank by under 1% while closed (the swing moved 0.2% at the handover with "
+          "15 kohm, whole IP, tt 25 C). The resistor sits on the RF side so the switch sees no RF")
+MSW_WHY = ("FAST switch, PMOS (passes vbias near 0.9 V where an NMOS would not at 1.08 V): on while FASTB is "
+           "low; off, its drain and source sit at vbias and vgp (equal in DC), so it leaks only junction "
+           "current; 1u/0.13u injects under 1 fC (0.3 mV on 2.9 pF) at the handover")
+VM_WHY = ("vm divider, 5.36 and 4.68 kohm: vm = 0.47 VDD, so vbias follows VDD by about 0.55 V/V as "
+          "the middle of VTUNE's range does (0.5 V/V)")
+VT_WHY = "vbias feed, 16 kohm: 16 uA into the diode MD at tt 1.2 V"
+MD_WHY = ("vbias = vm + VGS(MD): MD's source sits near VDD/2 as the varactor's does (VTUNE mid), so its "
+          "body effect and threshold track the varactor's over process and temperature; 64u/1u in weak "
+          "inversion at 16 uA (more negative tc). The varactor's large-signal C-V edge then sits within "
+          "about 40 mV of VTUNE's middle at tt, ss and ff, -25 to 125 C, 1.08 to 1.32 V (small-signal "
+          "inflection of the band cell's C-V against VDD/2 over nine corners, scratch .ac)")
+CVB_WHY = "vbias decoupling, 26u square, 1 pF: holds vbias against the FAST path's kick and its own noise"
+CF_WHY = ("fixed MIM pair (top plate to TP in one, to TN in the other, so the pair is symmetric): "
+          "0.48 pF each, sets band 0 at VTUNE 0.88 V near 2.9 GHz at tt 25 C (whole IP, scratch transient)")
 
 def core():
     s = Sch()
@@ -75,11 +130,10 @@ def core():
 
 def band():
     s = Sch()
-    ports = ["TP", "TN", "BAND2", "BAND1", "BAND0", "VTUNE", "VDD", "VSS"]
+    ports = ["TP", "TN", "BAND2", "BAND1", "BAND0", "VTUNE", "VDD", "VSS", "FAST"]
     for i, p in enumerate(ports, 1):
         s.port(i, -600, -300 + 60 * i, p)
     # inverters: per bit, BANDb -> BBb (bias of the switch nodes), BBb -> SGb (switch gates)
-    y = 0
     for b in range(3):
         x0 = -400 + 600 * b
         s.mos("pmos", x0, -600, f"MPA{b}", f"BB{b}", f"BAND{b}", "VDD", "VDD", "2u", "0.13u", 1,
@@ -95,27 +149,43 @@ def band():
         x = 200 * k * 3
         y = 200
         a, bb = f"A{k}", f"B{k}"
-        s.mim(x, y, f"CA{k}", CU, CU, "TP", a,
-              f"unit {k} (bit {b}): {CU} square MIM, 0.41 pF a side; a unit adds 0.175 pF differential")
+        s.mim(x, y, f"CA{k}", CU, CU, "TP", a, CU_WHY.format(k=k, b=b))
         s.mim(x, y + 300, f"CB{k}", CU, CU, "TN", bb, "unit's TN-side MIM, equal to the TP side")
-        s.mos("nmos", x + 200, y + 150, f"MS{k}", a, f"SG{b}", bb, "VSS", SW_W, "0.13u", SW_NG,
-              f"switch {SW_W} (5u fingers): 5.5 ohm on; switched-cap Q 63 at 2.4 GHz (band .ac); "
-              "off: 0.56 fF/um junction keeps Coff near 30 fF differential")
+        s.mos("nmos", x + 200, y + 150, f"MS{k}", a, f"SG{b}", bb, "VSS", SW_W, "0.13u", SW_NG, SW_WHY)
         s.rppd(x + 400, y, f"RA{k}", "0.5u", RB_L, a, f"BB{b}",
-               "switch node to inverse bit (VDD when off, VSS when on): 50 kohm; the whole band cell "
-               "at code 0 loads the tank by 4% (band .ac)")
+               "switch node to inverse bit (VDD when off, VSS when on): 50 kohm, under 0.5% of the "
+               "tank's loss")
         s.rppd(x + 400, y + 300, f"RB{k}", "0.5u", RB_L, bb, f"BB{b}", "same as RA, TN side")
     y = 1000
-    s.mos("nmos", 0, y, "MV1", "VTUNE", "TP", "VTUNE", "VSS", VAR_W, VAR_L, VAR_NG,
-          f"varactor w={VAR_W} l={VAR_L} ng={VAR_NG}: inversion-mode; VTUNE high = channel off = "
-          "less C; sized for overlap of 0.38 band or more; l=0.5u for channel Q")
-    s.mos("nmos", 400, y, "MV2", "VTUNE", "TN", "VTUNE", "VSS", VAR_W, VAR_L, VAR_NG, "varactor TN side = MV1")
-    s.mim(800, y, "CF1", CF, CF, "TP", "TN",
-          "fixed MIM pair (top plate to TP in one, to TN in the other, so the pair is symmetric): "
-          "fills the tank to 1.46 pF at code 0, VTUNE 0.88 (2.95 GHz), so 7 steps and the varactor span 1.46 to 2.94 pF")
-    s.mim(1100, y, "CF2", CF, CF, "TN", "TP", "fixed MIM, TN top plate")
-    s.cpara(1400, y, "CW1", "15f", "TP", "VSS", "estimate: TP bus across the 7 units and varactor, about 150 um")
-    s.cpara(1700, y, "CW2", "15f", "TN", "VSS", "estimate: TN bus, as TP")
+    # varactor: gate (tank-facing) on vgp/vgn, AC-coupled by CCP/CCN, biased from vbias through
+    # RGP/RGN; source and drain on VTUNE
+    s.mos("nmos", 0, y, "MV1", "VTUNE", "vgp", "VTUNE", "VSS", VAR_W, VAR_L, VAR_NG, VAR_WHY)
+    s.mos("nmos", 400, y, "MV2", "VTUNE", "vgn", "VTUNE", "VSS", VAR_W, VAR_L, VAR_NG, "varactor TN side = MV1")
+    s.mim(800, y, "CCP", CC_V, CC_V, "vgp", "TP", CC_WHY)
+    s.mim(1100, y, "CCN", CC_V, CC_V, "vgn", "TN", "coupling MIM, TN side = CCP")
+    s.rhigh(1400, y, "RGP", "0.5u", RG_V, "vgp", "vbias", RG_WHY)
+    s.rhigh(1700, y, "RGN", "0.5u", RG_V, "vgn", "vbias", "gate bias, TN side = RGP")
+    # FAST: vgp, vgn tied to vbias through RSP/RSN and PMOS switches while FAST is high
+    s.rppd(2000, y, "RSP", "0.5u", RS_L, "vgp", "xsp", RS_WHY)
+    s.rppd(2300, y, "RSN", "0.5u", RS_L, "vgn", "xsn", "TN side = RSP")
+    s.mos("pmos", 2600, y, "MSP", "xsp", "FASTB", "vbias", "VDD", "1u", "0.13u", 1, MSW_WHY)
+    s.mos("pmos", 2900, y, "MSN", "xsn", "FASTB", "vbias", "VDD", "1u", "0.13u", 1, "TN side = MSP")
+    s.mos("pmos", 3200, y, "MFP", "FASTB", "FAST", "VDD", "VDD", "1u", "0.13u", 1,
+          "FAST inverter: FASTB low (switches on) while FAST is high")
+    s.mos("nmos", 3200, y + 200, "MFN", "FASTB", "FAST", "VSS", "VSS", "0.5u", "0.13u", 1, "FAST inverter nmos")
+    # the bias level: vbias = vm + VGS(MD), vm from the RV1/RV2 divider near VDD/2, MD fed by RVT
+    y = 1500
+    s.rppd(0, y, "RV1", "1u", RV1_L, "VDD", "vm", VM_WHY)
+    s.rppd(300, y, "RV2", "1u", RV2_L, "vm", "VSS", "lower arm of the vm divider = RV1")
+    s.rppd(600, y, "RVT", "1u", RVT_L, "VDD", "vbias", VT_WHY)
+    s.mos("nmos", 900, y, "MD", "vbias", "vbias", "vm", "VSS", MD_W, MD_L, MD_NG, MD_WHY)
+    s.mim(1200, y, "CVB", CVB, CVB, "vbias", "VSS", CVB_WHY)
+    s.mim(800, 1000 + 600, "CF1", CF, CF, "TP", "TN", CF_WHY)
+    s.mim(1100, 1000 + 600, "CF2", CF, CF, "TN", "TP", "fixed MIM, TN top plate")
+    s.cpara(1400, 1600, "CW1", "15f", "TP", "VSS", "estimate: TP bus across the 7 units and varactor, about 150 um")
+    s.cpara(1700, 1600, "CW2", "15f", "TN", "VSS", "estimate: TN bus, as TP")
+    s.cpara(2000, 1600, "CW3", "5f", "vgp", "VSS", "estimate: vgp route, coupling MIM to varactor, about 40 um")
+    s.cpara(2300, 1600, "CW4", "5f", "vgn", "VSS", "estimate: vgn route, as vgp")
     return s
 
 def buffer():
