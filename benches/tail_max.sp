@@ -11,7 +11,7 @@ Biref 0 iref I={20u * 260 / rsh_rppd / (1 + 170e-6 * (temper - 27) + 0.4e-6 * (t
 * the detector's inputs at the tank's common mode with no swing: its replica sets VSET
 Vtk tk 0 0.45
 Xpk tk tk vpkdet vset vbn vdd 0 en pkdet
-Xota vpk vset vg iref vbn vdd 0 en ota
+Xota vpk vset vg iref vbn vdd 0 en fast ota
 Epk vpk ofs vset 0 1
 Vofs ofs 0 -0.3
 Xtail vdd 0 vg ct en vbn fast tail
