@@ -56,8 +56,9 @@ SETTLE_KEEP = 150e-9    # s kept of the settled run: the guard's last 100 ns and
 # remainder (FC-8) must be 1% or less: on the run bench's record (band 4, tt 25 C, EN at 20 ns)
 # it read -1.35% at 400 ns, -0.87% at 500 ns, -0.56% at 600 ns and 0.00% at 800 ns, so the
 # first cut's 400 ns is refused; 800 ns, as the run bench. A clean FAST-to-slow handover (the
-# tail's work) is what lets this shorten.
-SETTLE_STOP = 800e-9
+# tail's work) is what lets this shorten. On the second cut's cells: design.SETTLED_S (its
+# comment has the runs).
+SETTLE_STOP = design.SETTLED_S
 MEAN_WINDOW = 50e-9     # s: settled means over the last 50 ns (whole carrier periods)
 HELD_STOP = 300e-9      # s: a held-gate run from its operating point: the swing is within 3%
                         # in 20 ns, but at ss, -25 C it still drifted 1.02% over 50..150 ns

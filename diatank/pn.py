@@ -86,8 +86,9 @@ DV_NEWTON = 0.025       # V: the correction step's slope from held runs at VTUNE
 I_TOL = 0.05            # .op tail current within 5% of the transient's
 # s: the settled runs' length from EN. The guard's extrapolated remainder (FC-8) refused the
 # 800 ns run of the loop benches here (band 3, VTUNE 0.380 V, tt 25 C: +1.01%); the tune
-# bench's 1.2 us passed band 7 at VTUNE 0.2 V there.
-SETTLE_STOP = 1.2e-6
+# bench's 1.2 us passed band 7 at VTUNE 0.2 V there. On the second cut's cells every settled
+# record ends at design.SETTLED_S (its comment has the runs).
+SETTLE_STOP = design.SETTLED_S
 PARALLEL = design.parallel()   # ngspice runs at once ($DIATANK_JOBS, default 4)
 
 

@@ -100,8 +100,9 @@ RECORD_LEN = 450e-9
 # falling with a time constant of about 250 ns: the first cut's slow phase. The driven record
 # ending at 1 us (band 2, VTUNE 0.495 V) still read -1.04% and was refused: 1.2 us. A
 # handover that starts the slow phase at its equilibrium (the tail's work) is what lets it
-# shorten again.
-RECORD_STOP = 1.2e-6
+# shorten again. On the second cut's cells every settled record ends at design.SETTLED_S (its
+# comment has the runs).
+RECORD_STOP = design.SETTLED_S
 FIXTURE = {"t_quiet": T_QUIET}      # fixture parameters beyond code, vt, t_en, vsup
 # s: the records' maximum step. At 10 ps the whole bench read floor -86.8 dBc and spur -59.06 dBc
 # (tt, 25 C, 45 um), against -108.4 and -57.7 dBc at 5 ps with the previous cells. The two runs

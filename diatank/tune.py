@@ -75,8 +75,9 @@ OPTIONS = ".options method=trap"    # (benches/tune_point.sp writes the same rul
 # is about +-0.5% there); the first cut's 400 ns tune records read -5.9% (band 0, VTUNE hi) to
 # +8.7% (band 2, VTUNE lo). A handover that starts the slow phase at its equilibrium (the
 # tail's work) is what lets this shorten. At 800 ns the economy's band 7 at VTUNE lo (tt 25 C)
-# still read +1.83% and was refused: 1.2 us.
-SETTLED_STOP = 1.2e-6
+# still read +1.83% and was refused: 1.2 us. On the second cut's cells every settled record ends
+# at design.SETTLED_S (its comment has the runs).
+SETTLED_STOP = design.SETTLED_S
 PARALLEL = design.parallel()   # ngspice runs at once ($DIATANK_JOBS, default 4)
 
 
