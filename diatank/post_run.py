@@ -4,7 +4,8 @@ Reads run.txt in $SIGNOFF_DIR (or the folder given as the first argument), refus
 validity guard rejects (it prints nothing and exits non-zero), and prints
 t_start_ns, swing_vpk, swing_dev_pct, f_ghz, power_mw and out_vpk as `name = number`, and for
 design review DR-1 the tail gate and the tail current 30 ns after EN against their settled
-values.
+values; for FC-2 the FAST phase's length from EN (t_fast_ns) and the swing's move from the last
+20 ns before FAST's end to the settled swing (handover_pct).
 """
 
 import os
@@ -16,14 +17,16 @@ import numpy as np
 from diatank import design
 from diatank.sim import SimError, read_table
 from diatank.startup import swing_dev_pct, t_start
-from diatank.waves import InvalidRun, crossings, guard, mean_over, transient, whole_periods
+from diatank.waves import (InvalidRun, crossings, envelope, guard, mean_over, transient,
+                           whole_periods)
 
 VECTORS = ["time", "v(tp)", "v(tn)", "v(outp)", "v(outn)", "v(xf.en)", "i(vsup)", "i(v.xf.vict)",
-           "v(xf.xdut.xtail.g)"]
+           "v(xf.xdut.xtail.g)", "v(xf.xdut.fast)"]
 
 
 I30_SPAN = 2e-9     # s: about the window of the 30 ns tail-current mean
 SETTLED_SPAN = 100e-9   # s: settled means over the whole carrier periods of the last 100 ns
+HANDOVER_SPAN = 20e-9   # s: the swing before FAST's end is the mean envelope over this span
 
 
 def figures(table, vdd, band=4):
@@ -60,6 +63,20 @@ def figures(table, vdd, band=4):
     if not i_end > 0:
         raise InvalidRun(f"settled tail current {i_end} A does not flow into the centre tap")
     g = table["v(xf.xdut.xtail.g)"]
+    # FC-2: FAST (high from EN) ends once; the swing just before its end against the settled one
+    ends = crossings(t, table["v(xf.xdut.fast)"], level=vdd / 2, rising=False)
+    ends = ends[ends > float(en[0])]
+    if ends.size != 1:
+        raise InvalidRun(f"FAST falls {ends.size} times after EN, not once")
+    t_fall = float(ends[0])
+    if t_fall > t[-1] - SETTLED_SPAN:
+        raise InvalidRun(f"FAST ends at {t_fall * 1e9:.1f} ns, inside the settled window")
+    tp, ap = envelope(t, vd)
+    before = ap[(tp >= t_fall - HANDOVER_SPAN) & (tp <= t_fall)]
+    if before.size < 10:
+        raise InvalidRun(f"{before.size} half-cycle peaks in the {HANDOVER_SPAN * 1e9:g} ns before "
+                         "FAST's end")
+    a_before = float(np.mean(before))
     return {
         "t_start_ns": t_start(t, vd, float(en[0])) * 1e9,
         "swing_vpk": ok["a_settled"],
@@ -72,6 +89,8 @@ def figures(table, vdd, band=4):
         "itail_30ns_ma": i30 * 1e3,
         "itail_settled_ma": i_end * 1e3,
         "preset_err_pct": 100 * (i30 / i_end - 1),
+        "t_fast_ns": (t_fall - float(en[0])) * 1e9,
+        "handover_pct": 100 * (ok["a_settled"] / a_before - 1),
     }
 
 

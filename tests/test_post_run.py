@@ -13,8 +13,12 @@ T_EN = 20e-9
 TAU = 20e-9
 
 
+T_FAST = 250e-9     # s: FAST's length from EN in the synthetic record
+T_STEP = 40e-9      # s: time constant of the swing's move after FAST's end
+
+
 def record(a_final=0.9, i_tail_30=2.0e-3, i_tail_end=2.5e-3, i_sup=4.0e-3, vdd=1.2, ripple=0.0,
-           uneven=False):
+           uneven=False, handover=0.0, fast_ends=1):
     t = np.arange(0.0, 800e-9, 5e-12)
     if uneven:
         # as ngspice steps: four times finer where the 2 f0 ripple is positive
@@ -22,14 +26,23 @@ def record(a_final=0.9, i_tail_30=2.0e-3, i_tail_end=2.5e-3, i_sup=4.0e-3, vdd=1
         up = np.sin(4 * np.pi * F0 * fine + 0.3) > 0
         t = fine[up | (np.arange(fine.size) % 4 == 0)]
     grow = np.where(t > T_EN, 1.0 - np.exp(-(t - T_EN) / TAU), 0.0)
-    vd = a_final * grow * np.sin(2 * np.pi * F0 * t) + 1e-6 * np.sin(2 * np.pi * F0 * t)
+    t_fall = T_EN + T_FAST
+    # after FAST's end the swing moves by the fraction `handover`, settling with T_STEP
+    move = 1.0 + handover * np.where(t > t_fall, 1.0 - np.exp(-(t - t_fall) / T_STEP), 0.0)
+    vd = a_final * grow * move * np.sin(2 * np.pi * F0 * t) + 1e-6 * np.sin(2 * np.pi * F0 * t)
+    fast = np.where((t > T_EN) & (t < t_fall), vdd, 0.0)
+    if fast_ends == 0:
+        fast = np.where(t > T_EN, vdd, 0.0)
+    elif fast_ends == 2:
+        fast = np.where((t > T_EN) & ((t < t_fall) | ((t > t_fall + 50e-9) & (t < t_fall + 60e-9))),
+                        vdd, 0.0)
     en = np.clip((t - T_EN + 50e-12) / 100e-12, 0.0, 1.0) * vdd
     # the step lies outside the 2 ns window around 30 ns; ripple at 2 f0 as the centre tap carries
     i_tail = np.where(t < T_EN + 32e-9, i_tail_30, i_tail_end) + ripple * np.sin(4 * np.pi * F0 * t + 0.3)
     return {"time": t, "v(tp)": 0.6 + vd / 2, "v(tn)": 0.6 - vd / 2,
             "v(outp)": 0.5 + 0.35 * np.sin(2 * np.pi * F0 * t), "v(outn)": 0.5 - 0.35 * np.sin(2 * np.pi * F0 * t),
             "v(xf.en)": en, "i(vsup)": -i_sup * np.ones_like(t), "i(v.xf.vict)": i_tail,
-            "v(xf.xdut.xtail.g)": np.where(t < T_EN + 31e-9, 0.62, 0.60)}
+            "v(xf.xdut.xtail.g)": np.where(t < T_EN + 31e-9, 0.62, 0.60), "v(xf.xdut.fast)": fast}
 
 
 def test_known_answers():
@@ -74,3 +87,20 @@ def test_refuses_a_dead_run_and_a_missing_vector():
     del r["i(v.xf.vict)"]
     with pytest.raises(KeyError):
         figures(r, 1.2)
+
+
+def test_handover_figures_both_signs():
+    # the swing moves by +3% and by -2% after FAST's end, 250 ns after EN: not +-6 or +-1.5
+    up = figures(record(handover=0.03), 1.2)
+    down = figures(record(handover=-0.02), 1.2)
+    assert up["handover_pct"] == pytest.approx(3.0, abs=0.15)
+    assert down["handover_pct"] == pytest.approx(-2.0, abs=0.15)
+    assert up["t_fast_ns"] == pytest.approx(250.0, abs=0.5)
+    assert figures(record(), 1.2)["handover_pct"] == pytest.approx(0.0, abs=0.1)
+
+
+def test_refuses_a_fast_phase_that_never_ends_or_ends_twice():
+    with pytest.raises(InvalidRun):
+        figures(record(fast_ends=0), 1.2)
+    with pytest.raises(InvalidRun):
+        figures(record(fast_ends=2), 1.2)

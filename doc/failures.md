@@ -100,3 +100,60 @@ folder under build/ (not committed); the others are the project's benches.
     that way (met) and is -31.7% (missed). Fix: time-weighted means over whole carrier periods
     (the helpers the loop benches already used, now shared from the waveform module), and a
     test on an uneven time grid that the old mean fails.
+
+## Second cut (corner work, schematic)
+
+21. **Cutting the bias of one ota shifted its balance** (scratch DC sweeps of the ota and filter,
+    tt: 8.9 mV between the phases). Cause: at 1/100 of the current the mirror's diode node D1 fell
+    about 0.2 V and the mirror's DIBL changed its current ratio. Fix: the slow phase runs a second
+    core scaled from the fast one (1/48 in W/L, about 1/90 in current), so both run at the same
+    current densities and balance at about the same offset.
+22. **The off fast core swamped the slow one at ff, 125 C** (scratch DC sweep: slow DC gain 4,
+    balance shift 97 mV). Cause: its mirror leaked 126 nA into OUT with only the mirror gate at
+    VSS. Fix: drain switches whose far side is pulled to VDD after FAST, so they sit at negative
+    VGS.
+23. **One NMOS of D1's switch leaked 5 to 8 nA out of D1** (scratch .op, ff 125 C: balance shift
+    -8.5 mV). Fix: a series pair with its middle pulled to VDD.
+24. **The replica's gate on RD made the preset creep** (run bench, ss -25 C: preset -98%). Fix:
+    the replica's gate back on G.
+25. **The slow crossover read 64 kHz at ff, -25 C** (pm bench, slow tail 0.5u/6u; 50.1 kHz with
+    0.5u/9u). Fix: slow tail 0.5u/11u.
+26. **The AC-coupled varactor's frequency still followed the swing** (scratch transients with an
+    ideal tail current, band 3, VTUNE 0.6 V: the gate's mean 100 mV below vbias). Cause: over
+    times shorter than RG x C the gate keeps its charge, not its voltage, so a nonlinear C-V
+    shifts its mean as the swing grows. Fix: FAST ties the gates to vbias while the swing builds;
+    at 1 MHz the rectification stays, and is part of df/dA (-70 MHz/V at the pn point; listed).
+27. **The large-signal tuning edge sat about 80 mV above the small-signal one** (scratch sweeps of
+    band 3, tt). Cause: the kit's MOS C-V saturates slowly on its inversion side. Fix: the vm
+    divider lowered, checked again by the same sweeps.
+28. **A 2700u rhigh gate resistor cost Q** (.ac of band, core and coil at 2.44 GHz: 1.69 mS of loss
+    against 1.57 mS with 1350u; the coil alone 1.40 mS; pn q_loaded 14.6). Cause: the resistor
+    model's terminal capacitance (about 0.13 pF behind the contact resistance) on the RF gate. A
+    100u + 2600u split kept the loss off but let the short piece's noise through (4.6 nV/rtHz at
+    the gate). Fix: one 1350u resistor (4 Mohm).
+29. **Bands 0 and 1 overlapped by 31.5% of a band at ss, 125 C** (tune at ss 125 C, 240u varactor).
+    Cause: wcs MIM units are 10% larger while the MOS varactor is not. Fix: varactor 280u, 36%.
+30. **A wider-swing varactor did not lower AM-PM** (pn at tt: 150u on 3.5 pF read df/dA -116 MHz/V
+    and q_loaded 14.6). Reverted to 280u on 2 pF.
+31. **The guard's extrapolated remainder refused the first cut's settled records** (FC-8, guard
+    with TAU_SLOW_S 3.2 us: tune at 400 ns -5.9 to +8.7%; run bench record at 400 ns -1.35%; spur
+    record ending at 850 ns -1.25%, at 1 us -1.04%; held-gate runs of 200 ns -1.08%). Cause: the
+    first cut's handover kicked the slow phase, which then settled for several hundred ns. Fix:
+    longer records (as below) until the handover is clean.
+32. **The second cut's run bench was refused at 800 ns** (run bench at tt 125 C, ss -25 C and ff
+    125 C of the merged second cut: remainder +1.13, +1.23, +1.54%). Cause: after FAST's end the
+    slow phase settles about +0.7% above the fast phase's swing (design failures 33). Fix, part:
+    every settled record ends at 1.6 us (diatank.design.SETTLED_S, whose comment lists the
+    truncated 2 us records that chose it); the cause stays open (pending: slow-balance).
+33. **The slow phase settles higher than the DC sweeps say** (scratch 5 us and 3 us runs at ss
+    125 C: +0.69 to +1.0% from FAST's end to the fitted equilibrium, against -0.07% predicted by
+    DC sweeps of both ota cores with leakage). An offset of about 3.5 mV appears in oscillation
+    only; VPK's ripple (about 2 mV) is too small to explain it, and a 4% trim of the slow
+    mirror added to it (backed out). Not fixed yet (pending: slow-balance).
+34. **The capacitance-offset correction missed in the pn and spur searches** (pn at tt: the
+    settled offset taken as a capacitance missed by 79 MHz; spur: the offset moved from -48 MHz
+    at VTUNE 0.41 V to -10 MHz at 0.57 V, so the corrected point read 2.6416 GHz). Cause: on the
+    first cut's varactor, gated by the tank's common mode, the offset moves with VTUNE. Fix: both
+    searches correct by the held-gate slope (a Newton step) instead; the tune bench keeps the
+    capacitance correction per VTUNE end, which FC-10 asks for, with a transient at its smallest
+    overlap.
