@@ -57,7 +57,7 @@ import numpy as np
 
 from diatank import design
 from diatank import loopgain as lg
-from diatank.sim import SimError
+from diatank.sim import SimError, joined_lines
 from diatank.tuning import TuneError, bench_env
 from diatank.waves import InvalidRun
 
@@ -179,12 +179,7 @@ NODE_VPK_INJ = "xf.xdut.vpk_inj"
 
 def _blocks(text):
     """{subckt name: [lines]} of a SPICE file's .subckt blocks, continuation lines joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    lines = joined_lines(text)
     out, name = {}, None
     for line in lines:
         tok = line.split()

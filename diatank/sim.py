@@ -225,6 +225,17 @@ def read_table(path, names):
     return out
 
 
+def joined_lines(text):
+    """The lines of SPICE text with each `+` continuation joined to the line before it."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
 def read_figures(path):
     """Parse `name = number` lines (as meas, print and echo write them) into a dict.
 

@@ -20,7 +20,7 @@ from pathlib import Path
 
 import numpy as np
 
-from diatank.sim import read_table, run_deck
+from diatank.sim import joined_lines, read_table, run_deck
 
 BAND_CODES = tuple(range(8))
 ENDS = ("lo", "hi")
@@ -415,12 +415,7 @@ def run_vco(env, name, band, vtune, t_stop, t_keep, t_max, nodes=("tp", "tn"), e
 def template_params(text):
     """{name: value text} of the one `.param` line (continuations joined) of a plain deck;
     TuneError when there is none or more than one."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    lines = joined_lines(text)
     found = [l for l in lines if l.split()[:1] and l.split()[0].lower() == ".param"]
     if len(found) != 1:
         raise TuneError(f"the deck holds {len(found)} .param lines, not one")

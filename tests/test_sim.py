@@ -156,3 +156,10 @@ def test_missing_osdi_raises(run_dir, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(run_dir / "nopdk"))
     with pytest.raises(sim.SimError, match="OSDI"):
         sim.spiceinit_text()
+
+
+def test_joined_lines_joins_continuations_only():
+    from diatank.sim import joined_lines
+    text = ".param a=1\n+ b=2\n+c=3\nR1 1 2 1k\n+ m=1\n* note\n"
+    assert joined_lines(text) == [".param a=1  b=2 c=3", "R1 1 2 1k  m=1", "* note"]
+    assert joined_lines("+ orphan\nx") == ["+ orphan", "x"]
