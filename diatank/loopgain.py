@@ -119,6 +119,23 @@ def force_fast(high):
     return f"Vfix_fast {NODE_FAST} 0 {'{vdd}' if high else '0'}"
 
 
+# s: FAST forced high for this long at the start of a held run that asks for it (then low, the
+# slow phase), so that the band's varactor gates start at vbias through their FAST path as in the
+# real sequence (about 40 ns there) instead of floating on their 4 Mohm bias from the DC point:
+# without it the pn bench's held runs (300 ns) drifted -3.4 to -4.2 mV/us in swing (remainder
+# -1.1 to -1.45%) or -0.022% per 100 ns in frequency and were refused (CI run of 594d2cf at tt
+# -25 C, tt 125 C, ss 125 C, ff 125 C). The ota's two cores follow FAST too; with the gate held
+# they drive nothing the run measures.
+HELD_FAST_S = 100e-9
+
+
+def force_fast_start(t_fast=HELD_FAST_S):
+    """Measurement fixture: FAST forced high from t = 0 to t_fast (s), then low."""
+    t_fast = _positive("t_fast", t_fast)
+    return (f"Vfix_fast {NODE_FAST} 0 pwl(0 {{vdd}} {_v(t_fast)} {{vdd}} "
+            f"{_v(t_fast + 1e-9)} 0)")
+
+
 # ------------------------------------------------------------------ decks and runs
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -250,13 +267,19 @@ def settle(env, name, band, vtune, extra="", t_stop=None):
 HELD_NODES = ("tp", "tn", NODE_G, NODE_VPK, NODE_VSET)
 
 
-def held(env, name, band, vtune, g_volts, tones=(), t_stop=HELD_STOP, t_keep=None, fast=None):
+def held(env, name, band, vtune, g_volts, tones=(), t_stop=HELD_STOP, t_keep=None, fast=None,
+         fast_start=False):
     """An oscillating run with the gate held (measurement fixture) at g_volts (plus tones),
     EN held high from DC: it starts from that operating point and the seeded tank-noise
-    current. fast True or False forces FAST (else it is low, as at DC). Returns (t, vectors)."""
+    current. fast True or False forces FAST (else it is low, as at DC); fast_start forces it
+    high for the first HELD_FAST_S, then low. Returns (t, vectors)."""
+    if fast is not None and fast_start:
+        raise ValueError("fast and fast_start both force FAST: give one")
     lines = [fixture_lines(band, vtune), en_high(), hold_gate(g_volts, tones)]
     if fast is not None:
         lines.append(force_fast(fast))
+    if fast_start:
+        lines.append(force_fast_start())
     body = "\n".join(lines)
     keep = t_keep if t_keep is not None else t_stop - 60e-9
     return run_tran(env, name, body, t_stop, keep, HELD_NODES, (TAIL_BRANCH,))
@@ -297,9 +320,10 @@ def held_frequency(env, name, band, vtune, g_volts):
                        f"{name} (band {band}, VTUNE {vtune:.4f} V)")
 
 
-def held_point(env, name, band, vtune, g_volts):
-    """Settled figures (point_figures, guarded) of a held-gate run without tones."""
-    t, v = held(env, name, band, vtune, g_volts)
+def held_point(env, name, band, vtune, g_volts, fast_start=False):
+    """Settled figures (point_figures, guarded) of a held-gate run without tones (fast_start:
+    FAST high for its first HELD_FAST_S, as held() does)."""
+    t, v = held(env, name, band, vtune, g_volts, fast_start=fast_start)
     try:
         return point_figures(t, v, band, env["vdd"])
     except InvalidRun as exc:

@@ -578,7 +578,7 @@ def main():
         jobs = {"g_lo": (band, vtune, g0 - lg.STEP_V), "g_hi": (band, vtune, g0 + lg.STEP_V),
                 "v_lo": (band, va, g0), "v_hi": (band, vb, g0)}
         with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-            futs = {k: pool.submit(lg.held_point, env, f"pn_held_{k}", *a)
+            futs = {k: pool.submit(lg.held_point, env, f"pn_held_{k}", *a, fast_start=True)
                     for k, a in jobs.items()}
             small = pool.submit(small_signal, env, band, vtune, p)    # after one of them
             held = {k: f.result() for k, f in futs.items()}

@@ -462,3 +462,14 @@ def test_am_pm_refuses_a_record_without_am():
     t = np.arange(0.0, 0.5e-6, 8e-12)
     with pytest.raises(ValueError):
         am_pm.demodulate(t, 0.9 * np.sin(2 * np.pi * 2.44e9 * t), 1e6, 0.1e-6, 2.1e-6)
+
+
+def test_fast_start_pulse_fixture():
+    from diatank import loopgain as lg
+    line = lg.force_fast_start(100e-9)
+    # high from 0 to 100 ns, low 1 ns later: not the other way round
+    assert line == f"Vfix_fast {lg.NODE_FAST} 0 pwl(0 {{vdd}} 1e-07 {{vdd}} 1.01e-07 0)"
+    with pytest.raises(ValueError):
+        lg.force_fast_start(0.0)
+    with pytest.raises(ValueError):
+        lg.held(None, "x", 4, 0.6, 0.6, fast=True, fast_start=True)
