@@ -122,8 +122,13 @@ def measure_at(env, p, vt, tag="pm"):
         return out
 
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        lo = pool.submit(lg.held_point, env, f"{tag}_step_lo", BAND, vt, g0 - lg.STEP_V)
-        hi = pool.submit(lg.held_point, env, f"{tag}_step_hi", BAND, vt, g0 + lg.STEP_V)
+        # FAST high for the steps' first 100 ns, as the real sequence starts the varactor's
+        # gates at vbias (lg.HELD_FAST_S: CI run of 594d2cf refused pm_step_hi at ff -25 C,
+        # remainder +1.03%, with the gates floating from the DC point)
+        lo = pool.submit(lg.held_point, env, f"{tag}_step_lo", BAND, vt, g0 - lg.STEP_V,
+                         fast_start=True)
+        hi = pool.submit(lg.held_point, env, f"{tag}_step_hi", BAND, vt, g0 + lg.STEP_V,
+                         fast_start=True)
         tone = {ph: pool.submit(lg.held, env, f"{tag}_tones_{ph}", BAND, vt, g0, TONES,
                                 TONE_T0 + TONE_WINDOW, TONE_WINDOW + 10e-9, ph == "fast")
                 for ph in PHASES}

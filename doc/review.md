@@ -10,18 +10,18 @@ junction-area computation and estimated cparasitic wire loads), not from a layou
 
 | finding | what the design does | shown by | latest result |
 |---|---|---|---|
-| DR-1 start-up slews from a tail gate at VDD | At EN the tail gate is preset for about 35 ns from a PMOS replica (1/4 of the tail) carrying 39 x IREF, then the loop runs its FAST phase (filter resistor bypassed) for 250 ns. The preset is a flat copy of IREF while the settled current doubles from cold to hot, so no size of it sits within 30% at both ss runs (Design failures, entry 16). | run bench at ss, -25 C and ss, 125 C (CI, the startup row's points): vg_30ns_v, vg_settled_v, itail_30ns_ma, itail_settled_ma, preset_err_pct, t_start_ns | CI run (906f840, the startup row's points): ss -25 C: preset +23.8% (1.88 against 1.52 mA), t_start 47.0 ns; ss 125 C: preset -31.7% (2.16 against 3.17 mA), t_start 135.7 ns. Missed at 125 C by 1.7 points; listed (dr1-preset). |
+| DR-1 start-up slews from a tail gate at VDD | At EN the tail gate is preset for about 35 ns from a PMOS replica (1/4 of the tail) whose current comes from a short-channel sink (52u/0.2u) on VBN: its current follows the settled tail current over temperature (1.97 times from ss -25 C to ss 125 C against 2.07 times for the settled current, scratch DC sweep), then the loop runs its FAST phase for 218 to 335 ns. | run bench at ss, -25 C and ss, 125 C (CI, the startup row's points): preset_err_pct, itail_30ns_ma, itail_settled_ma, t_start_ns | CI run of 594d2cf: ss -25 C: preset -18.0%, t_start 46.6 ns; ss 125 C: preset -14.5%, t_start 137.7 ns. Met at both (was +23.8 and -31.7%). At tt and ff the preset reads +11.6 to +22.0%. |
 | DR-2 the pole plan cannot give 55 degrees | Two-phase loop: the fast phase crosses near 3 MHz, the slow phase near 1 MHz. The margin is measured in each phase, not derived from a count of poles. | pm bench at every corner and both temperatures (CI, pm row); `make pm-cross`: ff devices, -25 C, 1.32 V with wcs passives | `make pm-cross` (commit a1198aa, before pm balanced each phase by its own sweep): pm_deg 87.1 (fast 91.8, slow 87.1; fc_fast 3.23 MHz, fc_slow 0.84 MHz). CI run (906f840), pm row: pm_deg 85.2 to 89.9 (worst ss, -25 C); fc_fast 1.1 to 4.2 MHz, fc_slow 0.40 to 1.12 MHz. Met. |
 | DR-3 the pm bench read high | pm breaks the loop at the tail gate: H1 (ota, filter and gate load) by .ac in each phase, times the RF path H2 from transient tones (fast) or settled steps (slow); it fails when no measured point brackets the crossing. `pm_check` closes the loop and injects at the ota's VPK input (a gate, so the ratio is exact). | `make pm-check` (tt, 25 C): pm_check_diff_deg, exits 1 beyond 2 degrees | `make pm-check` (commit a1198aa, tt, 25 C): pm_fast_tones_deg 91.39 (broken loop) against pm_fast_inj_deg 92.04 (injection), pm_check_diff_deg 0.65, largest difference at a tone 1.51 degrees. Met (2 degrees). |
-| DR-4 loop noise becomes phase noise | Two-speed loop (FAST, then the slow phase). The pn estimate adds the AM-PM term (tail-current noise times df/dI from two settled held-gate runs) and the loop's own noise (second review, case 1). The slow phase crosses near 1 MHz, not at 100 kHz or less (Design failures, entry 13). The 1 MHz tone on VSET is not run; df/dI and df/dG come from settled steps instead. | pn bench (CI, pn row): pn_am_dbc, pn_loop_dbc | CI run (906f840), the six points of the pn row: pn_am_dbc -125.1 to -112.4, pn_loop_dbc -95.5 to -81.4 dBc/Hz (the largest term everywhere); the estimate -95.5 to -81.4 against -110. Not met: the loop term sets the estimate. The tone run on VSET is not built (pending list). |
-| DR-5 the varactor's control path adds FM noise | VTUNE drives the varactor's sources and drains directly (its gates are the tank nodes), with no bias resistor; the bench's 100 ohm source and 10 pF are in the pn deck, and the estimate prints their term. | pn bench: pn_vtune_dbc (CI); test_control_path_resistance_times_five_moves_the_term_7_db (the arithmetic: 5x the resistance, +7.0 dB) | CI run (906f840): pn_vtune_dbc -148.3 to -126.9 dBc/Hz (KVCO 46 to 430 MHz/V at the 2.44 GHz points). The test passes. |
+| DR-4 loop noise becomes phase noise | Two-speed loop: FAST (fast ota core, RF bypassed), then a slow core at 1/48 of its W/L with RF 2 Mohm; slow crossover 27 to 44 kHz (pm bench, scratch runs at tt 25 C and ff -25 C). The pn estimate adds the AM-PM term and the loop's own noise. DR-4's tone run is built as `make am-pm` (a 5 mV 1 MHz tone on VSET; df/dA from the envelope and frequency), not run yet. | pn bench (CI): pn_am_dbc, pn_loop_dbc, fc_slow_khz; `make am-pm` | CI run of 594d2cf at ss -25 C: pn_am_dbc -124.0, pn_loop_dbc -130.6 dBc/Hz, fc_slow 33.3 kHz (the other points refused in held runs; see FC-1). The tone run is not run (listed: am-pm-tone-run). |
+| DR-5 the varactor's control path adds FM noise | VTUNE drives the varactor's sources and drains; its gates are AC-coupled and biased from vbias through 4 Mohm rhigh (corner about 14 kHz with the gate's 2.6 pF), so the resistors' noise at 1 MHz is 4.1 nV/rtHz at the gate (scratch .noise, tt 25 C). The pn bench's control term takes .noise at VTUNE and at the gates vgp, vgn and vbias, each times its sensitivity from two small-signal resonance runs with a DC step at that node (a measurement fixture). | pn bench: pn_control_dbc, pn_vtune_dbc (CI); test_control_path_resistance_times_five_moves_the_term_7_db (the arithmetic) | CI run of 594d2cf at ss -25 C: pn_control_dbc -126.1 dBc/Hz (budget -124). The test passes. |
 | DR-6 the pn bench biased the wrong point | The pn deck holds the tail gate at the run's settled mean, exits non-zero when the .op tail current is more than 5% from the transient's, and takes loaded Q with the core's cross-coupling removed (two core copies, gates AC-grounded). | pn bench: itail_op_ma, itail_tran_ma, q_loaded (CI); test_op_current_against_transient | CI run (906f840): .op tail current 0.7 to 3.8% below the transient's at the six points (within 5%); q_loaded 10.8 to 21.1. `make core-width` at fae5e93 (tt, 25 C): q_loaded 16.84, 16.39 and 15.95 at 0.7, 1 and 1.3 x the pair's width, largest change 2.7% (under 5%): met. The core-width +-30% run is not built (pending list). |
 | DR-7 benches could pass on points that never oscillated | Every oscillating deck starts from the fixture's seeded trrandom tank-noise current; one guard (diatank.waves.guard) refuses dead, late, drifting or out-of-window records; tune needs all 16 points. | tests: test_guard_refuses_noise_only, test_guard_refuses_a_dc_offset_without_swing, test_guard_refuses_a_still_growing_envelope, test_missing_point_fails, test_245_in_a_gap_fails; the tune bench in CI | The tests pass. In CI the guard refused tune at ss, 125 C (a drifting envelope; Design failures, entry 18). |
 | DR-8 the tail current was budgeted with the wrong formula | Tail MT 320u/0.3u; settled 1.52 to 3.17 mA over the ss runs. | `make tail-max` (ss, 125 C, 1.08 V; tail and ota with VSET - VPK = +0.3 V) | `make tail-max` (run on the working tree before commit a1198aa; the preset that commit changed is off at this DC point): vg_v 0.6 mV, itail_ma 14.1 (at least 6 mA asked). Met. |
-| DR-9 VTUNE's top end follows VDD | Band 0 at VTUNE VDD - 0.2 V is the top of the range; the tune bench runs VTUNE to VDD - 0.2 V at each corner's supply. | tune at ss, 125 C (CI); `make tune CORNER=tt VDD=1.08` | `make tune CORNER=tt VDD=1.08` (commit a1198aa): band 0 reaches 2.9605 GHz at VTUNE 0.88 V (2.92 asked): met. ss, 125 C: refused by the guard in the CI run (906f840): the envelope still drifts 1.15% over the last 100 ns (band 2, VTUNE 0.2 V), so cover_high is not measured there (listed); at ss, -25 C, f_high is 2.932 GHz. |
+| DR-9 VTUNE's top end follows VDD | Band 0 at VTUNE VDD - 0.2 V is the top of the range; the tune bench runs VTUNE to VDD - 0.2 V at each corner's supply. | tune at ss, 125 C (CI); `make tune CORNER=tt VDD=1.08` | `make tune CORNER=tt VDD=1.08` (commit a1198aa): band 0 reaches 2.9605 GHz at VTUNE 0.88 V (2.92 asked): met. ss, 125 C: refused by the guard in the CI run (906f840): the envelope still drifts 1.15% over the last 100 ns (band 2, VTUNE 0.2 V), so cover_high is not measured there (listed); at ss, -25 C, f_high is 2.932 GHz. CI run of 594d2cf (second cut): ss 125 C 1.08 V reaches f_high 2.656 GHz (2.60 needed; no longer refused). The plan's 2.92 GHz for band 0 at VTUNE 0.88 V at tt is not reached: 2.884 GHz (a scratch transient of the whole IP at tt 25 C, 1.08 V top VTUNE); `make tune CORNER=tt VDD=1.08` not rerun on the second cut. |
 | DR-10 small-signal capacitances misplace the model | Not built: the behavioural model comes later (pending list). | the model bench | Not built yet. |
 | DR-11 the spur row has little margin, and f0 moves with the neighbour | A_nom 0.9 V; the spur bench finds band and VTUNE for 2.60 GHz with the neighbour attached and undriven, refuses a floor at -80 dBc or above, then drives the neighbour at f0 + 20 MHz. | spur bench at every corner, both temperatures (CI, spur row): spur_dbc, floor_dbc | CI run (906f840), 45 um: spur_dbc -62.2 to -57.6 dBc (worst ss, 125 C), floor_dbc -112.7 to -92.6 (all below -80), f0 2.591 to 2.613 GHz. Met. 95 um (stretch): -64.8 to -60.1, missed. |
-| DR-12 CI time | Tune by the trapezoidal rule at 10 ps (about 30% less time than gear at 5 ps in a scratch run at tt), spur searches at 10 ps; the review runs (pm_check, tail_max, pm-cross) stay out of CI as make targets. | CI's wall time on 8 cores (the README, Results) | 70 min 6 s on 8 cores: .ci/run on a clean clone of 906f840 (the README, Results). Not met: the review asks for under 60 minutes; listed (ci-time). |
+| DR-12 CI time | Tune economy, spur by a small-signal search and one driven record, trap at 10 ps in the command benches' transients, review runs as make targets. Settled records end at 1.6 us (design.SETTLED_S) while the slow phase creeps after FAST's end. | CI's wall time on 8 cores (the README, Results) | See the README (the CI run of 594d2cf). Not met: the specification's aim is 30 minutes; listed (ci-time). |
 | DR-13 IREF lacked rppd's temperature coefficient | The fixture's IREF is 20 uA x 260 / rsh_rppd divided by rppd's own temperature factor, as the chip's bias makes it. | swing row at -25 and 125 C (CI) | CI run (906f840): swing row -9.34 to +8.73% over the six points. Met. |
 
 ## Second review (cases found by reading the plan and the specification)
@@ -34,3 +34,22 @@ document "Design review: second reading". In short:
 | 1. the pn bench left out the loop's own noise | fixed in the bench; the row is unmet and listed | pn bench (CI): pn_loop_dbc | CI run (906f840): pn_loop_dbc -95.5 to -81.4 dBc/Hz, the largest term at every point; the row is missed and listed |
 | 2. the spur bench fixed no carrier frequency | fixed: the bench tunes to 2.60 GHz at every point of the row | spur bench (CI): f0_ghz, spur_dbc | CI run (906f840): f0 2.591 to 2.613 GHz at all six points; spur_dbc worst -57.6 dBc (ss, 125 C): met |
 | 3. a plain binary band search can end on a band that can't reach the target | not built yet; the rule stands in the band search's pending row | the band search's bench (to come) | not built yet |
+
+## Review of the first cut and of the revised plan (FC-1 to FC-10)
+
+"CI run of 594d2cf" is `.ci/run` on a clean clone of commit 594d2cf with an empty HOME
+(2026-12-25, 8 cores; schematic). "Scratch" runs were plain decks or copies of the benches in
+work folders under build/ or /tmp (not committed), named with their point.
+
+| finding | what the design does | shown by | latest result |
+|---|---|---|---|
+| FC-1 phase noise -81 dBc/Hz (loop term, df/dA -434 MHz/V) | The varactor is AC-coupled (2 pF cap_cmim a side) with its gates on a quiet vbias through 4 Mohm rhigh; a slow ota core at 1/48 of the fast core's W/L and about 1/90 of its current takes the slow phase, with RF 2 Mohm and 0.26 pF at VG as a second pole. | pn bench at the six points of the pn row (CI); pm bench fc_slow_mhz; pn bench fc_slow_khz, df_da_mhz_per_v and each term | CI run of 594d2cf: at ss -25 C the estimate is -120.5 dBc/Hz (tank -128.0, control -126.1, am -124.0, loop -130.6; df/dA -69.8 MHz/V, fc_slow 33.3 kHz, q_loaded 20.9); the other five points were refused in the bench's held-gate runs (drifting swing or frequency: the varactor's gates floated from the DC point), mended in 06fe6d5 (FAST high for the held runs' first 100 ns) and not yet rerun at every point. The pn row stays listed. |
+| FC-2 the FAST-to-slow handover kicks the loop | The fast ota core is switched off by drain switches at negative VGS and its tail; the slow core, always on, was balanced with it; RF's bypass is a transmission gate. The run bench prints the swing's move across FAST's end (handover_pct) and FAST's length (t_fast_ns). | run bench (handover_pct at every point) | The CI run of 594d2cf's records, read by the post script of 212dfef (which adds the two figures): handover +0.52 to +0.87% over all 19 records (2% allowed); FAST lasts 218 to 335 ns (at least 180). Met. |
+| FC-3 twice the tuning range needed | Varactor 280u/0.5u (was 480u on the tank's common mode), unit MIMs 15.3u, fixed pair 17.9u. | tune bench (CI) | CI run of 594d2cf: f_low 1.932 to 2.217 GHz, f_high 2.656 to 3.020 GHz over the six points; cover_low and cover_high met at all six (were refused at ss 125 C). |
+| FC-4 CI took 65 to 70 minutes | Tune economy (two settled ends, 16 small-signal resonances corrected as a capacitance per VTUNE end, one transient at the smallest overlap); spur by a small-signal search with one settled correction and one driven record; the review runs as make targets. The records are longer (1.6 us) while the slow phase creeps after FAST's end. | CI's wall time (README) | See the README's CI figure; not met (listed: ci-time). |
+| FC-5 the swing's mismatch sigma 3.2% | Not resized yet (listed: mismatch-sizing). | run bench, 10 seeded samples at tt (CI, startup_mismatch row) | CI run of 594d2cf: swing_dev_pct +1.31 to +8.48% (mean +4.19%, sigma 2.58%); start-up 23.9 to 26.5 ns. |
+| FC-6 leakage against a slow loop | The preset's pass device is a series pair with its middle held at VSS, MOFF 0.5u/2u, off switches at negative VGS or in series pairs; no switch on G that a low-impedance side could replace. | scratch .op of the tail and ota at ff 125 C 1.32 V with an ammeter on each device | 5.4 nA into G from the tail cell and 7.5 pA from the ota's OUT switch (10 nA allowed; first cut about 70 nA). The pm bench's printed leakage and a 10 us run are not built or run (listed: settle-record). |
+| FC-7 the AC-coupled varactor's bias settles in microseconds | While FAST is high, PMOS switches tie the varactor's gates to vbias through 10 kohm; they open with the handover. The guard refuses a record whose frequency drifts more than 0.02% per 100 ns. | guard tests (a 5 MHz/us sweep fails, both signs); every guarded record in CI | CI run of 594d2cf: no run-bench or tune record refused for frequency drift; one pn held run refused (-0.0223% at ss 125 C, gates floating from DC: mended as under FC-1); the spur record at tt -25 C (45 um) saw its carrier 1.95 MHz below the 800 ns drive run's (refused), mended by a drive run that is the record's undriven twin. The 50 us f(t) run is not run (listed: settle-record). |
+| FC-8 settled over 100 ns against a loop of several us | The guard also refuses a record whose extrapolated remainder (envelope drift rate over the last 100 ns times TAU_SLOW_S, 3.2 us) exceeds 1%; settled records end at 1.6 us. | guard tests (a 10% remainder with a 5 us time constant fails, both signs); every guarded record | CI run of 594d2cf: no run-bench record refused at 1.6 us (at 0.8 us three of six corner points were: +1.13 to +1.54%). The slow phase's balance in oscillation differs from its DC balance by about 3.5 mV (scratch 3 and 5 us runs at ss 125 C): listed as slow-balance. |
+| FC-9 the tuning aim and KVCO window | KVCO is budgeted in the band that holds 2.44 GHz; the tune bench prints KVCO of every band. | tune bench (CI): kvco_mhz_per_v | CI run of 594d2cf: 170.9 to 249.0 MHz/V in the band holding 2.44 GHz over the six points (300 allowed). |
+| FC-10 a single frequency offset hides a band gap | The tune economy takes each VTUNE end's large-signal offset as a capacitance through L(T) and checks its smallest predicted overlap by a transient (check_err_mhz). | tune bench (CI); `make tune` (16 transients) against it | CI run of 594d2cf: the check transient at the smallest overlap within -6.7 to +3.1 MHz of the prediction over the six points (worst ff -25 C); smallest adjacent overlap 1.86 to 3.00% of f (worst ss 125 C). `make tune` against the economy at tt and ss 125 C is not run yet (listed: tune-economy-check). |
