@@ -31,6 +31,22 @@ come later.
 Top cell `diatank` (netlist/diatank.spice, hand-written SPICE above the six xschem leaves in
 cells/): VDD VSS EN BAND2 BAND1 BAND0 VTUNE IREF OUTP OUTN TP TN CT.
 
+## Status of this branch (second cut, not landed)
+
+This branch holds the second cut of the corner work: the varactor AC-coupled with a quiet bias
+and a FAST path, a two-core ota whose slow core sets a 12 to 31 kHz slow phase, a preset that
+follows the settled current over temperature, the guard's FC-7 and FC-8 refusals, and the tune
+and spur economies. `.ci/run` on a clean clone of its commit 594d2cf (2026-12-25, 8 cores,
+empty HOME) ran its spec check for 6376 s (106 min) and ended SIGNOFF ERROR: the spur bench
+was refused at five of six 45 um points (the tone 22 to 24 MHz from the record's carrier), the
+pm bench at ff -25 C (a settled step's remainder +1.03%) and the pn bench at five points (its
+held runs). The commits after 594d2cf mend the spur drive (the record's undriven twin) and the
+held runs (FAST high for their first 100 ns), each tried at one point only; the driven spectrum's
+floor then read -75.6 dBc at tt -25 C, and CI's time stays far over the 30-minute aim. Met in that
+run: run_tt, run_corners, startup, startup_mismatch, swing, power, cover_low, cover_high (all six
+points), pm at four points; figures in doc/review.md (FC-1 to FC-10). The figures below are the
+first cut's.
+
 ## Results
 
 Figures from `signoff run signoff/diatank.toml` in CI, on a clean clone of commit 906f840
