@@ -37,11 +37,11 @@ This branch holds the second cut of the corner work: the varactor AC-coupled wit
 and a FAST path, a two-core ota whose slow core sets a 12 to 31 kHz slow phase, a preset that
 follows the settled current over temperature, the guard's FC-7 and FC-8 refusals, and the tune
 and spur economies. `.ci/run` on a clean clone of its commit 594d2cf (2026-12-25, 8 cores,
-empty HOME) ran its spec check for 6376 s (106 min) and ended SIGNOFF ERROR: the spur bench
+empty HOME) took 6933 s (115.6 min) in all, 6376 s of it in the spec check, and ended SIGNOFF FAIL (exit 1): the spur bench
 was refused at five of six 45 um points (the tone 22 to 24 MHz from the record's carrier), the
 pm bench at ff -25 C (a settled step's remainder +1.03%) and the pn bench at five points (its
 held runs). The commits after 594d2cf mend the spur drive (the record's undriven twin) and the
-held runs (FAST high for their first 100 ns), each tried at one point only; the driven spectrum's
+held runs (FAST high for their first 100 ns), each tried at one point only (pm at ff -25 C then read 69.1 deg, fc_slow 40.5 kHz); the driven spectrum's
 floor then read -75.6 dBc at tt -25 C, and CI's time stays far over the 30-minute aim. Met in that
 run: run_tt, run_corners, startup, startup_mismatch, swing, power, cover_low, cover_high (all six
 points), pm at four points; figures in doc/review.md (FC-1 to FC-10). The figures below are the
