@@ -41,8 +41,9 @@ empty HOME) took 6933 s (115.6 min) in all, 6376 s of it in the spec check, and 
 was refused at five of six 45 um points (the tone 22 to 24 MHz from the record's carrier), the
 pm bench at ff -25 C (a settled step's remainder +1.03%) and the pn bench at five points (its
 held runs). The commits after 594d2cf mend the spur drive (the record's undriven twin) and the
-held runs (FAST high for their first 100 ns), each tried at one point only (pm at ff -25 C then read 69.1 deg, fc_slow 40.5 kHz; pn at tt 125 C read -113.2 dBc/Hz with tank -123.9, control -114.9 (vbias's noise taken at its DC sensitivity, an upper bound), am -120.1, loop -127.3, q_loaded 11.2; `signoff sim ... pn --corner tt --at temp=125` on a copy of 06fe6d5); the driven spectrum's
-floor then read -75.6 dBc at tt -25 C, and CI's time stays far over the 30-minute aim. Met in that
+held runs (FAST high for their first 100 ns), each tried at one point only (pm at ff -25 C then read 69.1 deg, fc_slow 40.5 kHz; pn at tt 125 C read -113.2 dBc/Hz with tank -123.9, control -114.9 (vbias's noise taken at its DC sensitivity, an upper bound), am -120.1, loop -127.3, q_loaded 11.2; `signoff sim ... pn --corner tt --at temp=125` on a copy of 06fe6d5); the spur bench then
+measured tt -25 C, 45 um: spur -61.8 dBc, undriven floor -105.4 dBc, tone 20.13 MHz off (the driven
+spectrum's floor away from the sidebands -75.2 dBc, printed); CI's time stays far over the 30-minute aim. Met in that
 run: run_tt, run_corners, startup, startup_mismatch, swing, power, cover_low, cover_high (all six
 points), pm at four points; figures in doc/review.md (FC-1 to FC-10). The figures below are the
 first cut's.
