@@ -8,9 +8,8 @@
 Vsup vdd 0 {vdd}
 Xf vdd 0 tp tn ct sp sn outp outn vco_fixture code=4 vt={vdd/2} t_en=20n vsup={vdd}
 .save v(tp) v(tn) v(outp) v(outn) v(xf.en) i(vsup) i(v.xf.vict) v(xf.xdut.vg) v(xf.xdut.xtail.g) v(xf.xdut.vpk) v(xf.xdut.vset) v(ct) v(xf.xdut.fast)
-* 1.6 us: where every settled record ends (diatank.design.SETTLED_S, whose comment has the runs:
-* at 0.8 us the guard's extrapolated remainder refused tt 125 C, ss -25 C and ff 125 C)
-.tran 10p 1600n 0 10p
+* 1.0 us: where every settled record ends (diatank.design.SETTLED_S, whose comment has the runs)
+.tran 10p 1000n 0 10p
 .control
 run
 set wr_singlescale

@@ -72,12 +72,12 @@ T {M5: the fast core's tail, a copy of MPB (about 15 uA at tt); gm near 0.14 mS,
 (2.6 MHz, tt). Its gate PB5 follows PB while FAST is high and is pulled to VDD after it} 740 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M1 l=2u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l25 lab=TLB}
-C {lab_pin.sym} 580 0 0 0 {name=l26 lab=VPK}
+C {lab_pin.sym} 580 0 0 0 {name=l26 lab=G1F}
 C {lab_pin.sym} 620 30 0 1 {name=l27 lab=D1F}
 C {lab_pin.sym} 620 0 0 1 {name=l28 lab=TLB}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M2 l=2u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l29 lab=TLB}
-C {lab_pin.sym} 780 0 0 0 {name=l30 lab=VSET}
+C {lab_pin.sym} 780 0 0 0 {name=l30 lab=G2F}
 C {lab_pin.sym} 820 30 0 1 {name=l31 lab=OUTF}
 C {lab_pin.sym} 820 0 0 1 {name=l32 lab=TLB}
 T {M1, M2: the fast core's PMOS input pair in its own well (bulk at its tail node): VPK and VSET sit at 0.35 to 0.6 V, below an NMOS pair's
@@ -151,12 +151,12 @@ C {lab_pin.sym} 2220 -120 0 1 {name=l100 lab=PB5}
 C {lab_pin.sym} 2220 -150 0 1 {name=l101 lab=VDD}
 T {MGN, MGP: PB to M5's gate while FAST is high; MGU pulls it to VDD after FAST. Switches on bias nodes, not on the loop's node} 1800 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 150 0 0 {name=MDN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 120 0 1 {name=l102 lab=D1}
+C {lab_pin.sym} 1820 120 0 1 {name=l102 lab=D1F}
 C {lab_pin.sym} 1780 150 0 0 {name=l103 lab=FAST}
 C {lab_pin.sym} 1820 180 0 1 {name=l104 lab=XD}
 C {lab_pin.sym} 1820 150 0 1 {name=l105 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 150 0 0 {name=MDP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 120 0 1 {name=l106 lab=D1}
+C {lab_pin.sym} 2020 120 0 1 {name=l106 lab=D1F}
 C {lab_pin.sym} 1980 150 0 0 {name=l107 lab=FASTB}
 C {lab_pin.sym} 2020 180 0 1 {name=l108 lab=D1B}
 C {lab_pin.sym} 2020 150 0 1 {name=l109 lab=VDD}
@@ -165,7 +165,9 @@ C {lab_pin.sym} 2220 120 0 1 {name=l110 lab=D1B}
 C {lab_pin.sym} 2180 150 0 0 {name=l111 lab=FASTB}
 C {lab_pin.sym} 2220 180 0 1 {name=l112 lab=VSS}
 C {lab_pin.sym} 2220 150 0 1 {name=l113 lab=VSS}
-T {MDN, MDP: D1 to the fast mirror's gate D1B while FAST is high; MDD holds D1B at VSS after it (M3, M4 off)} 1800 210 0 0 0.2 0.2 {}
+T {MDN, MDP: M3 diode-connected (D1F to the fast mirror's gate D1B) while FAST is high; MDD holds D1B at VSS after it (M3, M4 off).
+The fast mirror has its own diode: sharing the slow mirror's D1 left D1 to fall 0.1 V over 1 us after FAST (0.2 uA into its gates),
+and the slow core's output with it (design failures 35)} 1800 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 400 0 0 {name=MIF1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 370 0 1 {name=l114 lab=FASTB}
 C {lab_pin.sym} 1280 400 0 0 {name=l115 lab=FAST}
@@ -177,11 +179,6 @@ C {lab_pin.sym} 1480 400 0 0 {name=l119 lab=FAST}
 C {lab_pin.sym} 1520 430 0 1 {name=l120 lab=FASTB}
 C {lab_pin.sym} 1520 400 0 1 {name=l121 lab=VDD}
 T {MIF1, MIF2: FAST's inverter, minimum size: the phase follows the top net FAST} 1300 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=SWD l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 370 0 1 {name=l130 lab=D1F}
-C {lab_pin.sym} 1780 400 0 0 {name=l131 lab=FAST}
-C {lab_pin.sym} 1820 430 0 1 {name=l132 lab=D1}
-C {lab_pin.sym} 1820 400 0 1 {name=l133 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=SWO l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 370 0 1 {name=l134 lab=OUTF}
 C {lab_pin.sym} 1980 400 0 0 {name=l135 lab=FAST}
@@ -197,8 +194,8 @@ C {lab_pin.sym} 2420 370 0 1 {name=l142 lab=VDD}
 C {lab_pin.sym} 2380 400 0 0 {name=l143 lab=FAST}
 C {lab_pin.sym} 2420 430 0 1 {name=l144 lab=OUTF}
 C {lab_pin.sym} 2420 400 0 1 {name=l145 lab=VDD}
-T {SWD, SWO: the fast core's drains D1F, OUTF join D1 and OUT while FAST is high. After FAST, PUD and PUO pull D1F and OUTF to VDD:
-SWD and SWO then have their gate at VSS and their source at D1 or OUT, VGS of -0.2 to -0.8 V, so the off fast core (48 times the slow
+T {SWO: the fast core's output OUTF joins OUT while FAST is high. After FAST, PUD and PUO pull D1F and OUTF to VDD:
+SWO then has its gate at VSS and its source at OUT, VGS of -0.2 to -0.8 V, so the off fast core (48 times the slow
 core's width; at ff, 125 C it leaked 126 nA into OUT with its mirror's gate at VSS alone) leaks picoamperes into the loop's node} 1800 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 650 0 0 {name=MDN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 620 0 1 {name=l150 lab=XD}
@@ -210,6 +207,39 @@ C {lab_pin.sym} 2020 620 0 1 {name=l154 lab=VDD}
 C {lab_pin.sym} 1980 650 0 0 {name=l155 lab=FAST}
 C {lab_pin.sym} 2020 680 0 1 {name=l156 lab=XD}
 C {lab_pin.sym} 2020 650 0 1 {name=l157 lab=VDD}
-T {MDN, MDN2: the NMOS half of D1's switch as a series pair; after FAST, PUX pulls their middle XD to VDD, so MDN sees its gate at VSS
-and its source at D1 (VGS -0.3 V): a single NMOS with its source at D1B = VSS leaked 5 to 8 nA out of D1 at ff, 125 C, against the slow
-mirror's 0.2 uA, and moved the slow balance by 3 mV} 1800 710 0 0 0.2 0.2 {}
+T {MDN, MDN2: the NMOS half of the fast diode's switch as a series pair; after FAST, PUX pulls their middle XD to VDD, so neither
+conducts from D1F (pulled to VDD) into D1B (held at VSS). The slow mirror's D1 touches no switch} 1800 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 400 0 0 {name=TN1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 370 0 1 {name=l300 lab=VPK}
+C {lab_pin.sym} 2580 400 0 0 {name=l301 lab=FAST}
+C {lab_pin.sym} 2620 430 0 1 {name=l302 lab=G1F}
+C {lab_pin.sym} 2620 400 0 1 {name=l303 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 400 0 0 {name=TP1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 370 0 1 {name=l304 lab=VPK}
+C {lab_pin.sym} 2780 400 0 0 {name=l305 lab=FASTB}
+C {lab_pin.sym} 2820 430 0 1 {name=l306 lab=G1F}
+C {lab_pin.sym} 2820 400 0 1 {name=l307 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 400 0 0 {name=TN2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 370 0 1 {name=l308 lab=VSET}
+C {lab_pin.sym} 2980 400 0 0 {name=l309 lab=FAST}
+C {lab_pin.sym} 3020 430 0 1 {name=l310 lab=G2F}
+C {lab_pin.sym} 3020 400 0 1 {name=l311 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 400 0 0 {name=TP2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 370 0 1 {name=l312 lab=VSET}
+C {lab_pin.sym} 3180 400 0 0 {name=l313 lab=FASTB}
+C {lab_pin.sym} 3220 430 0 1 {name=l314 lab=G2F}
+C {lab_pin.sym} 3220 400 0 1 {name=l315 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 400 0 0 {name=PG1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3420 370 0 1 {name=l316 lab=VDD}
+C {lab_pin.sym} 3380 400 0 0 {name=l317 lab=FAST}
+C {lab_pin.sym} 3420 430 0 1 {name=l318 lab=G1F}
+C {lab_pin.sym} 3420 400 0 1 {name=l319 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 400 0 0 {name=PG2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 370 0 1 {name=l320 lab=VDD}
+C {lab_pin.sym} 3580 400 0 0 {name=l321 lab=FAST}
+C {lab_pin.sym} 3620 430 0 1 {name=l322 lab=G2F}
+C {lab_pin.sym} 3620 400 0 1 {name=l323 lab=VDD}
+T {TN1, TP1, TN2, TP2: transmission gates from VPK and VSET to the fast pair's gates G1F, G2F, closed while FAST is high
+(about 3 kohm at ss, 125 C against the pair's 0.7 pF: a pole near 70 MHz, far above the fast crossover). After FAST they open and
+PG1, PG2 pull G1F, G2F to VDD (the fast pair off). Without them the fast core's nodes, pulled to VDD, kicked VSET up 60 mV and
+VPK 35 mV through the pair's 0.7 pF each, and the slow core integrated the kick into the tail's gate (design failures 35)} 2600 460 0 0 0.2 0.2 {}

@@ -25,14 +25,14 @@ RUN_EN_S = 20e-9
 TAU_SLOW_S = 3.2e-6
 
 # s: where every settled record ends (run bench deck, pm and pn settling, tune's settled ends, the
-# spur record). With the second cut's two-core ota the slow phase creeps about +0.7% after FAST's
-# end and the guard's extrapolated remainder (drift rate over the last 100 ns times TAU_SLOW_S)
-# read, on run bench records at tt 125 C, ss -25 C and ff 125 C (scratch 2 us runs of the run deck,
-# truncated): +1.13, +1.23, +1.54% at 0.8 us (refused); +0.79, +0.71, refused (+1.02) at 1.0 us;
-# +0.59, +0.77, +0.80 at 1.2 us; +0.30, +0.70, +0.31 at 1.4 us; +0.29, +0.32, +0.30 at 1.6 us.
-# 1.6 us keeps the seeded noise's +-0.5% scatter of that estimate inside the 1% limit. A handover
-# that leaves the loop at the slow phase's own balance is what lets this shorten (CI time).
-SETTLED_S = 1.6e-6
+# spur record). Before the handover was mended (design failures 35) the slow phase crept about
+# +0.7% after FAST's end and records ran to 1.6 us. After it, run-deck records to 1.6 us at tt
+# 125 C, ss -25 C, ff 125 C and ss 125 C (scratch runs, cut short by a script) read an extrapolated
+# remainder (300 ns lines, diatank.waves.RATE_WINDOW) of +0.21 to +0.45% at 0.8 us and +0.21 to
+# +0.39% at 1.0 us, and the swing moved +0.02 to +0.06% from 0.8 us to 1.6 us. FAST ends by 335 ns
+# at every corner (run bench, CI run of 594d2cf): 1.0 us puts the guard's 300 ns and the spur's
+# 450 ns record after the handover's own 100 ns.
+SETTLED_S = 1.0e-6
 
 
 def parallel(default=4):

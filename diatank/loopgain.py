@@ -29,7 +29,7 @@ import numpy as np
 from diatank import design
 from diatank.sim import read_figures, read_table, run_deck
 from diatank.tuning import BAND_CODES, T_EN, T_SETTLED, vco_deck
-from diatank.waves import (A_TOL, InvalidRun, _positive, _record, _scalar, _window,
+from diatank.waves import (A_TOL, DRIFT_WINDOW, RATE_WINDOW, InvalidRun, _positive, _record, _scalar, _window,
                            crossings, envelope, frequency, guard, mean_over, transient,
                            whole_periods)
 
@@ -51,7 +51,7 @@ NODE_VTUNE = "xf.vtune"             # the varactor's control pin (after the benc
 TAIL_BRANCH = "l.xf.xcoil.l3#branch"
 
 T_MAX = 10e-12          # s: maximum time step of every oscillating deck (as tune and spur)
-SETTLE_KEEP = 150e-9    # s kept of the settled run: the guard's last 100 ns and more
+SETTLE_KEEP = 350e-9    # s kept of the settled run: the guard's last 300 ns (RATE_WINDOW) and more
 # s: a settled run's length from EN at 5 ns (settle()). The validity guard's extrapolated
 # remainder (FC-8) must be 1% or less: on the run bench's record (band 4, tt 25 C, EN at 20 ns)
 # it read -1.35% at 400 ns, -0.87% at 500 ns, -0.56% at 600 ns and 0.00% at 800 ns, so the
@@ -215,15 +215,16 @@ def run_small_signal(env, name, body, tables):
     return out, log
 
 
-def point_figures(t, v, band, vdd):
+def point_figures(t, v, band, vdd, rate_window=RATE_WINDOW):
     """The settled figures of an oscillating record (vectors as run_tran returns them, with
     v(tp), v(tn), the gate, VPK, VSET and the tail branch): the guard on v(tp)-v(tn) (it
-    raises InvalidRun), then means over whole carrier periods of the last 50 ns.
+    raises InvalidRun; its drift lines over rate_window), then means over whole carrier
+    periods of the last 50 ns.
     Returns dict(a, f, g, vpk, vset, itail, fast)."""
     need(v, ("v(tp)", "v(tn)", TAIL_BRANCH))
     vd = v["v(tp)"] - v["v(tn)"]
     f_lo, f_hi = design.BAND_WINDOW_HZ[band]
-    ok = guard(t, vd, design.A_NOM, f_lo, f_hi)
+    ok = guard(t, vd, design.A_NOM, f_lo, f_hi, rate_window=rate_window)
     ta, tb = whole_periods(t, vd, t[-1] - MEAN_WINDOW, t[-1])
     out = {"a": ok["a_settled"], "f": ok["f"]}
     for key, vec in (("g", f"v({NODE_G})"), ("vpk", f"v({NODE_VPK})"),
@@ -325,7 +326,8 @@ def held_point(env, name, band, vtune, g_volts, fast_start=False):
     FAST high for its first HELD_FAST_S, as held() does)."""
     t, v = held(env, name, band, vtune, g_volts, fast_start=fast_start)
     try:
-        return point_figures(t, v, band, env["vdd"])
+        # a held record keeps 240 ns: its drift lines span the guard's last 100 ns
+        return point_figures(t, v, band, env["vdd"], rate_window=DRIFT_WINDOW)
     except InvalidRun as exc:
         raise InvalidRun(f"{name} (gate held at {g_volts:.4f} V): {exc}") from None
 

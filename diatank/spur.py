@@ -24,7 +24,7 @@ The steps:
    capacitance was tried first, tt 25 C: the first cut's varactor, on the tank's common mode,
    turns sharply at low VTUNE where the swing averages it, so the offset moved from -48 MHz
    at VTUNE 0.41 V to -10 MHz at 0.57 V and the corrected point read 2.6416 GHz.)
-3. One driven record: to design.SETTLED_S (1.6 us) with a 5 ps maximum step, its last 450 ns
+3. One driven record: to design.SETTLED_S (1.0 us) with a 5 ps maximum step, its last 450 ns
    kept (after loop settling): 450 ns, 9 periods of 20 MHz (RECORD_LEN below), the neighbour's generator at
    the predicted f0 + 20 MHz, 0 dBm available from 50 ohm (0.632 V peak EMF). The validity
    guard on v(tp)-v(tn) gives f0 (within 1% of 2.60 GHz); the tone must sit 20 MHz +- 1 MHz

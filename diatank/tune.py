@@ -54,7 +54,7 @@ from diatank.tuning import (BAND_CODES, F_COVER, F_KVCO, TuneError, band_near,
                             TUNE_POINT, vtune_ends)
 from diatank.waves import InvalidRun, guard
 
-T_KEEP = 150e-9         # s kept: the guard's last 100 ns, and 240 cycles or more at 1.6 GHz
+T_KEEP = 350e-9         # s kept: the guard's last 300 ns (RATE_WINDOW), 560 cycles or more at 1.6 GHz
 # s: maximum time step, and the integration rule (OPTIONS, after the header's gear). Band 3,
 # VTUNE 0.2 V, tt 25 C, reltol 1e-3, 400 ns (scratch runs of the bench's own deck, one thread
 # each, three at once): gear 5 ps read 2.27652 GHz in about 135 s, trap 5 ps 2.27861 in 149 s,

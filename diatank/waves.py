@@ -14,6 +14,12 @@ from diatank.design import TAU_SLOW_S
 SETTLE_WINDOW = 50e-9   # settled envelope: mean over the last 50 ns
 DRIFT_WINDOW = 100e-9   # drift and frequency: the last 100 ns
 DRIFT_EDGE = 20e-9      # drift compares the first and last 20 ns of that window
+# the slopes behind the extrapolated remainder (FC-8) and the frequency drift (FC-7): lines over
+# the last 300 ns of a settled record. Over the last 100 ns the seeded tank noise scattered the
+# remainder by up to 1.2% (run-deck records of the second cut cut short at 0.8 to 1.6 us, ss -25 C
+# and tt, ff, ss 125 C: -1.23% at 1.0 us where the 300 ns line read +0.21% and the swing then moved
+# +0.04% to 1.6 us). A held-gate record, 240 ns long, takes DRIFT_WINDOW.
+RATE_WINDOW = 300e-9
 
 A_TOL = 0.30            # settled envelope within 30% of A_nom
 DRIFT_MAX_PCT = 1.0     # envelope drift over the last 100 ns, % of settled value
@@ -257,18 +263,20 @@ def drift_rates(t, v, t0, t1):
 
 # ---------------------------------------------------------------- the guard
 
-def guard(t, v, a_nom, f_lo, f_hi, min_cycles=200, tau_slow=TAU_SLOW_S):
+def guard(t, v, a_nom, f_lo, f_hi, min_cycles=200, tau_slow=TAU_SLOW_S,
+          rate_window=RATE_WINDOW):
     """The validity guard (DR-7, FC-7, FC-8). Refuses, with InvalidRun and its reason, a record
     - that holds no oscillation, or fewer than min_cycles rising zero crossings;
     - whose settled envelope (mean over the last 50 ns) is outside 30% of a_nom;
     - whose envelope drifts more than 1% of the settled value over the last
       100 ns (mean of its last 20 ns against mean of its first 20 ns);
-    - whose extrapolated remainder, the envelope's drift rate over the last 100 ns (a
-      least-squares line through its peaks) times the slow phase's time constant tau_slow
+    - whose extrapolated remainder, the envelope's drift rate over the last rate_window (s,
+      RATE_WINDOW unless given; a least-squares line through its peaks) times the slow
+      phase's time constant tau_slow
       (s, diatank.design.TAU_SLOW_S), exceeds 1% of the settled swing (FC-8: settled means
       within 1% of the slow phase's equilibrium, not a quiet 100 ns);
-    - whose frequency drifts more than 0.02% over the last 100 ns (a least-squares line
-      through the frequency of each carrier period; FC-7: the varactor's bias settling);
+    - whose frequency drifts more than 0.02% per 100 ns (a least-squares line through the
+      frequency of each carrier period over rate_window; FC-7: the varactor's bias settling);
     - whose frequency over the last 100 ns is outside [f_lo, f_hi].
     Returns dict(a_settled, f, drift_pct, remainder_pct, f_drift_pct, cycles) when the
     record passes.
@@ -284,11 +292,13 @@ def guard(t, v, a_nom, f_lo, f_hi, min_cycles=200, tau_slow=TAU_SLOW_S):
         raise ValueError(f"min_cycles must be a positive integer, got {min_cycles!r}")
     min_cycles = int(mc)
     tau_slow = _positive("tau_slow", tau_slow)
+    rate_window = _positive("rate_window", rate_window)
 
     t_end = t[-1]
-    if t_end - t[0] < DRIFT_WINDOW:
+    span = max(DRIFT_WINDOW, rate_window)
+    if t_end - t[0] < span:
         raise InvalidRun(f"record spans {(t_end - t[0]) * 1e9:.1f} ns; the guard "
-                         f"needs {DRIFT_WINDOW * 1e9:.0f} ns")
+                         f"needs {span * 1e9:.0f} ns")
     cycles = int(crossings(t, v, 0.0, rising=True).size)
     try:
         tp, ap = envelope(t, v)
@@ -316,7 +326,7 @@ def guard(t, v, a_nom, f_lo, f_hi, min_cycles=200, tau_slow=TAU_SLOW_S):
         raise InvalidRun(f"frequency {f / 1e9:.5g} GHz is outside "
                          f"[{f_lo / 1e9:.5g}, {f_hi / 1e9:.5g}] GHz")
 
-    a_rate, f_rate, _ = drift_rates(t, v, w0, t_end)
+    a_rate, f_rate, _ = drift_rates(t, v, t_end - rate_window, t_end)
     remainder_pct = 100.0 * a_rate * tau_slow / a_settled
     if abs(remainder_pct) > REMAINDER_MAX_PCT:
         raise InvalidRun(f"extrapolated remainder {remainder_pct:+.3g}% of the settled swing "
@@ -324,7 +334,7 @@ def guard(t, v, a_nom, f_lo, f_hi, min_cycles=200, tau_slow=TAU_SLOW_S):
                          f"time constant {tau_slow * 1e6:.3g} us; limit {REMAINDER_MAX_PCT}%)")
     f_drift_pct = 100.0 * f_rate * DRIFT_WINDOW / f
     if abs(f_drift_pct) > F_DRIFT_MAX_PCT:
-        raise InvalidRun(f"frequency drifts {f_drift_pct:+.3g}% over the last 100 ns "
+        raise InvalidRun(f"frequency drifts {f_drift_pct:+.3g}% per 100 ns "
                          f"({f_rate * 1e-12:+.4g} MHz/us; limit {F_DRIFT_MAX_PCT}%)")
 
     if cycles < min_cycles:

@@ -316,7 +316,7 @@ def test_steps_slopes():
         lg.steps(lo, dict(lo))
 
 
-def settled_record(a=0.9, f0=2.44e9, itail=2.0e-3, t_len=150e-9):
+def settled_record(a=0.9, f0=2.44e9, itail=2.0e-3, t_len=350e-9):
     t = np.arange(0.0, t_len, 10e-12)
     w = 2 * np.pi * f0 * t
     v = {"v(tp)": 0.45 + a / 2 * np.sin(w), "v(tn)": 0.45 - a / 2 * np.sin(w),

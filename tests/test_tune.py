@@ -199,7 +199,7 @@ def test_parse_bands_garbled_fails(text):
 
 # ------------------------------------------------------------ the point's record
 
-def sine_record(f, a=0.9, t0=250e-9, t1=400e-9, dt=10e-12):
+def sine_record(f, a=0.9, t0=50e-9, t1=400e-9, dt=10e-12):
     t = np.arange(t0, t1 + dt / 2, dt)
     return {"time": t, "v(tp)": 0.6 + a / 2 * np.sin(2 * np.pi * f * t),
             "v(tn)": 0.6 - a / 2 * np.sin(2 * np.pi * f * t)}
@@ -247,7 +247,7 @@ def test_measure_all_fails_on_one_bad_point():
 def test_deck_saves_two_nodes_and_keeps_the_tail():
     body = vco_deck("tune_b2_hi", 2, 1.0, tune.SETTLED_STOP, tune.T_KEEP, tune.T_MAX)
     assert ".save v(tp) v(tn)\n" in body
-    assert ".tran 1e-11 1.6e-06 1.45e-06 1e-11" in body
+    assert ".tran 1e-11 1e-06 6.5e-07 1e-11" in body
     assert "vco_fixture code=2 vt=1.000000 t_en=5e-09 vsup={vdd}" in body
     assert "wrdata tune_b2_hi.txt v(tp) v(tn)" in body
     with pytest.raises(TuneError):
@@ -420,13 +420,13 @@ def test_the_benches_plain_decks_take_what_the_benches_set():
     from diatank import spur
     v = tuning.point_values(3, 0.2, tune.SETTLED_STOP, tune.T_KEEP, tune.T_MAX)
     text = tuning.template_deck(tuning.TUNE_POINT, v)
-    assert ".param p_code=3 p_vt=0.2 p_ten=5e-09 p_tstop=1.6e-06 p_tstart=1.45e-06 " \
+    assert ".param p_code=3 p_vt=0.2 p_ten=5e-09 p_tstop=1e-06 p_tstart=6.5e-07 " \
            "p_tmax=1e-11" in text
     assert ".options method=trap" in text and "wrdata record.txt v(tp) v(tn)" in text
     drv = tuning.template_deck(tuning.SPUR_RECORD, spur.record_values(2, 0.485, 2.62e9))
     assert "p_emf=0.632455532" in drv and "p_fdrv=2.62e+09" in drv and "p_quiet=3e-07" in drv
     und = tuning.template_deck(tuning.SPUR_RECORD, spur.record_values(2, 0.485))
     assert "p_emf=0 " in und
-    assert "dist={dist_um}" in und and "p_tstart=1.15e-06" in und
+    assert "dist={dist_um}" in und and "p_tstart=5.5e-07" in und
     with pytest.raises(TuneError):
         tuning.point_values(8, 0.2, 1e-6, 1e-7, 1e-11)

@@ -142,7 +142,7 @@ def test_every_helper_refuses_garbled_records(case):
 
 # ---------------------------------------------------------------- the guard
 
-def settled(t_end=300e-9, amp=A_NOM, f=F0, seed=1):
+def settled(t_end=400e-9, amp=A_NOM, f=F0, seed=1):
     t = grid(t_end, seed=seed)
     return t, tone(t, amp, f)
 
@@ -155,11 +155,11 @@ def test_guard_passes_a_clean_settled_record():
     assert r["a_settled"] == pytest.approx(A_NOM, rel=1e-3)
     assert r["f"] == pytest.approx(F0, rel=1e-6)
     assert abs(r["drift_pct"]) < 0.01
-    assert r["cycles"] == pytest.approx(300e-9 * F0, abs=1)
+    assert r["cycles"] == pytest.approx(400e-9 * F0, abs=1)
 
 
 def test_guard_refuses_noise_only():
-    t = grid(300e-9)
+    t = grid(400e-9)
     rng = np.random.default_rng(7)
     v = 1e-3 * rng.standard_normal(t.size)
     with pytest.raises(InvalidRun, match="outside 30%"):
@@ -167,7 +167,7 @@ def test_guard_refuses_noise_only():
 
 
 def test_guard_refuses_a_dc_offset_without_swing():
-    t = grid(300e-9)
+    t = grid(400e-9)
     rng = np.random.default_rng(8)
     v = 0.45 + 1e-3 * rng.standard_normal(t.size)
     with pytest.raises(InvalidRun, match="no oscillation"):
@@ -195,8 +195,8 @@ def test_guard_settled_amplitude_window(amp, ok):
 def test_guard_drift_both_signs(slope_pct, ok):
     # envelope moving slope_pct of A_NOM per 80 ns (the distance between the
     # centres of the first and last 20 ns of the last 100 ns)
-    t = grid(300e-9)
-    amp = A_NOM * (1.0 + slope_pct / 100.0 * (t - 250e-9) / 80e-9)
+    t = grid(400e-9)
+    amp = A_NOM * (1.0 + slope_pct / 100.0 * (t - 350e-9) / 80e-9)
     v = tone(t, amp)
     # a slow time constant of 20 ns keeps the extrapolated remainder (0.125% for 0.5% per
     # 80 ns) out of this test of the 100 ns drift alone
@@ -208,7 +208,7 @@ def test_guard_drift_both_signs(slope_pct, ok):
             guard(t, v, A_NOM, F_LO, F_HI, tau_slow=20e-9)
 
 
-def approach(t, remainder, tau, t_end=300e-9):
+def approach(t, remainder, tau, t_end=400e-9):
     """A_NOM x (1 - remainder exp(-(t_end - t)/tau)... ): an envelope settling exponentially
     with time constant tau, still `remainder` (a fraction) from its equilibrium at t_end."""
     return A_NOM * (1.0 - remainder * np.exp((t_end - t) / tau))
@@ -219,14 +219,16 @@ def test_guard_refuses_a_10pct_remainder_with_a_5us_time_constant(sign):
     # FC-8's case: 10% still to come with a 5 us time constant moves the envelope by only
     # 0.2% in 100 ns (the 1% drift test passes it), but its drift rate times the guard's
     # 3.2 us gives a remainder of 6.4%: refused, whichever way it creeps
-    t = grid(300e-9)
+    t = grid(400e-9)
     v = tone(t, approach(t, sign * 0.10, 5e-6))
     with pytest.raises(InvalidRun, match="remainder"):
         guard(t, v, A_NOM, F_LO, F_HI)
     # the same record with a slow phase of 100 ns would be within 1%: 0.2% of A_NOM per
-    # 100 ns, over the settled swing A_NOM (1 - sign 0.1), rising when below equilibrium
+    # 100 ns, over the settled swing A_NOM (1 - sign 0.1), rising when below equilibrium; the
+    # line over the last 300 ns takes the slope at its middle, 150 ns before the end
     r = guard(t, v, A_NOM, F_LO, F_HI, tau_slow=100e-9)
     assert r["remainder_pct"] == pytest.approx(sign * 0.10 * 100e-9 / 5e-6 * 100
+                                               * np.exp(150e-9 / 5e-6)
                                                / (1 - sign * 0.10), rel=0.02)
 
 
@@ -236,7 +238,7 @@ def test_guard_remainder_known_answer_both_signs(remainder, ok):
     # an exponential with the guard's own time constant: the extrapolated remainder is the
     # true one. 0.4% passes; 1.2% (not 2 x 0.6: a factor of 2 or a swapped sign is caught
     # by the value below) is refused.
-    t = grid(300e-9)
+    t = grid(400e-9)
     v = tone(t, approach(t, remainder, 3.2e-6))
     if ok:
         r = guard(t, v, A_NOM, F_LO, F_HI)
@@ -247,7 +249,7 @@ def test_guard_remainder_known_answer_both_signs(remainder, ok):
             guard(t, v, A_NOM, F_LO, F_HI)
 
 
-def chirp(t, f0, rate, t_mid=250e-9):
+def chirp(t, f0, rate, t_mid=350e-9):
     """sin of a phase whose frequency is f0 + rate (t - t_mid) (Hz, Hz/s)."""
     return A_NOM * np.sin(2 * np.pi * (f0 * t + 0.5 * rate * (t - t_mid) ** 2) + 0.3)
 
@@ -255,7 +257,7 @@ def chirp(t, f0, rate, t_mid=250e-9):
 @pytest.mark.parametrize("rate", [+5e6 / 1e-6, -5e6 / 1e-6])
 def test_guard_refuses_a_5mhz_per_us_sweep(rate):
     # FC-7's case: 5 MHz/us is 0.5 MHz in 100 ns, 0.0205% of 2.44 GHz (limit 0.02%)
-    t = grid(300e-9)
+    t = grid(400e-9)
     with pytest.raises(InvalidRun, match="frequency drifts"):
         guard(t, chirp(t, F0, rate), A_NOM, F_LO, F_HI)
 
@@ -263,7 +265,7 @@ def test_guard_refuses_a_5mhz_per_us_sweep(rate):
 @pytest.mark.parametrize("rate", [+2.4e6 / 1e-6, -2.4e6 / 1e-6])
 def test_guard_frequency_drift_known_answer(rate):
     # 2.4 MHz/us: 0.24 MHz in 100 ns, 0.00984% of 2.44 GHz, passes with its sign
-    t = grid(300e-9)
+    t = grid(400e-9)
     r = guard(t, chirp(t, F0, rate), A_NOM, F_LO, F_HI)
     assert r["f_drift_pct"] == pytest.approx(100 * rate * 100e-9 / F0, rel=0.02)
 
@@ -276,10 +278,10 @@ def test_guard_refuses_a_bad_time_constant(tau):
 
 
 def test_guard_refuses_a_still_growing_envelope():
-    # start-up not finished: 1 - exp(-t/60 ns) still gains about 2% over the
+    # start-up not finished: 1 - exp(-t/80 ns) still gains about 1.7% over the
     # last 100 ns, while its settled value is within 30% of A_nom
-    t = grid(300e-9)
-    amp = A_NOM * (1.0 - np.exp(-t / 60e-9))
+    t = grid(400e-9)
+    amp = A_NOM * (1.0 - np.exp(-t / 80e-9))
     with pytest.raises(InvalidRun, match="envelope drifts"):
         guard(t, tone(t, amp), A_NOM, F_LO, F_HI)
 
@@ -295,10 +297,20 @@ def test_guard_frequency_window(f, ok):
 
 
 def test_guard_refuses_too_few_cycles():
-    t, v = settled(t_end=150e-9)          # about 366 cycles
-    assert guard(t, v, A_NOM, F_LO, F_HI, min_cycles=300)["cycles"] >= 300
+    t, v = settled(t_end=320e-9)          # about 780 cycles
+    assert guard(t, v, A_NOM, F_LO, F_HI, min_cycles=700)["cycles"] >= 700
     with pytest.raises(InvalidRun, match="cycles"):
-        guard(t, v, A_NOM, F_LO, F_HI, min_cycles=400)
+        guard(t, v, A_NOM, F_LO, F_HI, min_cycles=900)
+
+
+def test_guard_rate_window_of_a_held_record():
+    # a held-gate record keeps 240 ns: refused with the settled records' 300 ns lines, and
+    # judged over the last 100 ns when the caller says so
+    t, v = settled(t_end=240e-9)
+    with pytest.raises(InvalidRun, match="needs 300 ns"):
+        guard(t, v, A_NOM, F_LO, F_HI)
+    assert guard(t, v, A_NOM, F_LO, F_HI, rate_window=100e-9)["a_settled"] == pytest.approx(
+        A_NOM, rel=1e-3)
 
 
 def test_guard_refuses_a_record_shorter_than_its_windows():
@@ -309,7 +321,7 @@ def test_guard_refuses_a_record_shorter_than_its_windows():
 
 def test_guard_refuses_a_run_that_died_at_the_end():
     t, v = settled()
-    v = np.where(t > 270e-9, 0.0, v)
+    v = np.where(t > 370e-9, 0.0, v)
     with pytest.raises(InvalidRun):
         guard(t, v, A_NOM, F_LO, F_HI)
 

@@ -157,3 +157,17 @@ folder under build/ (not committed); the others are the project's benches.
     searches correct by the held-gate slope (a Newton step) instead; the tune bench keeps the
     capacitance correction per VTUNE end, which FC-10 asks for, with a transient at its smallest
     overlap.
+35. **FAST's end kicked the slow phase's integrator** (scratch run-deck records of the second cut at
+    ss 125 C, 0.7 and 2.4 us, with the ota's nodes saved; the runs are listed in the review table
+    under FC-2). Two causes, both at the handover: (a) the fast core's drains and tail, pulled to
+    VDD, coupled through the fast pair's 0.7 pF gates into VSET (+60 mV) and VPK (+35 mV) for about
+    100 ns; (b) the fast mirror shared the slow mirror's diode D1, which then fell 0.1 V over about
+    1 us as its gates discharged through 0.2 uA. The slow core integrated both into VG, 25 mV below
+    the tail's gate G, and G drifted -1.1 mV in 2 us (swing +0.33%, still rising). An RC filter on the
+    slow core's inputs (tried first, for VPK's 5 mV ripple) changed nothing. Fix: transmission gates
+    from VPK and VSET to the fast pair's gates, opened with FAST (the gates then pulled to VDD), and
+    a diode switch that joins M3's drain to the fast mirror's own gate instead of to D1. After it
+    (same deck, ss 125 C): VPK - VSET moves under 0.1 mV across FAST's end; VG still settles about
+    17 mV below G, the current RF must carry (the tail's leakage into G, 2.6 nA at ss 125 C and 13 nA
+    at ff 125 C in a DC .op of the tail alone, plus the slow core's own offset), which the weak slow
+    core supplies only with a few mV of input error: the remaining creep (pending: slow-balance).
