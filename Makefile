@@ -16,6 +16,8 @@
 #                               frequency each us (FC-2, FC-6..8; about 40 min each, not in CI)
 #   make am-pm                  DR-4: df/dA from a 1 MHz tone on VSET, beside the pn bench's
 #                               df_da_mhz_per_v (not in CI)
+#   make crossings              corner work item 6: the run bench at ss -25 C typical passives, ff
+#                               125 C 1.08 V, ss with bcs and ff with wcs passives (not in CI)
 #   make pm-check               design review DR-3: the fast phase's margin by injection against pm
 #   make pm-cross               design review DR-2: pm at ff, -25 C, 1.32 V with wcs passives
 #   make tail-max               design review DR-8: tail current at the ota's lowest output, ss 125 C
@@ -70,7 +72,7 @@ CELLS := $(sort core band tail pkdet ota buffer $(basename $(notdir $(wildcard c
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all cells test startup tune pn spur spur-floor settle am-pm pm-check pm-cross tail-max core-width extract model clean
+.PHONY: all cells test startup tune pn spur spur-floor settle am-pm crossings pm-check pm-cross tail-max core-width extract model clean
 
 all: cells
 	$(call sim,run)
@@ -142,6 +144,27 @@ settle: cells
 	for c in ss ff; do cat build/make/settle_$$c.log; \
 	  awk -v bench=settle -v layout=$$layout "$$FIGURES" build/make/settle_$$c.log || rc=1; \
 	  [ "$$(cat build/make/settle_$$c.rc)" = 0 ] || rc=1; done; exit $$rc
+
+# Item 6 of the corner work: the run bench (the shortest bench that runs every block) once at
+# each crossing of devices, supply and passives that the specification's corners leave out, all
+# four at once. A configuration written here, in build/, adds the four corners to the project's.
+CROSS_CONFIG := build/make/crossings.toml
+CROSSINGS := x_ss_typ:-25:1.08 x_ff_lowv:125:1.08 x_ss_bcs:-25:1.08 x_ff_wcs:125:1.32
+crossings: cells
+	@mkdir -p build/make; printf '%s\n' '# written by make crossings (corner work, item 6); not committed' \
+	  'include = "signoff/diatank.toml"' \
+	  '[[corner]]' 'name = "x_ss_typ"' 'process = "ss"' 'vdd = 1.08' 'temp = -25' \
+	  '[[corner]]' 'name = "x_ff_lowv"' 'process = "ff"' 'vdd = 1.08' 'temp = 125' 'res = "bcs"' 'cap = "bcs"' 'hbt = "bcs"' \
+	  '[[corner]]' 'name = "x_ss_bcs"' 'process = "ss"' 'vdd = 1.08' 'temp = -25' 'res = "bcs"' 'cap = "bcs"' 'hbt = "bcs"' \
+	  '[[corner]]' 'name = "x_ff_wcs"' 'process = "ff"' 'vdd = 1.32' 'temp = 125' 'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' \
+	  > $(CROSS_CONFIG)
+	@rc=0; for p in $(CROSSINGS); do c=$${p%%:*}; r=$${p#*:}; t=$${r%%:*}; v=$${r#*:}; \
+	  { signoff sim $(CROSS_CONFIG) run --corner $$c --samples 0 --at temp=$$t --at vdd=$$v \
+	    --out build/signoff/cross_$$c > build/make/cross_$$c.log 2>&1; echo $$? > build/make/cross_$$c.rc; } & \
+	done; wait; layout=$$(grep -c '^[[:space:]]*layout[[:space:]]*=' $(CONFIG) || :); \
+	for p in $(CROSSINGS); do c=$${p%%:*}; cat build/make/cross_$$c.log; \
+	  awk -v bench=run -v layout=$$layout "$$FIGURES" build/make/cross_$$c.log || rc=1; \
+	  [ "$$(cat build/make/cross_$$c.rc)" = 0 ] || rc=1; done; exit $$rc
 
 # design review runs that no row reads (signoff run leaves them out)
 pm-check: cells
