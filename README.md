@@ -94,6 +94,6 @@ cells/ (xschem leaves; cells/rf_cells.py types out core, band and buffer), netli
 coil, neighbour, next stage), benches/ (plain decks and the bench fixture), diatank/ (the Python
 measurement package: deck runner, waveform helpers and validity guard, Leeson arithmetic;
 start-up, spectrum; one entry per command bench), signoff/ (configuration, locked limits,
-pending list), tests/ (pytest; cases the project writes in tests/cases/), docs/ (review table,
-design failures), doc/ (the record of the plan's second review). build/ is generated and never
-committed.
+pending list), tests/ (pytest; cases the project writes in tests/cases/), doc/ (the one
+documents folder: review table, design failures, the record of the plan's second review). build/
+is generated and never committed.
