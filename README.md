@@ -34,19 +34,22 @@ cells/): VDD VSS EN BAND2 BAND1 BAND0 VTUNE IREF OUTP OUTN TP TN CT.
 ## Status of this branch (second cut, not landed)
 
 This branch holds the second cut of the corner work: the varactor AC-coupled with a quiet bias
-and a FAST path, a two-core ota whose slow core sets a 12 to 31 kHz slow phase, a preset that
+and a FAST path, a two-core ota whose slow core sets a 12 to 33 kHz slow phase, a preset that
 follows the settled current over temperature, the guard's FC-7 and FC-8 refusals, and the tune
-and spur economies. `.ci/run` on a clean clone of its commit 594d2cf (2026-12-25, 8 cores,
-empty HOME) took 6933 s (115.6 min) in all, 6376 s of it in the spec check, and ended SIGNOFF FAIL (exit 1): the spur bench
-was refused at five of six 45 um points (the tone 22 to 24 MHz from the record's carrier), the
-pm bench at ff -25 C (a settled step's remainder +1.03%) and the pn bench at five points (its
-held runs). The commits after 594d2cf mend the spur drive (the record's undriven twin) and the
-held runs (FAST high for their first 100 ns), each tried at one point only (pm at ff -25 C then read 69.1 deg, fc_slow 40.5 kHz; pn at tt 125 C read -113.2 dBc/Hz with tank -123.9, control -114.9 (vbias's noise taken at its DC sensitivity, an upper bound), am -120.1, loop -127.3, q_loaded 11.2; `signoff sim ... pn --corner tt --at temp=125` on a copy of 06fe6d5); the spur bench then
-measured tt -25 C, 45 um: spur -61.8 dBc, undriven floor -105.4 dBc, tone 20.13 MHz off (the driven
-spectrum's floor away from the sidebands -75.2 dBc, printed); CI's time stays far over the 30-minute aim. Met in that
-run: run_tt, run_corners, startup, startup_mismatch, swing, power, cover_low, cover_high (all six
-points), pm at four points; figures in doc/review.md (FC-1 to FC-10). The figures below are the
-first cut's.
+and spur economies. Since its first CI run (of 594d2cf: 6933 s, SIGNOFF FAIL) the handover is
+mended (design failures 35: the fast pair's gates on transmission gates, the fast mirror on its
+own diode), the guard fits its drift lines over 300 ns, and settled records end at 1.0 us.
+
+`signoff run signoff/diatank.toml` on the working tree at 9822212 (2026-12-26, not a clean
+clone, with record runs niced beside it) took 4717 s in the spec check and 326 s in the fault
+check, and ended SIGNOFF FAIL. Met there: run_tt, run_corners, startup, startup_mismatch, swing
+(-6.81 to +10.25%), power (4.50 mW at tt), cover_low (1.932 to 2.217 GHz) and cover_high (2.655
+to 3.020 GHz) at all six points, pm at all six (60.7 to 81.3 deg); pn -112.4 to -119.2 dBc/Hz at
+tt and ss (within -110); spur at four 45 um points (-60.5 to -61.8 dBc). Refused: spur at ss
+-25 C and tt 125 C and pn at ff -25 C and ff 125 C, each by a drifting varactor gate, which
+turned out to be the simulator's charge error at reltol 1e-3 (design failures 36; pending:
+sim-accuracy). The spur row was met on the first cut, so this branch does not land until it is
+met at all six points again. The figures below are the first cut's.
 
 ## Results
 

@@ -171,3 +171,17 @@ folder under build/ (not committed); the others are the project's benches.
     17 mV below G, the current RF must carry (the tail's leakage into G, 2.6 nA at ss 125 C and 13 nA
     at ff 125 C in a DC .op of the tail alone, plus the slow core's own offset), which the weak slow
     core supplies only with a few mV of input error: the remaining creep (pending: slow-balance).
+36. **The varactor's gates drifted after FAST: a charge error of the simulator, not of the circuit**
+    (signoff run of 9822212 on the working tree: the spur's undriven record refused at ss -25 C and
+    tt 125 C, 45 and 95 um, its frequency drifting -0.0202 to -0.0217% per 100 ns; pn's held-gate
+    runs refused at ff -25 C and ff 125 C, remainder -1.13 and -1.17%). A scratch 2.4 us copy of
+    the tt 125 C undriven record showed the gates' mean rising from vbias by about 14 mV/us, with
+    ideal resistors, capacitors and switches in place of the kit's as well. A 2 pF, 4 Mohm and MV1
+    test deck on a 2.6 GHz, 0.47 V source (scratch) settles the gate towards vbias at reltol 1e-5
+    and 1e-6 (within 1.6 mV of each other over 2 us) but walks away from it at 1e-3 (gear or trap)
+    and faster at 2.5 ps steps: at reltol 1e-3 each step leaves a small charge error on the floating
+    gate, and 4 Mohm lets it pile up. The same undriven record with reltol 1e-5 (trtol 50) drifts
+    -0.001% per 100 ns, the gates within 4 mV of vbias (scratch, 727 s against the run deck's 348 s
+    at 1e-3 on the same machine). Fix, not yet made: the configuration's reltol (1e-3, design
+    failures and the configuration's comment) tightened where a floating node decides the figure,
+    at a cost in CI time (pending: sim-accuracy).

@@ -44,12 +44,12 @@ work folders under build/ or /tmp (not committed), named with their point.
 | finding | what the design does | shown by | latest result |
 |---|---|---|---|
 | FC-1 phase noise -81 dBc/Hz (loop term, df/dA -434 MHz/V) | The varactor is AC-coupled (2 pF cap_cmim a side) with its gates on a quiet vbias through 4 Mohm rhigh; a slow ota core at 1/48 of the fast core's W/L and about 1/90 of its current takes the slow phase, with RF 2 Mohm and 0.26 pF at VG as a second pole. | pn bench at the six points of the pn row (CI); pm bench fc_slow_mhz; pn bench fc_slow_khz, df_da_mhz_per_v and each term | CI run of 594d2cf: at ss -25 C the estimate is -120.5 dBc/Hz (tank -128.0, control -126.1, am -124.0, loop -130.6; df/dA -69.8 MHz/V, fc_slow 33.3 kHz, q_loaded 20.9); the other five points were refused in the bench's held-gate runs (drifting swing or frequency: the varactor's gates floated from the DC point), mended in 06fe6d5 (FAST high for the held runs' first 100 ns) and not yet rerun at every point. The pn row stays listed. |
-| FC-2 the FAST-to-slow handover kicks the loop | The fast ota core is switched off by drain switches at negative VGS and its tail; the slow core, always on, was balanced with it; RF's bypass is a transmission gate. The run bench prints the swing's move across FAST's end (handover_pct) and FAST's length (t_fast_ns). | run bench (handover_pct at every point) | The CI run of 594d2cf's records, read by the post script of 212dfef (which adds the two figures): handover +0.52 to +0.87% over all 19 records (2% allowed); FAST lasts 218 to 335 ns (at least 180). Met. |
+| FC-2 the FAST-to-slow handover kicks the loop | The fast ota core is switched off by drain switches at negative VGS and its tail; its pair's gates sit on transmission gates that open with FAST (then pulled to VDD), and its mirror has its own diode, so FAST's end neither kicks VSET and VPK nor lets the slow mirror's diode sag (design failures 35). The slow core, always on, was balanced with it; RF's bypass is a transmission gate. The run bench prints the swing's move across FAST's end (handover_pct) and FAST's length (t_fast_ns). | run bench (handover_pct at every point) | signoff run of 9822212 on the working tree (2026-12-26, not a clean clone): handover +0.33 to +0.59% over its 26 run-bench records (2% allowed); FAST lasts 218 to 335 ns. Scratch run-deck records of 17fbc51 cut short by a script: the swing moves +0.02 to +0.06% from 0.8 to 1.6 us at tt 125 C, ss -25 C, ff 125 C and ss 125 C. Met. |
 | FC-3 twice the tuning range needed | Varactor 280u/0.5u (was 480u on the tank's common mode), unit MIMs 15.3u, fixed pair 17.9u. | tune bench (CI) | CI run of 594d2cf: f_low 1.932 to 2.217 GHz, f_high 2.656 to 3.020 GHz over the six points; cover_low and cover_high met at all six (were refused at ss 125 C). |
 | FC-4 CI took 65 to 70 minutes | Tune economy (two settled ends, 16 small-signal resonances corrected as a capacitance per VTUNE end, one transient at the smallest overlap); spur by a small-signal search with one settled correction and one driven record; the review runs as make targets. The records are longer (1.6 us) while the slow phase creeps after FAST's end. | CI's wall time (README) | See the README's CI figure; not met (listed: ci-time). |
-| FC-5 the swing's mismatch sigma 3.2% | Not resized yet (listed: mismatch-sizing). | run bench, 10 seeded samples at tt (CI, startup_mismatch row) | CI run of 594d2cf: swing_dev_pct +1.31 to +8.48% (mean +4.19%, sigma 2.58%); start-up 23.9 to 26.5 ns. |
-| FC-6 leakage against a slow loop | The preset's pass device is a series pair with its middle held at VSS, MOFF 0.5u/2u, off switches at negative VGS or in series pairs; no switch on G that a low-impedance side could replace. | scratch .op of the tail and ota at ff 125 C 1.32 V with an ammeter on each device | 5.4 nA into G from the tail cell and 7.5 pA from the ota's OUT switch (10 nA allowed; first cut about 70 nA). The pm bench's printed leakage and a 10 us run are not built or run (listed: settle-record). |
-| FC-7 the AC-coupled varactor's bias settles in microseconds | While FAST is high, PMOS switches tie the varactor's gates to vbias through 10 kohm; they open with the handover. The guard refuses a record whose frequency drifts more than 0.02% per 100 ns. | guard tests (a 5 MHz/us sweep fails, both signs); every guarded record in CI | CI run of 594d2cf: no run-bench or tune record refused for frequency drift; one pn held run refused (-0.0223% at ss 125 C, gates floating from DC: mended as under FC-1); the spur record at tt -25 C (45 um) saw its carrier 1.95 MHz below the 800 ns drive run's (refused), mended by a drive run that is the record's undriven twin. The 50 us f(t) run is not run (listed: settle-record). |
-| FC-8 settled over 100 ns against a loop of several us | The guard also refuses a record whose extrapolated remainder (envelope drift rate over the last 100 ns times TAU_SLOW_S, 3.2 us) exceeds 1%; settled records end at 1.6 us. | guard tests (a 10% remainder with a 5 us time constant fails, both signs); every guarded record | CI run of 594d2cf: no run-bench record refused at 1.6 us (at 0.8 us three of six corner points were: +1.13 to +1.54%). The slow phase's balance in oscillation differs from its DC balance by about 3.5 mV (scratch 3 and 5 us runs at ss 125 C): listed as slow-balance. |
+| FC-5 the swing's mismatch sigma 3.2% | Not resized yet (listed: mismatch-sizing). | run bench, 10 seeded samples at tt (CI, startup_mismatch row) | signoff run of 9822212 on the working tree (2026-12-26, not a clean clone), 10 samples at tt: swing_dev_pct +1.26 to +8.71% (mean +4.28%, sigma 2.65%) against +3.40% nominal; start-up 23.3 to 27.2 ns. Three sigma below ss -25 C's -6.81% is -14.76%: inside the swing row by 0.24 points, so no resize is asked; listed for its thin margin (mismatch-sizing). |
+| FC-6 leakage against a slow loop | The preset's pass device is a series pair with its middle held at VSS, MOFF 0.5u/2u, off switches at negative VGS or in series pairs; no switch on G that a low-impedance side could replace. | scratch .op of the tail and ota at ff 125 C 1.32 V with an ammeter on each device | Scratch DC .op of the tail alone (17fbc51's cells) with VG held: 5.9 nA into G at ff 125 C 1.32 V with G at 0.69 V (the run bench's settled VG there), 2.6 nA at ss 125 C, 0.6 nA at tt 25 C; of it about 6 nA at ff is the tail device's gate current (removing MT in the same deck). 10 nA allowed: met. The 10 us run is not recorded (listed: settle-record). |
+| FC-7 the AC-coupled varactor's bias settles in microseconds | While FAST is high, PMOS switches tie the varactor's gates to vbias through 10 kohm; they open with the handover. The guard refuses a record whose frequency drifts more than 0.02% per 100 ns. | guard tests (a 5 MHz/us sweep fails, both signs); every guarded record in CI | signoff run of 9822212 on the working tree (2026-12-26, not a clean clone): no run-bench or tune record refused for frequency drift; the spur's undriven record refused at ss -25 C and tt 125 C (-0.0202 to -0.0217% per 100 ns) and pn's held runs at ff (their swing drift): the simulator's charge error at reltol 1e-3 on the floating gates, not the circuit (design failures 36: at reltol 1e-5 the same record drifts -0.001% per 100 ns). Listed: sim-accuracy. |
+| FC-8 settled over 100 ns against a loop of several us | The guard also refuses a record whose extrapolated remainder (envelope drift rate, a line over the last 300 ns, times TAU_SLOW_S, 3.2 us) exceeds 1%; a held-gate record takes the last 100 ns. Settled records end at 1.0 us since the handover was mended. | guard tests (a 10% remainder with a 5 us time constant fails, both signs); every guarded record | signoff run of 9822212 on the working tree (2026-12-26, not a clean clone): no run-bench, tune or settled pm record refused at 1.0 us. Scratch run-deck records cut short: the 300 ns line reads +0.21 to +0.45% at 0.8 us where the 100 ns one scattered from -1.23 to +0.74%. TAU_SLOW_S stays the architecture's 3.2 us against the second cut's 5 to 14 us (listed: slow-balance). |
 | FC-9 the tuning aim and KVCO window | KVCO is budgeted in the band that holds 2.44 GHz; the tune bench prints KVCO of every band. | tune bench (CI): kvco_mhz_per_v | CI run of 594d2cf: 170.9 to 249.0 MHz/V in the band holding 2.44 GHz over the six points (300 allowed). |
 | FC-10 a single frequency offset hides a band gap | The tune economy takes each VTUNE end's large-signal offset as a capacitance through L(T) and checks its smallest predicted overlap by a transient (check_err_mhz). | tune bench (CI); `make tune` (16 transients) against it | CI run of 594d2cf: the check transient at the smallest overlap within -6.7 to +3.1 MHz of the prediction over the six points (worst ff -25 C); smallest adjacent overlap 1.86 to 3.00% of f (worst ss 125 C). `make tune` against the economy at tt and ss 125 C is not run yet (listed: tune-economy-check). |
