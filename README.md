@@ -115,5 +115,5 @@ coil, neighbour, next stage), benches/ (plain decks and the bench fixture), diat
 measurement package: deck runner, waveform helpers and validity guard, Leeson arithmetic;
 start-up, spectrum; one entry per command bench), signoff/ (configuration, locked limits,
 pending list), tests/ (pytest; cases the project writes in tests/cases/), doc/ (the one
-documents folder: review table, design failures, the record of the plan's second review). build/
+documents folder: review table, design failures, crossings, the record of the plan's second review). build/
 is generated and never committed.

@@ -184,4 +184,7 @@ folder under build/ (not committed); the others are the project's benches.
     -0.001% per 100 ns, the gates within 4 mV of vbias (scratch, 727 s against the run deck's 348 s
     at 1e-3 on the same machine). Fix, not yet made: the configuration's reltol (1e-3, design
     failures and the configuration's comment) tightened where a floating node decides the figure,
-    at a cost in CI time (pending: sim-accuracy).
+    at a cost in CI time (pending: sim-accuracy). The run deck at tt 25 C with reltol 1e-5 (trtol 50;
+    scratch, 899 s against 348 s at 1e-3): 2.3792 against 2.3722 GHz, swing +3.49 against +3.40%,
+    handover +0.38 against +0.36%, the 300 ns remainder at 1.0 us +0.32%: the slow creep is the
+    circuit's, the 7 MHz is the simulator's.
