@@ -7,10 +7,14 @@ network, and every bench simulates the VCO with it. A tail-current amplitude loo
 replica and five-transistor OTA into the PMOS tail) holds the swing and the start-up margin as the
 coil's series resistance rises from 1.20 ohm at 25 C to 2.10 ohm at 125 C.
 
-This is the first cut: every analog block is transistors (xschem schematics), the whole VCO runs
+This is the second cut: every analog block is transistors (xschem schematics), the whole VCO runs
 at every corner in ngspice, and the rows that are not met yet are listed, with their figures, in
-signoff/pending. No block is drawn yet; the behavioural model, the band search logic and its flow
-come later.
+signoff/pending. Against the first cut, the varactor is AC-coupled with its gates on a quiet bias
+that a FAST path ties them to while the swing builds, the amplitude loop hands over from a fast
+ota core to a slow one (a 12 to 33 kHz slow phase) without kicking its integrator, the tail's
+preset follows the settled current over temperature, and the validity guard refuses records
+whose frequency drifts or whose swing still has more than 1% to go. No block is drawn yet; the
+behavioural model, the band search logic and its flow come later.
 
 ## Block diagram
 
@@ -31,62 +35,46 @@ come later.
 Top cell `diatank` (netlist/diatank.spice, hand-written SPICE above the six xschem leaves in
 cells/): VDD VSS EN BAND2 BAND1 BAND0 VTUNE IREF OUTP OUTN TP TN CT.
 
-## Status of this branch (second cut, not landed)
-
-This branch holds the second cut of the corner work: the varactor AC-coupled with a quiet bias
-and a FAST path, a two-core ota whose slow core sets a 12 to 33 kHz slow phase, a preset that
-follows the settled current over temperature, the guard's FC-7 and FC-8 refusals, and the tune
-and spur economies. Since its first CI run (of 594d2cf: 6933 s, SIGNOFF FAIL) the handover is
-mended (design failures 35: the fast pair's gates on transmission gates, the fast mirror on its
-own diode), the guard fits its drift lines over 300 ns, and settled records end at 1.0 us.
-
-`signoff run signoff/diatank.toml` on the working tree at 9822212 (2026-12-26, not a clean
-clone, with record runs niced beside it) took 4717 s in the spec check and 326 s in the fault
-check, and ended SIGNOFF FAIL. Met there: run_tt, run_corners, startup, startup_mismatch, swing
-(-6.81 to +10.25%), power (4.50 mW at tt), cover_low (1.932 to 2.217 GHz) and cover_high (2.655
-to 3.020 GHz) at all six points, pm at all six (60.7 to 81.3 deg); pn -112.4 to -119.2 dBc/Hz at
-tt and ss (within -110); spur at four 45 um points (-60.5 to -61.8 dBc). Refused: spur at ss
--25 C and tt 125 C and pn at ff -25 C and ff 125 C, each by a drifting varactor gate, which
-turned out to be the simulator's charge error at reltol 1e-3 (design failures 36; pending:
-sim-accuracy). The spur row was met on the first cut, so this branch does not land until it is
-met at all six points again. The figures below are the first cut's.
-
 ## Results
 
-Figures from `signoff run signoff/diatank.toml` in CI, on a clean clone of commit 906f840
-(2026-12-25, 8 cores), on the schematic: the six leaves netlisted by xschem with the kit's
-junction areas and estimated wire loads (no layout yet), with the coil's temperature-dependent
-macro model. A row's worst point is taken over the corners (tt 1.20 V; ss 1.08 V with wcs
-passives; ff 1.32 V with bcs passives) and, where the row asks, -25 and 125 C; the mismatch row
-runs 10 seeded samples at tt. Status is signoff's. Phase noise is a Leeson-form estimate from
-.ac and .noise at the settled bias, not a simulated phase noise.
+Figures from `signoff run signoff/diatank.toml` in CI, the run of .ci/run on a clean clone of
+commit 9b0b988 with an empty HOME (2026-12-26, 8 cores), on the schematic: the six leaves
+netlisted by xschem with the kit's junction areas and estimated wire loads (no layout yet), with
+the coil's temperature-dependent macro model. A row's worst point is taken over the corners (tt
+1.20 V; ss 1.08 V with wcs passives; ff 1.32 V with bcs passives) and, where the row asks, -25
+and 125 C; the mismatch row runs 10 seeded samples at tt. Status is signoff's. Phase noise is a
+Leeson-form estimate from .ac and .noise at the settled bias, not a simulated phase noise.
 
 | row (bench) | limit | worst (where) | range over the points | status |
 |---|---|---|---|---|
-| run_tt: settled swing against 0.9 V, typical (run) | -15 to 15 % | +0.97 % (tt) | | met |
-| run_corners: the same, every corner (run) | -15 to 15 % | -9.34 % (ss) | -9.34 to +8.05 % | met |
-| startup: to within 10% of final swing (run) | at most 200 ns | 135.7 ns (ss, 125 C) | 23.7 to 135.7 ns | met |
-| startup_mismatch (run, 10 samples) | at most 200 ns | 26.8 ns (tt, sample 3) | 24.0 to 26.8 ns | met |
-| swing: -25 to 125 C (run) | -15 to 15 % | -9.34 % (ss, -25 C) | -9.34 to +8.73 % | met |
-| power (run) | at most 10 mW | 3.99 mW (tt) | | met |
-| cover_low (tune) | at most 2.30 GHz | none: ss, 125 C refused by the guard | 1.866 to 2.054 GHz at the other five points | not measured, listed |
-| cover_high (tune) | at least 2.60 GHz | none: ss, 125 C refused by the guard | 2.806 to 3.075 GHz at the other five points | not measured, listed |
-| pn: at 1 MHz from 2.44 GHz, estimate (pn) | at most -110 dBc/Hz | -81.4 (tt, 125 C) | -95.5 to -81.4 | missed, listed |
-| pn_stretch (pn) | at most -117 dBc/Hz | -81.4 (tt, 125 C) | | missed (stretch, gates nothing) |
-| spur: 45 um, at 2.60 GHz (spur) | at most -55 dBc | -57.6 (ss, 125 C) | -62.2 to -57.6 | met |
-| spur_stretch: 95 um (spur) | at most -65 dBc | -60.1 (ss, 125 C) | -64.8 to -60.1 | missed (stretch, gates nothing) |
-| pm: amplitude-loop phase margin (pm) | at least 55 deg | 85.2 deg (ss, -25 C) | 85.2 to 89.9 deg | met |
+| run_tt: settled swing against 0.9 V, typical (run) | -15 to 15 % | +3.39 % (tt) | | met |
+| run_corners: the same, every corner (run) | -15 to 15 % | +9.26 % (ff) | -6.78 to +9.26 % | met |
+| startup: to within 10% of final swing (run) | at most 200 ns | 144.0 ns (ss, -25 C) | 18.9 to 144.0 ns | met |
+| startup_mismatch (run, 10 samples) | at most 200 ns | 27.2 ns (tt, sample 6) | 23.3 to 27.2 ns | met |
+| swing: -25 to 125 C (run) | -15 to 15 % | +10.21 % (ff, -25 C) | -6.78 to +10.21 % | met |
+| power (run) | at most 10 mW | 4.52 mW (tt) | | met |
+| cover_low (tune) | at most 2.30 GHz | 2.217 GHz (ff, -25 C) | 1.932 to 2.217 GHz | met |
+| cover_high (tune) | at least 2.60 GHz | 2.655 GHz (ss, 125 C) | 2.655 to 3.020 GHz | met |
+| pn: at 1 MHz from 2.44 GHz, estimate (pn) | at most -110 dBc/Hz | -112.4 (ss, 125 C) | -119.4 to -112.4 | met |
+| pn_stretch (pn) | at most -117 dBc/Hz | -112.4 (ss, 125 C) | | missed (stretch, gates nothing) |
+| spur: 45 um, at 2.60 GHz (spur) | at most -55 dBc | -60.7 dBc (ss, 125 C) | -62.9 to -60.7 dBc | met |
+| spur_stretch: 95 um (spur) | at most -65 dBc | -63.2 dBc (ss, 125 C) | -65.6 to -63.2 dBc | missed (stretch, gates nothing) |
+| pm: amplitude-loop phase margin (pm) | at least 55 deg | 60.7 deg (ss, -25 C) | 60.7 to 81.3 deg | met |
 | model_match, logic_bench, logic_reset, flow_* | | not built yet | | listed |
 
-At typical (run bench, tt, 25 C, 1.20 V, band 4, VTUNE 0.6 V; same CI run): start-up 24.9 ns,
-swing 0.909 V, 2.417 GHz, 3.99 mW, buffer output 0.346 V peak into its next stage. The phase-noise
-estimate is set by the amplitude loop's own noise (the loop term; the tank term is -123.7 to
--128.6 dBc/Hz): the loop's slow phase is not slow enough yet (Design failures, entry 13).
+At typical (run bench, tt, 25 C, 1.20 V, band 4, VTUNE 0.6 V; same CI run): start-up 24.1 ns,
+swing +3.39% (0.930 V), 2.371 GHz, 4.52 mW; FAST lasts 270 ns and its end moves the swing by
++0.38%. Over all 26 run-bench records FAST lasts 218 to 335 ns and its end moves the swing by
++0.34 to +0.61% (2% allowed). The mismatch samples' swing: +1.26 to +8.68% (mean +4.26%, sigma
+2.64%). KVCO in the band that holds 2.44 GHz: 171 to 249 MHz/V (300 allowed). The pn terms at
+its worst point (ss, 125 C): tank -123.9, control -113.0, am -126.0, loop -134.7 dBc/Hz; the
+control term misses its budget of -124 at ss and tt 125 C and the am term at tt and ff (listed:
+pn-terms); df/dA -62 to -188 MHz/V (listed: am-pm-budget); the slow phase crosses at 12.4 to
+41.1 kHz (50 allowed).
 
-CI's wall time on 8 cores (design review DR-12): 70 min 6 s (4206 s), the run of .ci/run on a clean clone of commit 906f840 with an empty HOME, 2026-12-25 15:31 to 16:41 UTC (the one before it, of fae5e93, took 68 min 9 s). That clone had no shared folder beside it,
-so signoff's lock comparison had nothing to compare (N/A); in the fae5e93 run, with it, the lock
-check passed. The review asks for under 60 minutes;
-that is not met yet and stands on the pending list.
+CI's wall time on 8 cores: 82 min 55 s (4975 s), the run of .ci/run on a clean clone of commit 9b0b988
+with an empty HOME, 2026-12-26 03:59 to 05:22 UTC; the spec check took 4630 s and the
+fault check 333 s. The specification's aim is 30 minutes: not met, listed (ci-time).
 
 ## Set up and run
 
@@ -98,7 +86,10 @@ On a machine with the tools below (the kit in $PDK_ROOT, default /opt/pdk):
 One bench at one point: `make startup CORNER=ss TEMP=125 VDD=1.08`, `make tune BAND=0..7`,
 `make pn`, `make spur DIST=45`. The design review's own runs, which no row reads and CI leaves
 out: `make pm-check` (DR-3), `make pm-cross` (DR-2), `make tail-max` (DR-8) and
-`make core-width` (DR-6). `make extract` and `make model` say that they arrive with the layout
+`make core-width` (DR-6); and the corner work's records: `make crossings` (the run bench at the
+four crossings of devices, supply and passives), `make settle` (10 us at the two hot corners),
+`make am-pm` (DR-4's tone run), `make spur-floor` and `make tune` (all 16 ends as transients).
+`make extract` and `make model` say that they arrive with the layout
 and the model. `.ci/run` installs what the tests use and runs `make test`. A `make tune` over a
 subset of the bands prints the per-band figures and exits 1, since signoff can't measure the
 coverage rows from a subset.

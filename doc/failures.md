@@ -175,16 +175,17 @@ folder under build/ (not committed); the others are the project's benches.
     (signoff run of 9822212 on the working tree: the spur's undriven record refused at ss -25 C and
     tt 125 C, 45 and 95 um, its frequency drifting -0.0202 to -0.0217% per 100 ns; pn's held-gate
     runs refused at ff -25 C and ff 125 C, remainder -1.13 and -1.17%). A scratch 2.4 us copy of
-    the tt 125 C undriven record showed the gates' mean rising from vbias by about 14 mV/us, with
-    ideal resistors, capacitors and switches in place of the kit's as well. A 2 pF, 4 Mohm and MV1
-    test deck on a 2.6 GHz, 0.47 V source (scratch) settles the gate towards vbias at reltol 1e-5
-    and 1e-6 (within 1.6 mV of each other over 2 us) but walks away from it at 1e-3 (gear or trap)
-    and faster at 2.5 ps steps: at reltol 1e-3 each step leaves a small charge error on the floating
-    gate, and 4 Mohm lets it pile up. The same undriven record with reltol 1e-5 (trtol 50) drifts
-    -0.001% per 100 ns, the gates within 4 mV of vbias (scratch, 727 s against the run deck's 348 s
-    at 1e-3 on the same machine). Fix, not yet made: the configuration's reltol (1e-3, design
-    failures and the configuration's comment) tightened where a floating node decides the figure,
-    at a cost in CI time (pending: sim-accuracy). The run deck at tt 25 C with reltol 1e-5 (trtol 50;
-    scratch, 899 s against 348 s at 1e-3): 2.3792 against 2.3722 GHz, swing +3.49 against +3.40%,
-    handover +0.38 against +0.36%, the 300 ns remainder at 1.0 us +0.32%: the slow creep is the
-    circuit's, the 7 MHz is the simulator's.
+    the tt 125 C undriven record showed the gates' mean rising from vbias by about 14 mV/us, and the
+    same with ideal resistors, capacitors and switches in place of the kit's. A test deck of 2 pF,
+    4 Mohm and MV1 on a 2.6 GHz, 0.47 V source (scratch) settles the gate towards vbias at reltol
+    1e-5 and 1e-6 (within 1.6 mV of each other over 2 us) but walks away from it at 1e-3 (gear or
+    trap), faster at 2.5 ps steps: at reltol 1e-3 each step leaves a small charge error on the
+    floating gate, and 4 Mohm lets it pile up. Copies of the undriven record's deck (1.0 us, 10 ps
+    steps, the same machine): reltol 1e-3, 299 s, drift -0.021% per 100 ns; 1e-5 with trtol 50,
+    727 s, -0.001%; 1e-4 with trtol 200, 303 s, -0.003%; 3e-5 with trtol 200, 317 s, -0.0016%;
+    the gates stay within 5 mV of vbias at the three tighter settings. The time went to the
+    truncation-error step control, not to the tighter Newton tolerance: with trtol 200 the step is
+    the benches' own maximum. The run deck at tt 25 C with reltol 1e-5 (trtol 50; scratch, 899 s
+    against 348 s at 1e-3): 2.3792 against 2.3722 GHz, swing +3.49 against +3.40%, handover +0.38
+    against +0.36%, the 300 ns remainder at 1.0 us +0.32%: the slow creep is the circuit's, the 7
+    MHz is the simulator's. Fix: the configuration's options are reltol 1e-4 with trtol 200.

@@ -10,7 +10,7 @@ junction-area computation and estimated cparasitic wire loads), not from a layou
 
 | finding | what the design does | shown by | latest result |
 |---|---|---|---|
-| DR-1 start-up slews from a tail gate at VDD | At EN the tail gate is preset for about 35 ns from a PMOS replica (1/4 of the tail) whose current comes from a short-channel sink (52u/0.2u) on VBN: its current follows the settled tail current over temperature (1.97 times from ss -25 C to ss 125 C against 2.07 times for the settled current, scratch DC sweep), then the loop runs its FAST phase for 218 to 335 ns. | run bench at ss, -25 C and ss, 125 C (CI, the startup row's points): preset_err_pct, itail_30ns_ma, itail_settled_ma, t_start_ns | CI run of 594d2cf: ss -25 C: preset -18.0%, t_start 46.6 ns; ss 125 C: preset -14.5%, t_start 137.7 ns. Met at both (was +23.8 and -31.7%). At tt and ff the preset reads +11.6 to +22.0%. |
+| DR-1 start-up slews from a tail gate at VDD | At EN the tail gate is preset for about 35 ns from a PMOS replica (1/4 of the tail) whose current comes from a short-channel sink (52u/0.2u) on VBN: its current follows the settled tail current over temperature (1.97 times from ss -25 C to ss 125 C against 2.07 times for the settled current, scratch DC sweep), then the loop runs its FAST phase for 218 to 335 ns. | run bench at ss, -25 C and ss, 125 C (CI, the startup row's points): preset_err_pct, itail_30ns_ma, itail_settled_ma, t_start_ns | CI run of 9b0b988: ss -25 C: preset -15.4%, t_start 144.0 ns; ss 125 C: preset -11.5%, t_start 55.9 ns. Met at both. At tt and ff the preset reads +6.6 to +22.4%; at the crossing of ss devices with bcs passives +49.5% (the crossings table). |
 | DR-2 the pole plan cannot give 55 degrees | Two-phase loop: the fast phase crosses near 3 MHz, the slow phase near 1 MHz. The margin is measured in each phase, not derived from a count of poles. | pm bench at every corner and both temperatures (CI, pm row); `make pm-cross`: ff devices, -25 C, 1.32 V with wcs passives | `make pm-cross` (commit a1198aa, before pm balanced each phase by its own sweep): pm_deg 87.1 (fast 91.8, slow 87.1; fc_fast 3.23 MHz, fc_slow 0.84 MHz). CI run (906f840), pm row: pm_deg 85.2 to 89.9 (worst ss, -25 C); fc_fast 1.1 to 4.2 MHz, fc_slow 0.40 to 1.12 MHz. Met. |
 | DR-3 the pm bench read high | pm breaks the loop at the tail gate: H1 (ota, filter and gate load) by .ac in each phase, times the RF path H2 from transient tones (fast) or settled steps (slow); it fails when no measured point brackets the crossing. `pm_check` closes the loop and injects at the ota's VPK input (a gate, so the ratio is exact). | `make pm-check` (tt, 25 C): pm_check_diff_deg, exits 1 beyond 2 degrees | `make pm-check` (commit a1198aa, tt, 25 C): pm_fast_tones_deg 91.39 (broken loop) against pm_fast_inj_deg 92.04 (injection), pm_check_diff_deg 0.65, largest difference at a tone 1.51 degrees. Met (2 degrees). |
 | DR-4 loop noise becomes phase noise | Two-speed loop: FAST (fast ota core, RF bypassed), then a slow core at 1/48 of its W/L with RF 2 Mohm; slow crossover 27 to 44 kHz (pm bench, scratch runs at tt 25 C and ff -25 C). The pn estimate adds the AM-PM term and the loop's own noise. DR-4's tone run is built as `make am-pm` (a 5 mV 1 MHz tone on VSET; df/dA from the envelope and frequency), not run yet. | pn bench (CI): pn_am_dbc, pn_loop_dbc, fc_slow_khz; `make am-pm` | CI run of 594d2cf at ss -25 C: pn_am_dbc -124.0, pn_loop_dbc -130.6 dBc/Hz, fc_slow 33.3 kHz (the other points refused in held runs; see FC-1). The tone run is not run (listed: am-pm-tone-run). |
@@ -20,8 +20,8 @@ junction-area computation and estimated cparasitic wire loads), not from a layou
 | DR-8 the tail current was budgeted with the wrong formula | Tail MT 320u/0.3u; settled 1.52 to 3.17 mA over the ss runs. | `make tail-max` (ss, 125 C, 1.08 V; tail and ota with VSET - VPK = +0.3 V) | `make tail-max` (run on the working tree before commit a1198aa; the preset that commit changed is off at this DC point): vg_v 0.6 mV, itail_ma 14.1 (at least 6 mA asked). Met. |
 | DR-9 VTUNE's top end follows VDD | Band 0 at VTUNE VDD - 0.2 V is the top of the range; the tune bench runs VTUNE to VDD - 0.2 V at each corner's supply. | tune at ss, 125 C (CI); `make tune CORNER=tt VDD=1.08` | `make tune CORNER=tt VDD=1.08` (commit a1198aa): band 0 reaches 2.9605 GHz at VTUNE 0.88 V (2.92 asked): met. ss, 125 C: refused by the guard in the CI run (906f840): the envelope still drifts 1.15% over the last 100 ns (band 2, VTUNE 0.2 V), so cover_high is not measured there (listed); at ss, -25 C, f_high is 2.932 GHz. CI run of 594d2cf (second cut): ss 125 C 1.08 V reaches f_high 2.656 GHz (2.60 needed; no longer refused). The plan's 2.92 GHz for band 0 at VTUNE 0.88 V at tt is not reached: 2.884 GHz (a scratch transient of the whole IP at tt 25 C, 1.08 V top VTUNE); `make tune CORNER=tt VDD=1.08` not rerun on the second cut. |
 | DR-10 small-signal capacitances misplace the model | Not built: the behavioural model comes later (pending list). | the model bench | Not built yet. |
-| DR-11 the spur row has little margin, and f0 moves with the neighbour | A_nom 0.9 V; the spur bench finds band and VTUNE for 2.60 GHz with the neighbour attached and undriven, refuses a floor at -80 dBc or above, then drives the neighbour at f0 + 20 MHz. | spur bench at every corner, both temperatures (CI, spur row): spur_dbc, floor_dbc | CI run (906f840), 45 um: spur_dbc -62.2 to -57.6 dBc (worst ss, 125 C), floor_dbc -112.7 to -92.6 (all below -80), f0 2.591 to 2.613 GHz. Met. 95 um (stretch): -64.8 to -60.1, missed. |
-| DR-12 CI time | Tune economy, spur by a small-signal search and one driven record, trap at 10 ps in the command benches' transients, review runs as make targets. Settled records end at 1.6 us (design.SETTLED_S) while the slow phase creeps after FAST's end. | CI's wall time on 8 cores (the README, Results) | See the README (the CI run of 594d2cf). Not met: the specification's aim is 30 minutes; listed (ci-time). |
+| DR-11 the spur row has little margin, and f0 moves with the neighbour | A_nom 0.9 V; the spur bench finds band and VTUNE for 2.60 GHz with the neighbour attached and undriven, refuses a floor at -80 dBc or above, then drives the neighbour at f0 + 20 MHz. | spur bench at every corner, both temperatures (CI, spur row): spur_dbc, floor_dbc | CI run of 9b0b988, 45 um: spur_dbc -62.9 to -60.7 dBc (worst ss, 125 C), floor_dbc -122.1 to -111.3 (all below -80), f0 2.600 to 2.608 GHz, tone 19.98 to 20.16 MHz off. Met. 95 um (stretch): -65.6 to -63.2, missed at five of six points. |
+| DR-12 CI time | Tune economy, spur by a small-signal search and one driven record, trap at 10 ps in the command benches' transients, review runs as make targets. Settled records end at 1.0 us (design.SETTLED_S) since the handover was mended. | CI's wall time on 8 cores (the README, Results) | See the README (the CI run of 9b0b988). Not met: the specification's aim is 30 minutes; listed (ci-time). |
 | DR-13 IREF lacked rppd's temperature coefficient | The fixture's IREF is 20 uA x 260 / rsh_rppd divided by rppd's own temperature factor, as the chip's bias makes it. | swing row at -25 and 125 C (CI) | CI run (906f840): swing row -9.34 to +8.73% over the six points. Met. |
 
 ## Second review (cases found by reading the plan and the specification)
@@ -37,19 +37,19 @@ document "Design review: second reading". In short:
 
 ## Review of the first cut and of the revised plan (FC-1 to FC-10)
 
-"CI run of 594d2cf" is `.ci/run` on a clean clone of commit 594d2cf with an empty HOME
-(2026-12-25, 8 cores; schematic). "Scratch" runs were plain decks or copies of the benches in
+"CI run of 594d2cf" and "CI run of 9b0b988" are `.ci/run` on a clean clone of that commit with an
+empty HOME (2026-12-25 and 2026-12-26, 8 cores; schematic). "Scratch" runs were plain decks or copies of the benches in
 work folders under build/ or /tmp (not committed), named with their point.
 
 | finding | what the design does | shown by | latest result |
 |---|---|---|---|
-| FC-1 phase noise -81 dBc/Hz (loop term, df/dA -434 MHz/V) | The varactor is AC-coupled (2 pF cap_cmim a side) with its gates on a quiet vbias through 4 Mohm rhigh; a slow ota core at 1/48 of the fast core's W/L and about 1/90 of its current takes the slow phase, with RF 2 Mohm and 0.26 pF at VG as a second pole. | pn bench at the six points of the pn row (CI); pm bench fc_slow_mhz; pn bench fc_slow_khz, df_da_mhz_per_v and each term | CI run of 594d2cf: at ss -25 C the estimate is -120.5 dBc/Hz (tank -128.0, control -126.1, am -124.0, loop -130.6; df/dA -69.8 MHz/V, fc_slow 33.3 kHz, q_loaded 20.9); the other five points were refused in the bench's held-gate runs (drifting swing or frequency: the varactor's gates floated from the DC point), mended in 06fe6d5 (FAST high for the held runs' first 100 ns) and not yet rerun at every point. The pn row stays listed. |
-| FC-2 the FAST-to-slow handover kicks the loop | The fast ota core is switched off by drain switches at negative VGS and its tail; its pair's gates sit on transmission gates that open with FAST (then pulled to VDD), and its mirror has its own diode, so FAST's end neither kicks VSET and VPK nor lets the slow mirror's diode sag (design failures 35). The slow core, always on, was balanced with it; RF's bypass is a transmission gate. The run bench prints the swing's move across FAST's end (handover_pct) and FAST's length (t_fast_ns). | run bench (handover_pct at every point) | signoff run of 9822212 on the working tree (2026-12-26, not a clean clone): handover +0.33 to +0.59% over its 26 run-bench records (2% allowed); FAST lasts 218 to 335 ns. Scratch run-deck records of 17fbc51 cut short by a script: the swing moves +0.02 to +0.06% from 0.8 to 1.6 us at tt 125 C, ss -25 C, ff 125 C and ss 125 C. Met. |
-| FC-3 twice the tuning range needed | Varactor 280u/0.5u (was 480u on the tank's common mode), unit MIMs 15.3u, fixed pair 17.9u. | tune bench (CI) | CI run of 594d2cf: f_low 1.932 to 2.217 GHz, f_high 2.656 to 3.020 GHz over the six points; cover_low and cover_high met at all six (were refused at ss 125 C). |
-| FC-4 CI took 65 to 70 minutes | Tune economy (two settled ends, 16 small-signal resonances corrected as a capacitance per VTUNE end, one transient at the smallest overlap); spur by a small-signal search with one settled correction and one driven record; the review runs as make targets. The records are longer (1.6 us) while the slow phase creeps after FAST's end. | CI's wall time (README) | See the README's CI figure; not met (listed: ci-time). |
-| FC-5 the swing's mismatch sigma 3.2% | Not resized yet (listed: mismatch-sizing). | run bench, 10 seeded samples at tt (CI, startup_mismatch row) | signoff run of 9822212 on the working tree (2026-12-26, not a clean clone), 10 samples at tt: swing_dev_pct +1.26 to +8.71% (mean +4.28%, sigma 2.65%) against +3.40% nominal; start-up 23.3 to 27.2 ns. Three sigma below ss -25 C's -6.81% is -14.76%: inside the swing row by 0.24 points, so no resize is asked; listed for its thin margin (mismatch-sizing). |
+| FC-1 phase noise -81 dBc/Hz (loop term, df/dA -434 MHz/V) | The varactor is AC-coupled (2 pF cap_cmim a side) with its gates on a quiet vbias through 4 Mohm rhigh; a slow ota core at 1/48 of the fast core's W/L and about 1/90 of its current takes the slow phase, with RF 2 Mohm and 0.26 pF at VG as a second pole. | pn bench at the six points of the pn row (CI); pm bench fc_slow_mhz; pn bench fc_slow_khz, df_da_mhz_per_v and each term | CI run of 9b0b988: the estimate is -119.4 (tt -25 C), -113.2 (tt 125 C), -118.5 (ss -25 C), -112.4 (ss 125 C), -115.5 (ff -25 C) and -113.8 dBc/Hz (ff 125 C): met at all six (-110). Terms at ss 125 C: tank -123.9, control -113.0, am -126.0, loop -134.7. The control and am terms miss their budgets at some points (listed: pn-terms); df/dA -62 to -188 MHz/V (listed: am-pm-budget); fc_slow 12.4 to 41.1 kHz. |
+| FC-2 the FAST-to-slow handover kicks the loop | The fast ota core is switched off by drain switches at negative VGS and its tail; its pair's gates sit on transmission gates that open with FAST (then pulled to VDD), and its mirror has its own diode, so FAST's end neither kicks VSET and VPK nor lets the slow mirror's diode sag (design failures 35). The slow core, always on, was balanced with it; RF's bypass is a transmission gate. The run bench prints the swing's move across FAST's end (handover_pct) and FAST's length (t_fast_ns). | run bench (handover_pct at every point) | CI run of 9b0b988: handover +0.34 to +0.61% over its 26 run-bench records (2% allowed); FAST lasts 218 to 335 ns. Scratch run-deck records of 17fbc51 (reltol 1e-3) cut short by a script: the swing moves +0.02 to +0.06% from 0.8 to 1.6 us at tt 125 C, ss -25 C, ff 125 C and ss 125 C. Met. |
+| FC-3 twice the tuning range needed | Varactor 280u/0.5u (was 480u on the tank's common mode), unit MIMs 15.3u, fixed pair 17.9u. | tune bench (CI) | CI run of 9b0b988: f_low 1.932 to 2.217 GHz, f_high 2.655 to 3.020 GHz over the six points; cover_low and cover_high met at all six. |
+| FC-4 CI took 65 to 70 minutes | Tune economy (two settled ends, 16 small-signal resonances corrected as a capacitance per VTUNE end, one transient at the smallest overlap); spur by a small-signal search with one settled correction and one driven record; the review runs as make targets. Settled records end at 1.0 us (the first cut's 400 ns failed the remainder guard). | CI's wall time (README) | See the README's CI figure; not met (listed: ci-time). |
+| FC-5 the swing's mismatch sigma 3.2% | Not resized yet (listed: mismatch-sizing). | run bench, 10 seeded samples at tt (CI, startup_mismatch row) | CI run of 9b0b988, 10 samples at tt: swing_dev_pct +1.26 to +8.68% (mean +4.26%, sigma 2.64%) against +3.39% nominal; start-up 23.3 to 27.2 ns. Three sigma below ss -25 C's -6.78% is -14.70%: inside the swing row by 0.30 points, so no resize is asked; listed for its thin margin (mismatch-sizing). |
 | FC-6 leakage against a slow loop | The preset's pass device is a series pair with its middle held at VSS, MOFF 0.5u/2u, off switches at negative VGS or in series pairs; no switch on G that a low-impedance side could replace. | scratch .op of the tail and ota at ff 125 C 1.32 V with an ammeter on each device | Scratch DC .op of the tail alone (17fbc51's cells) with VG held: 5.9 nA into G at ff 125 C 1.32 V with G at 0.69 V (the run bench's settled VG there), 2.6 nA at ss 125 C, 0.6 nA at tt 25 C; of it about 6 nA at ff is the tail device's gate current (removing MT in the same deck). 10 nA allowed: met. The 10 us run is not recorded (listed: settle-record). |
-| FC-7 the AC-coupled varactor's bias settles in microseconds | While FAST is high, PMOS switches tie the varactor's gates to vbias through 10 kohm; they open with the handover. The guard refuses a record whose frequency drifts more than 0.02% per 100 ns. | guard tests (a 5 MHz/us sweep fails, both signs); every guarded record in CI | signoff run of 9822212 on the working tree (2026-12-26, not a clean clone): no run-bench or tune record refused for frequency drift; the spur's undriven record refused at ss -25 C and tt 125 C (-0.0202 to -0.0217% per 100 ns) and pn's held runs at ff (their swing drift): the simulator's charge error at reltol 1e-3 on the floating gates, not the circuit (design failures 36: at reltol 1e-5 the same record drifts -0.001% per 100 ns). Listed: sim-accuracy. |
-| FC-8 settled over 100 ns against a loop of several us | The guard also refuses a record whose extrapolated remainder (envelope drift rate, a line over the last 300 ns, times TAU_SLOW_S, 3.2 us) exceeds 1%; a held-gate record takes the last 100 ns. Settled records end at 1.0 us since the handover was mended. | guard tests (a 10% remainder with a 5 us time constant fails, both signs); every guarded record | signoff run of 9822212 on the working tree (2026-12-26, not a clean clone): no run-bench, tune or settled pm record refused at 1.0 us. Scratch run-deck records cut short: the 300 ns line reads +0.21 to +0.45% at 0.8 us where the 100 ns one scattered from -1.23 to +0.74%. TAU_SLOW_S stays the architecture's 3.2 us against the second cut's 5 to 14 us (listed: slow-balance). |
-| FC-9 the tuning aim and KVCO window | KVCO is budgeted in the band that holds 2.44 GHz; the tune bench prints KVCO of every band. | tune bench (CI): kvco_mhz_per_v | CI run of 594d2cf: 170.9 to 249.0 MHz/V in the band holding 2.44 GHz over the six points (300 allowed). |
-| FC-10 a single frequency offset hides a band gap | The tune economy takes each VTUNE end's large-signal offset as a capacitance through L(T) and checks its smallest predicted overlap by a transient (check_err_mhz). | tune bench (CI); `make tune` (16 transients) against it | CI run of 594d2cf: the check transient at the smallest overlap within -6.7 to +3.1 MHz of the prediction over the six points (worst ff -25 C); smallest adjacent overlap 1.86 to 3.00% of f (worst ss 125 C). `make tune` against the economy at tt and ss 125 C is not run yet (listed: tune-economy-check). |
+| FC-7 the AC-coupled varactor's bias settles in microseconds | While FAST is high, PMOS switches tie the varactor's gates to vbias through 10 kohm; they open with the handover. The guard refuses a record whose frequency drifts more than 0.02% per 100 ns. | guard tests (a 5 MHz/us sweep fails, both signs); every guarded record in CI | signoff run of 9822212 on the working tree (reltol 1e-3): the spur's undriven record refused at ss -25 C and tt 125 C (-0.0202 to -0.0217% per 100 ns) and pn's held runs at ff: the simulator's charge error on the floating gates, not the circuit (design failures 36). With reltol 1e-4 and trtol 200, CI run of 9b0b988: no record refused for frequency drift (tune, pn and spur at all their points). |
+| FC-8 settled over 100 ns against a loop of several us | The guard also refuses a record whose extrapolated remainder (envelope drift rate, a line over the last 300 ns, times TAU_SLOW_S, 3.2 us) exceeds 1%; a held-gate record takes the last 100 ns. Settled records end at 1.0 us since the handover was mended. | guard tests (a 10% remainder with a 5 us time constant fails, both signs); every guarded record | CI run of 9b0b988: no run-bench, tune or settled pm or pn record refused at 1.0 us. Scratch run-deck records cut short (reltol 1e-3): the 300 ns line reads +0.21 to +0.45% at 0.8 us where the 100 ns one scattered from -1.23 to +0.74%. TAU_SLOW_S stays the architecture's 3.2 us against the second cut's 4 to 13 us (listed: slow-balance). |
+| FC-9 the tuning aim and KVCO window | KVCO is budgeted in the band that holds 2.44 GHz; the tune bench prints KVCO of every band. | tune bench (CI): kvco_mhz_per_v | CI run of 9b0b988: 170.8 to 248.8 MHz/V in the band holding 2.44 GHz over the six points (300 allowed). |
+| FC-10 a single frequency offset hides a band gap | The tune economy takes each VTUNE end's large-signal offset as a capacitance through L(T) and checks its smallest predicted overlap by a transient (check_err_mhz). | tune bench (CI); `make tune` (16 transients) against it | CI run of 9b0b988: the check transient at the smallest overlap within -6.6 to +3.0 MHz of the prediction over the six points (worst ff -25 C). `make tune` against the economy at tt and ss 125 C is not run yet (listed: tune-economy-check). |
