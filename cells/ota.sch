@@ -100,8 +100,8 @@ C {lab_pin.sym} 400 420 0 1 {name=l41 lab=VBN}
 C {lab_pin.sym} 400 480 0 1 {name=l42 lab=VSS}
 T {C1: VBN runs to all six blocks, about 300 um of Metal2 (estimated wire load)} 420 500 0 0 0.2 0.2 {}
 T {Two speeds from one OTA: a slow core (M1S..M5S) that is the fast core (M1..M5) scaled to 1/48 in W/L and 1/90 in current, and so
-runs at nearly the same current densities and node voltages (D1, the pair's sources, OUT): same systematic offset, so the FAST phase leaves
-the loop at the slow phase's own balance. Both cores run in FAST; after it the fast core is off (M5's gate at VDD, the mirror's gate
+runs at nearly the same current densities and node voltages (each mirror's own diode, the pair's sources, OUT): nearly the same
+systematic offset, so the FAST phase leaves the loop near the slow phase's own balance (what remains: design failures 35, pending slow-balance). Both cores run in FAST; after it the fast core is off (M5's gate at VDD, the mirror's gate
 D1B at VSS) and only the slow core drives OUT: gm about 90 times lower, output resistance 90 times higher, a DC gain near 100.
 The slow crossover is then near 30 kHz (tt) with the 11 pF of the tail cell, the slow phase's one dominant pole} 1200 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -150 0 0 {name=M5S l=11u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -240,6 +240,6 @@ C {lab_pin.sym} 3580 400 0 0 {name=l321 lab=FAST}
 C {lab_pin.sym} 3620 430 0 1 {name=l322 lab=G2F}
 C {lab_pin.sym} 3620 400 0 1 {name=l323 lab=VDD}
 T {TN1, TP1, TN2, TP2: transmission gates from VPK and VSET to the fast pair's gates G1F, G2F, closed while FAST is high
-(about 3 kohm at ss, 125 C against the pair's 0.7 pF: a pole near 70 MHz, far above the fast crossover). After FAST they open and
+(by hand: about 3 kohm at ss, 125 C against the pair's estimated 0.7 pF, a pole near 70 MHz, far above the fast crossover; not simulated alone). After FAST they open and
 PG1, PG2 pull G1F, G2F to VDD (the fast pair off). Without them the fast core's nodes, pulled to VDD, kicked VSET up 60 mV and
 VPK 35 mV through the pair's 0.7 pF each, and the slow core integrated the kick into the tail's gate (design failures 35)} 2600 460 0 0 0.2 0.2 {}

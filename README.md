@@ -68,8 +68,8 @@ swing +3.39% (0.930 V), 2.371 GHz, 4.52 mW; FAST lasts 270 ns and its end moves 
 +0.34 to +0.61% (2% allowed). The mismatch samples' swing: +1.26 to +8.68% (mean +4.26%, sigma
 2.64%). KVCO in the band that holds 2.44 GHz: 171 to 249 MHz/V (300 allowed). The pn terms at
 its worst point (ss, 125 C): tank -123.9, control -113.0, am -126.0, loop -134.7 dBc/Hz; the
-control term misses its budget of -124 at ss and tt 125 C and the am term at tt and ff (listed:
-pn-terms); df/dA -62 to -188 MHz/V (listed: am-pm-budget); the slow phase crosses at 12.4 to
+control term misses its budget of -124 at all three 125 C points and at ss -25 C, the am term at
+tt, ff and ss -25 C, and the loop term at ff (listed: pn-terms); df/dA -62 to -188 MHz/V (listed: am-pm-budget); the slow phase crosses at 12.4 to
 41.1 kHz (50 allowed).
 
 CI's wall time on 8 cores: 82 min 55 s (4975 s), the run of .ci/run on a clean clone of commit 9b0b988

@@ -43,7 +43,7 @@ work folders under build/ or /tmp (not committed), named with their point.
 
 | finding | what the design does | shown by | latest result |
 |---|---|---|---|
-| FC-1 phase noise -81 dBc/Hz (loop term, df/dA -434 MHz/V) | The varactor is AC-coupled (2 pF cap_cmim a side) with its gates on a quiet vbias through 4 Mohm rhigh; a slow ota core at 1/48 of the fast core's W/L and about 1/90 of its current takes the slow phase, with RF 2 Mohm and 0.26 pF at VG as a second pole. | pn bench at the six points of the pn row (CI); pm bench fc_slow_mhz; pn bench fc_slow_khz, df_da_mhz_per_v and each term | CI run of 9b0b988: the estimate is -119.4 (tt -25 C), -113.2 (tt 125 C), -118.5 (ss -25 C), -112.4 (ss 125 C), -115.5 (ff -25 C) and -113.8 dBc/Hz (ff 125 C): met at all six (-110). Terms at ss 125 C: tank -123.9, control -113.0, am -126.0, loop -134.7. The control and am terms miss their budgets at some points (listed: pn-terms); df/dA -62 to -188 MHz/V (listed: am-pm-budget); fc_slow 12.4 to 41.1 kHz. |
+| FC-1 phase noise -81 dBc/Hz (loop term, df/dA -434 MHz/V) | The varactor is AC-coupled (2 pF cap_cmim a side) with its gates on a quiet vbias through 4 Mohm rhigh; a slow ota core at 1/48 of the fast core's W/L and about 1/90 of its current takes the slow phase, with RF 2 Mohm and 0.26 pF at VG as a second pole. | pn bench at the six points of the pn row (CI); pm bench fc_slow_mhz; pn bench fc_slow_khz, df_da_mhz_per_v and each term | CI run of 9b0b988: the estimate is -119.4 (tt -25 C), -113.2 (tt 125 C), -118.5 (ss -25 C), -112.4 (ss 125 C), -115.5 (ff -25 C) and -113.8 dBc/Hz (ff 125 C): met at all six (-110). Terms at ss 125 C: tank -123.9, control -113.0, am -126.0, loop -134.7. The control, am and loop terms miss their budgets at some points (listed: pn-terms); df/dA -62 to -188 MHz/V (listed: am-pm-budget); fc_slow 12.4 to 41.1 kHz. |
 | FC-2 the FAST-to-slow handover kicks the loop | The fast ota core is switched off by drain switches at negative VGS and its tail; its pair's gates sit on transmission gates that open with FAST (then pulled to VDD), and its mirror has its own diode, so FAST's end neither kicks VSET and VPK nor lets the slow mirror's diode sag (design failures 35). The slow core, always on, was balanced with it; RF's bypass is a transmission gate. The run bench prints the swing's move across FAST's end (handover_pct) and FAST's length (t_fast_ns). | run bench (handover_pct at every point) | CI run of 9b0b988: handover +0.34 to +0.61% over its 26 run-bench records (2% allowed); FAST lasts 218 to 335 ns. Scratch run-deck records of 17fbc51 (reltol 1e-3) cut short by a script: the swing moves +0.02 to +0.06% from 0.8 to 1.6 us at tt 125 C, ss -25 C, ff 125 C and ss 125 C. Met. |
 | FC-3 twice the tuning range needed | Varactor 280u/0.5u (was 480u on the tank's common mode), unit MIMs 15.3u, fixed pair 17.9u. | tune bench (CI) | CI run of 9b0b988: f_low 1.932 to 2.217 GHz, f_high 2.655 to 3.020 GHz over the six points; cover_low and cover_high met at all six. |
 | FC-4 CI took 65 to 70 minutes | Tune economy (two settled ends, 16 small-signal resonances corrected as a capacitance per VTUNE end, one transient at the smallest overlap); spur by a small-signal search with one settled correction and one driven record; the review runs as make targets. Settled records end at 1.0 us (the first cut's 400 ns failed the remainder guard). | CI's wall time (README) | See the README's CI figure; not met (listed: ci-time). |
