@@ -124,8 +124,6 @@ def core():
           "dummy finger at one end of the common-centroid row (ABBA), all terminals at VSS")
     s.mos("nmos", 400, 300, "MD2", "VSS", "VSS", "VSS", "VSS", "5u", "0.13u", 1,
           "dummy finger at the other end, all terminals at VSS")
-    s.cpara(800, 0, "CW1", "5f", "TP", "VSS", "estimate: TP drain bus and gate cross-over, about 40 um")
-    s.cpara(1000, 0, "CW2", "5f", "TN", "VSS", "estimate: TN drain bus and gate cross-over, about 40 um")
     return s
 
 def band():
