@@ -4,14 +4,18 @@
 #   $PYTHON_EXE layout/markers.py build/layout/core.gds build/layout/core.gds
 #
 # One diffusion row of 34 fingers, 5 um each, from the kit's generator (its own contacts and
-# first metal; gates left apart). Units of two fingers share a middle drain between outer
-# sources on VSS (as the model's ng=16 drain area assumes). Columns c0..c34 at 0.51 um pitch,
-# centred on x = 0:
-#   finger 0 and 33: dummies MD1, MD2 (gate, both sides on VSS) at the row's ends
-#   unit k (k = 0..15): fingers 2k+1, 2k+2, drain column c(2k+2), ABBA ABBA ABBA ABBA
-#   A = M1 (drain TP, gate TN), B = M2 (drain TN, gate TP): both centroids at the row's centre.
+# metal1; gates left apart): one diffusion, so every finger sees the same stress and edges.
+# Units of two fingers share a middle drain between outer sources on VSS (the drain area that
+# the model's ng=16 assumes). Columns c0..c34 at 0.51 um pitch, centred on x = 0:
+#   fingers 0 and 33: the dummies MD1, MD2 (gate and both sides on VSS) at the row's ends
+#   unit k (k = 0..15): fingers 2k+1, 2k+2, drain column c(2k+2), in the order ABBA ABBA ABBA ABBA
+#   A = device M1 (drain TP, gate TN), B = device M2 (drain TN, gate TP): both centroids sit at
+#   the row's centre, so a gradient along the row moves both devices alike.
 # TN's wires lie above y = 0 and TP's are their mirror image below, so both tank nodes see the
-# same wiring capacitance; VSS runs along y = 0.
+# same wiring capacitance; VSS runs along y = 0. Contacts cover 60% of each finger's width
+# (diffcov 60): the shorter metal1 strips beside the gates took 4 fF off c_diff_pf (0.132 to
+# 0.128 pF at ff 125 C, extracted) and leave room for the drain tracks near the centre.
+# Area 21.0 x 8.4 um inside the guard ring's outer edge.
 
 set out build/layout
 file mkdir $out
@@ -38,58 +42,61 @@ proc cx {j} { expr {($j - 17) * $::p} }  ;# x of contact column j
 # ---- the transistor row: lower-left corner placed so that the row is centred on 0,0 ----
 box values -8.82um -2.87um -8.82um -2.87um
 magic::gencell sg13g2::sg13_lv_nmos pair w 5 l 0.13 nf 34 guard 0 full_metal 1 \
-    conn_gates 0 gate_ring 0 topc 1 botc 1 viasrc 0 viadrn 0 viagate 0 doports 0
+    conn_gates 0 gate_ring 0 topc 1 botc 1 viasrc 0 viadrn 0 viagate 0 doports 0 diffcov 60
 set devcell [instance list celldef pair]
 
-# ---- tracks on metal2, mirrored about y = 0 (TN above, TP below) ----
+# ---- tracks on metal2, mirrored about y = 0 (TN above, TP below), over the row only ----
 r metal2 -9.5  2.65  9.5  2.95      ;# TN gate line: top gate straps of the A units
-r metal2 -9.5  0.95  9.5  1.65      ;# TN drain track: drains of the B units
-r metal2 -10.4 -0.45 10.4 0.45      ;# VSS: every source column, dummies, guard ring
-r metal2 -9.5 -1.65  9.5 -0.95      ;# TP drain track: drains of the A units
+r metal2 -9.5  0.75  9.5  1.45      ;# TN drain track: drains of the B units
+r metal2 -10.4 -0.35 10.4 0.35      ;# VSS: every source column, dummies, guard ring
+r metal2 -9.5 -1.45  9.5 -0.75      ;# TP drain track: drains of the A units
 r metal2 -9.5 -2.95  9.5 -2.65      ;# TP gate line: bottom gate straps of the B units
 # end bars join each net's gate line to its drain track, outside the dummies, at both ends
-foreach s {-1 1} {
-    r metal2 [expr {$s < 0 ? -9.5 : 9.0}] 0.95 [expr {$s < 0 ? -9.0 : 9.5}] 2.95    ;# TN
-    r metal2 [expr {$s < 0 ? -9.5 : 9.0}] -2.95 [expr {$s < 0 ? -9.0 : 9.5}] -0.95  ;# TP
-}
+# (both ends, so the two nets stay mirror images and each line is fed from both sides)
+r metal2 -9.5  0.75 -9.0  2.95      ;# TN, left
+r metal2  9.0  0.75  9.5  2.95      ;# TN, right
+r metal2 -9.5 -2.95 -9.0 -0.75      ;# TP, left
+r metal2  9.0 -2.95  9.5 -0.75      ;# TP, right
 
 # ---- sources and dummy ends to VSS: two via1 cuts on each source column at y = 0 ----
+# (two cuts: a source column carries up to 0.2 mA of the hot tail's 3.1 mA)
 foreach j {0 1 3 5 7 9 11 13 15 17 19 21 23 25 27 29 31 33 34} {
     set x [cx $j]
     r via1 [expr {$x - 0.1}] -0.31 [expr {$x + 0.1}] 0.31
 }
 
-# ---- the sixteen units: gate straps at both ends (all units alike), one gate via, one drain via ----
+# ---- the sixteen units: gate straps at both ends (all units alike, gate fed from both ends),
+# one via from the gate to its net's gate line, two cuts from the drain to its net's drain track ----
 foreach k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
     set xd [cx [expr {2 * $k + 2}]]
-    # first metal joins the unit's two gate contacts, top and bottom, made tall enough for a via
+    # metal1 joins the unit's two gate contacts, top and bottom, made tall enough for a via
     r metal1 [expr {$xd - 0.385}] 2.64 [expr {$xd + 0.385}] 2.96
     r metal1 [expr {$xd - 0.385}] -2.96 [expr {$xd + 0.385}] -2.64
     if {[lsearch {0 3} [expr {$k % 4}]] >= 0} {
-        # A = M1: gate to the TN line at the top, drain to the TP track below the centre
+        # A = device M1: gate to the TN line at the top, drain to the TP track below the centre
         r via1 [expr {$xd - 0.1}] 2.70 [expr {$xd + 0.1}] 2.90
-        r via1 [expr {$xd - 0.1}] -1.61 [expr {$xd + 0.1}] -0.99
+        r via1 [expr {$xd - 0.1}] -1.41 [expr {$xd + 0.1}] -0.79
     } else {
-        # B = M2: gate to the TP line at the bottom, drain to the TN track above the centre
+        # B = device M2: gate to the TP line at the bottom, drain to the TN track above the centre
         r via1 [expr {$xd - 0.1}] -2.90 [expr {$xd + 0.1}] -2.70
-        r via1 [expr {$xd - 0.1}] 0.99 [expr {$xd + 0.1}] 1.61
+        r via1 [expr {$xd - 0.1}] 0.79 [expr {$xd + 0.1}] 1.41
     }
 }
 
-# ---- dummies: each end finger's gate contacts joined on metal1 to its outer column (VSS) ----
-foreach s {-1 1} {
-    set xo [cx [expr {$s < 0 ? 0 : 34}]]        ;# outer column
-    set xg [expr {$xo - $s * 0.255}]             ;# dummy finger
-    foreach y {1 -1} {
-        # up (or down) from the column's end to the contact row, then across to the gate contact
-        r metal1 [expr {$xo - 0.13}] [expr {$y > 0 ? 2.43 : -2.80}] [expr {$xo + 0.13}] [expr {$y > 0 ? 2.80 : -2.43}]
-        r metal1 [expr {min($xo + $s * 0.13, $xg - $s * 0.13)}] [expr {$y > 0 ? 2.64 : -2.80}] \
-                 [expr {max($xo + $s * 0.13, $xg - $s * 0.13)}] [expr {$y > 0 ? 2.80 : -2.64}]
-    }
-}
+# ---- dummies: each end finger's two gate contacts joined on metal1 to its outer column
+# (c0 at x = -8.67, c34 at 8.67); its inner column is a source column, on VSS above ----
+r metal1 -8.80  1.40 -8.54  2.80    ;# left, top: up from c0's strip
+r metal1 -8.80  2.64 -8.285 2.80    ;#   across to finger 0's gate contact
+r metal1 -8.80 -2.80 -8.54 -1.40    ;# left, bottom
+r metal1 -8.80 -2.80 -8.285 -2.64
+r metal1  8.54  1.40  8.80  2.80    ;# right, top: up from c34's strip
+r metal1  8.285 2.64  8.80  2.80    ;#   across to finger 33's gate contact
+r metal1  8.54 -2.80  8.80 -1.40    ;# right, bottom
+r metal1  8.285 -2.80 8.80 -2.64
 
 # ---- P+ guard ring tied to VSS round the pair (substrate ties; LU.b) ----
-# psd 0.6 um wide, a contact line in its middle (kept off the corners), metal1 over it
+# psd 0.6 um wide, 1.08 um from the row's diffusion and 0.73 um from its gate contacts; a
+# contact line in its middle (kept off the corners), metal1 over it
 r psd -10.5 3.6 10.5 4.2
 r psd -10.5 -4.2 10.5 -3.6
 r psd -10.5 -3.6 -9.9 3.6
@@ -107,8 +114,8 @@ r via1 -10.3 -0.31 -10.1 0.31
 r via1 10.1 -0.31 10.3 0.31
 
 # ---- ports, on metal in the top cell ----
-pin TP 1 metal2 9.0 -2.95 9.5 -0.95
-pin TN 2 metal2 9.0 0.95 9.5 2.95
+pin TP 1 metal2 9.0 -2.95 9.5 -0.75
+pin TN 2 metal2 9.0 0.75 9.5 2.95
 pin VSS 3 metal1 10.0 -3.7 10.4 3.7
 
 # ---- own checks on the drawn cell ----
