@@ -22,7 +22,13 @@
 #   make pm-cross               design review DR-2: pm at ff, -25 C, 1.32 V with wcs passives
 #   make tail-max               design review DR-8: tail current at the ota's lowest output, ss 125 C
 #   make core-width             design review DR-6: q_loaded with the core's pair at 0.7, 1 and 1.3 x width
-#   make extract, make model    not yet: they come with the layout and the behavioural model
+#   make layout                 the drawn blocks (core, band, tail): layout/BLOCK.tcl in Magic, then
+#                               layout/markers.py, into build/layout/BLOCK.gds
+#   make rules                  the project's own check of LU.b and wide-metal spacing on those GDS
+#   make extract                extracts each drawn block (signoff extract) and prints its own
+#                               bench's figure at tt from the extracted netlist, beside the schematic's
+#   make plots                  doc/layout_BLOCK.png from the drawn GDS (committed, made here)
+#   make model                  not yet: the behavioural model comes with the model work
 #   make clean                  remove build/
 #
 # CORNER is tt (default), ss or ff; TEMP and VDD default to the corner's own.
@@ -72,7 +78,7 @@ CELLS := $(sort core band tail pkdet ota buffer $(basename $(notdir $(wildcard c
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all cells test startup tune pn spur spur-floor settle am-pm crossings pm-check pm-cross tail-max core-width extract model clean
+.PHONY: all cells layout rules plots test startup tune pn spur spur-floor settle am-pm crossings pm-check pm-cross tail-max core-width extract model clean
 
 all: cells
 	$(call sim,run)
@@ -92,11 +98,53 @@ $(NETLISTS): build/cells/%.spice: $$(wildcard cells/$$*.sch)
 	  END { exit !(ok && ends && parts) }' $@ || { rm -f $@; \
 	  echo "make cells: xschem wrote no netlist of $* (build/cells/$*.spice is missing, empty, or lacks .subckt $*, a device or .ends)" >&2; exit 1; }
 
+# ---- layout: the drawn blocks, each by one Magic Tcl script (layout/BLOCK.tcl) -----------------------
+# Magic writes build/layout/BLOCK.gds; layout/markers.py adds the resistor markers Magic leaves out.
+# Each block's own configuration signoff/BLOCK.toml judges it (drc, lvs, its row, extracted).
+DRAWN := core
+DRAWN_GDS := $(DRAWN:%=build/layout/%.gds)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+# a block's own bench: the one [[bench]] of signoff/BLOCK.toml
+bench.core := core_cap
+bench.band := band_q
+bench.tail := tail_i
+
+layout: $(DRAWN_GDS)
+
+$(DRAWN_GDS): build/layout/%.gds: layout/%.tcl layout/markers.py
+	@mkdir -p build/layout; rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1 || \
+	  { cat build/layout/$*.log; echo "make layout: Magic failed on layout/$*.tcl" >&2; exit 1; }
+	@! grep -Eiq '^(error|.*: error)|invalid command|no such variable|can.t read' build/layout/$*.log || \
+	  { grep -Ei 'error|invalid command|no such variable|can.t read' build/layout/$*.log; \
+	    echo "make layout: layout/$*.tcl stopped on a Tcl error (build/layout/$*.log)" >&2; rm -f $@; exit 1; }
+	@[ -s $@ ] || { echo "make layout: layout/$*.tcl wrote no $@ (build/layout/$*.log)" >&2; exit 1; }
+	python3 layout/markers.py $@ $@
+
+rules: layout
+	python3 layout/rules.py $(DRAWN_GDS)
+
+plots: layout
+	@for b in $(DRAWN); do python3 layout/plot.py build/layout/$$b.gds doc/layout_$$b.png 560 || exit 1; done
+
+# each block's own bench at tt, from its extracted netlist (signoff extract writes
+# build/extracted/BLOCK.spice) and from its schematic, each figure with its source
+extract: cells layout
+	@rc=0; $(foreach b,$(DRAWN),\
+	  signoff extract signoff/$(b).toml $(b) > build/layout/$(b).extract.log 2>&1 || { cat build/layout/$(b).extract.log; rc=1; }; \
+	  for src in extracted schematic; do flag=; [ $$src = schematic ] && flag=--schematic; \
+	    signoff sim signoff/$(b).toml $(bench.$(b)) --corner tt $$flag > build/layout/$(b).$$src.log 2>&1 || rc=1; \
+	    n=$$(grep -c '^$(bench.$(b)) ' build/layout/$(b).$$src.log); [ "$$n" -gt 0 ] || { cat build/layout/$(b).$$src.log; rc=1; }; \
+	    sed -n "s/^$(bench.$(b)) \([^:]*\): \(.*\)/$(b): \2  (source: $$src, bench $(bench.$(b)), corner \1)/p" build/layout/$(b).$$src.log; \
+	  done;) exit $$rc
+
 # ---- test: what CI runs ----------------------------------------------------------------------------
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: cells
+test: cells layout
 	python3 -m pytest -q tests
+	@echo "== the project's own layout rules (LU.b, wide-metal spacing) on the drawn blocks"
+	python3 layout/rules.py $(DRAWN_GDS)
 	@echo "== open items (signoff/pending)"; if [ -f signoff/pending ]; then cat signoff/pending; \
 	  else echo "(no signoff/pending: nothing is listed as open)"; fi
 	@mkdir -p build/make; [ -n "$(CONFIGS)" ] || { echo "make test: no configuration signoff/*.toml" >&2; exit 1; }; \
@@ -204,9 +252,6 @@ core-width: cells
 	  echo "q_loaded_w$$s = $$q  (source: schematic, bench pn, corner tt temp=25 vdd=1.2, core pair $$s x width)"; echo "$$s $$q" >> build/make/core-width.q; done; \
 	awk '$$1 == 1 { n = $$2 } { q[$$1] = $$2 } END { m = 0; for (s in q) { d = 100 * (q[s] / n - 1); if (d < 0) d = -d; if (d > m) m = d } \
 	  printf "q_loaded_change_pct = %.3g  (largest change against 1 x width; DR-6 asks for under 5)\n", m; exit !(m < 5) }' build/make/core-width.q
-
-extract:
-	@echo "make extract: nothing ran. Extraction arrives with the layout of core, band and tail (later work)."; exit 2
 
 model:
 	@echo "make model: nothing ran. The behavioural model arrives with the model work (later)."; exit 2

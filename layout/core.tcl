@@ -118,12 +118,8 @@ pin TP 1 metal2 9.0 -2.95 9.5 -0.75
 pin TN 2 metal2 9.0 0.75 9.5 2.95
 pin VSS 3 metal1 10.0 -3.7 10.4 3.7
 
-# ---- own checks on the drawn cell ----
-# LU.b: the N+ point farthest from a tie is the row's centre, at the ring's inner half-height
-# (3.6 um) or half-width (9.9 um) from the ring, whichever is less
-set lub [expr {min(9.9, 3.6)}]
-puts "core: LU.b: N+ at most $lub um from a substrate tie (limit 20 um)"
-if {$lub > 20} { puts "core: LU.b FAILS" }
+# ---- Magic's own rules, for the designer (the gates are the kit's KLayout deck in signoff and
+# layout/rules.py for LU.b and the wide-metal spacing: `make rules`) ----
 # Magic's full rules, wide-metal spacing (M1.e, M2.e) included, on a flat copy (the generator's
 # cell alone has gate contacts whose metal1 area only the straps above complete)
 flatten core_flat

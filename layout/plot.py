@@ -20,9 +20,10 @@ def plot(gds, png, width=640):
     view.load_layer_props(lyp)
     view.set_config("grid-visible", "false")
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
+    box = view.active_cellview().cell.dbbox()
     height = max(120, int(width * box.height() / max(box.width(), 1e-9)))
+    view.resize(width, height)
+    view.zoom_fit()
     view.save_image(png, width, height)
     print(f"plot: {png} ({width} x {height} px) from {gds}")
 

@@ -10,8 +10,9 @@ signoff runs it leaves out (its latch-up and wide-metal rules sit outside the pr
 
     python3 layout/rules.py build/layout/core.gds [more.gds ...]
 
-Prints one line a rule and file, `rules: FILE RULE N violations` with the first places, and
-exits 1 on any violation, or on a file that can't be read or holds no drawn shape.
+Prints one line a rule and file, `rules: FILE RULE met`, or `rules: FILE RULE violated N times
+at` the first places, and exits 1 on any violation, or on a file that can't be read or holds no
+drawn shape.
 
 How each is measured, in the rules' own words:
 - an N+ area is Activ not under pSD; outside a well means outside NWell. The ties are Activ
@@ -124,8 +125,10 @@ def main(paths):
     bad = 0
     for path in paths:
         for rule, boxes in check(path):
-            where = f" at {places(boxes)}" if boxes else ""
-            print(f"rules: {path} {rule} {len(boxes)} violations{where}")
+            if boxes:
+                print(f"rules: {path} {rule} violated {len(boxes)} times at {places(boxes)}")
+            else:
+                print(f"rules: {path} {rule} met")
             bad += len(boxes)
     print(f"rules: {bad} violations in {len(paths)} files")
     return 1 if bad else 0

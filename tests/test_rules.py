@@ -115,4 +115,5 @@ def test_main_exits_1_on_a_violation_and_0_on_a_clean_file(tmp_path, capsys):
     dirty = gds(tmp_path, [(ACTIV, 0, 0, 2, 2)] + tie(30, 0), "dirty")
     assert rules.main([clean]) == 0
     assert rules.main([clean, dirty]) == 1
-    assert "LU.b 1 violations" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "LU.b met" in out and "LU.b violated 1 times" in out
