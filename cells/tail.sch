@@ -222,14 +222,6 @@ C {lab_pin.sym} 1520 500 0 1 {name=l144 lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 1700 500 0 0 {name=CCT model=cap_cmim w=36.0e-6 l=36.0e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 1700 470 0 1 {name=l145 lab=CT}
 C {lab_pin.sym} 1700 530 0 1 {name=l146 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1900 500 0 0 {name=C1 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1900 470 0 1 {name=l147 lab=CT}
-C {lab_pin.sym} 1900 530 0 1 {name=l148 lab=VSS}
-T {C1: CT runs about 150 um of wide metal to the coil's centre tap (estimated wire load)} 1920 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 500 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2100 470 0 1 {name=l149 lab=VG}
-C {lab_pin.sym} 2100 530 0 1 {name=l150 lab=VSS}
-T {C2: VG from the ota, about 50 um (estimated wire load)} 2120 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2500 -100 0 0 {name=C1V model=cap_cmim w=13.0e-6 l=13.0e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 2500 -130 0 1 {name=l200 lab=VG}
 C {lab_pin.sym} 2500 -70 0 1 {name=l201 lab=VDD}

@@ -189,3 +189,28 @@ folder under build/ (not committed); the others are the project's benches.
     against 348 s at 1e-3): 2.3792 against 2.3722 GHz, swing +3.49 against +3.40%, handover +0.38
     against +0.36%, the 300 ns remainder at 1.0 us +0.32%: the slow creep is the circuit's, the 7
     MHz is the simulator's. Fix: the configuration's options are reltol 1e-4 with trtol 200.
+37. **Magic's bent rppd extracted with a negative width** (scratch probe of the tail's layout:
+    `rppd w 0.5 l 59 nx 4 snake 1` extracted as one rppd of l=0.477 mm, w=-2.58, both ends on
+    one net). Cause: this Magic's extraction of the generator's serpentine body. Fix: RF, RT and
+    RP are rows of equal straight segments (nx, snake 0: 100 x 38.5, 8 x 29.5, 8 x 24.5 um) joined
+    by Metal1 bridges at alternate ends; LVS merges each string into the schematic's one rppd.
+38. **The kit's MOS generator failed DRC with its gate contacts on one side** (signoff run of
+    signoff/tail.toml on the first tail layout: pSD.i 59, pSD.j 25, M2.b 48, M1.b 9 markers).
+    Causes: with topc 0 the guard ring's implant sits under 0.30 um from the gate end that has no
+    contact; at 0.13 um gates the gate via's Metal2 pad lies 0.055 um from the strips' Metal2; at
+    a 0.58 um finger pitch the gate pads are 0.15 um apart. Fix: set_y_to_guard 0.65, viagate 0
+    with the gate's via1 on a Metal1 tongue below the contact, and the multi-finger switches
+    (SRP1, SRP2, MPS) drawn as single fingers side by side (LVS adds their widths).
+39. **Metal under its minimum area or enclosure at vias** (the same runs: M2.d 226, then M1.d 6,
+    V1.c 36, V1.c1 6, M2.c1 90, TV1.d 20). Causes: the rppd generator puts a via1 with 0.06 um2 of
+    Metal2 on every head (0.144 needed); the layout's own vias ended wires with 0.005 um of
+    metal beyond the cut; a 2 um TopMetal1 tab left 0.37 um around the TopVia1 cuts (0.42
+    needed). Fix: vias 0 on the rppds and a via1 with its own Metal1 and Metal2 pads on the two
+    end heads, a 0.3 um Metal2 pad on every gate via, a 3 um TopMetal1 tab.
+40. **CF does not fit one MIM** (signoff run of signoff/tail.toml: MIM.g, 6724 um2 against at most
+    5625 um2 for one MIM device). Cause: the schematic's CF is one cap_cmim of 82 x 82 um; LVS
+    compares a MIM's w and l and adds only equal units, so no split of it matches. Not fixed: the
+    schematic must change (for example two units of 57.9 x 57.9 um, 10.15 pF by the generator's
+    area and perimeter figures against 10.15 for one of 82 x 82). layout/tail.tcl draws that split
+    with cf_units 2; against a scratch copy of the schematic's netlist with CF split so,
+    signoff run ends SIGNOFF PASS (drc clean, lvs matched, the row met).
