@@ -172,9 +172,13 @@ C {lab_pin.sym} 1920 -130 0 1 {name=l111 lab=VG}
 C {lab_pin.sym} 1880 -100 0 0 {name=l112 lab=FASTB}
 C {lab_pin.sym} 1920 -70 0 1 {name=l113 lab=G}
 C {lab_pin.sym} 1920 -100 0 1 {name=l114 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 2100 -100 0 0 {name=CF model=cap_cmim w=82.0e-6 l=82.0e-6 spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 2100 -100 0 0 {name=CFA model=cap_cmim w=57.9e-6 l=57.9e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 2100 -130 0 1 {name=l115 lab=G}
 C {lab_pin.sym} 2100 -70 0 1 {name=l116 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 2100 -400 0 0 {name=CFB model=cap_cmim w=57.9e-6 l=57.9e-6 spiceprefix=X m=1}
+C {lab_pin.sym} 2100 -430 0 1 {name=l115b lab=G}
+C {lab_pin.sym} 2100 -370 0 1 {name=l116b lab=VDD}
+T {CF: two equal 57.9 x 57.9 um units (10.1 pF together, as the single 82 x 82 um it was): one MIM may hold at most 5625 um2 (the kit's MIM.g)} 2140 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -100 0 0 {name=MOFF l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 -130 0 1 {name=l117 lab=VDD}
 C {lab_pin.sym} 2280 -100 0 0 {name=l118 lab=EN}

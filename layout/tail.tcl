@@ -266,19 +266,13 @@ proc cap {name w x1 top bot} {
 }
 # a cap_cmim of side w takes w + 1.2 um (its Metal5 plate); caps 5 um apart
 proc side {w} { return [expr {$w + 1.2}] }
-# CF is 82 x 82 um in the schematic: one MIM of 6724 um2, over MIM.g's 5625 um2 for one device.
-# cf_units 2 draws it as two 57.9 x 57.9 um units instead (the same 10.15 pF by the generator's
-# area and perimeter figures), which LVS matches only once the schematic's CF is two such units.
-if {![info exists cf_units]} { set cf_units 1 }
-# from the right end: CF (G to VDD) over the filter RF and the tail row, then CCT (CT to VSS)
-# and C1V (VG to VDD) over the tail row and the preset switches; CT1 and CP1 over their timers
+# CF is two 57.9 x 57.9 um units in the schematic (together the 82 x 82 um it was): one MIM may
+# hold at most 5625 um2 (MIM.g). From the right end: CF (G to VDD) over the filter RF and the tail
+# row, then CCT (CT to VSS) and C1V (VG to VDD) over the tail row and the preset switches; CT1
+# and CP1 over their timers
 set xc [lindex $bbox(RF) 2]
-if {$cf_units == 1} {
-    set xc [cap CF 82 [expr {$xc - [side 82]}] G VDD]
-} else {
-    for {set k 0} {$k < $cf_units} {incr k} { set xc [expr {[cap CF$k 57.9 [expr {$xc - [side 57.9]}] G VDD] - 5.0}] }
-    set xc [expr {$xc + 5.0}]
-}
+foreach k {A B} { set xc [expr {[cap CF$k 57.9 [expr {$xc - [side 57.9]}] G VDD] - 5.0}] }
+set xc [expr {$xc + 5.0}]
 set xc [cap CCT 36 [expr {$xc - 5.0 - [side 36]}] CT VSS]
 set xc [cap C1V 13 [expr {$xc - 5.0 - [side 13]}] VG VDD]
 if {$xc < [lindex $bbox(RP) 2] + 5.0} { error "C1V meets CP1" }
@@ -361,7 +355,7 @@ foreach key [array names pins] {
 
 select top cell
 puts "tail: bbox [box values]"
-# out: the GDS written (a wrapper may set it, and cf_units, before sourcing this script)
+# out: the GDS written (a wrapper may set it before sourcing this script)
 if {![info exists out]} { set out build/layout/tail.gds }
 file mkdir [file dirname $out]
 gds write $out

@@ -207,10 +207,10 @@ folder under build/ (not committed); the others are the project's benches.
     metal beyond the cut; a 2 um TopMetal1 tab left 0.37 um around the TopVia1 cuts (0.42
     needed). Fix: vias 0 on the rppds and a via1 with its own Metal1 and Metal2 pads on the two
     end heads, a 0.3 um Metal2 pad on every gate via, a 3 um TopMetal1 tab.
-40. **CF does not fit one MIM** (signoff run of signoff/tail.toml: MIM.g, 6724 um2 against at most
-    5625 um2 for one MIM device). Cause: the schematic's CF is one cap_cmim of 82 x 82 um; LVS
-    compares a MIM's w and l and adds only equal units, so no split of it matches. Not fixed: the
-    schematic must change (for example two units of 57.9 x 57.9 um, 10.15 pF by the generator's
-    area and perimeter figures against 10.15 for one of 82 x 82). layout/tail.tcl draws that split
-    with cf_units 2; against a scratch copy of the schematic's netlist with CF split so,
-    signoff run ends SIGNOFF PASS (drc clean, lvs matched, the row met).
+40. **CF did not fit one MIM** (signoff run of signoff/tail.toml: MIM.g, 6724 um2 against at most
+    5625 um2 for one MIM device). Cause: the schematic's CF was one cap_cmim of 82 x 82 um; LVS
+    compares a MIM's w and l and adds only equal units, so no split of the drawing matches it. Fix:
+    the schematic's CF is two units of 57.9 x 57.9 um (CFA, CFB: 10.15 pF together by the
+    generator's area and perimeter figures, against 10.15 for one of 82 x 82), drawn so by
+    layout/tail.tcl; signoff run of signoff/tail.toml then ends SIGNOFF PASS (drc clean, lvs
+    matched, the row met).
