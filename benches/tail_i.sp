@@ -6,7 +6,7 @@
 * VBN at 0.526 V: the ota's diode with IREF there (same run); it only biases MPS, which PRE keeps off.
 * CT held at 0.45 V, the tank's common mode in oscillation (0.42 to 0.46 V in the run bench).
 * No current flows in RF at DC (the gate leaks nanoamperes), so G = VG and the figure is MT's
-* saturation current at VGS = VDD - 0.01 V with 0.45 V at its drain.
+* current at VSG = VDD - 0.01 V with CT (its drain) at 0.45 V.
 Vsup vdd 0 {vdd}
 Ven en 0 {vdd}
 Vvg vg 0 0.010
