@@ -182,10 +182,6 @@ def band():
     s.mim(1200, y, "CVB", CVB, CVB, "vbias", "VSS", CVB_WHY)
     s.mim(800, 1000 + 600, "CF1", CF, CF, "TP", "TN", CF_WHY)
     s.mim(1100, 1000 + 600, "CF2", CF, CF, "TN", "TP", "fixed MIM, TN top plate")
-    s.cpara(1400, 1600, "CW1", "15f", "TP", "VSS", "estimate: TP bus across the 7 units and varactor, about 150 um")
-    s.cpara(1700, 1600, "CW2", "15f", "TN", "VSS", "estimate: TN bus, as TP")
-    s.cpara(2000, 1600, "CW3", "5f", "vgp", "VSS", "estimate: vgp route, coupling MIM to varactor, about 40 um")
-    s.cpara(2300, 1600, "CW4", "5f", "vgn", "VSS", "estimate: vgn route, as vgp")
     return s
 
 def buffer():
