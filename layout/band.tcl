@@ -6,7 +6,6 @@
 # XMSP) at x < 0, its TN twins mirrored at x > 0. Metal: m1..m5, m6 = TopMetal1 (MIM top plates).
 
 file mkdir build/layout
-cd build/layout
 load band
 tech unlock *
 
@@ -118,6 +117,18 @@ for {set k 0} {$k < 7} {incr k} {
   stack 22.6 $yb 2 5
   r m2 -15.9 [expr {$yb - 0.3}] 15.9 [expr {$yb + 0.3}]
   stack [dict get $trunk BB$b] $yb 2 4
+}
+# VSS straps on Metal1 beside each switch (x = +-7.2), down to the varactors' rings and the rail,
+# so that the guard rings of the bank and the varactors reach VSS through metal, not the substrate
+foreach s {-1 1} {
+  for {set k 0} {$k < 7} {incr k} {
+    set yc [expr {9.5 + $P * $k}]
+    r m1 [expr {$s > 0 ? 6.6 : -7.4}] [expr {$yc - 0.3}] [expr {$s > 0 ? 7.4 : -6.6}] [expr {$yc + 0.3}]
+  }
+  r m1 [expr {$s > 0 ? 7.0 : -7.4}] -65.4 [expr {$s > 0 ? 7.4 : -7.0}] 126.7
+  r m1 [expr {$s > 0 ? 2.77 : -7.4}] -65.4 [expr {$s > 0 ? 7.4 : -2.77}] -65.0
+  r m1 [expr {$s > 0 ? 2.77 : -3.2}] -68.95 [expr {$s > 0 ? 3.2 : -2.77}] -65.0
+  r m1 [expr {$s > 0 ? 2.4 : -2.93}] -136.0 [expr {$s > 0 ? 2.93 : -2.4}] -75.05
 }
 # trunk tops: the highest unit of each bit
 array set ttop {BB0 1.5 SG0 13.7 BB1 39.5 SG1 51.7 BB2 115.5 SG2 127.7}
@@ -354,6 +365,10 @@ lbl VTUNE m3 0 -72
 
 select top cell
 puts "band bbox (um): [box values]"
+# the generated cells and the top into build/layout (the script changes no directory)
+foreach c [cellname list allcells] {
+  if {$c ne "(UNNAMED)"} { cellname filepath $c build/layout }
+}
 writeall force
-gds write band.gds
+gds write build/layout/band.gds
 quit -noprompt

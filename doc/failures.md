@@ -189,3 +189,31 @@ folder under build/ (not committed); the others are the project's benches.
     against 348 s at 1e-3): 2.3792 against 2.3722 GHz, swing +3.49 against +3.40%, handover +0.38
     against +0.36%, the 300 ns remainder at 1.0 us +0.32%: the slow creep is the circuit's, the 7
     MHz is the simulator's. Fix: the configuration's options are reltol 1e-4 with trtol 200.
+37. **Magic's resistor generator drew no device, or a wrong one, for a bent resistor** (scratch
+    Magic runs for the band's layout: rhigh with nx 3 extracted no resistor at all; with snake 1
+    it extracted one device of w = 6.45 with both terminals on the same net). Cause: the
+    generator's multi-segment and serpentine forms do not extract on this kit. Fix: RGP, RGN,
+    RAk, RBk and RVT are equal straight segments, each the generator's own nx 1 device with its
+    exact l, joined by Metal1 at alternate ends (layout/band.tcl, proc chain); netgen merges the
+    series pieces back into one device and lvs matches.
+38. **The generator's own cells broke Metal2 spacing and area** (signoff drc of the band's first
+    layout: M2.b 260, M2.d 271). Causes: at l = 0.5 and 1 um (varactors, MD) with Via1 over
+    100% of each stripe, the stripes' Metal2 ends 0.105 um from the gate bar; MFN's 0.5 um
+    stripes sit 0.12 um from its gate pads; rppd/rhigh contact pads (0.133 um2) and unused gate
+    pads are under the 0.144 um2 minimum; a 0.2 um gate stub between the gate bar's bumps left
+    notches. Fix: viasrc/viadrn 90 for MV1, MV2 and MD; MFN without stripe Metal2 (its drain
+    leaves through a Via1 and pad of the script's own); a 0.5 um Metal2 pad on every resistor
+    contact and grown unused gate pads; the switches' gate bars filled before the stub. drc: no
+    violation.
+39. **The bias resistors' ends were on the wrong side** (signoff lvs of the band: 47 rppd in the
+    layout against 19, RAk's inner end unconnected). Cause: with the first Metal1 jumper at the
+    bottom, a six-segment chain has both free ends on top, while the script met them below.
+    Fix: the chain takes the side of its first jumper; lvs matched.
+40. **RV2 reached VSS only through the substrate** (signoff lvs of the band: "the device at
+    (-40, -172) reaches the rest of its net only through the well or substrate"). Cause: its
+    VSS end, and CVB's bottom plate, were tied to MD's guard ring, which no metal joined to the
+    VSS rail. Fix: MD's ring joined to the rail on Metal2; the switches' and varactors' rings
+    also joined to the rail by Metal1 straps beside the axis.
+41. **cap_cmim came out 30 um square for 36.5** (scratch Magic run: CCP's bounding box 31.2 um).
+    Cause: the generator clamps w and l to its defaults' wmax and lmax of 30 um. Fix: CCP and
+    CCN are called with wmax 40 lmax 40; lvs then matches w = l = 36.5 um.
