@@ -137,6 +137,9 @@ r m6 -22 -25.0 -10 131
 r m6 10 -25.0 22 131
 
 # ---- the fixed pair: CF1 (top TP) left, CF2 (top TN) right, each bottom plate to the other side
+# Point-symmetric: each side carries one top plate and one crossing bottom plate, so TP and TN
+# see the same plate areas to the substrate. CF1's bottom (TN) crosses at y = -5 on Metal5, up
+# through TopVia1 to TN; CF2's bottom (TP) crosses at y = -19.
 dev CF1 -16.5 -12 cap_cmim w 17.9 l 17.9
 dev CF2 16.5 -12 cap_cmim w 17.9 l 17.9
 r m5 -7.2 -6.5 4.0 -3.5
@@ -147,6 +150,8 @@ via via5 -3.6 -20.3 -1.0 -17.7
 r m6 -12 -20.8 -0.5 -17.2
 
 # ---- coupling caps: CCP (top vgp, bottom TP) left, CCN mirrored ---------------------------------
+# The bottom plate faces the tank (TP), the top plate the gate: the gate node then sees only
+# TopMetal1 above the plate, not the plate's Metal5 capacitance to the substrate.
 dev CCP -21 -45 cap_cmim w 36.5 l 36.5 wmax 40 lmax 40
 dev CCN 21 -45 cap_cmim w 36.5 l 36.5 wmax 40 lmax 40
 foreach s {-1 1} {
@@ -161,6 +166,8 @@ foreach s {-1 1} {
 }
 
 # ---- varactors: MV1 left, MV2 right, mirrored; 56 fingers of 5 um, gate bars to the spine --------
+# Mirrored about the axis, each below its own coupling cap, so vgp and vgn have equal wiring;
+# sources and drains all on VTUNE.
 # (Via1 over 90% of each stripe: at 100% the stripes' Metal2 comes 0.105 um from the gate bar)
 dev MV1 -28 -72 sg13_lv_nmos w 5 l 0.5 nf 56 guard 1 conn_gates 1 viasrc 90 viadrn 90
 dev MV2 28 -72 sg13_lv_nmos w 5 l 0.5 nf 56 guard 1 conn_gates 1 viasrc 90 viadrn 90
@@ -178,7 +185,8 @@ foreach s {-1 1} {
 r m3 -53.0 -73.3 53.0 -70.7
 
 # ---- gate bias: RGP, RGN as 30 rhigh segments of 45 um (1350 um), mirrored ---------------------
-# segment 0 (next to the axis) ends on vbias, segment 29 (outer) on the gate
+# segment 0 (next to the axis) ends on vbias, segment 29 (outer) on the gate: both gates meet
+# vbias at the same point on the axis, through equal paths
 chain RGP rhigh 0.5 45 30 -3.4 -1.4 -110 -1
 chain RGN rhigh 0.5 45 30 3.4 1.4 -110 -1
 set yt [rend 45 -110 1]
@@ -192,6 +200,8 @@ stack 0 -138.0 2 5
 r m5 -0.5 -164.5 0.5 -137.7
 
 # ---- FAST path: RSP (RSN) from the gate spine down to the PMOS switch MSP (MSN) ---------------
+# RSP sits at the gate's end of the route (the RF side, as in the schematic), so the long xsp
+# line down to the switch carries no RF; mirrored for RSN
 chain RSP rppd 0.5 19.4 1 -58.5 0 -100 1
 chain RSN rppd 0.5 19.4 1 58.5 0 -100 1
 foreach s {-1 1} {
@@ -209,6 +219,8 @@ foreach s {-1 1} {
 
 # ---- inverters: per bit b, A (BANDb -> BBb) and B (BBb -> SGb), NMOS row at y = -140 and PMOS
 # row (own wells and ntap rings) at y = -150; the sources join their rings, the rings the rails.
+# Bits left to right in the trunks' order, so the six trunks fan out below the bank without
+# crossing (each turns on Metal4 at its own level, Yt)
 set Xb {0 -14.0 1 -5.0 2 4.0}
 set Yt {BB0 -134 SG0 -135 BB1 -136 SG1 -137 BB2 -135 SG2 -134}
 # source stripe to ring: Metal1 between the left stripe (and right for two fingers) and the ring
@@ -319,6 +331,8 @@ foreach {x t} {-14.0 -151.55 -10.245 -152.55 -5.0 -151.55 -1.245 -152.55 4.0 -15
 lbl VDD m1 -37 -154.7
 
 # ---- vbias level: CVB (top vbias), MD (vbias = vm + VGS), RVT 2 x 31 um, RV1, RV2 ---------------
+# DC nodes, at the bottom and away from the tank; CVB on the axis under the vbias line, MD and
+# the divider to its left. RV2's VSS strap crosses RV1's and RVT's bodies on Metal1.
 dev CVB 0 -180 cap_cmim w 26 l 26
 via via5 -1.0 -164.2 1.0 -162.6
 r m6 -1.5 -168 1.5 -162
