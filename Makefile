@@ -101,7 +101,7 @@ $(NETLISTS): build/cells/%.spice: $$(wildcard cells/$$*.sch)
 # ---- layout: the drawn blocks, each by one Magic Tcl script (layout/BLOCK.tcl) -----------------------
 # Magic writes build/layout/BLOCK.gds; layout/markers.py adds the resistor markers Magic leaves out.
 # Each block's own configuration signoff/BLOCK.toml judges it (drc, lvs, its row, extracted).
-DRAWN := core tail
+DRAWN := core band tail
 DRAWN_GDS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # a block's own bench: the one [[bench]] of signoff/BLOCK.toml

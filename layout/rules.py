@@ -19,8 +19,9 @@ How each is measured, in the rules' own words:
   under pSD outside NWell that hold a Cont. The check grows the ties by 20 um (KLayout's
   sizing, whose corners follow the circle to within 3%) and reports what N+ is left outside.
 - a line wider than W is what survives shrinking the merged metal by W/2 and growing it back
-  (an opening). A violation is a pair of edges closer than S, facing each other (projection
-  metrics) over a run longer than R, one of which bounds such a wide part.
+  (an opening). A violation is an edge of such a wide part (where it is the metal's own edge)
+  and an edge of any metal closer than S, facing each other (projection metrics) over a run
+  longer than R: the run is the wide part's, not that of a narrow line merged with it.
 """
 
 import sys
@@ -86,16 +87,13 @@ def wide_spacing(layout, top, layer, space, width, run):
     wide = metal.sized(-(half + 1)).sized(half + 1) & metal
     if wide.is_empty():
         return []
+    # the wide part's own boundary (where it is the metal's edge), so that the run counted is
+    # the wide line's, not that of a narrow line it merges with
     wide_edges = wide.edges() & metal.edges()
-    pairs = metal.space_check(int(round(space * UM)), False, db.Metrics.Projection, None,
-                              int(round(run * UM)) + 1, None)
-    bad = []
-    for pair in pairs.each():
-        for edge in (pair.first, pair.second):
-            if not (db.Edges([edge]) & wide_edges).is_empty():
-                bad.append(pair.bbox())
-                break
-    return bad
+    pairs = wide_edges.separation_check(metal.edges(), int(round(space * UM)), False,
+                                        db.Metrics.Projection, None, int(round(run * UM)) + 1,
+                                        None)
+    return [pair.bbox() for pair in pairs.each()]
 
 
 def check(path):

@@ -117,3 +117,15 @@ def test_main_exits_1_on_a_violation_and_0_on_a_clean_file(tmp_path, capsys):
     assert rules.main([clean, dirty]) == 1
     out = capsys.readouterr().out
     assert "LU.b met" in out and "LU.b violated 1 times" in out
+
+
+def test_wide_metal_run_is_the_wide_parts_own(tmp_path):
+    # a 0.16 um line with a pad merged on top, a narrow strip 0.185 um below the line over 11 um:
+    # the pad is wide, but it faces the strip over only its own width. Seen on the band's layout
+    # (a generator's guard-ring line and gate strip, a 0.8 um pad on the ring)
+    line = [((8, 0), 0, 0, 11, 0.16)]
+    strip = [((8, 0), 0, -0.385, 11, -0.185)]
+    short = line + strip + [((8, 0), 5, 0, 5.8, 0.8)]
+    assert counts(gds(tmp_path, short, "short_pad"))["M1.e"] == 0
+    long = line + strip + [((8, 0), 5, 0, 6.5, 0.8)]
+    assert counts(gds(tmp_path, long, "long_pad"))["M1.e"] == 1
