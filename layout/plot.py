@@ -1,4 +1,4 @@
-"""Draws a GDS to a small PNG for the docs, with the kit's layer colours (sg13g2.lyp).
+"""Draws a GDS to a small PNG for the docs (within width x width pixels), with the kit's layer colours (sg13g2.lyp).
 
     python3 layout/plot.py build/layout/core.gds doc/layout_core.png [width_px]
 
@@ -21,7 +21,12 @@ def plot(gds, png, width=640):
     view.set_config("grid-visible", "false")
     view.max_hier()
     box = view.active_cellview().cell.dbbox()
-    height = max(120, int(width * box.height() / max(box.width(), 1e-9)))
+    # the whole cell within width x width pixels, its aspect kept
+    aspect = box.height() / max(box.width(), 1e-9)
+    if aspect > 1:
+        width, height = max(120, int(width / aspect)), width
+    else:
+        height = max(120, int(width * aspect))
     view.resize(width, height)
     view.zoom_fit()
     view.save_image(png, width, height)
