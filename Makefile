@@ -14,8 +14,8 @@
 #   make spur-floor DIST=45     the undriven record's floor at f0 +- 20 MHz (not in CI)
 #   make settle                 10 us from EN at ss 125 C 1.08 V and ff 125 C 1.32 V: swing and
 #                               frequency each us (FC-2, FC-6..8; about 40 min each, not in CI)
-#   make am-pm                  DR-4: df/dA from a 1 MHz tone on VSET, beside the pn bench's
-#                               df_da_mhz_per_v (not in CI)
+#   make am-pm                  DR-4: the pn bench, then df/dA from a 1 MHz tone on VSET at the pn
+#                               bench's band and VTUNE, beside its df_da_mhz_per_v (not in CI)
 #   make crossings              corner work item 6: the run bench at ss -25 C typical passives, ff
 #                               125 C 1.08 V, ss with bcs and ff with wcs passives (not in CI)
 #   make pm-check               design review DR-3: the fast phase's margin by injection against pm
@@ -78,9 +78,9 @@ CELLS := $(sort core band tail pkdet ota buffer $(basename $(notdir $(wildcard c
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all cells layout rules plots test startup tune pn spur spur-floor settle am-pm crossings pm-check pm-cross tail-max core-width extract model clean
+.PHONY: all cells layout views rules plots test startup tune pn spur spur-floor settle am-pm am-pm-tone crossings pm-check pm-cross tail-max core-width extract model clean
 
-all: cells
+all: views
 	$(call sim,run)
 
 cells: $(NETLISTS)
@@ -121,6 +121,19 @@ $(DRAWN_GDS): build/layout/%.gds: layout/%.tcl layout/markers.py
 	@[ -s $@ ] || { echo "make layout: layout/$*.tcl wrote no $@ (build/layout/$*.log)" >&2; exit 1; }
 	python3 layout/markers.py $@ $@
 
+# Magic's extraction of each drawn block (signoff extract), device-reduced for the whole VCO's
+# benches (layout/reduce.py: fingers and resistor segments merged, wiring capacitance kept);
+# signoff/diatank.toml names these as the drawn cells' extracted netlists
+REDUCED := $(DRAWN:%=build/extracted/%.reduced.spice)
+$(REDUCED): build/extracted/%.reduced.spice: build/layout/%.gds build/cells/%.spice signoff/%.toml layout/reduce.py
+	@mkdir -p build/extracted
+	@signoff extract signoff/$*.toml $* > build/layout/$*.extract.log 2>&1 || \
+	  { cat build/layout/$*.extract.log; echo "make: signoff extract of $* failed" >&2; exit 1; }
+	python3 layout/reduce.py build/extracted/$*.spice $@
+
+# what every bench of the whole VCO reads: the leaves' schematics and the drawn blocks' extractions
+views: cells $(REDUCED)
+
 rules: layout
 	python3 layout/rules.py $(DRAWN_GDS)
 
@@ -141,7 +154,7 @@ extract: cells layout
 # ---- test: what CI runs ----------------------------------------------------------------------------
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: cells layout
+test: views
 	python3 -m pytest -q tests
 	@echo "== the project's own layout rules (LU.b, wide-metal spacing) on the drawn blocks"
 	python3 layout/rules.py $(DRAWN_GDS)
@@ -158,32 +171,39 @@ test: cells layout
 	echo "== verdicts (PASS and OPEN pass; anything else fails)"; cat build/make/verdicts; exit $$bad
 
 # ---- one bench at one point -------------------------------------------------------------------------
-startup: cells
+startup: views
 	$(call sim,run)
 
 # the tune bench reads its bands from DIATANK_BANDS=A..B; DIATANK_TUNE=all runs every point as a
 # settled transient (CI runs the economy)
 tune: export DIATANK_BANDS = $(BANDS)
 tune: export DIATANK_TUNE = all
-tune: cells
+tune: views
 	$(call sim,tune)
 
-pn: cells
+pn: views
 	$(call sim,pn)
 
-spur: cells
+spur: views
 	$(call sim,spur,--at dist_um=$(DIST))
 
-spur-floor: cells
+spur-floor: views
 	$(call sim,spur_floor,--at dist_um=$(DIST))
 
-# DR-4: the tone run and the pn bench at the same point (two benches in one signoff sim)
-am-pm: cells
-	$(call sim,am_pm)
+# DR-4: the pn bench, then the tone run at the pn bench's band and VTUNE (for 2.44 GHz), so that
+# the two df/dA figures are at one point
+am-pm: views
 	$(call sim,pn)
+	@band=$$(sed -n 's/^band_code = \([0-7]\) .*/\1/p' build/make/pn.log); \
+	vt=$$(sed -n 's/^vtune_v = \([0-9.]*\) .*/\1/p' build/make/pn.log); \
+	[ -n "$$band" ] && [ -n "$$vt" ] || { echo "make am-pm: the pn run printed no band_code or vtune_v" >&2; exit 1; }; \
+	DIATANK_AM_PM_POINT="$$band $$vt" $(MAKE) --no-print-directory am-pm-tone CORNER=$(CORNER) TEMP=$(TEMP) VDD=$(VDD)
+
+am-pm-tone: views
+	$(call sim,am_pm)
 
 # FC-2, FC-6..8: 10 us at the two hot corners, both at once (two ngspice runs)
-settle: cells
+settle: views
 	@mkdir -p build/make; rc=0; \
 	for p in "ss 125 1.08" "ff 125 1.32"; do set -- $$p; \
 	  { signoff sim $(CONFIG) settle --corner $$1 --samples 0 --at temp=$$2 --at vdd=$$3 \
@@ -198,7 +218,7 @@ settle: cells
 # four at once. A configuration written here, in build/, adds the four corners to the project's.
 CROSS_CONFIG := build/make/crossings.toml
 CROSSINGS := x_ss_typ:-25:1.08 x_ff_lowv:125:1.08 x_ss_bcs:-25:1.08 x_ff_wcs:125:1.32
-crossings: cells
+crossings: views
 	@mkdir -p build/make; printf '%s\n' '# written by make crossings (corner work, item 6); not committed' \
 	  'include = "signoff/diatank.toml"' \
 	  '[[corner]]' 'name = "x_ss_typ"' 'process = "ss"' 'vdd = 1.08' 'temp = -25' \
@@ -215,13 +235,13 @@ crossings: cells
 	  [ "$$(cat build/make/cross_$$c.rc)" = 0 ] || rc=1; done; exit $$rc
 
 # design review runs that no row reads (signoff run leaves them out)
-pm-check: cells
+pm-check: views
 	$(call sim,pm_check)
 
 tail-max: CORNER = ss
 tail-max: TEMP = 125
 tail-max: VDD = 1.08
-tail-max: cells
+tail-max: views
 	$(call sim,tail_max)
 
 # DR-2's crossing point is no corner of the specification: ff devices at -25 C and 1.32 V with
@@ -230,20 +250,21 @@ pm-cross: CORNER = ff_wcs
 pm-cross: TEMP = -25
 pm-cross: VDD = 1.32
 pm-cross: CONFIG = build/make/pm_cross.toml
-pm-cross: cells
+pm-cross: views
 	@mkdir -p build/make; printf '%s\n' '# written by make pm-cross (design review DR-2); not committed' \
 	  'include = "signoff/diatank.toml"' '[[corner]]' 'name = "ff_wcs"' \
 	  'process = "ff"' 'vdd = 1.32' 'temp = -25' 'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' > $(CONFIG)
 	$(call sim,pm)
 
 # DR-6: the pn bench at tt, 25 C on copies of the leaves whose cross-coupled pair (XM1, XM2 in
-# core) is 0.7, 1 and 1.3 times as wide; q_loaded must move by under 5%. Copies in build/.
+# core) is 0.7, 1 and 1.3 times as wide; q_loaded must move by under 5%. Copies in build/. On the
+# schematics (--schematic), since a width is changed there and not in the drawn core.
 core-width: cells
 	@mkdir -p build/make; rm -f build/make/core-width.*; for s in 0.7 1 1.3; do \
 	  d=build/cells_w$$s; rm -rf $$d; mkdir -p $$d; cp build/cells/*.spice $$d/; \
 	  awk -v s=$$s '/^XM[12] / { for (i = 1; i <= NF; i++) if ($$i ~ /^w=[0-9.]+u$$/) { w = substr($$i, 3) + 0; $$i = sprintf("w=%gu", w * s) } } { print }' \
 	    build/cells/core.spice > $$d/core.spice; \
-	  { signoff sim $(CONFIG) pn -D cells_dir=$$d --corner tt --samples 0 --at temp=25 --at vdd=1.20 \
+	  { signoff sim $(CONFIG) pn -D cells_dir=$$d --schematic --corner tt --samples 0 --at temp=25 --at vdd=1.20 \
 	    --out build/signoff/core_w$$s > build/make/core-width.$$s.log 2>&1; echo $$? > build/make/core-width.$$s.rc; } & \
 	done; wait; \
 	for s in 0.7 1 1.3; do grep XM1 build/cells_w$$s/core.spice; \

@@ -9,7 +9,7 @@
 * p_code band code 0..7; p_vt VTUNE (V); p_ten EN's edge; p_quiet the noise's stop; p_tstop
 * the record's end; p_tstart where the written tail starts; p_tmax the maximum step (s).
 .param p_code=2 p_vt=0.485 p_ten=5e-9 p_quiet=3e-7 p_emf=0.632456 p_fdrv=2.62e9
-+ p_tstop=1e-6 p_tstart=5.5e-7 p_tmax=5e-12
++ p_tstop=1e-6 p_tstart=5.5e-7 p_tmax=10e-12
 Vsup vdd 0 {vdd}
 Xf vdd 0 tp tn ct sp sn outp outn vco_fixture code={p_code} vt={p_vt} t_en={p_ten} vsup={vdd}
 + t_quiet={p_quiet}

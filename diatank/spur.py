@@ -24,7 +24,7 @@ The steps:
    capacitance was tried first, tt 25 C: the first cut's varactor, on the tank's common mode,
    turns sharply at low VTUNE where the swing averages it, so the offset moved from -48 MHz
    at VTUNE 0.41 V to -10 MHz at 0.57 V and the corrected point read 2.6416 GHz.)
-3. One driven record: to design.SETTLED_S (1.0 us) with a 5 ps maximum step, its last 450 ns
+3. One driven record: to design.SETTLED_S (1.0 us) with a 10 ps maximum step, its last 450 ns
    kept (after loop settling): 450 ns, 9 periods of 20 MHz (RECORD_LEN below), the neighbour's generator at
    the predicted f0 + 20 MHz, 0 dBm available from 50 ohm (0.632 V peak EMF). The validity
    guard on v(tp)-v(tn) gives f0 (within 1% of 2.60 GHz); the tone must sit 20 MHz +- 1 MHz
@@ -106,11 +106,13 @@ RECORD_LEN = 450e-9
 # comment has the runs).
 RECORD_STOP = design.SETTLED_S
 FIXTURE = {"t_quiet": T_QUIET}      # fixture parameters beyond code, vt, t_en, vsup
-# s: the records' maximum step. At 10 ps the whole bench read floor -86.8 dBc and spur -59.06 dBc
-# (tt, 25 C, 45 um), against -108.4 and -57.7 dBc at 5 ps with the previous cells. The two runs
-# differ in cells as well as step, so the 22 dB are not all shown to be the step's; the
-# records keep 5 ps.
-RECORD_TMAX = 5e-12
+# s: the records' maximum step. The second cut's cells at tt 125 C, 45 um (the same commit,
+# reltol 1e-4, trtol 200): 10 ps read spur -61.73 dBc, floor -102.4 dBc, f0 2.5979 GHz (scratch
+# signoff sim of 1c80116 with this step, 2026-12-26) against -61.56, -111.3 and 2.6002 GHz at
+# 5 ps (the CI run of 9b0b988): 0.17 dB and 0.09% apart, the floor 22 dB clear of its -80 dBc
+# gate, in about half the time (the two records took 314 and 336 s beside six other runs). An
+# earlier comparison on older cells (-86.8 against -108.4 dBc floor) differed in cells too.
+RECORD_TMAX = 10e-12
 RECORD_NODES = ("tp", "tn", "outp", "outn")
 
 

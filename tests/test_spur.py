@@ -265,7 +265,7 @@ def test_record_deck_step_window_and_quiet_noise(quiet_fixture):
     body = vco_deck("spur_driven", 1, 0.634, spur.RECORD_STOP, spur.RECORD_LEN,
                     spur.RECORD_TMAX, spur.RECORD_NODES, spur.deck_lines(2.62e9),
                     spur.FIXTURE)
-    assert ".tran 5e-12 1e-06 5.5e-07 5e-12" in body
+    assert ".tran 1e-11 1e-06 5.5e-07 1e-11" in body
     assert ".save v(tp) v(tn) v(outp) v(outn)" in body
     assert "dist={dist_um}" in body
     assert ".options method=trap" in body

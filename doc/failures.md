@@ -242,3 +242,15 @@ folder under build/ (not committed); the others are the project's benches.
 45. **cap_cmim came out 30 um square for 36.5** (scratch Magic run: CCP's bounding box 31.2 um).
     Cause: the generator clamps w and l to its defaults' wmax and lmax of 30 um. Fix: CCP and
     CCN are called with wmax 40 lmax 40; lvs then matches w = l = 36.5 um.
+46. **The whole VCO's run deck timed out on Magic's extraction** (`signoff sim
+    signoff/diatank.toml run --corner tt` with the three drawn blocks' layout keys, 2026-12-26:
+    "ngspice had not finished after 30 minutes", against about 5 minutes on the schematics).
+    Causes: the extraction holds 266 floating conductors (Metal2 pads over resistor heads that
+    no via reaches, the poly of the heads) that only capacitors touch, each on a 1e15 ohm leak
+    to ground, and it lists every finger and resistor segment as a device (716 devices against
+    114). Scratch copies of the deck's first 50 ns: 13.5 s on the schematics, over 110 s on the
+    extraction with fingers and segments merged, 12.3 s with the floating nets dropped as well.
+    Fix: layout/reduce.py merges fingers and series segments and eliminates each floating
+    conductor by the star-mesh transform of its capacitors (exact for capacitors: 12.0 s on the
+    same 50 ns); signoff/diatank.toml names these reduced netlists as the drawn cells'
+    `extracted` ones, which signoff checks against the schematic.
