@@ -53,7 +53,7 @@ SW_W, SW_NG = "120u", 24          # band switch per unit
 CU = "15.3u"
 RB_L = "96u"                       # band switch-node bias rppd, w=0.5u
 VAR_W, VAR_L, VAR_NG = "280u", "0.5u", 56
-CF = "17.9u"
+CF = "16.7u"                        # fixed pair side (17.9u before the band was drawn)
 CC_V = "36.5u"                       # varactor coupling MIM side
 RG_V = "1350u"                     # varactor gate bias rhigh length, w=0.5u
 RS_L = "19.4u"                     # FAST path rppd length, w=0.5u (10 kohm)
@@ -110,7 +110,10 @@ MD_WHY = ("vbias = vm + VGS(MD): MD's source sits near VDD/2 as the varactor's d
           "inflection of the band cell's C-V against VDD/2 over nine corners, scratch .ac)")
 CVB_WHY = "vbias decoupling, 26u square, 1 pF: holds vbias against the FAST path's kick and its own noise"
 CF_WHY = ("fixed MIM pair (top plate to TP in one, to TN in the other, so the pair is symmetric): "
-          "0.48 pF each, sets band 0 at VTUNE 0.88 V near 2.9 GHz at tt 25 C (whole IP, scratch transient)")
+          "0.42 pF each; with the drawn band's wiring (about 50 fF on each switch node, 62 fF on TP and TN, "
+          "89 fF on vgp and vgn) it keeps band 0's top above 2.6 GHz at ss 125 C and band 7's bottom below "
+          "2.3 GHz at ff -25 C with like margins (17.9u gave 2.53 GHz at the top; 16.4u 2.663 and 2.281 GHz, "
+          "extracted; design failures 47)")
 
 def core():
     s = Sch()

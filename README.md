@@ -7,14 +7,16 @@ network, and every bench simulates the VCO with it. A tail-current amplitude loo
 replica and five-transistor OTA into the PMOS tail) holds the swing and the start-up margin as the
 coil's series resistance rises from 1.20 ohm at 25 C to 2.10 ohm at 125 C.
 
-This is the second cut: every analog block is transistors (xschem schematics), the whole VCO runs
-at every corner in ngspice, and the rows that are not met yet are listed, with their figures, in
-signoff/pending. Against the first cut, the varactor is AC-coupled with its gates on a quiet bias
-that a FAST path ties them to while the swing builds, the amplitude loop hands over from a fast
-ota core to a slow one (a 12 to 33 kHz slow phase) without kicking its integrator, the tail's
-preset follows the settled current over temperature, and the validity guard refuses records
-whose frequency drifts or whose swing still has more than 1% to go. No block is drawn yet; the
-behavioural model, the band search logic and its flow come later.
+This is the second cut with its first layout: every analog block is transistors (xschem
+schematics), core, band and tail are drawn (one Magic Tcl script each in layout/, DRC-clean in
+the kit's KLayout deck and LVS-matched), and the whole VCO runs at every corner in ngspice on the
+drawn blocks' extracted netlists and the other leaves' schematics. The rows that are not met yet
+are listed, with their figures, in signoff/pending. Against the first cut, the varactor is
+AC-coupled with its gates on a quiet bias that a FAST path ties them to while the swing builds,
+the amplitude loop hands over from a fast ota core to a slow one (a 12 to 33 kHz slow phase)
+without kicking its integrator, the tail's preset follows the settled current over temperature,
+and the validity guard refuses records whose frequency drifts or whose swing still has more than
+1% to go. The behavioural model, the band search logic and its flow come later.
 
 ## Block diagram
 
@@ -89,22 +91,40 @@ out: `make pm-check` (DR-3), `make pm-cross` (DR-2), `make tail-max` (DR-8) and
 `make core-width` (DR-6); and the corner work's records: `make crossings` (the run bench at the
 four crossings of devices, supply and passives), `make settle` (10 us at the two hot corners),
 `make am-pm` (DR-4's tone run), `make spur-floor` and `make tune` (all 16 ends as transients).
-`make extract` and `make model` say that they arrive with the layout
-and the model. `.ci/run` installs what the tests use and runs `make test`. A `make tune` over a
+`make layout`, `make rules`, `make extract` (each drawn block's own bench at
+tt, extracted and schematic) and `make plots` work on the drawn blocks; `make model` says that it
+arrives with the model. `.ci/run` installs what the tests use and runs `make test`. A `make tune` over a
 subset of the bands prints the per-band figures and exits 1, since signoff can't measure the
 coverage rows from a subset.
 
-Tools: ngspice 45 (with the kit's OSDI models), xschem, the IHP SG13G2 kit, Python 3 with NumPy
-and pytest, GNU make, and `signoff`, the project's sign-off command (read `signoff help`). Only
+Tools: ngspice 45 (with the kit's OSDI models), xschem, Magic, the IHP SG13G2 kit, Python 3 with
+NumPy, pytest and KLayout's module (klayout), GNU make, and `signoff`, the project's sign-off command (read `signoff help`). Only
 signoff's last line SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
 is on signoff/pending.
+
+## Layout
+
+| block | drawn as | area | its own row (signoff/BLOCK.toml, extracted) |
+|---|---|---|---|
+| core | one row of 34 fingers, the pair common-centroid (ABBA x4) with a dummy at each end, TP and TN buses mirrored, P+ guard ring | 21.1 x 8.5 um (178 um2) | core_cap: differential capacitance under 0.15 pF |
+| band | seven equal switched units on the tank's axis (each switch between its two MIMs), halves mirrored, the varactor pair mirrored under its coupling MIMs, resistors as straight segments | 117.9 x 328.2 um (38,697 um2) | band_q: switched-capacitor Q over 40 |
+| tail | tail and replica interdigitated in one 42-finger row (4:1, the replica's pairs spread evenly), end dummies, the filter beside the row, MIMs over the circuit | 365.0 x 88.0 um (32,123 um2) | tail_i: at least 6 mA at the ota's lowest output |
+
+The drawings are in doc/ (layout_core.png, layout_band.png, layout_tail.png, made by `make
+plots` from the GDS that `make layout` writes). The whole VCO's benches read each drawn block as
+Magic's extraction (capacitance only) reduced by layout/reduce.py: the fingers of a transistor and
+the segments of a resistor merged back into one device, and floating conductors eliminated by the
+star-mesh transform of their capacitors; on the raw extraction the run deck did not finish in 30
+minutes (design failures 46). The project's own check of LU.b and the wide-metal spacing rules,
+which the kit's deck leaves out as signoff runs it, is layout/rules.py (`make rules`, in CI).
 
 ## Layout of the repository
 
 cells/ (xschem leaves; cells/rf_cells.py types out core, band and buffer), netlist/ (top cell,
 coil, neighbour, next stage), benches/ (plain decks and the bench fixture), diatank/ (the Python
 measurement package: deck runner, waveform helpers and validity guard, Leeson arithmetic;
-start-up, spectrum; one entry per command bench), signoff/ (configuration, locked limits,
-pending list), tests/ (pytest; cases the project writes in tests/cases/), doc/ (the one
-documents folder: review table, design failures, crossings, the record of the plan's second review). build/
-is generated and never committed.
+start-up, spectrum; one entry per command bench), layout/ (one Magic Tcl script a drawn block;
+markers.py, rules.py, reduce.py and plot.py), signoff/ (configurations, locked limits, pending
+list), tests/ (pytest; cases the project writes in tests/cases/; planted faults in tests/faults/),
+doc/ (the one documents folder: review table, design failures, crossings, records of long runs,
+layout plots, the record of the plan's second review). build/ is generated and never committed.

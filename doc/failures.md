@@ -254,3 +254,15 @@ folder under build/ (not committed); the others are the project's benches.
     conductor by the star-mesh transform of its capacitors (exact for capacitors: 12.0 s on the
     same 50 ns); signoff/diatank.toml names these reduced netlists as the drawn cells'
     `extracted` ones, which signoff checks against the schematic.
+47. **The drawn band lost the top of the range** (`signoff sim signoff/diatank.toml tune --corner
+    ss --at temp=125 --at vdd=1.08` on the extracted blocks, 2026-12-26: f_high 2.5307 GHz against
+    2.655 on the schematics; cover_high needs 2.60). Cause: wiring the schematic did not carry.
+    At band 0 every switch is off and each unit's MIM sits in series with its switch node, which
+    the drawing loads with about 50 fF (the Metal3 straps and via stacks to the bottom plates),
+    14 nodes in all; TP and TN carry 62 fF each against 15 estimated, vgp and vgn 89 fF against
+    5. Together about 0.17 pF more differential capacitance at band 0's top. Fix: the fixed pair
+    CF1, CF2 goes from 17.9 to 16.7 um (0.48 to 0.42 pF each), which buys the top back and moves
+    band 7's bottom, where the switches are on and the wiring matters less, by about half as much.
+    The same tune bench on the extracted blocks: at 16.4 um f_high 2.6631 GHz at ss 125 C and
+    f_low 2.2810 GHz at ff -25 C (19 MHz inside cover_low's 2.30); at 16.7 um 2.6359 and 2.2687
+    GHz, 36 and 31 MHz inside their rows.
