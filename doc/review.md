@@ -48,8 +48,8 @@ work folders under build/ or /tmp (not committed), named with their point.
 | FC-3 twice the tuning range needed | Varactor 280u/0.5u (was 480u on the tank's common mode), unit MIMs 15.3u, fixed pair 17.9u. | tune bench (CI) | CI run of 9b0b988: f_low 1.932 to 2.217 GHz, f_high 2.655 to 3.020 GHz over the six points; cover_low and cover_high met at all six. |
 | FC-4 CI took 65 to 70 minutes | Tune economy (two settled ends, 16 small-signal resonances corrected as a capacitance per VTUNE end, one transient at the smallest overlap); spur by a small-signal search with one settled correction and one driven record; the review runs as make targets. Settled records end at 1.0 us (the first cut's 400 ns failed the remainder guard). | CI's wall time (README) | See the README's CI figure; not met (listed: ci-time). |
 | FC-5 the swing's mismatch sigma 3.2% | Not resized yet (listed: mismatch-sizing). | run bench, 10 seeded samples at tt (CI, startup_mismatch row) | CI run of 9b0b988, 10 samples at tt: swing_dev_pct +1.26 to +8.68% (mean +4.26%, sigma 2.64%) against +3.39% nominal; start-up 23.3 to 27.2 ns. Three sigma below ss -25 C's -6.78% is -14.70%: inside the swing row by 0.30 points, so no resize is asked; listed for its thin margin (mismatch-sizing). |
-| FC-6 leakage against a slow loop | The preset's pass device is a series pair with its middle held at VSS, MOFF 0.5u/2u, off switches at negative VGS or in series pairs; no switch on G that a low-impedance side could replace. | scratch .op of the tail and ota at ff 125 C 1.32 V with an ammeter on each device | Scratch DC .op of the tail alone (17fbc51's cells) with VG held: 5.9 nA into G at ff 125 C 1.32 V with G at 0.69 V (the run bench's settled VG there), 2.6 nA at ss 125 C, 0.6 nA at tt 25 C; of it about 6 nA at ff is the tail device's gate current (removing MT in the same deck). 10 nA allowed: met. The 10 us run is not recorded (listed: settle-record). |
+| FC-6 leakage against a slow loop | The preset's pass device is a series pair with its middle held at VSS, MOFF 0.5u/2u, off switches at negative VGS or in series pairs; no switch on G that a low-impedance side could replace. | scratch .op of the tail and ota at ff 125 C 1.32 V with an ammeter on each device | Scratch DC .op of the tail alone (17fbc51's cells) with VG held: 5.9 nA into G at ff 125 C 1.32 V with G at 0.69 V (the run bench's settled VG there), 2.6 nA at ss 125 C, 0.6 nA at tt 25 C; of it about 6 nA at ff is the tail device's gate current (removing MT in the same deck). 10 nA allowed: met. The 10 us settling record (`make settle`, records document, schematics of 1c80116): the frequency holds within 0.1% from 1 to 10 us at ss 125 C 1.08 V and ff 125 C 1.32 V. |
 | FC-7 the AC-coupled varactor's bias settles in microseconds | While FAST is high, PMOS switches tie the varactor's gates to vbias through 10 kohm; they open with the handover. The guard refuses a record whose frequency drifts more than 0.02% per 100 ns. | guard tests (a 5 MHz/us sweep fails, both signs); every guarded record in CI | signoff run of 9822212 on the working tree (reltol 1e-3): the spur's undriven record refused at ss -25 C and tt 125 C (-0.0202 to -0.0217% per 100 ns) and pn's held runs at ff: the simulator's charge error on the floating gates, not the circuit (design failures 36). With reltol 1e-4 and trtol 200, CI run of 9b0b988: no record refused for frequency drift (tune, pn and spur at all their points). |
-| FC-8 settled over 100 ns against a loop of several us | The guard also refuses a record whose extrapolated remainder (envelope drift rate, a line over the last 300 ns, times TAU_SLOW_S, 3.2 us) exceeds 1%; a held-gate record takes the last 100 ns. Settled records end at 1.0 us since the handover was mended. | guard tests (a 10% remainder with a 5 us time constant fails, both signs); every guarded record | CI run of 9b0b988: no run-bench, tune or settled pm or pn record refused at 1.0 us. Scratch run-deck records cut short (reltol 1e-3): the 300 ns line reads +0.21 to +0.45% at 0.8 us where the 100 ns one scattered from -1.23 to +0.74%. TAU_SLOW_S stays the architecture's 3.2 us against the second cut's 4 to 13 us (listed: slow-balance). |
+| FC-8 settled over 100 ns against a loop of several us | The guard also refuses a record whose extrapolated remainder (envelope drift rate, a line over the last 300 ns, times TAU_SLOW_S, 3.2 us) exceeds 1%; a held-gate record takes the last 100 ns. Settled records end at 1.0 us since the handover was mended. | guard tests (a 10% remainder with a 5 us time constant fails, both signs); every guarded record | CI run of 9b0b988: no run-bench, tune or settled pm or pn record refused at 1.0 us. Scratch run-deck records cut short (reltol 1e-3): the 300 ns line reads +0.21 to +0.45% at 0.8 us where the 100 ns one scattered from -1.23 to +0.74%. TAU_SLOW_S stays the architecture's 3.2 us against the second cut's 4 to 13 us (listed: slow-balance). The 10 us settling record (records document): the 1 us swing lies 0.57% above the 10 us one at ss 125 C (remainder -0.21% left) and 1.11% above at ff 125 C (-0.25% left): about 1.4% from equilibrium there, over FC-8's 1% (listed: slow-balance). |
 | FC-9 the tuning aim and KVCO window | KVCO is budgeted in the band that holds 2.44 GHz; the tune bench prints KVCO of every band. | tune bench (CI): kvco_mhz_per_v | CI run of 9b0b988: 170.8 to 248.8 MHz/V in the band holding 2.44 GHz over the six points (300 allowed). |
-| FC-10 a single frequency offset hides a band gap | The tune economy takes each VTUNE end's large-signal offset as a capacitance through L(T) and checks its smallest predicted overlap by a transient (check_err_mhz). | tune bench (CI); `make tune` (16 transients) against it | CI run of 9b0b988: the check transient at the smallest overlap within -6.6 to +3.0 MHz of the prediction over the six points (worst ff -25 C). `make tune` against the economy at tt and ss 125 C is not run yet (listed: tune-economy-check). |
+| FC-10 a single frequency offset hides a band gap | The tune economy takes each VTUNE end's large-signal offset as a capacitance through L(T) and checks its smallest predicted overlap by a transient (check_err_mhz). | tune bench (CI); `make tune` (16 transients) against it | CI run of 9b0b988: the check transient at the smallest overlap within -6.6 to +3.0 MHz of the prediction over the six points (worst ff -25 C). `make tune` (16 transients) against the economy at tt 25 C (records document, schematics of 1c80116): within 1.8 MHz at every end, against a smallest overlap of 55.7 MHz. At ss 125 C 1.08 V (the same record against the CI run of 9b0b988's economy): within 4.6 MHz, against a smallest overlap of 38.4 MHz. FC-10 asks under a quarter: met at both. |
