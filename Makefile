@@ -21,6 +21,7 @@
 #   make pm-check               design review DR-3: the fast phase's margin by injection against pm
 #   make pm-cross               design review DR-2: pm at ff, -25 C, 1.32 V with wcs passives
 #   make tail-max               design review DR-8: tail current at the ota's lowest output, ss 125 C
+#   make en-off                 the whole VCO's supply current with EN low (budget under 1 uA), ff 125 C
 #   make core-width             design review DR-6: q_loaded with the core's pair at 0.7, 1 and 1.3 x width
 #   make layout                 the drawn blocks (core, band, tail): layout/BLOCK.tcl in Magic, then
 #                               layout/markers.py, into build/layout/BLOCK.gds
@@ -78,7 +79,7 @@ CELLS := $(sort core band tail pkdet ota buffer $(basename $(notdir $(wildcard c
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all cells layout views rules plots test startup tune pn spur spur-floor settle am-pm am-pm-tone crossings pm-check pm-cross tail-max core-width extract model clean
+.PHONY: all cells layout views rules plots test startup tune pn spur spur-floor settle am-pm am-pm-tone crossings pm-check pm-cross tail-max en-off core-width extract model clean
 
 all: views
 	$(call sim,run)
@@ -243,6 +244,13 @@ tail-max: TEMP = 125
 tail-max: VDD = 1.08
 tail-max: views
 	$(call sim,tail_max)
+
+# the EN-low supply current (architecture, Ports: under 1 uA) at leakage's worst point
+en-off: CORNER = ff
+en-off: TEMP = 125
+en-off: VDD = 1.32
+en-off: views
+	$(call sim,en_off)
 
 # DR-2's crossing point is no corner of the specification: ff devices at -25 C and 1.32 V with
 # wcs passives. A configuration written here, in build/, adds that corner to the project's.

@@ -360,9 +360,7 @@ stack -13.1 -180.0 1 5
 chain RVT rppd 1 31 2 -34 -2 -180 -1
 chain RV1 rppd 1 20.8 1 -38 0 -180 1
 chain RV2 rppd 1 18.1 1 -40 0 -172 1
-# VDD to RVT's and RV1's tops; vbias from RVT's other top
-r m1 -36.3 [rend 31 -180 1] -35.7 -154.7
-r m1 -38.3 [rend 20.8 -180 1] -37.7 -154.7
+# vbias from RVT's top at x = -34; its other top and RV1's take vh from the header (below)
 stack -34 [rend 31 -180 1] 2 3
 r m3 -34.3 -164.6 -21.7 -163.9
 # vm: RV2's top, RV1's bottom, MD's source strap
@@ -373,6 +371,54 @@ r m2 -32.8 -190.95 -32.2 -182.2
 via via2 -32.7 -182.7 -32.3 -182.3
 # RV2's bottom to VSS on MD's ring
 r m1 -40.3 [expr {[rend 18.1 -172 -1] - 0.2}] -30.95 [expr {[rend 18.1 -172 -1] + 0.2}]
+
+# ---- header MH (VDD to vh, gate ENB) and its EN inverter, left of the divider ---------------------
+# EN low cuts the whole bias network's supply (vh feeds RV1 and RVT). 20 fingers of 10 um, gate
+# bars at both ends (without the top one pSD falls short of the gates: pSD.i). Stripe i at
+# x = -57.2 + 0.68 i: even stripes (both ends) VDD on a Metal3 strap over the upper half, odd
+# stripes vh on one over the lower half.
+dev MH -50.4 -166 sg13_lv_pmos w 10 l 0.3 nf 20 guard 1 conn_gates 1
+for {set i 0} {$i <= 20} {incr i} {
+  set x [expr {-57.2 + 0.68 * $i}]
+  if {$i % 2 == 0} {
+    r via2 [expr {$x - 0.1}] -165.4 [expr {$x + 0.1}] -161.4
+  } else {
+    r via2 [expr {$x - 0.1}] -170.5 [expr {$x + 0.1}] -166.6
+  }
+}
+r m3 -57.35 -165.5 -43.45 -161.3
+r m3 -56.67 -170.6 -44.13 -166.5
+# the end stripes (VDD) to the ring, the ring up to the VDD rail, which runs on to here
+r m1 -57.7 -166.1 -57.25 -165.9
+r m1 -43.55 -166.1 -43.1 -165.9
+foreach x {-54.4 -46.4} {
+  r m1 [expr {$x - 0.15}] -160.45 [expr {$x + 0.15}] -154.7
+}
+r m1 -56.0 -155.0 -38.3 -154.4
+# vh: Metal3 from the strap to RV1's top (x = -38) and RVT's free top (x = -36)
+r m3 -44.13 -167.4 -35.7 -166.6
+r m3 -38.3 -169.66 -37.7 -166.6
+stack -38 [rend 20.8 -180 1] 2 3
+r m3 -36.3 -167.4 -35.7 -163.96
+stack -36 [rend 31 -180 1] 2 3
+# EN inverter under the header: PMOS MEP (its ring tied up to the header's), NMOS MEN (its ring
+# to VSS along RV2's bottom strap); ENB on Metal3 up to the header's gate bar
+dev MEP -50 -175 sg13_lv_pmos w 2 l 0.13 nf 1 guard 1
+dev MEN -50 -181.3 sg13_lv_nmos w 1 l 0.13 nf 1 guard 1
+tie -50 -175 1
+tie -50 -181.3 1
+r m1 -50.8 -173.4 -50.5 -171.55
+r m1 -49.3 [expr {[rend 18.1 -172 -1] - 0.2}] -40.3 [expr {[rend 18.1 -172 -1] + 0.2}]
+# gate (EN): Metal2 from the NMOS's upper gate pad to the PMOS's lower one; the unused pads grown
+r m2 -50.1 -180.6 -49.9 -176.2
+r m2 -50.1 -173.925 -49.9 -173.1
+r m2 -50.1 -182.7 -49.9 -181.875
+lbl EN m2 -50 -178.4
+# ENB: both drains (x = -49.745) on Metal3, up to a Via2 on the header's gate bar
+sv -49.745 -175
+sv -49.745 -181.3
+r m3 -49.845 -181.3 -49.645 -171.22
+sv -49.745 -171.22
 
 # ---- ports ------------------------------------------------------------------------------------
 lbl TP m6 -16 60

@@ -6,8 +6,8 @@
 .subckt diatank VDD VSS EN BAND2 BAND1 BAND0 VTUNE IREF OUTP OUTN TP TN CT
 * NMOS cross-coupled pair: the tank's negative conductance
 Xcore  TP TN VSS core
-* 3-bit switched cap_cmim bank and MOS varactor
-Xband  TP TN BAND2 BAND1 BAND0 VTUNE VDD VSS FAST band
+* 3-bit switched cap_cmim bank and MOS varactor; EN low cuts its varactor bias network
+Xband  TP TN BAND2 BAND1 BAND0 VTUNE VDD VSS FAST EN band
 * PMOS tail into the centre tap, its rppd/cap_cmim loop filter, FAST timer and EN preset
 Xtail  VDD VSS VG CT EN VBN FAST tail
 * peak detector with its replica; VSET = replica + Iset x Rset

@@ -266,3 +266,21 @@ folder under build/ (not committed); the others are the project's benches.
     The same tune bench on the extracted blocks: at 16.4 um f_high 2.6631 GHz at ss 125 C and
     f_low 2.2810 GHz at ff -25 C (19 MHz inside cover_low's 2.30); at 16.7 um 2.6359 and 2.2687
     GHz, 36 and 31 MHz inside their rows.
+48. **The IP drew 160 uA with EN low** (`signoff sim signoff/diatank.toml en_off --schematic
+    --corner ff --at temp=125 --at vdd=1.32`, 2026-12-26: ivdd_ua 160.4, the band alone 158.0; 128.9
+    at tt 25 C; the architecture's EN-low budget is under 1 uA). Cause: the band had no EN port, and
+    its varactor bias network (the RV1/RV2 divider and the RVT feed into MD) sat across the supply
+    whatever EN did. Fix: the band takes EN, and a PMOS header MH (200u/0.3u, gate on ENB from an
+    inverter of EN) feeds the network, which falls to VSS when EN is low; on, it moves vm and vbias
+    by 0.33% at most. `make en-off` on the extracted blocks: 3.40 uA at ff 125 C 1.32 V, all of it
+    leakage: tail 1.46, band 0.94 (0.37 of it the header's), buffer 0.50 (item 14), ota 0.37, pkdet
+    0.13 uA (scratch copy of the deck with an ammeter on each block's VDD). Not fixed: at leakage's
+    worst point the IP stays over 1 uA whatever the band does; at tt 25 C it draws 0.36 uA. The
+    header trades on-resistance for leakage at a fixed product (l = 0.25 to 0.4 um), so a smaller
+    one leaks less and moves vm more. It costs start-up: vbias and the varactor gates now start from
+    VSS and charge through RVT (16 kohm into CVB and both gates' 5.8 pF, about 110 ns by hand), so
+    the tank starts 2.5% high in frequency and the swing overshoots by 13% (8% with the bias always
+    on). `make startup` (tt, extracted): t_start 52.9 ns, against 23.8 ns from the same build with
+    the band's EN tied to VDD; at ss -25 C 1.08 V, the row's worst corner in CI, 80.3 ns against 200
+    allowed. Not fixed: an NMOS foot under RV2 in place of the header would leave the network at VDD
+    with EN low, and MD would pull vbias down to its level at EN.
