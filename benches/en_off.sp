@@ -7,7 +7,7 @@
 * Figures: ivdd_ua, the current out of the VDD source (uA); iband_ua, the band's own share: a
 * second band cell on its own supply beside the IP, at the same pins (EN low, code 7, FAST low as
 * the tail holds it with EN low, TP and TN on the IP's tank nodes); vbias_v and vm_v, the IP's
-* band's bias nodes with EN low (they fall to VSS, not float).
+* band's bias nodes with EN low (the foot MEF off, they float up to VDD: no current).
 .include netlist/diatank.spice
 .include benches/fixture.spice
 Vsup vdd 0 {vdd}

@@ -61,7 +61,7 @@ RV1_L, RV2_L = "20.8u", "18.1u"    # vm divider rppd lengths, w=1u (5.36 and 4.6
 RVT_L = "62u"                      # vbias feed rppd length, w=1u (16 kohm)
 MD_W, MD_L, MD_NG = "64u", "1u", 8 # vbias diode
 CVB = "26u"                        # vbias decoupling MIM side
-MH_W, MH_L, MH_NG = "200u", "0.3u", 20  # bias network's header (10u fingers)
+MEF_W, MEF_L, MEF_NG = "30u", "0.13u", 4  # bias network's foot under RV2 (7.5u fingers)
 CC = "18u"                       # buffer coupling MIM side
 RG_L = "78u"                       # buffer gate bias rppd, w=0.5u
 SF_W, SF_NG = "60u", 12
@@ -109,13 +109,14 @@ MD_WHY = ("vbias = vm + VGS(MD): MD's source sits near VDD/2 as the varactor's d
           "inversion at 16 uA (more negative tc). The varactor's large-signal C-V edge then sits within "
           "about 40 mV of VTUNE's middle at tt, ss and ff, -25 to 125 C, 1.08 to 1.32 V (small-signal "
           "inflection of the band cell's C-V against VDD/2 over nine corners, scratch .ac)")
-MH_WHY = ("header of the vm divider and the vbias feed, 200u/0.3u, gate on ENB: EN low cuts their "
-          "136 uA (tt 1.2 V) and vm, vbias fall to VSS through RV2 (and RVT, MD). On: 33 ohm at ss "
-          "125 C 1.08 V (23 at tt 25 C), against 10 kohm of divider and 16 kohm of feed: vm and vbias "
-          "move by 0.33% and 0.28% at most, 2.2 mV (band cell .op at five corners, against a short). "
-          "Off at ff 125 C 1.32 V it leaks 0.37 uA (1.9 nA/um; 6 pA/um at tt 25 C). On-resistance "
-          "times leakage is flat from l=0.25u to 0.4u and three times worse at 0.13u (12.5 nA/um), "
-          "so 0.3u, as the tail's MT; wider moves vm less and leaks more")
+MEF_WHY = ("foot of the vm divider, 30u/0.13u, gate on EN: EN low opens RV2's bottom, so the "
+           "136 uA (tt 1.2 V) stops and vm, vbias float up to VDD; at EN the diode MD pulls vbias down "
+           "to its level through RV2 (no inverter: the gate is EN itself). On: 29 ohm at ss 125 C 1.08 V "
+           "(17 at tt 25 C), against RV2's 4.68 kohm: vm and vbias move by 0.26% and 0.18% at most, 1.7 mV "
+           "(band cell .op at five corners, against a short). Off at ff 125 C "
+           "1.32 V it leaks 0.40 uA (13 nA/um). 0.13u, not longer: the kit's lv nmos leaks 5 times more "
+           "per um at 0.3u (69 nA/um) for 2 times the on-resistance, so on-resistance times leakage is "
+           "ten times better at the shortest l (scratch .op, 136 uA in, 1.32 V across)")
 CVB_WHY = "vbias decoupling, 26u square, 1 pF: holds vbias against the FAST path's kick and its own noise"
 CF_WHY = ("fixed MIM pair (top plate to TP in one, to TN in the other, so the pair is symmetric): "
           "0.42 pF each; with the drawn band's wiring (about 50 fF on each switch node, 62 fF on TP and TN, "
@@ -183,16 +184,12 @@ def band():
           "FAST inverter: FASTB low (switches on) while FAST is high")
     s.mos("nmos", 3200, y + 200, "MFN", "FASTB", "FAST", "VSS", "VSS", "0.5u", "0.13u", 1, "FAST inverter nmos")
     # the bias level: vbias = vm + VGS(MD), vm from the RV1/RV2 divider near VDD/2, MD fed by RVT;
-    # all of it from vh, the header MH's drain, which EN low cuts from VDD
+    # the foot MEF under RV2 opens the divider while EN is low
     y = 1500
-    s.rppd(0, y, "RV1", "1u", RV1_L, "vh", "vm", VM_WHY)
-    s.rppd(300, y, "RV2", "1u", RV2_L, "vm", "VSS", "lower arm of the vm divider = RV1")
-    s.rppd(600, y, "RVT", "1u", RVT_L, "vh", "vbias", VT_WHY)
-    s.mos("pmos", 0, y + 400, "MH", "vh", "ENB", "VDD", "VDD", MH_W, MH_L, MH_NG, MH_WHY)
-    s.mos("pmos", 400, y + 400, "MEP", "ENB", "EN", "VDD", "VDD", "2u", "0.13u", 1,
-          "EN inverter: ENB low (header on) while EN is high; 2u/1u switch the header's 1 pF of gate "
-          "in a few ns, against vbias's own 16 ns (RVT x CVB)")
-    s.mos("nmos", 400, y + 600, "MEN", "ENB", "EN", "VSS", "VSS", "1u", "0.13u", 1, "EN inverter nmos")
+    s.rppd(0, y, "RV1", "1u", RV1_L, "VDD", "vm", VM_WHY)
+    s.rppd(300, y, "RV2", "1u", RV2_L, "vm", "vf", "lower arm of the vm divider = RV1")
+    s.rppd(600, y, "RVT", "1u", RVT_L, "VDD", "vbias", VT_WHY)
+    s.mos("nmos", 300, y + 400, "MEF", "vf", "EN", "VSS", "VSS", MEF_W, MEF_L, MEF_NG, MEF_WHY)
     s.mos("nmos", 900, y, "MD", "vbias", "vbias", "vm", "VSS", MD_W, MD_L, MD_NG, MD_WHY)
     s.mim(1200, y, "CVB", CVB, CVB, "vbias", "VSS", CVB_WHY)
     s.mim(800, 1000 + 600, "CF1", CF, CF, "TP", "TN", CF_WHY)

@@ -360,7 +360,9 @@ stack -13.1 -180.0 1 5
 chain RVT rppd 1 31 2 -34 -2 -180 -1
 chain RV1 rppd 1 20.8 1 -38 0 -180 1
 chain RV2 rppd 1 18.1 1 -40 0 -172 1
-# vbias from RVT's top at x = -34; its other top and RV1's take vh from the header (below)
+# VDD to RVT's and RV1's tops; vbias from RVT's other top
+r m1 -36.3 [rend 31 -180 1] -35.7 -154.7
+r m1 -38.3 [rend 20.8 -180 1] -37.7 -154.7
 stack -34 [rend 31 -180 1] 2 3
 r m3 -34.3 -164.6 -21.7 -163.9
 # vm: RV2's top, RV1's bottom, MD's source strap
@@ -369,56 +371,34 @@ r m2 -41.5 -190.95 -40.9 [rend 18.1 -172 1]
 r m2 -41.5 -190.95 -32.2 -190.35
 r m2 -32.8 -190.95 -32.2 -182.2
 via via2 -32.7 -182.7 -32.3 -182.3
-# RV2's bottom to VSS on MD's ring
-r m1 -40.3 [expr {[rend 18.1 -172 -1] - 0.2}] -30.95 [expr {[rend 18.1 -172 -1] + 0.2}]
 
-# ---- header MH (VDD to vh, gate ENB) and its EN inverter, left of the divider ---------------------
-# EN low cuts the whole bias network's supply (vh feeds RV1 and RVT). 20 fingers of 10 um, gate
-# bars at both ends (without the top one pSD falls short of the gates: pSD.i). Stripe i at
-# x = -57.2 + 0.68 i: even stripes (both ends) VDD on a Metal3 strap over the upper half, odd
-# stripes vh on one over the lower half.
-dev MH -50.4 -166 sg13_lv_pmos w 10 l 0.3 nf 20 guard 1 conn_gates 1
-for {set i 0} {$i <= 20} {incr i} {
-  set x [expr {-57.2 + 0.68 * $i}]
+# ---- foot MEF (RV2's bottom to VSS, gate EN), left of the divider ------------------------------
+# EN low opens the divider, and the bias network floats up to VDD with no current. 4 fingers of
+# 7.5 um, gate bars at both ends. Stripe i at x = -46 + 0.51 (i - 2): even stripes (both ends)
+# VSS on a Metal3 strap over the upper half, odd stripes (drain) on one over the lower half, which
+# runs on Metal3 to RV2's bottom.
+dev MEF -46 -178 sg13_lv_nmos w 7.5 l 0.13 nf 4 guard 1 conn_gates 1
+for {set i 0} {$i <= 4} {incr i} {
+  set x [expr {-46 + 0.51 * ($i - 2)}]
   if {$i % 2 == 0} {
-    r via2 [expr {$x - 0.1}] -165.4 [expr {$x + 0.1}] -161.4
+    r via2 [expr {$x - 0.1}] -177.6 [expr {$x + 0.1}] -174.6
   } else {
-    r via2 [expr {$x - 0.1}] -170.5 [expr {$x + 0.1}] -166.6
+    r via2 [expr {$x - 0.1}] -181.4 [expr {$x + 0.1}] -178.4
   }
 }
-r m3 -57.35 -165.5 -43.45 -161.3
-r m3 -56.67 -170.6 -44.13 -166.5
-# the end stripes (VDD) to the ring, the ring up to the VDD rail, which runs on to here
-r m1 -57.7 -166.1 -57.25 -165.9
-r m1 -43.55 -166.1 -43.1 -165.9
-foreach x {-54.4 -46.4} {
-  r m1 [expr {$x - 0.15}] -160.45 [expr {$x + 0.15}] -154.7
-}
-r m1 -56.0 -155.0 -38.3 -154.4
-# vh: Metal3 from the strap to RV1's top (x = -38) and RVT's free top (x = -36)
-r m3 -44.13 -167.4 -35.7 -166.6
-r m3 -38.3 -169.66 -37.7 -166.6
-stack -38 [rend 20.8 -180 1] 2 3
-r m3 -36.3 -167.4 -35.7 -163.96
-stack -36 [rend 31 -180 1] 2 3
-# EN inverter under the header: PMOS MEP (its ring tied up to the header's), NMOS MEN (its ring
-# to VSS along RV2's bottom strap); ENB on Metal3 up to the header's gate bar
-dev MEP -50 -175 sg13_lv_pmos w 2 l 0.13 nf 1 guard 1
-dev MEN -50 -181.3 sg13_lv_nmos w 1 l 0.13 nf 1 guard 1
-tie -50 -175 1
-tie -50 -181.3 1
-r m1 -50.8 -173.4 -50.5 -171.55
-r m1 -49.3 [expr {[rend 18.1 -172 -1] - 0.2}] -40.3 [expr {[rend 18.1 -172 -1] + 0.2}]
-# gate (EN): Metal2 from the NMOS's upper gate pad to the PMOS's lower one; the unused pads grown
-r m2 -50.1 -180.6 -49.9 -176.2
-r m2 -50.1 -173.925 -49.9 -173.1
-r m2 -50.1 -182.7 -49.9 -181.875
-lbl EN m2 -50 -178.4
-# ENB: both drains (x = -49.745) on Metal3, up to a Via2 on the header's gate bar
-sv -49.745 -175
-sv -49.745 -181.3
-r m3 -49.845 -181.3 -49.645 -171.22
-sv -49.745 -171.22
+r m3 -47.17 -177.7 -44.83 -174.5
+r m3 -46.66 -181.59 -45.34 -178.3
+r m3 -46.66 -181.59 -39.7 -180.99
+stack -40 [rend 18.1 -172 -1] 2 3
+# the end stripes (VSS) to the ring, the ring to VSS on MD's ring by a Metal1 strap under RV2
+# (0.25 um: with the ring it stays under 0.3 um wide, beside the gate bar: M1.e)
+r m1 -47.5 -176.1 -47.1 -175.9
+r m1 -44.9 -176.1 -44.5 -175.9
+r m1 -47.61 -182.55 -30.95 -182.3
+# gate (EN): the label on the upper gate bar's Metal2, drawn again in the top cell (run out to the
+# left it leaves a Metal2 notch over the first stripe: M2.b)
+r m2 -47.02 -174.175 -44.98 -173.885
+lbl EN m2 -46 -174.03
 
 # ---- ports ------------------------------------------------------------------------------------
 lbl TP m6 -16 60

@@ -270,17 +270,25 @@ folder under build/ (not committed); the others are the project's benches.
     --corner ff --at temp=125 --at vdd=1.32`, 2026-12-26: ivdd_ua 160.4, the band alone 158.0; 128.9
     at tt 25 C; the architecture's EN-low budget is under 1 uA). Cause: the band had no EN port, and
     its varactor bias network (the RV1/RV2 divider and the RVT feed into MD) sat across the supply
-    whatever EN did. Fix: the band takes EN, and a PMOS header MH (200u/0.3u, gate on ENB from an
-    inverter of EN) feeds the network, which falls to VSS when EN is low; on, it moves vm and vbias
-    by 0.33% at most. `make en-off` on the extracted blocks: 3.40 uA at ff 125 C 1.32 V, all of it
-    leakage: tail 1.46, band 0.94 (0.37 of it the header's), buffer 0.50 (item 14), ota 0.37, pkdet
-    0.13 uA (scratch copy of the deck with an ammeter on each block's VDD). Not fixed: at leakage's
-    worst point the IP stays over 1 uA whatever the band does; at tt 25 C it draws 0.36 uA. The
-    header trades on-resistance for leakage at a fixed product (l = 0.25 to 0.4 um), so a smaller
-    one leaks less and moves vm more. It costs start-up: vbias and the varactor gates now start from
-    VSS and charge through RVT (16 kohm into CVB and both gates' 5.8 pF, about 110 ns by hand), so
-    the tank starts 2.5% high in frequency and the swing overshoots by 13% (8% with the bias always
-    on). `make startup` (tt, extracted): t_start 52.9 ns, against 23.8 ns from the same build with
-    the band's EN tied to VDD; at ss -25 C 1.08 V, the row's worst corner in CI, 80.3 ns against 200
-    allowed. Not fixed: an NMOS foot under RV2 in place of the header would leave the network at VDD
-    with EN low, and MD would pull vbias down to its level at EN.
+    whatever EN did. First fix, replaced: a PMOS header (200u/0.3u, gate on ENB from an EN inverter)
+    over the network, which then fell to VSS with EN low; at EN vbias and both varactor gates charged
+    from VSS through RVT (16 kohm), the tank started 2.5% high in frequency, and `make startup` (tt,
+    extracted) gave t_start 52.9 ns against 23.8 ns with the band's EN tied to VDD (80.3 ns at ss
+    -25 C 1.08 V). Fix now built: the band takes EN, and an NMOS foot MEF (30u/0.13u, gate on EN, no
+    inverter) opens RV2's bottom, so with EN low the network floats up to VDD with no current and at
+    EN the diode MD pulls vbias down to its level. On, it moves vm and vbias by 0.26% and 0.18% at
+    most (1.7 mV; scratch .op of the band cell at five corners, against a short). l = 0.13 um, since
+    the kit's lv nmos leaks 5 times more per um at 0.3 um for twice the on-resistance. vbias comes
+    within 1% of its final value 14 ns after EN at tt (20 ns at ss 125 C) with FAST low; with FAST
+    high, as the tail holds it for the first 286 ns, it carries both gates and takes 165 ns (214 at
+    ss 125 C), the gates 222 and 289 ns (scratch transient of the band cell, schematic). With EN low
+    the varactor gates sit at VDD against VTUNE, 1.32 V at most: the same gate stress as any lv
+    inverter's, within the kit's supply; MD's VGS is then near zero. Figures on the extracted
+    blocks: `make startup` at tt: t_start 24.0 ns, swing +2.63%, 2.4045 GHz (23.8 ns, +2.66%, 2.4063
+    GHz with EN tied high); `make startup CORNER=ss TEMP=125 VDD=1.08`: 143.9 ns, swing -4.34%,
+    2.2091 GHz (CI's figures before any EN change: 141.1 ns, -4.43%, 2.2103 GHz). `make en-off`:
+    3.40 uA at ff 125 C 1.32 V (the band 0.95 of it, about 0.40 the foot's), as with the header; the
+    first attempt's split by block was tail 1.46, band 0.94, buffer 0.50 (item 14), ota 0.37, pkdet
+    0.13 uA. Not fixed: at leakage's worst point the IP stays over 1 uA whatever the band does (0.36
+    uA at tt 25 C with the header; not rerun with the foot); start-up at ss -25 C 1.08 V was not rerun
+    with the foot.
