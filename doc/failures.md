@@ -290,5 +290,7 @@ folder under build/ (not committed); the others are the project's benches.
     3.40 uA at ff 125 C 1.32 V (the band 0.95 of it, about 0.40 the foot's), as with the header; the
     first attempt's split by block was tail 1.46, band 0.94, buffer 0.50 (item 14), ota 0.37, pkdet
     0.13 uA. Not fixed: at leakage's worst point the IP stays over 1 uA whatever the band does (0.36
-    uA at tt 25 C with the header; not rerun with the foot); start-up at ss -25 C 1.08 V was not rerun
-    with the foot.
+    uA at tt 25 C with the header; not rerun with the foot). Also not fixed: at ss -25 C 1.08 V the foot
+    starts slower than the header did: `make startup CORNER=ss TEMP=-25 VDD=1.08` 87.0 ns, swing -7.09%,
+    2.3665 GHz, against 80.3 ns, -7.56%, 2.3718 GHz with the header (no figure there with EN tied
+    high); still under the row's 200 ns.
