@@ -61,6 +61,7 @@ RV1_L, RV2_L = "20.8u", "18.1u"    # vm divider rppd lengths, w=1u (5.36 and 4.6
 RVT_L = "62u"                      # vbias feed rppd length, w=1u (16 kohm)
 MD_W, MD_L, MD_NG = "64u", "1u", 8 # vbias diode
 CVB = "26u"                        # vbias decoupling MIM side
+MEF_W, MEF_L, MEF_NG = "30u", "0.13u", 4  # bias network's foot under RV2 (7.5u fingers)
 CC = "18u"                       # buffer coupling MIM side
 RG_L = "78u"                       # buffer gate bias rppd, w=0.5u
 SF_W, SF_NG = "60u", 12
@@ -108,6 +109,14 @@ MD_WHY = ("vbias = vm + VGS(MD): MD's source sits near VDD/2 as the varactor's d
           "inversion at 16 uA (more negative tc). The varactor's large-signal C-V edge then sits within "
           "about 40 mV of VTUNE's middle at tt, ss and ff, -25 to 125 C, 1.08 to 1.32 V (small-signal "
           "inflection of the band cell's C-V against VDD/2 over nine corners, scratch .ac)")
+MEF_WHY = ("foot of the vm divider, 30u/0.13u, gate on EN: EN low opens RV2's bottom, so the "
+           "136 uA (tt 1.2 V) stops and vm, vbias float up to VDD; at EN the diode MD pulls vbias down "
+           "to its level through RV2 (no inverter: the gate is EN itself). On: 29 ohm at ss 125 C 1.08 V "
+           "(17 at tt 25 C), against RV2's 4.68 kohm: vm and vbias move by 0.26% and 0.18% at most, 1.7 mV "
+           "(band cell .op at five corners, against a short). Off at ff 125 C "
+           "1.32 V it leaks 0.40 uA (13 nA/um). 0.13u, not longer: the kit's lv nmos leaks 5 times more "
+           "per um at 0.3u (69 nA/um) for 2 times the on-resistance, so on-resistance times leakage is "
+           "ten times better at the shortest l (scratch .op, 136 uA in, 1.32 V across)")
 CVB_WHY = "vbias decoupling, 26u square, 1 pF: holds vbias against the FAST path's kick and its own noise"
 CF_WHY = ("fixed MIM pair (top plate to TP in one, to TN in the other, so the pair is symmetric): "
           "0.42 pF each; with the drawn band's wiring (about 50 fF on each switch node, 62 fF on TP and TN, "
@@ -131,7 +140,7 @@ def core():
 
 def band():
     s = Sch()
-    ports = ["TP", "TN", "BAND2", "BAND1", "BAND0", "VTUNE", "VDD", "VSS", "FAST"]
+    ports = ["TP", "TN", "BAND2", "BAND1", "BAND0", "VTUNE", "VDD", "VSS", "FAST", "EN"]
     for i, p in enumerate(ports, 1):
         s.port(i, -600, -300 + 60 * i, p)
     # inverters: per bit, BANDb -> BBb (bias of the switch nodes), BBb -> SGb (switch gates)
@@ -174,11 +183,13 @@ def band():
     s.mos("pmos", 3200, y, "MFP", "FASTB", "FAST", "VDD", "VDD", "1u", "0.13u", 1,
           "FAST inverter: FASTB low (switches on) while FAST is high")
     s.mos("nmos", 3200, y + 200, "MFN", "FASTB", "FAST", "VSS", "VSS", "0.5u", "0.13u", 1, "FAST inverter nmos")
-    # the bias level: vbias = vm + VGS(MD), vm from the RV1/RV2 divider near VDD/2, MD fed by RVT
+    # the bias level: vbias = vm + VGS(MD), vm from the RV1/RV2 divider near VDD/2, MD fed by RVT;
+    # the foot MEF under RV2 opens the divider while EN is low
     y = 1500
     s.rppd(0, y, "RV1", "1u", RV1_L, "VDD", "vm", VM_WHY)
-    s.rppd(300, y, "RV2", "1u", RV2_L, "vm", "VSS", "lower arm of the vm divider = RV1")
+    s.rppd(300, y, "RV2", "1u", RV2_L, "vm", "vf", "lower arm of the vm divider = RV1")
     s.rppd(600, y, "RVT", "1u", RVT_L, "VDD", "vbias", VT_WHY)
+    s.mos("nmos", 300, y + 400, "MEF", "vf", "EN", "VSS", "VSS", MEF_W, MEF_L, MEF_NG, MEF_WHY)
     s.mos("nmos", 900, y, "MD", "vbias", "vbias", "vm", "VSS", MD_W, MD_L, MD_NG, MD_WHY)
     s.mim(1200, y, "CVB", CVB, CVB, "vbias", "VSS", CVB_WHY)
     s.mim(800, 1000 + 600, "CF1", CF, CF, "TP", "TN", CF_WHY)

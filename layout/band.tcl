@@ -371,8 +371,34 @@ r m2 -41.5 -190.95 -40.9 [rend 18.1 -172 1]
 r m2 -41.5 -190.95 -32.2 -190.35
 r m2 -32.8 -190.95 -32.2 -182.2
 via via2 -32.7 -182.7 -32.3 -182.3
-# RV2's bottom to VSS on MD's ring
-r m1 -40.3 [expr {[rend 18.1 -172 -1] - 0.2}] -30.95 [expr {[rend 18.1 -172 -1] + 0.2}]
+
+# ---- foot MEF (RV2's bottom to VSS, gate EN), left of the divider ------------------------------
+# EN low opens the divider, and the bias network floats up to VDD with no current. 4 fingers of
+# 7.5 um, gate bars at both ends. Stripe i at x = -46 + 0.51 (i - 2): even stripes (both ends)
+# VSS on a Metal3 strap over the upper half, odd stripes (drain) on one over the lower half, which
+# runs on Metal3 to RV2's bottom.
+dev MEF -46 -178 sg13_lv_nmos w 7.5 l 0.13 nf 4 guard 1 conn_gates 1
+for {set i 0} {$i <= 4} {incr i} {
+  set x [expr {-46 + 0.51 * ($i - 2)}]
+  if {$i % 2 == 0} {
+    r via2 [expr {$x - 0.1}] -177.6 [expr {$x + 0.1}] -174.6
+  } else {
+    r via2 [expr {$x - 0.1}] -181.4 [expr {$x + 0.1}] -178.4
+  }
+}
+r m3 -47.17 -177.7 -44.83 -174.5
+r m3 -46.66 -181.59 -45.34 -178.3
+r m3 -46.66 -181.59 -39.7 -180.99
+stack -40 [rend 18.1 -172 -1] 2 3
+# the end stripes (VSS) to the ring, the ring to VSS on MD's ring by a Metal1 strap under RV2
+# (0.25 um: with the ring it stays under 0.3 um wide, beside the gate bar: M1.e)
+r m1 -47.5 -176.1 -47.1 -175.9
+r m1 -44.9 -176.1 -44.5 -175.9
+r m1 -47.61 -182.55 -30.95 -182.3
+# gate (EN): the label on the upper gate bar's Metal2, drawn again in the top cell (run out to the
+# left it leaves a Metal2 notch over the first stripe: M2.b)
+r m2 -47.02 -174.175 -44.98 -173.885
+lbl EN m2 -46 -174.03
 
 # ---- ports ------------------------------------------------------------------------------------
 lbl TP m6 -16 60

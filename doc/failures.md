@@ -266,3 +266,31 @@ folder under build/ (not committed); the others are the project's benches.
     The same tune bench on the extracted blocks: at 16.4 um f_high 2.6631 GHz at ss 125 C and
     f_low 2.2810 GHz at ff -25 C (19 MHz inside cover_low's 2.30); at 16.7 um 2.6359 and 2.2687
     GHz, 36 and 31 MHz inside their rows.
+48. **The IP drew 160 uA with EN low** (`signoff sim signoff/diatank.toml en_off --schematic
+    --corner ff --at temp=125 --at vdd=1.32`, 2026-12-26: ivdd_ua 160.4, the band alone 158.0; 128.9
+    at tt 25 C; the architecture's EN-low budget is under 1 uA). Cause: the band had no EN port, and
+    its varactor bias network (the RV1/RV2 divider and the RVT feed into MD) sat across the supply
+    whatever EN did. First fix, replaced: a PMOS header (200u/0.3u, gate on ENB from an EN inverter)
+    over the network, which then fell to VSS with EN low; at EN vbias and both varactor gates charged
+    from VSS through RVT (16 kohm), the tank started 2.5% high in frequency, and `make startup` (tt,
+    extracted) gave t_start 52.9 ns against 23.8 ns with the band's EN tied to VDD (80.3 ns at ss
+    -25 C 1.08 V). Fix now built: the band takes EN, and an NMOS foot MEF (30u/0.13u, gate on EN, no
+    inverter) opens RV2's bottom, so with EN low the network floats up to VDD with no current and at
+    EN the diode MD pulls vbias down to its level. On, it moves vm and vbias by 0.26% and 0.18% at
+    most (1.7 mV; scratch .op of the band cell at five corners, against a short). l = 0.13 um, since
+    the kit's lv nmos leaks 5 times more per um at 0.3 um for twice the on-resistance. vbias comes
+    within 1% of its final value 14 ns after EN at tt (20 ns at ss 125 C) with FAST low; with FAST
+    high, as the tail holds it for the first 286 ns, it carries both gates and takes 165 ns (214 at
+    ss 125 C), the gates 222 and 289 ns (scratch transient of the band cell, schematic). With EN low
+    the varactor gates sit at VDD against VTUNE, 1.32 V at most: the same gate stress as any lv
+    inverter's, within the kit's supply; MD's VGS is then near zero. Figures on the extracted
+    blocks: `make startup` at tt: t_start 24.0 ns, swing +2.63%, 2.4045 GHz (23.8 ns, +2.66%, 2.4063
+    GHz with EN tied high); `make startup CORNER=ss TEMP=125 VDD=1.08`: 143.9 ns, swing -4.34%,
+    2.2091 GHz (CI's figures before any EN change: 141.1 ns, -4.43%, 2.2103 GHz). `make en-off`:
+    3.40 uA at ff 125 C 1.32 V (the band 0.95 of it, about 0.40 the foot's), as with the header; the
+    first attempt's split by block was tail 1.46, band 0.94, buffer 0.50 (item 14), ota 0.37, pkdet
+    0.13 uA. Not fixed: at leakage's worst point the IP stays over 1 uA whatever the band does (0.36
+    uA at tt 25 C with the header; not rerun with the foot). Also not fixed: at ss -25 C 1.08 V the foot
+    starts slower than the header did: `make startup CORNER=ss TEMP=-25 VDD=1.08` 87.0 ns, swing -7.09%,
+    2.3665 GHz, against 80.3 ns, -7.56%, 2.3718 GHz with the header (no figure there with EN tied
+    high); still under the row's 200 ns.
