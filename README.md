@@ -13,7 +13,7 @@ the kit's KLayout deck and LVS-matched), and the whole VCO runs at every corner 
 drawn blocks' extracted netlists and the other leaves' schematics. The rows that are not met yet
 are listed, with their figures, in signoff/pending. Against the first cut, the varactor is
 AC-coupled with its gates on a quiet bias that a FAST path ties them to while the swing builds,
-the amplitude loop hands over from a fast ota core to a slow one (a 12 to 33 kHz slow phase)
+the amplitude loop hands over from a fast ota core to a slow one (a 13 to 43 kHz slow phase)
 without kicking its integrator, the tail's preset follows the settled current over temperature,
 and the validity guard refuses records whose frequency drifts or whose swing still has more than
 1% to go. The behavioural model, the band search logic and its flow come later.
@@ -40,43 +40,57 @@ cells/): VDD VSS EN BAND2 BAND1 BAND0 VTUNE IREF OUTP OUTN TP TN CT.
 ## Results
 
 Figures from `signoff run signoff/diatank.toml` in CI, the run of .ci/run on a clean clone of
-commit 9b0b988 with an empty HOME (2026-12-26, 8 cores), on the schematic: the six leaves
-netlisted by xschem with the kit's junction areas and estimated wire loads (no layout yet), with
-the coil's temperature-dependent macro model. A row's worst point is taken over the corners (tt
-1.20 V; ss 1.08 V with wcs passives; ff 1.32 V with bcs passives) and, where the row asks, -25
+commit bf34bf3 with an empty HOME (2026-12-26, 8 cores). Source: core, band and tail as Magic's
+extraction of their drawn layouts (capacitance only, device-reduced by layout/reduce.py), pkdet,
+ota and buffer as their xschem schematics with the kit's junction areas and estimated wire loads,
+with the coil's temperature-dependent macro model. A row's worst point is taken over the corners
+(tt 1.20 V; ss 1.08 V with wcs passives; ff 1.32 V with bcs passives) and, where the row asks, -25
 and 125 C; the mismatch row runs 10 seeded samples at tt. Status is signoff's. Phase noise is a
 Leeson-form estimate from .ac and .noise at the settled bias, not a simulated phase noise.
 
-| row (bench) | limit | worst (where) | range over the points | status |
-|---|---|---|---|---|
-| run_tt: settled swing against 0.9 V, typical (run) | -15 to 15 % | +3.39 % (tt) | | met |
-| run_corners: the same, every corner (run) | -15 to 15 % | +9.26 % (ff) | -6.78 to +9.26 % | met |
-| startup: to within 10% of final swing (run) | at most 200 ns | 144.0 ns (ss, -25 C) | 18.9 to 144.0 ns | met |
-| startup_mismatch (run, 10 samples) | at most 200 ns | 27.2 ns (tt, sample 6) | 23.3 to 27.2 ns | met |
-| swing: -25 to 125 C (run) | -15 to 15 % | +10.21 % (ff, -25 C) | -6.78 to +10.21 % | met |
-| power (run) | at most 10 mW | 4.52 mW (tt) | | met |
-| cover_low (tune) | at most 2.30 GHz | 2.217 GHz (ff, -25 C) | 1.932 to 2.217 GHz | met |
-| cover_high (tune) | at least 2.60 GHz | 2.655 GHz (ss, 125 C) | 2.655 to 3.020 GHz | met |
-| pn: at 1 MHz from 2.44 GHz, estimate (pn) | at most -110 dBc/Hz | -112.4 (ss, 125 C) | -119.4 to -112.4 | met |
-| pn_stretch (pn) | at most -117 dBc/Hz | -112.4 (ss, 125 C) | | missed (stretch, gates nothing) |
-| spur: 45 um, at 2.60 GHz (spur) | at most -55 dBc | -60.7 dBc (ss, 125 C) | -62.9 to -60.7 dBc | met |
-| spur_stretch: 95 um (spur) | at most -65 dBc | -63.2 dBc (ss, 125 C) | -65.6 to -63.2 dBc | missed (stretch, gates nothing) |
-| pm: amplitude-loop phase margin (pm) | at least 55 deg | 60.7 deg (ss, -25 C) | 60.7 to 81.3 deg | met |
-| model_match, logic_bench, logic_reset, flow_* | | not built yet | | listed |
+| row (bench) | limit | worst (where) | range over the points | source | status |
+|---|---|---|---|---|---|
+| run_tt: settled swing against 0.9 V, typical (run) | -15 to 15 % | +2.63 % (tt) | | extracted (3 blocks) | met |
+| run_corners: the same, every corner (run) | -15 to 15 % | +8.41 % (ff) | -7.09 to +8.41 % | extracted (3 blocks) | met |
+| startup: to within 10% of final swing (run) | at most 200 ns | 143.9 ns (ss, 125 C) | 23.4 to 143.9 ns | extracted (3 blocks) | met |
+| startup_mismatch (run, 10 samples) | at most 200 ns | 53.9 ns (tt) | 24.5 to 53.9 ns | extracted (3 blocks) | met |
+| swing: -25 to 125 C (run) | -15 to 15 % | +9.64 % (ff, -25 C) | -7.09 to +9.64 % | extracted (3 blocks) | met |
+| power (run) | at most 10 mW | 4.42 mW (tt) | | extracted (3 blocks) | met |
+| cover_low (tune) | at most 2.30 GHz | 2.269 GHz (ff, -25 C) | 1.979 to 2.269 GHz | extracted (3 blocks) | met |
+| cover_high (tune) | at least 2.60 GHz | 2.636 GHz (ss, 125 C) | 2.636 to 2.986 GHz | extracted (3 blocks) | met |
+| pn: at 1 MHz from 2.44 GHz, estimate (pn) | at most -110 dBc/Hz | -112.7 (ss, 125 C) | -125.0 to -112.7 | extracted (3 blocks) | met |
+| pn_stretch (pn) | at most -117 dBc/Hz | -112.7 (ss, 125 C) | | extracted (3 blocks) | missed (stretch, gates nothing) |
+| spur: 45 um, at 2.60 GHz (spur) | at most -55 dBc | -62.1 dBc (ff, 125 C) | -65.2 to -62.1 dBc | extracted (3 blocks) | met |
+| spur_stretch: 95 um (spur) | at most -65 dBc | -65.03 dBc (ff, 125 C) | -67.8 to -65.03 dBc | extracted (3 blocks) | met (stretch, gates nothing) |
+| pm: amplitude-loop phase margin (pm) | at least 55 deg | 60.2 deg (ss, -25 C) | 60.2 to 80.9 deg | extracted (3 blocks) | met |
+| model_match, logic_bench, logic_reset, flow_* | | not built yet | | | listed |
 
-At typical (run bench, tt, 25 C, 1.20 V, band 4, VTUNE 0.6 V; same CI run): start-up 24.1 ns,
-swing +3.39% (0.930 V), 2.371 GHz, 4.52 mW; FAST lasts 270 ns and its end moves the swing by
-+0.38%. Over all 26 run-bench records FAST lasts 218 to 335 ns and its end moves the swing by
-+0.34 to +0.61% (2% allowed). The mismatch samples' swing: +1.26 to +8.68% (mean +4.26%, sigma
-2.64%). KVCO in the band that holds 2.44 GHz: 171 to 249 MHz/V (300 allowed). The pn terms at
-its worst point (ss, 125 C): tank -123.9, control -113.0, am -126.0, loop -134.7 dBc/Hz; the
-control term misses its budget of -124 at all three 125 C points and at ss -25 C, the am term at
-tt, ff and ss -25 C, and the loop term at ff (listed: pn-terms); df/dA -62 to -188 MHz/V (listed: am-pm-budget); the slow phase crosses at 12.4 to
-41.1 kHz (50 allowed).
+Each drawn block's own row, from its own configuration on its extracted netlist (the same CI
+run): core_cap 0.128 pF at worst (ff 125 C; under 0.15 pF), band_q 75.5 at worst (ss 125 C; over
+40), tail_i 13.3 mA at worst (ss 125 C; at least 6); DRC zero and LVS matched for all three, and
+layout/rules.py finds no LU.b or wide-metal spacing violation.
 
-CI's wall time on 8 cores: 82 min 55 s (4975 s), the run of .ci/run on a clean clone of commit 9b0b988
-with an empty HOME, 2026-12-26 03:59 to 05:22 UTC; the spec check took 4630 s and the
-fault check 333 s. The specification's aim is 30 minutes: not met, listed (ci-time).
+At typical (run bench, tt, 25 C, 1.20 V, band 4, VTUNE 0.6 V; same CI run): start-up 24.0 ns,
+swing +2.63% (0.924 V), 2.4045 GHz, 4.42 mW; FAST lasts 286 ns and its end moves the swing by
++0.18%. Over all 19 run-bench records FAST lasts 230 to 358 ns and its end moves the swing by
++0.07 to +0.32% (2% allowed); the preset is -14.3 to +22.6% from the settled tail current (DR-1:
+30%). The mismatch samples' swing: -0.36 to +5.77% (mean +2.60%, sigma 1.97%); the same ten seeds
+on the commit before (one device fewer in the band) read -6.35 to +8.34% (sigma 4.32%, the run of
+.ci/run on a clean clone of 2ed02cd, stopped in its spur bench): ten samples pin the spread down
+loosely (listed: mismatch-sizing). KVCO in the band that holds 2.44 GHz: 174 to 240 MHz/V (300
+allowed). The pn terms at its worst point (ss, 125 C): tank -123.8, control
+-113.2, am -127.6, loop -136.6 dBc/Hz; the control term misses its budget of -124 at all three
+125 C points and at ss -25 C, the am term at tt 125 C and at both ff points, and the loop term at
+ff -25 C (listed: pn-terms); df/dA -45.9 to -157.5 MHz/V (listed: am-pm-budget); the slow phase
+crosses at 13.0 to 43.4 kHz (50 allowed). At tt -25 C the search ends at band 5's top (VTUNE 1.0
+V), where the varactor is flat (KVCO 7.4 MHz/V there), so that point reads -125.0.
+
+CI's wall time on 8 cores: 84 min 59 s (5099 s), the run of .ci/run on a clean clone of commit
+bf34bf3 with an empty HOME, 2026-12-26 10:02 to 11:27 UTC (its first ten minutes beside the end
+of another CI run); the whole VCO's spec check took 4718 s, its fault check 321 s, and the three
+drawn blocks' configurations under 30 s each. The planted circuit fault (the detector's replica
+at its mean current) is caught at +17.71% against the run_tt row's 15. The specification's aim
+is 30 minutes: not met, listed (ci-time).
 
 ## Set up and run
 
@@ -88,7 +102,7 @@ On a machine with the tools below (the kit in $PDK_ROOT, default /opt/pdk):
 One bench at one point: `make startup CORNER=ss TEMP=125 VDD=1.08`, `make tune BAND=0..7`,
 `make pn`, `make spur DIST=45`. The design review's own runs, which no row reads and CI leaves
 out: `make pm-check` (DR-3), `make pm-cross` (DR-2), `make tail-max` (DR-8) and
-`make core-width` (DR-6); and the corner work's records: `make crossings` (the run bench at the
+`make core-width` (DR-6), and `make en-off` (the EN-low supply current at ff 125 C); and the corner work's records: `make crossings` (the run bench at the
 four crossings of devices, supply and passives), `make settle` (10 us at the two hot corners),
 `make am-pm` (DR-4's tone run), `make spur-floor` and `make tune` (all 16 ends as transients).
 `make layout`, `make rules`, `make extract` (each drawn block's own bench at
