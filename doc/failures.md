@@ -288,7 +288,7 @@ folder under build/ (not committed); the others are the project's benches.
     GHz with EN tied high); `make startup CORNER=ss TEMP=125 VDD=1.08`: 143.9 ns, swing -4.34%,
     2.2091 GHz (CI's figures before any EN change: 141.1 ns, -4.43%, 2.2103 GHz). `make en-off`:
     3.40 uA at ff 125 C 1.32 V (the band 0.95 of it, about 0.40 the foot's), as with the header; the
-    first attempt's split by block was tail 1.46, band 0.94, buffer 0.50 (item 14), ota 0.37, pkdet
+    first attempt's split by block was tail 1.46, band 0.94, buffer 0.50, ota 0.37, pkdet
     0.13 uA. Not fixed: at leakage's worst point the IP stays over 1 uA whatever the band does (0.36
     uA at tt 25 C with the header; not rerun with the foot). Also not fixed: at ss -25 C 1.08 V the foot
     starts slower than the header did: `make startup CORNER=ss TEMP=-25 VDD=1.08` 87.0 ns, swing -7.09%,
