@@ -13,6 +13,13 @@ ac lin 1 2.44e9 2.44e9
 let y = (i(vn) - i(vp)) / 2 / (v(tp) - v(tn))
 let c_diff_pf = imag(y) / (2 * pi * 2.44e9) * 1e12
 let g_diff_ms = real(y) * 1e3
-print c_diff_pf g_diff_ms
+* a pair that gives no negative conductance is broken, and its c_diff_pf would still pass a max
+* row (every gate tied off read 0.079 pF in a scratch copy of this deck, and was refused here):
+* print nothing, so the row is not measured
+if g_diff_ms < 0
+  print c_diff_pf g_diff_ms
+else
+  echo "core_cap refused: g_diff_ms is not negative, the pair gives no -gm"
+end
 .endc
 .end

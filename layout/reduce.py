@@ -22,8 +22,11 @@ schematic. This writes the same circuit with
 
 All of Magic's wiring capacitance is kept (a capacitor across one chain's own inner nets
 becomes one across the chain and is dropped only where both its ends land on one net).
-signoff checks the result against the schematic when a configuration names it as a cell's
-`extracted` netlist (it must match and hold at least half of Magic's capacitance).
+`signoff help drawn` says that a netlist a configuration names as a cell's `extracted` one must
+match the schematic and hold at least half of Magic's capacitance. Of Magic's wiring capacitance
+the reduced netlists keep all of the core's, 69% of the band's and 74% of the tail's (sums of
+their capacitors on the drawn blocks of bf34bf3): what goes is the floating conductors' own
+capacitance to the substrate, which loads no net.
 
     python3 layout/reduce.py build/extracted/band.spice build/extracted/band.reduced.spice
 

@@ -45,7 +45,9 @@ extraction of their drawn layouts (capacitance only, device-reduced by layout/re
 ota and buffer as their xschem schematics with the kit's junction areas and estimated wire loads,
 with the coil's temperature-dependent macro model. A row's worst point is taken over the corners
 (tt 1.20 V; ss 1.08 V with wcs passives; ff 1.32 V with bcs passives) and, where the row asks, -25
-and 125 C; the mismatch row runs 10 seeded samples at tt. Status is signoff's. Phase noise is a
+and 125 C; the mismatch row runs 10 seeded samples at tt. Status is signoff's; its own table says
+"met on the schematic" for every row because pkdet, ota and buffer are not drawn, though the
+benches' cell files hold the three drawn blocks' extractions. Phase noise is a
 Leeson-form estimate from .ac and .noise at the settled bias, not a simulated phase noise.
 
 | row (bench) | limit | worst (where) | range over the points | source | status |
@@ -124,7 +126,7 @@ is on signoff/pending.
 | band | seven equal switched units on the tank's axis (each switch between its two MIMs), halves mirrored, the varactor pair mirrored under its coupling MIMs, resistors as straight segments | 117.9 x 328.2 um (38,697 um2) | band_q: switched-capacitor Q over 40 |
 | tail | tail and replica interdigitated in one 42-finger row (4:1, the replica's pairs spread evenly), end dummies, the filter beside the row, MIMs over the circuit | 365.0 x 88.0 um (32,123 um2) | tail_i: at least 6 mA at the ota's lowest output |
 
-The drawings are in doc/ (layout_core.png, layout_band.png, layout_tail.png, made by `make
+Areas are signoff's area figures in the CI run of bf34bf3. The drawings are in doc/ (layout_core.png, layout_band.png, layout_tail.png, made by `make
 plots` from the GDS that `make layout` writes). The whole VCO's benches read each drawn block as
 Magic's extraction (capacitance only) reduced by layout/reduce.py: the fingers of a transistor and
 the segments of a resistor merged back into one device, and floating conductors eliminated by the

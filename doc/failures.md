@@ -253,7 +253,8 @@ folder under build/ (not committed); the others are the project's benches.
     Fix: layout/reduce.py merges fingers and series segments and eliminates each floating
     conductor by the star-mesh transform of its capacitors (exact for capacitors: 12.0 s on the
     same 50 ns); signoff/diatank.toml names these reduced netlists as the drawn cells'
-    `extracted` ones, which signoff checks against the schematic.
+    `extracted` ones (they keep 69% of the band's and 74% of the tail's wiring capacitance, all of
+    the core's; signoff's help asks at least half).
 47. **The drawn band lost the top of the range** (`signoff sim signoff/diatank.toml tune --corner
     ss --at temp=125 --at vdd=1.08` on the extracted blocks, 2026-12-26: f_high 2.5307 GHz against
     2.655 on the schematics; cover_high needs 2.60). Cause: wiring the schematic did not carry.
