@@ -215,16 +215,17 @@ def run_small_signal(env, name, body, tables):
     return out, log
 
 
-def point_figures(t, v, band, vdd, rate_window=RATE_WINDOW):
+def point_figures(t, v, band, vdd, rate_window=RATE_WINDOW, tau_slow=design.TAU_SLOW_S):
     """The settled figures of an oscillating record (vectors as run_tran returns them, with
     v(tp), v(tn), the gate, VPK, VSET and the tail branch): the guard on v(tp)-v(tn) (it
     raises InvalidRun; its drift lines over rate_window), then means over whole carrier
-    periods of the last 50 ns.
+    periods of the last 50 ns. tau_slow: the time constant the guard's remainder takes (the
+    slow phase's, unless a held record's own).
     Returns dict(a, f, g, vpk, vset, itail, fast)."""
     need(v, ("v(tp)", "v(tn)", TAIL_BRANCH))
     vd = v["v(tp)"] - v["v(tn)"]
     f_lo, f_hi = design.BAND_WINDOW_HZ[band]
-    ok = guard(t, vd, design.A_NOM, f_lo, f_hi, rate_window=rate_window)
+    ok = guard(t, vd, design.A_NOM, f_lo, f_hi, rate_window=rate_window, tau_slow=tau_slow)
     ta, tb = whole_periods(t, vd, t[-1] - MEAN_WINDOW, t[-1])
     out = {"a": ok["a_settled"], "f": ok["f"]}
     for key, vec in (("g", f"v({NODE_G})"), ("vpk", f"v({NODE_VPK})"),
@@ -374,16 +375,17 @@ def solve_level(x, y, target):
     return float(x[i] + (target - y[i]) * (x[i + 1] - x[i]) / (y[i + 1] - y[i]))
 
 
-def vpk_for_gate(env, name, band, vtune, g_target, fast=None):
+def vpk_for_gate(env, name, band, vtune, g_target, fast=None, extra=""):
     """The VPK level (ideal source at the ota's + input, EN held high) that puts the tail gate
     at g_target at DC: a coarse .dc sweep of VPK from 0 to VDD, then a fine one around the
     crossing. fast True or False forces FAST as h1() will (None leaves the timer's own level,
     low at DC). The phase matters when hot: leakage into G through the off switches drops
     across RF in the slow phase (36 mV at ff, 125 C), not in the fast one, so each phase needs
-    its own level. Returns (vpk, vset): VSET as the detector's replica makes it at DC."""
+    its own level. extra: more deck lines (the spur bench's neighbour). Returns (vpk, vset):
+    VSET as the detector's replica makes it at DC."""
     vdd = env["vdd"]
     lo, hi, step = 0.0, vdd, 2e-3
-    forced = [] if fast is None else [force_fast(fast)]
+    forced = ([] if fast is None else [force_fast(fast)]) + ([extra.rstrip("\n")] if extra else [])
     for k in range(2):
         body = "\n".join([
             fixture_lines(band, vtune), en_high(), *forced, f"Vfix_vpk {NODE_VPK} 0 0",
@@ -433,6 +435,201 @@ def h1(env, name, band, vtune, vpk, vset, fast, g_target, f_hi=100e6):
                         f"{g_target:.4f} V")
     f = np.real(tabs["h1.txt"]["frequency"])
     return f, np.asarray(tabs["h1.txt"][f"v({NODE_G})"], dtype=complex)
+
+
+# ------------------------------------------------------------------ the slow phase's balance
+
+# Settled figures are the slow phase's equilibrium (design review FC-8), reached here by
+# construction instead of by waiting out a loop of several microseconds (architecture, "After
+# the corners and the layout"): short records with the tail gate held, at the gate level where
+# the slow ota balances. In the slow phase's equilibrium the ota's output current is what its
+# load draws at DC (leakage through the filter), so its input error VPK - VSET is the one the
+# .dc of vpk_for_gate() finds for that gate level with FAST low; a held record gives the error
+# the oscillating circuit makes at that level; the balance is where the two meet.
+
+NODE_VBIAS = "xf.xdut.xband.vbias"          # the varactor gates' quiet bias in the band cell
+VARACTOR_GATES = ("xf.xdut.xband.vgp", "xf.xdut.xband.vgn")
+START_RELEASE_S = 50e-9 # s: the varactor gates' start fixture lets go here (below)
+START_R = 1e3           # ohm: its tie, 3 ns with the gates' 3 pF, far slower than the carrier
+# s: a balance record and the part of it kept. With the gate held at tt 25 C (band 4, VTUNE
+# 0.6 V) the swing was within 0.02% of its 300 ns value by 80 ns and VPK - VSET within 0.2 mV
+# (0.06% of swing), the frequency drifting 0.0005% per 100 ns (scratch runs beside this
+# change); the guard reads the last 100 ns (DRIFT_WINDOW), its means the last 50 ns.
+BAL_STOP = 180e-9
+BAL_KEEP = 120e-9
+# s: the time constant behind a balance record's extrapolated remainder. With the gate held no
+# slow loop acts; what still moves is the start-up's own tail, which at ss -25 C 1.08 V (band
+# 4, gate 0.3988 V) took the swing down 0.05% from 80 to 130 ns and then held it: its 180 ns
+# and 500 ns swings agree to 0.006% (scratch record beside this change). The guard's 100 ns
+# line over 80..180 ns read -6.2 mV/us there; times this 100 ns, four times that tail, it is
+# 0.06% of swing (times the slow phase's 3.2 us it read 1.9%, which says nothing of this record).
+HELD_TAU_S = 100e-9
+DET_GAIN = 0.34         # d(VPK - VSET)/dA, the detector's gain: 17.6 mV over 51.8 mV of swing
+                        # between held gates 16 mV apart at tt 25 C; only the first step's
+                        # prediction uses it, every root is a secant of measured records
+I_FIRST = 2.5e-3        # A: the first record's tail current at DC (architecture, Blocks: the
+                        # tail settles at 1.8 mA cold to 3.1 mA hot), the gate found by .dc
+BAL_TOL = 4e-3          # V: a root farther than this from the nearer record gets a record of
+                        # its own (A(G) bends by 0.05% of swing over 8 mV at tt: extrapolating
+                        # 4 mV costs far less than FC-8's 1%)
+BAL_RECORDS = 4         # records allowed one balance
+BAL_STEP_MAX = 60e-3    # V: the largest move of the gate between two records
+BAL_STEP_MIN = 2.5e-3   # V: the smallest (STEP_V): the slopes that the pm and pn benches take
+                        # from the last two records stand well above the seeded noise
+
+
+def varactor_start(t_release=START_RELEASE_S):
+    """Measurement fixture for a held record: the band's varactor gates tied through START_R
+    to vbias's operating-point level (a 1 ms low-pass copy of vbias through an ideal buffer,
+    so that the tie carries no RF into vbias) until t_release, then open (1e15 ohm). In the
+    slow phase's equilibrium the gates sit at vbias's DC level through their linear bias
+    resistors RG. The IP's own FAST path (10 kohm and a switch, 30 ns) ties them to vbias
+    itself, into which it carries the gates' RF, and vbias's diode rectifies it: with that
+    path forced on for the first 150 ns of a held record at tt 25 C the gates ended 13 mV
+    below vbias and the frequency 0.1% from the tie's (scratch runs beside this change)."""
+    t_release = _positive("t_release", t_release)
+    lines = [f"Rfix_vblp {NODE_VBIAS} fixvblp 1meg", "Cfix_vblp fixvblp 0 1n",
+             "Efix_vb fixvb 0 fixvblp 0 1",
+             f"Vfix_vst fixvst 0 pwl(0 1 {_v(t_release)} 1 {_v(t_release + 1e-9)} 0)",
+             f".model fixvstsw sw vt=0.5 vh=0.1 ron={_v(START_R)} roff=1e15"]
+    for i, node in enumerate(VARACTOR_GATES):
+        lines.append(f"Sfix_vst{i} {node} fixvb fixvst 0 fixvstsw")
+    return "\n".join(lines)
+
+
+def balance_record(env, name, band, vtune, g, extra=""):
+    """A held-gate record for the balance: EN high from DC, FAST low (as at DC: the slow
+    phase), the tail gate held at g, the varactor gates started by varactor_start(), to
+    BAL_STOP, guarded over its last 100 ns. Returns point_figures() with g the held level."""
+    lines = [fixture_lines(band, vtune), en_high(), hold_gate(g), varactor_start()]
+    if extra:
+        lines.append(extra.rstrip("\n"))
+    t, v = run_tran(env, name, "\n".join(lines), BAL_STOP, BAL_KEEP, HELD_NODES, (TAIL_BRANCH,))
+    try:
+        p = point_figures(t, v, band, env["vdd"], rate_window=DRIFT_WINDOW, tau_slow=HELD_TAU_S)
+    except InvalidRun as exc:
+        raise InvalidRun(f"{name} (band {band}, VTUNE {vtune:.4f} V, gate held at "
+                         f"{g:.4f} V): {exc}") from None
+    p["g"] = float(g)
+    return p
+
+
+def tail_curve(env, name, band, vtune, extra=""):
+    """The tail current at DC against the held gate: (g, i) from a .dc sweep of the gate from
+    0.2 V to VDD - 0.2 V in 2 mV steps, EN high (no oscillation: a first guess only)."""
+    lo, hi = 0.2, env["vdd"] - 0.2
+    body = "\n".join([fixture_lines(band, vtune), en_high(), hold_gate(0.5 * (lo + hi))]
+                     + ([extra.rstrip("\n")] if extra else []) + [
+        ".control",
+        f"dc Vfix_g {_v(lo)} {_v(hi)} 2m",
+        f"let itail = -{TAIL_BRANCH}",
+        "set wr_singlescale", "set wr_vecnames",
+        "wrdata tail_curve.txt itail",
+        ".endc"])
+    tabs, _ = run_small_signal(env, name, body, {"tail_curve.txt": ["v-sweep", "itail"]})
+    g = np.asarray(tabs["tail_curve.txt"]["v-sweep"], dtype=float)
+    i = np.asarray(tabs["tail_curve.txt"]["itail"], dtype=float)
+    if np.any(np.diff(i) >= 0) or not i[0] > 0:
+        raise LoopError(f"{name}: the tail current does not fall as the gate rises")
+    return g, i
+
+
+def gate_for_current(curve, i_target):
+    """The gate level at which the DC tail curve (g, i) carries i_target (interpolated)."""
+    g, i = curve
+    return solve_level(g, i, _positive("i_target", i_target))
+
+
+def _mismatch(p, e_req):
+    """How far a record's input error VPK - VSET lies from the ota's DC requirement."""
+    return (p["vpk"] - p["vset"]) - e_req
+
+
+def interpolate(p1, p2, g):
+    """Every figure of two records (dicts of numbers at gates p1['g'] != p2['g']) taken
+    linearly to the gate level g."""
+    dg = p2["g"] - p1["g"]
+    if not abs(dg) > 1e-6:
+        raise LoopError(f"two records at one gate level ({p1['g']:.5f} V)")
+    w = (g - p1["g"]) / dg
+    return {k: p1[k] + w * (p2[k] - p1[k]) for k in p1 if k in p2}
+
+
+def secant_root(g1, d1, g2, d2):
+    """The gate where the mismatch d, linear through (g1, d1) and (g2, d2), is zero."""
+    if not abs(g2 - g1) > 1e-6 or d2 == d1:
+        raise LoopError(f"no secant through ({g1:.5f} V, {d1 * 1e3:.4g} mV) and "
+                        f"({g2:.5f} V, {d2 * 1e3:.4g} mV)")
+    return g1 - d1 * (g2 - g1) / (d2 - d1)
+
+
+def _step(dg):
+    """A move of the held gate bounded to BAL_STEP_MIN .. BAL_STEP_MAX, in dg's direction."""
+    return math.copysign(min(BAL_STEP_MAX, max(BAL_STEP_MIN, abs(dg))), dg)
+
+
+def balance(env, name, band, vtune, g_guess=None, extra="", log=None):
+    """The slow phase's DC balance at (band, VTUNE): the held gate where the oscillating
+    circuit's VPK - VSET equals the ota's DC requirement there (vpk_for_gate() with FAST low).
+
+    1. A first record at g_guess, or at the gate that carries I_FIRST at DC (tail_curve()).
+    2. A Newton step: the swing the requirement needs through DET_GAIN, the tail current
+       scaled with it (the swing follows the current), the gate for that current from the DC
+       curve scaled by the first record's current against its DC current. Every move of the
+       gate is BAL_STEP_MIN to BAL_STEP_MAX.
+    3. Secant steps through the last two records until the root lies within BAL_TOL of the
+       nearer one; at most BAL_RECORDS records, else LoopError.
+    Returns dict(g, a, f, itail, vpk, vset, e_req, records): the figures taken linearly to the
+    root from the two records nearest it, the requirement there, and every record (each a
+    point_figures() dict with its gate g and mismatch d). log: a list to which each record's
+    line is appended."""
+    curve = tail_curve(env, f"{name}_tail", band, vtune, extra)
+    g_lo, g_hi = float(curve[0][0]), float(curve[0][-1])
+    g = gate_for_current(curve, I_FIRST) if g_guess is None else _scalar("g_guess", g_guess)
+    records = []
+
+    def record(gate):
+        gate = round(min(max(gate, g_lo), g_hi), 6)
+        if any(abs(r["g"] - gate) < 1e-6 for r in records):
+            raise LoopError(f"{name}: the balance asks for the gate {gate:.5f} V twice")
+        p = balance_record(env, f"{name}_{len(records) + 1}", band, vtune, gate, extra)
+        vpk, vset = vpk_for_gate(env, f"{name}_req{len(records) + 1}", band, vtune, gate,
+                                 fast=False, extra=extra)
+        p["e_req"] = vpk - vset
+        p["d"] = _mismatch(p, p["e_req"])
+        records.append(p)
+        if log is not None:
+            log.append(f"{name} record {len(records)}: gate {gate:.5f} V, swing {p['a']:.5f} V, "
+                       f"f {p['f'] / 1e9:.6f} GHz, tail {p['itail'] * 1e3:.4f} mA, VPK - VSET "
+                       f"{(p['vpk'] - p['vset']) * 1e3:.3f} mV against {p['e_req'] * 1e3:.3f} mV")
+        return p
+
+    p1 = record(g)
+    # Newton: the swing the requirement asks, the current in proportion, its gate at DC
+    a_need = p1["a"] - p1["d"] / DET_GAIN
+    if not a_need > 0:
+        raise LoopError(f"{name}: the first record asks for a swing of {a_need:.4g} V")
+    i_dc1 = float(np.interp(p1["g"], *curve))
+    i_need = a_need / p1["a"] * p1["itail"] * (i_dc1 / p1["itail"])
+    try:
+        g2 = gate_for_current(curve, i_need)
+    except LoopError:
+        g2 = g_lo if i_need > curve[1][0] else g_hi
+    record(p1["g"] + _step(g2 - p1["g"]))
+    while True:
+        a, b = records[-2], records[-1]
+        root = secant_root(a["g"], a["d"], b["g"], b["d"])
+        near = sorted(records, key=lambda r: abs(r["g"] - root))[:2]
+        if abs(near[0]["g"] - root) <= BAL_TOL:
+            break
+        if len(records) >= BAL_RECORDS:
+            raise LoopError(f"{name}: no balance within {BAL_TOL * 1e3:g} mV of a record after "
+                            f"{len(records)} records (root {root:.5f} V)")
+        record(b["g"] + _step(root - b["g"]))
+    out = interpolate(near[0], near[1], root)
+    out["g"] = root
+    out["records"] = records
+    return out
 
 
 # ------------------------------------------------------------------ lock-in

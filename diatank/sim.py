@@ -12,6 +12,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -134,13 +135,87 @@ def failure_line(text):
     return None
 
 
-def run_deck(body, folder, name="deck", header=None, netlist=None, includes=()):
+# ---------------------------------------------------------------- the cost ledger
+
+# CI's budget is counted in microseconds of whole-VCO transient (architecture, "After the corners
+# and the layout"): every deck that run_deck() runs charges its transient's length here, and a
+# bench prints the sum with the CPU time of its ngspice runs (cost_figures()).
+LEDGER = {"tran_s": 0.0, "runs": 0}
+_LEDGER_LOCK = threading.Lock()       # benches run decks from several threads
+
+_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+           "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text, params=None):
+    """A SPICE number ('1e-6', '300n', '1.5meg', '2.5us') or, with params, '{name}' of a
+    .param; ValueError for anything else."""
+    word = text.strip()
+    m = re.fullmatch(r"\{\s*([A-Za-z_]\w*)\s*\}", word)
+    if m:
+        if params is None or m.group(1).lower() not in params:
+            raise ValueError(f"{text!r} names no .param of the deck")
+        return params[m.group(1).lower()]
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*",
+                     word.lower())
+    if not m:
+        raise ValueError(f"{text!r} is not a SPICE number")
+    return float(m.group(1)) * _SUFFIX.get(m.group(2) or "", 1.0)
+
+
+def tran_stop(deck):
+    """The stop time (s) of the deck's .tran line (continuations joined; a {name} resolved
+    from the deck's own .param lines), or 0.0 when the deck runs no transient. A .tran
+    line whose stop time can't be read is SimError."""
+    params = {}
+    stops = []
+    for line in joined_lines(deck):
+        tok = line.split()
+        if not tok:
+            continue
+        if tok[0].lower() == ".param":
+            for name, value in re.findall(r"([A-Za-z_]\w*)\s*=\s*(\S+)", line[6:]):
+                try:
+                    params[name.lower()] = spice_number(value)
+                except ValueError:
+                    pass            # an expression: only plain numbers are read here
+        elif tok[0].lower() == ".tran":
+            try:
+                stops.append(spice_number(tok[2], params))
+            except (IndexError, ValueError) as exc:
+                raise SimError(f"can't read the stop time of {line.strip()!r}: {exc}") from None
+    if len(stops) > 1:
+        raise SimError(f"the deck holds {len(stops)} .tran lines")
+    return stops[0] if stops else 0.0
+
+
+def charge(seconds):
+    """Charge a transient's length (s) to the ledger (a deck that stops early by itself)."""
+    seconds = _number(seconds, "seconds")
+    if seconds < 0:
+        raise ValueError(f"a transient of {seconds} s")
+    with _LEDGER_LOCK:
+        LEDGER["tran_s"] += seconds
+
+
+def cost_figures():
+    """The bench's cost so far: tran_us, the microseconds of transient its decks ran (the
+    budget's unit: whole-VCO transient), cpu_s, the CPU seconds of every finished child
+    process (its ngspice runs), and ngspice_runs."""
+    import resource
+    use = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return {"tran_us": LEDGER["tran_s"] * 1e6, "cpu_s": use.ru_utime + use.ru_stime,
+            "ngspice_runs": LEDGER["runs"]}
+
+
+def run_deck(body, folder, name="deck", header=None, netlist=None, includes=(), charged=True):
     """Write folder/NAME.sp and folder/.spiceinit, run `ngspice -b NAME.sp` there.
 
     Returns the path of NAME.log (ngspice's stdout and stderr). Raises SimError,
     quoting the offending line, when ngspice is missing, exits non-zero, leaves an
     empty log, or prints any line that signals a failure. No time-out: ngspice
-    ends by itself.
+    ends by itself. The run and its .tran stop time go into the LEDGER (charged=False
+    leaves the time out, for a deck that stops early and is charged by its caller).
     """
     if not re.fullmatch(r"[A-Za-z0-9_][A-Za-z0-9_.-]*", name):
         raise ValueError("deck name must be a plain file name stem, not %r" % name)
@@ -149,6 +224,7 @@ def run_deck(body, folder, name="deck", header=None, netlist=None, includes=()):
     deck = folder / (name + ".sp")
     log = folder / (name + ".log")
     deck.write_text(deck_text(body, name, header, netlist, includes))
+    stop = tran_stop(body) if charged else 0.0
     (folder / ".spiceinit").write_text(spiceinit_text())
     ngspice = shutil.which("ngspice")
     if ngspice is None:
@@ -170,6 +246,9 @@ def run_deck(body, folder, name="deck", header=None, netlist=None, includes=()):
     if rc != 0:
         last = [l for l in text.splitlines() if l.strip()][-1].strip()
         raise SimError("%s: ngspice exit %d; last line: %s" % (log, rc, last))
+    with _LEDGER_LOCK:
+        LEDGER["runs"] += 1
+        LEDGER["tran_s"] += stop
     return log
 
 
