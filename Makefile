@@ -169,6 +169,8 @@ test: views
 	  echo "$$config: $$last (exit $$rc)" >> build/make/verdicts; \
 	  if [ "$$rc" != 0 ] || ! printf '%s\n' "$$last" | grep -Eq '^SIGNOFF (PASS|OPEN) '; then bad=1; fi; \
 	done; \
+	echo "== what the whole VCO's benches cost (microseconds of transient against the architecture's budget)"; \
+	python3 -m diatank.cost build/signoff/diatank/spec || bad=1; \
 	echo "== verdicts (PASS and OPEN pass; anything else fails)"; cat build/make/verdicts; exit $$bad
 
 # ---- one bench at one point -------------------------------------------------------------------------

@@ -49,6 +49,7 @@ NODE_VTUNE = "xf.vtune"             # the varactor's control pin (after the benc
 # The coil's centre-tap branch (L3, XC to CT) carries the whole tail current into the core;
 # ngspice names its branch current so. Its sign is negative for current into the coil.
 TAIL_BRANCH = "l.xf.xcoil.l3#branch"
+SUPPLY_BRANCH = "i(vsup)"              # the supply's current (negative: drawn from VDD)
 
 T_MAX = 10e-12          # s: maximum time step of every oscillating deck (as tune and spur)
 SETTLE_KEEP = 350e-9    # s kept of the settled run: the guard's last 300 ns (RATE_WINDOW) and more
@@ -221,7 +222,7 @@ def point_figures(t, v, band, vdd, rate_window=RATE_WINDOW, tau_slow=design.TAU_
     raises InvalidRun; its drift lines over rate_window), then means over whole carrier
     periods of the last 50 ns. tau_slow: the time constant the guard's remainder takes (the
     slow phase's, unless a held record's own).
-    Returns dict(a, f, g, vpk, vset, itail, fast)."""
+    Returns dict(a, f, g, vpk, vset, itail, fast, and isup where the supply's current is in)."""
     need(v, ("v(tp)", "v(tn)", TAIL_BRANCH))
     vd = v["v(tp)"] - v["v(tn)"]
     f_lo, f_hi = design.BAND_WINDOW_HZ[band]
@@ -235,6 +236,10 @@ def point_figures(t, v, band, vdd, rate_window=RATE_WINDOW, tau_slow=design.TAU_
     out["itail"] = -mean_over(t, v[TAIL_BRANCH], ta, tb)
     if not out["itail"] > 0:
         raise InvalidRun(f"tail current {out['itail']} A does not flow into the coil")
+    if SUPPLY_BRANCH in v:
+        out["isup"] = -mean_over(t, v[SUPPLY_BRANCH], ta, tb)
+        if not out["isup"] > 0:
+            raise InvalidRun(f"supply current {out['isup']} A is not drawn from VDD")
     return out
 
 
@@ -500,11 +505,13 @@ def varactor_start(t_release=START_RELEASE_S):
 def balance_record(env, name, band, vtune, g, extra=""):
     """A held-gate record for the balance: EN high from DC, FAST low (as at DC: the slow
     phase), the tail gate held at g, the varactor gates started by varactor_start(), to
-    BAL_STOP, guarded over its last 100 ns. Returns point_figures() with g the held level."""
+    BAL_STOP, guarded over its last 100 ns. Returns point_figures() with g the held level
+    (isup, the supply current, included)."""
     lines = [fixture_lines(band, vtune), en_high(), hold_gate(g), varactor_start()]
     if extra:
         lines.append(extra.rstrip("\n"))
-    t, v = run_tran(env, name, "\n".join(lines), BAL_STOP, BAL_KEEP, HELD_NODES, (TAIL_BRANCH,))
+    t, v = run_tran(env, name, "\n".join(lines), BAL_STOP, BAL_KEEP, HELD_NODES,
+                    (TAIL_BRANCH, SUPPLY_BRANCH))
     try:
         p = point_figures(t, v, band, env["vdd"], rate_window=DRIFT_WINDOW, tau_slow=HELD_TAU_S)
     except InvalidRun as exc:

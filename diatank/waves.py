@@ -264,7 +264,7 @@ def drift_rates(t, v, t0, t1):
 # ---------------------------------------------------------------- the guard
 
 def guard(t, v, a_nom, f_lo, f_hi, min_cycles=200, tau_slow=TAU_SLOW_S,
-          rate_window=RATE_WINDOW):
+          rate_window=RATE_WINDOW, settled=True):
     """The validity guard (DR-7, FC-7, FC-8). Refuses, with InvalidRun and its reason, a record
     - that holds no oscillation, or fewer than min_cycles rising zero crossings;
     - whose settled envelope (mean over the last 50 ns) is outside 30% of a_nom;
@@ -278,6 +278,10 @@ def guard(t, v, a_nom, f_lo, f_hi, min_cycles=200, tau_slow=TAU_SLOW_S,
     - whose frequency drifts more than 0.02% per 100 ns (a least-squares line through the
       frequency of each carrier period over rate_window; FC-7: the varactor's bias settling);
     - whose frequency over the last 100 ns is outside [f_lo, f_hi].
+    settled=False leaves out the remainder and the frequency drift, for a closed-loop record
+    that ends soon after the FAST phase (the run bench's: start-up and the handover), whose
+    settled figures come from elsewhere (the slow phase's balance); its remainder_pct and
+    f_drift_pct are then None.
     Returns dict(a_settled, f, drift_pct, remainder_pct, f_drift_pct, cycles) when the
     record passes.
     """
@@ -326,6 +330,11 @@ def guard(t, v, a_nom, f_lo, f_hi, min_cycles=200, tau_slow=TAU_SLOW_S,
         raise InvalidRun(f"frequency {f / 1e9:.5g} GHz is outside "
                          f"[{f_lo / 1e9:.5g}, {f_hi / 1e9:.5g}] GHz")
 
+    if not settled:
+        if cycles < min_cycles:
+            raise InvalidRun(f"{cycles} cycles in the record; need {min_cycles}")
+        return {"a_settled": a_settled, "f": f, "drift_pct": drift_pct, "remainder_pct": None,
+                "f_drift_pct": None, "cycles": cycles}
     a_rate, f_rate, _ = drift_rates(t, v, t_end - rate_window, t_end)
     remainder_pct = 100.0 * a_rate * tau_slow / a_settled
     if abs(remainder_pct) > REMAINDER_MAX_PCT:

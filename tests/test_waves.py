@@ -376,3 +376,23 @@ def test_settle_timeline_known_answer():
         assert f == pytest.approx(F0 + 1e12 * (tk - 50e-9), rel=2e-5)
     with pytest.raises(InvalidRun):
         timeline(t, np.where(t > 1.5e-6, 0.0, v))
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_guard_unsettled_leaves_out_only_the_settled_tests(sign):
+    # settled=False (the run bench's closed-loop record, whose settled figures come from the
+    # balance): FC-8's 10% remainder and FC-7's 5 MHz/us sweep pass, with no remainder or
+    # frequency drift figure; a dead record, a swing outside 30% and a 2% drift over the last
+    # 100 ns are still refused
+    t = grid(400e-9)
+    r = guard(t, tone(t, approach(t, sign * 0.10, 5e-6)), A_NOM, F_LO, F_HI, settled=False)
+    assert r["remainder_pct"] is None and r["f_drift_pct"] is None
+    assert r["a_settled"] == pytest.approx(A_NOM * (1 - sign * 0.10), rel=0.01)
+    guard(t, chirp(t, F0, sign * 5e12), A_NOM, F_LO, F_HI, settled=False)
+    with pytest.raises(InvalidRun):
+        guard(t, 1e-4 * np.sin(2 * np.pi * F0 * t), A_NOM, F_LO, F_HI, settled=False)
+    with pytest.raises(InvalidRun, match="30%"):
+        guard(t, tone(t, 0.5 * A_NOM), A_NOM, F_LO, F_HI, settled=False)
+    drifting = A_NOM * (1 + sign * 0.02 * (t - t[-1] + 100e-9) / 100e-9)
+    with pytest.raises(InvalidRun, match="drifts"):
+        guard(t, tone(t, drifting), A_NOM, F_LO, F_HI, settled=False)

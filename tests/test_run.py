@@ -1,11 +1,12 @@
-"""Known-answer tests of the run bench's post script (the top floor): a synthetic record whose
-start-up, swing, frequency, power and DR-1 preset figures are known."""
+"""Known-answer tests of the run bench (the top floor, diatank.run): a synthetic closed-loop
+record whose start-up, swing, frequency, power and DR-1 preset figures are known, with its
+settled figures from the record's end (as a mismatch sample) or from a given balance."""
 
 import numpy as np
 import pytest
 
 from diatank import design
-from diatank.post_run import figures
+from diatank import run
 from diatank.waves import InvalidRun
 
 F0 = 2.4e9
@@ -43,6 +44,14 @@ def record(a_final=0.9, i_tail_30=2.0e-3, i_tail_end=2.5e-3, i_sup=4.0e-3, vdd=1
             "v(outp)": 0.5 + 0.35 * np.sin(2 * np.pi * F0 * t), "v(outn)": 0.5 - 0.35 * np.sin(2 * np.pi * F0 * t),
             "v(xf.en)": en, "i(vsup)": -i_sup * np.ones_like(t), "i(v.xf.vict)": i_tail,
             "v(xf.xdut.xtail.g)": np.where(t < T_EN + 31e-9, 0.62, 0.60), "v(xf.xdut.fast)": fast}
+
+
+def figures(rec, vdd):
+    """The figures of a mismatch sample: the settled point is the record's end."""
+    cl = run.closed_loop(rec, vdd)
+    end = {"a": cl["a_end"], "f": cl["f_end"], "g": cl["g_end"], "itail": cl["itail_end"],
+           "isup": cl["isup_end"]}
+    return run.figures(cl, end, vdd)
 
 
 def test_known_answers():
@@ -104,3 +113,35 @@ def test_refuses_a_fast_phase_that_never_ends_or_ends_twice():
         figures(record(fast_ends=0), 1.2)
     with pytest.raises(InvalidRun):
         figures(record(fast_ends=2), 1.2)
+
+
+def test_settled_figures_come_from_the_balance_given():
+    # the balance lies 1% below the record's end in swing and carries 2.4 mA and 3.9 mA: every
+    # settled figure is the balance's, the preset's error is against its current
+    cl = run.closed_loop(record(), 1.2)
+    bal = {"a": 0.891, "f": 2.41e9, "g": 0.61, "itail": 2.4e-3, "isup": 3.9e-3}
+    f = run.figures(cl, bal, 1.2)
+    assert f["swing_vpk"] == pytest.approx(0.891)
+    assert f["swing_dev_pct"] == pytest.approx(100 * (0.891 / design.A_NOM - 1))
+    assert f["f_ghz"] == pytest.approx(2.41)
+    assert f["power_mw"] == pytest.approx(1.2 * 3.9)
+    assert f["itail_settled_ma"] == pytest.approx(2.4)
+    assert f["vg_settled_v"] == pytest.approx(0.61)
+    assert f["preset_err_pct"] == pytest.approx(100 * (2.0 / 2.4 - 1), abs=0.1)
+    assert f["slow_drift_pct"] == pytest.approx(100 * (0.891 / cl["a_end"] - 1), abs=1e-9)
+    assert f["slow_drift_pct"] < 0
+    up = run.figures(cl, dict(bal, a=cl["a_end"] * 1.02), 1.2)
+    assert up["slow_drift_pct"] == pytest.approx(2.0)
+
+
+def test_refuses_a_record_that_ends_too_soon_after_fast():
+    r = record()
+    keep = r["time"] <= T_EN + T_FAST + 60e-9
+    with pytest.raises(InvalidRun):
+        run.closed_loop({k: v[keep] for k, v in r.items()}, 1.2)
+
+
+def test_record_values_set_every_parameter_of_the_deck():
+    from diatank.tuning import template_deck
+    text = template_deck(run.RUN_DECK, run.record_values(1.08))
+    assert "p_vt=0.54" in text and "p_after=1.2e-07" in text
