@@ -295,3 +295,32 @@ folder under build/ (not committed); the others are the project's benches.
     starts slower than the header did: `make startup CORNER=ss TEMP=-25 VDD=1.08` 87.0 ns, swing -7.09%,
     2.3665 GHz, against 80.3 ns, -7.56%, 2.3718 GHz with the header (no figure there with EN tied
     high); still under the row's 200 ns.
+49. **A held record's varactor gates started 13 mV off their bias** (scratch held-gate records at
+    tt 25 C, band 4, VTUNE 0.6 V, gate 0.5784 V, 260 ns, on the drawn blocks; 2026-12-26). With
+    FAST forced high for the first 150 ns, as the held records of the pm and pn benches did
+    (HELD_FAST_S, 100 ns there), the gates ended 12.9 mV below vbias and the frequency read
+    2.40882 GHz; forced high for 60 ns, 2.4157 GHz (the gates not yet at vbias: the FAST path
+    is 10 kohm, about 30 ns with the gates' 3 pF). Cause: while the FAST path ties the gates to
+    vbias it carries their RF into vbias, and the diode MD rectifies it: vbias sat 36 mV below
+    the level it returned to (0.8984 V) while a 1 kohm tie was closed, and returned within 20 ns
+    of its opening, but the
+    gates, released at the disturbed level, then relax only through RG (4 Mohm, about 12 us).
+    The closed loop does the same at FAST's end, which is why its frequency still moves by 0.04
+    to 0.09% from 1 to 10 us (the settling record, records document). Fix for the benches: the
+    balance records tie the gates through 1 kohm to a copy of vbias's operating-point level (a
+    1 ms low-pass through an ideal buffer, so no RF reaches vbias) for their first 50 ns
+    (diatank.loopgain.varactor_start, a measurement fixture): the gates start where RG takes them
+    in the slow phase's equilibrium, and the balance's frequency at tt matched the 1.0 us
+    closed-loop record's within 0.004% (2.40446 against 2.4045 GHz). Not fixed in the circuit
+    (no remedy tried): the FAST path's RF into vbias; the effect left is the 0.1% slow frequency
+    drift above.
+50. **The balance's first records were refused at ss -25 C** (scratch balance at ss, -25 C, 1.08
+    V, band 4, VTUNE 0.54 V, gate 0.3988 V, 2026-12-26): "extrapolated remainder -1.9%", the guard
+    taking the held record's swing drift over its last 100 ns (-6.2 mV/us, the start-up's own
+    tail) times the slow phase's 3.2 us, though no slow loop acts with the gate held: a 500 ns
+    record at that gate held its 180 ns swing within 0.006%. Fix: a balance record's remainder
+    takes HELD_TAU_S = 100 ns, four times that tail (diatank.loopgain). At that point the Newton
+    step from the first record (the swing taken in proportion to the tail current) fell short
+    (the core is near its headroom there: 1.039 V at 2.57 mA, 0.941 V at 2.06 mA, 0.828 V at
+    1.61 mA), so the balance took a third, secant record; its swing -6.95% against CI's
+    closed-loop -7.09% at that corner.

@@ -24,6 +24,34 @@ drifts under 0.001% per 100 ns at 10 us (the guard allows 0.02%). The swing keep
 after 1 us at both hot points: the slow phase is still settling there. These runs were on the
 schematics, before the blocks were drawn.
 
+## The slow phase's balance against a 5 us closed-loop record (FC-8, TR-2)
+
+Since commit a4932b6 the settled figures come from held-gate records at the slow phase's DC
+balance (diatank.loopgain.balance), not from a 1.0 us closed-loop record. Checked once against
+5 us closed-loop records from EN at the run bench's point (band 4, VTUNE = VDD / 2), whose
+swing, gate and VPK - VSET were read every 0.5 us, and extrapolated to equilibrium with the
+slow phase's own time constant, fitted to VPK - VSET's approach to the ota's DC requirement
+from 2 to 5 us. Runs: scratch scripts beside this change calling diatank.loopgain on the
+drawn blocks' reduced extractions (the cells of commit f6b4a03), 2026-12-26, one ngspice
+thread each, beside other runs.
+
+| point | closed loop 1.0 us | 5.0 us | slow time constant | extrapolated equilibrium | balance (records) | balance against extrapolation |
+|---|---|---|---|---|---|---|
+| tt, 25 C, 1.20 V | 0.92374 V, 2.40449 GHz, gate 0.57835 V | 0.92258 V, 2.40431 GHz, gate 0.57871 V | 7.9 us | 0.91951 V | 0.91994 V, 2.40446 GHz, gate 0.57953 V (2) | +0.05% |
+| ff, 125 C, 1.32 V | 0.97565 V, 2.33940 GHz, gate 0.69735 V | 0.97344 V, 2.34056 GHz, gate 0.69817 V | 9.3 us | 0.96714 V | 0.96756 V, 2.34126 GHz, gate 0.70031 V (2) | +0.04% |
+
+The 1.0 us record, CI's settled figure until this change, lay 0.41% (tt) and 0.84% (ff 125 C)
+above the equilibrium; with the 10 us record of the settling section (ff 125 C, on the
+schematics) that matches what was listed under slow-balance. At 5 us the loop still moves the
+swing by 0.1 to 0.2 mV per 0.5 us and VPK - VSET lies 1.1 mV (tt) and 2.2 mV (ff) from the ota's
+requirement: the closed loop would need another 20 to 30 us to read its equilibrium within
+0.1%. The frequency: the balance's is 0.006% (tt) and 0.03% (ff) from the 5 us record's, whose
+varactor gates still relax through their 4 Mohm bias resistors (vgp 3.5 to 4.5 mV above vbias
+at 5 us, moving by 0.1 to 0.5 mV per 0.5 us; design failures 49). At ss, -25 C, 1.08 V the run
+bench's own balance (`signoff sim signoff/diatank.toml run --corner ss --samples 0 --at
+temp=-25 --at vdd=1.08`) read -6.93% against CI's closed-loop -7.09% (the CI run of bf34bf3),
+and its slow_drift_pct +0.23% (the balance above the record's end, 120 ns after FAST).
+
 ## AM-PM from a tone on VSET (`make am-pm`; design review DR-4)
 
 The pn bench finds the band and VTUNE for 2.44 GHz and gives df/dA from two settled runs with
