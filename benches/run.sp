@@ -8,7 +8,7 @@
 * p_code band code 0..7; p_vt VTUNE (V); p_ten EN's edge (s); p_after the record's length after
 * FAST's end (s); p_tstop the longest record (s); p_tmax the maximum step (s). Source: schematic
 * (or the configuration's extracted netlists).
-.param p_code=4 p_vt=0.6 p_ten=20e-9 p_after=120e-9 p_tstop=1e-6 p_tmax=1e-11
+.param p_code=4 p_vt=0.6 p_ten=20e-9 p_after=80e-9 p_tstop=1e-6 p_tmax=1e-11
 Vsup vdd 0 {vdd}
 Xf vdd 0 tp tn ct sp sn outp outn vco_fixture code={p_code} vt={p_vt} t_en={p_ten} vsup={vdd}
 * measurement fixtures for the control block: the time as a voltage, and p_after as a level

@@ -6,8 +6,8 @@ root, with $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD and $SI
 the seed is empty at a corner's own point and set for a mismatch sample).
 
 1. The closed-loop record: the plain deck benches/run.sp (its .param line set here), from EN to
-   p_after (120 ns) after FAST falls. From it (closed_loop()): t_start_ns, the FAST phase's
-   length t_fast_ns, handover_pct (the swing over the record's last 50 ns, which begin 70 ns
+   p_after (80 ns) after FAST falls. From it (closed_loop()): t_start_ns, the FAST phase's
+   length t_fast_ns, handover_pct (the swing over the record's last 50 ns, which begin 30 ns
    after FAST's end, against the 20 ns before that end), the tail gate and current 30 ns after
    EN (design review DR-1), OUTP's swing out_vpk over the last 50 ns. The record is checked by
    the validity guard without its settled tests (diatank.waves.guard, settled=False): it
@@ -46,8 +46,10 @@ RUN_DECK = ROOT / "benches" / "run.sp"
 BAND = 4
 T_EN = design.RUN_EN_S
 # s: the record's length after FAST's end: the handover is read over the last 50 ns, which
-# begin 70 ns after it, and the guard's drift over the last 100 ns, which begin 20 ns after it
-T_AFTER = 120e-9
+# begin 30 ns after it. At tt 25 C the swing moved 0.05% in the 10 ns after FAST's end and
+# then held within 0.01% (10 ns means of the run bench's record to 120 ns after it, scratch
+# reading beside this change).
+T_AFTER = 80e-9
 T_LONGEST = 1e-6        # s: the record's end if FAST never falls (then it is refused)
 T_MAX = 10e-12          # s: the maximum step of every oscillating deck
 

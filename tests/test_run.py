@@ -144,4 +144,4 @@ def test_refuses_a_record_that_ends_too_soon_after_fast():
 def test_record_values_set_every_parameter_of_the_deck():
     from diatank.tuning import template_deck
     text = template_deck(run.RUN_DECK, run.record_values(1.08))
-    assert "p_vt=0.54" in text and "p_after=1.2e-07" in text
+    assert "p_vt=0.54" in text and "p_after=8e-08" in text
