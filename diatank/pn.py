@@ -10,17 +10,20 @@ the whole IP in its fixture (benches/fixture.spice).
    at 2.44 GHz, first with the whole circuit's small-signal resonance as its measure (.op
    and .ac, tail gate held at the ota's balanced DC output, EN high): a dozen runs of a
    second each, right about the band.
-2. Settle: the whole IP from EN to 1.2 us at that point (preset, FAST, slow phase), guarded
-   (diatank.waves.guard): swing, f0, and the means of the tail gate G, VPK, VSET and the tail
-   current over whole carrier periods of its last 50 ns. If f0 is more than 0.5% from
-   2.44 GHz (the MOS varactor's small-signal capacitance turns sharply at low VTUNE, where
-   the swing averages it), a Newton step in VTUNE with the slope of two 55 ns held-gate runs
-   at VTUNE -+ 25 mV (gate at the settled mean); if that leaves the band, find_point again
-   over the band and its neighbours by such runs (its first four in parallel). Settle there.
-   If that misses too (the held runs keep the gate where the loop keeps the swing, and with
-   a strong AM-PM their slopes differ), a third settled run at the secant of the two settled
-   points in the same band. A miss after that prints nothing and exits 1.
-3. At that point, with the tail gate held at the run's settled mean G (a measurement fixture:
+2. Settle by construction (design review FC-8): the slow phase's DC balance at that point
+   (diatank.loopgain.balance: 180 ns records with the tail gate held, EN high, FAST low, the
+   varactor gates started at vbias's level; the gate where the oscillating circuit's
+   VPK - VSET meets the ota's DC requirement), giving swing, f0, the gate G, VPK, VSET and
+   the tail current at its root. If f0 is more than 0.5% from 2.44 GHz (the MOS varactor's
+   small-signal capacitance turns sharply at low VTUNE, where the swing averages it), a
+   Newton step in VTUNE with the slope of the KVCO records (step 5) at that point; if that
+   leaves the band, find_point again over the band and its neighbours by 55 ns held-gate
+   runs (its first four in parallel); a balance there, started at the first balance's gate.
+   If that misses too (the KVCO records keep the gate, the balance keeps the ota balanced:
+   with a strong AM-PM their slopes differ), the secant of the two balances in the same band
+   (else a Newton step with KVCO records there), and a third balance. At most NEWTON_MAX
+   steps; a miss after them prints nothing and exits 1.
+3. At that point, with the tail gate held at the balance's gate G (a measurement fixture:
    .op, .ac and .noise solve a DC point, where the loop would rail) and EN held high:
    - .op tail current (the coil's centre-tap branch) within 5% of the transient's, or the
      bench exits non-zero;
@@ -36,25 +39,28 @@ the whole IP in its fixture (benches/fixture.spice).
    - FM from the varactor's control path: .noise at the VTUNE pin at 1 MHz (the bench's
      100 ohm source and 10 pF included) times KVCO (pn_vtune_dbc, DR-5);
    - FM from amplitude noise through AM-PM (DR-4): the tail current's noise at 1 MHz (the
-     coil's centre-tap branch: v(XC, CT) noise over |jwL3| from .ac) times df/dI from two
-     settled held-gate runs at G +- 2.5 mV (pn_am_dbc).
+     coil's centre-tap branch: v(XC, CT) noise over |jwL3| from .ac) times df/dI between
+     the balance's two records nearest its root (balance_steps; pn_am_dbc).
 4. The loop's own noise (ota, reference, bias, filter, detector), which the held gate shorts
-   out: VPK held by an ideal source at the level that puts G at its settled mean (the ota
+   out: VPK held by an ideal source at the level that puts G at the balance's gate (the ota
    balanced there), .noise at the unshorted filter output G at 1 MHz; plus the detector's
    own output noise (shorted by that hold), taken at VPK with the gate held and the
    detector's followers conducting at their DC point, times |H1(1 MHz)|; summed in power
    (their shared bias line makes them partly correlated: the sum is an estimate). Shaped by
    the slow-phase loop as 1/|1+T(1 MHz)| (T = -H1 H2: H1 = G/(VPK-VSET) by .ac with FAST
-   forced low, H2 its settled-step value, as the pm bench measures its slow phase), times
-   df/dG from the settled steps (pn_loop_dbc). The tail term is shaped by the same
-   1/|1+T|. (A 1 H DC hold at VPK was tried instead of the ideal one: at DC without RF the
+   forced low, H2 its value at DC from the same records, as the pm bench measures its slow
+   phase), times df/dG from the same steps (pn_loop_dbc). The tail term is shaped by the
+   same 1/|1+T|. (A 1 H DC hold at VPK was tried instead of the ideal one: at DC without RF the
    detector's followers are cut off there, VPK is a high-impedance node resonating with the
    hold, and its noise read 4 times the ideal hold's at G: an artefact, not kept.)
-5. KVCO from two held-gate runs at VTUNE +- 50 mV (one-sided at an end of VTUNE's range).
+5. KVCO from two short frequency-only records at VTUNE +- 50 mV (one-sided at an end of
+   VTUNE's range), the gate held at the balance's, the varactor gates started as in the
+   balance's records (KVCO_STOP, KVCO_KEEP).
 
 Prints (every pn_* figure an estimate): pn_1mhz_dbc (power sum of the four terms),
 pn_tank_dbc, pn_vtune_dbc, pn_am_dbc, pn_loop_dbc, q_loaded, rp_ohm, f0_ghz, itail_op_ma,
-itail_tran_ma, swing_vpk, kvco_mhz_per_v, df_da_mhz_per_v, t_slow_1mhz, band_code, vtune_v.
+itail_tran_ma (the balance's), swing_vpk, kvco_mhz_per_v, df_da_mhz_per_v, t_slow_1mhz,
+band_code, vtune_v; then the cost lines tran_us, cpu_s, ngspice_runs (diatank.sim.cost_figures).
 Any failed simulation, refused run or missing figure prints nothing and exits 1.
 """
 
@@ -70,7 +76,7 @@ from diatank import loopgain as lg
 from diatank.leeson import fm_term, tank_term, total
 # the whole circuit's small-signal resonance (shared with the tune and spur benches)
 from diatank.loopgain import balanced_gate, resonance, small_signal_resonance
-from diatank.sim import SimError, read_figures
+from diatank.sim import SimError, cost_figures, read_figures
 from diatank.tuning import BAND_CODES, TuneError, bench_env, find_point, vtune_ends
 from diatank.waves import InvalidRun, _positive, _scalar
 
@@ -81,14 +87,18 @@ F_TOL = 0.005 * 2.44e9  # Hz: the settled f0 within 0.5% of the target (the spur
 SEARCH_TOL = 1e6        # Hz: the first pass's tolerance on its resonance
 SEARCH_RUNS = 12        # .ac runs allowed the first pass
 HELD_RUNS = 10          # short held-gate transients allowed the second pass (4 of them at once)
-DV_TUNE = 0.05          # V: KVCO from held runs at VTUNE +- 50 mV
-DV_NEWTON = 0.025       # V: the correction step's slope from held runs at VTUNE +- 25 mV
+DV_TUNE = 0.05          # V: KVCO from held records at VTUNE +- 50 mV
 I_TOL = 0.05            # .op tail current within 5% of the transient's
-# s: the settled runs' length from EN. The guard's extrapolated remainder (FC-8) refused the
-# 800 ns run of the loop benches here (band 3, VTUNE 0.380 V, tt 25 C: +1.01%); the tune
-# bench's 1.2 us passed band 7 at VTUNE 0.2 V there. On the second cut's cells every settled
-# record ends at design.SETTLED_S (its comment has the runs).
-SETTLE_STOP = design.SETTLED_S
+NEWTON_MAX = 2          # VTUNE corrections allowed after the first balance (each a balance)
+# s: a KVCO record's length and the part of it whose frequency is read. It needs the frequency
+# only, so it stops once the start fixture (lg.varactor_start, released at 50 ns) has let go and
+# the swing has settled (in the balance's records at tt 25 C within 0.02% of its 300 ns value by
+# 80 ns: loopgain.BAL_STOP's comment). Against 180 ns balance records at the same points (tt 25 C,
+# band 4, VTUNE 0.697 and 0.797 V, gate 0.5784 V; scratch runs beside this change) it read
+# 2.4300477 and 2.4507598 GHz against 2.4300663 and 2.4507702: KVCO 207.12 against 207.04 MHz/V
+# (+0.04%), at 0.56 times the transient.
+KVCO_STOP = 100e-9
+KVCO_KEEP = 40e-9
 PARALLEL = design.parallel()   # ngspice runs at once ($DIATANK_JOBS, default 4)
 
 
@@ -396,21 +406,63 @@ def search_ac(env, v_lo, v_hi, g_bias, log):
     return find_point(measure, F_TARGET, BAND_CODES, v_lo, v_hi, SEARCH_TOL, SEARCH_RUNS)
 
 
-def newton_held(env, band, v1, p1, v_lo, v_hi, log):
-    """One Newton step in VTUNE from a settled point p1 at (band, v1): the local large-signal
-    KVCO from two held-gate runs at v1 -+ 25 mV (gate at the settled mean, in parallel).
-    Returns the VTUNE that the step predicts for 2.44 GHz, or None when it falls outside
-    the band's VTUNE range or KVCO is not positive."""
-    va, vb = max(v_lo, v1 - DV_NEWTON), min(v_hi, v1 + DV_NEWTON)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        fa, fb = pool.map(lambda v: lg.held_frequency(env, f"pn_slope_{v:.4f}".replace(".", "p"),
-                                                      band, round(v, 6), p1["g"]), (va, vb))
-    log.extend([("held", band, va, fa), ("held", band, vb, fb)])
-    k = (fb - fa) / (vb - va)
+def newton_vtune(v, f, k, v_lo, v_hi, target=F_TARGET):
+    """The VTUNE that a slope k (Hz/V, the KVCO records') at the point (v, f) predicts for
+    target, or None when it falls outside [v_lo, v_hi] (the target lies in another band).
+    A slope that is not positive is PnError."""
+    v, f, k = _scalar("vtune", v), _positive("f", f), _scalar("slope", k)
     if not k > 0:
-        return None
-    v2 = v1 + (F_TARGET - p1["f"]) / k
+        raise PnError(f"f does not rise with VTUNE (slope {k / 1e6:.4g} MHz/V)")
+    v2 = v + (target - f) / k
     return v2 if v_lo <= v2 <= v_hi else None
+
+
+def secant_vtune(v1, f1, v2, f2, v_lo, v_hi, target=F_TARGET):
+    """The VTUNE where the secant through two balances (v1, f1) and (v2, f2) of one band
+    reaches target, kept within [v_lo, v_hi]; None when the two do not give a rising slope
+    (same VTUNE, or f not rising with it)."""
+    v1, v2 = _scalar("vtune", v1), _scalar("vtune", v2)
+    f1, f2 = _positive("f", f1), _positive("f", f2)
+    if v1 == v2 or not (f2 - f1) / (v2 - v1) > 0:
+        return None
+    v3 = v2 + (target - f2) * (v2 - v1) / (f2 - f1)
+    return min(max(v3, v_lo), v_hi)
+
+
+def balance_steps(bal):
+    """The slopes of lg.steps() between the two records of a balance nearest its root
+    bal['g'] (lower gate first); PnError with fewer than two records."""
+    records = bal.get("records") or []
+    if len(records) < 2:
+        raise PnError(f"the balance holds {len(records)} record(s): no steps")
+    g = _scalar("the balance's gate", bal["g"])
+    near = sorted(records, key=lambda r: (abs(r["g"] - g), r["g"]))[:2]
+    lo, hi = sorted(near, key=lambda r: r["g"])
+    return lg.steps(lo, hi), (lo["g"], hi["g"])
+
+
+def kvco_record(env, name, band, vtune, g):
+    """The frequency (Hz) of a short held-gate record for KVCO: EN high from DC, FAST low, the
+    gate held at g, the varactor gates started as in the balance's records
+    (lg.varactor_start), KVCO_STOP long, its frequency over the last KVCO_KEEP, checked by
+    lg.oscillating() (oscillation, envelope within 30% of A_nom, the band's window)."""
+    body = "\n".join([lg.fixture_lines(band, vtune), lg.en_high(), lg.hold_gate(g),
+                      lg.varactor_start()])
+    t, v = lg.run_tran(env, name, body, KVCO_STOP, KVCO_KEEP + 1e-9, ("tp", "tn"))
+    return lg.oscillating(t, v["v(tp)"] - v["v(tn)"], t[-1] - KVCO_KEEP, t[-1], band,
+                          f"{name} (band {band}, VTUNE {vtune:.4f} V, gate {g:.4f} V)")
+
+
+def kvco_ends(vtune, v_lo, v_hi):
+    """The KVCO records' VTUNE levels: vtune -+ DV_TUNE, kept within [v_lo, v_hi]."""
+    return max(v_lo, round(vtune - DV_TUNE, 6)), min(v_hi, round(vtune + DV_TUNE, 6))
+
+
+def kvco_submit(pool, env, tag, band, vtune, g, v_lo, v_hi):
+    """Start the two KVCO records in pool; returns (dv, future lo, future hi)."""
+    va, vb = kvco_ends(vtune, v_lo, v_hi)
+    return (vb - va, pool.submit(kvco_record, env, f"{tag}_lo", band, va, g),
+            pool.submit(kvco_record, env, f"{tag}_hi", band, vb, g))
 
 
 def search_held(env, band, v_lo, v_hi, g0, v_settled, log):
@@ -539,68 +591,96 @@ def figures(p, st, k_vco, ss):
     return figs
 
 
+def settled_point(env, band, vtune, v_lo, v_hi, record, lines):
+    """The settled point for 2.44 GHz from the search's (band, vtune): lg.balance() there and,
+    while its f0 is more than F_TOL from the target, at most NEWTON_MAX corrections in VTUNE,
+    each followed by a balance started at the last balance's gate. The first correction (or
+    any after a change of band) is a Newton step with the slope of two KVCO records at the
+    balance's gate (or find_point by held runs over the band and its neighbours when the
+    step leaves the band); a later one in the same band is the secant of the last two
+    balances. record: (tag, band, vtune, f) of every run; lines: the balances' log lines.
+    Returns (band, vtune, balance). PnError after NEWTON_MAX corrections that miss."""
+    balances = []
+    for i in range(NEWTON_MAX + 1):
+        g_guess = balances[-1][2]["g"] if balances else None
+        bal = lg.balance(env, f"pn_bal{i + 1}", band, vtune, g_guess=g_guess, log=lines)
+        record.append(("balance", band, vtune, bal["f"]))
+        balances.append((band, vtune, bal))
+        if abs(bal["f"] - F_TARGET) <= F_TOL:
+            return band, vtune, bal
+        if i == NEWTON_MAX:
+            break
+        v2 = None
+        if len(balances) >= 2 and balances[-2][0] == band:
+            # the KVCO records keep the gate, the balance keeps the ota balanced: with a
+            # strong AM-PM their slopes differ. The secant through the two balances.
+            v2 = secant_vtune(balances[-2][1], balances[-2][2]["f"], vtune, bal["f"],
+                              v_lo, v_hi)
+        if v2 is None:
+            # the held-gate slope, not the offset taken as a capacitance: on the first cut's
+            # varactor that offset moved from -26 MHz at VTUNE 0.380 V to -106 MHz at 0.318 V
+            # (tt 25 C) and the corrected run missed by 79 MHz; a held-slope step landed
+            # within 0.7% (the spur bench's)
+            with ThreadPoolExecutor(max_workers=min(2, PARALLEL)) as pool:
+                dv, fa, fb = kvco_submit(pool, env, f"pn_kvco{i + 1}", band, vtune,
+                                         bal["g"], v_lo, v_hi)
+                fa, fb = fa.result(), fb.result()
+            va, vb = kvco_ends(vtune, v_lo, v_hi)
+            record.extend([("kvco", band, va, fa), ("kvco", band, vb, fb)])
+            v2 = newton_vtune(vtune, bal["f"], kvco({"f": fa}, {"f": fb}, dv), v_lo, v_hi)
+            if v2 is None:                      # the target lies outside this band
+                pt = search_held(env, band, v_lo, v_hi, bal["g"], vtune, record)
+                band, v2 = pt["band"], pt["vtune"]
+        vtune = round(v2, 6)
+    raise PnError(f"f0 {bal['f'] / 1e9:.5f} GHz is more than {F_TOL / 1e6:.3g} MHz from "
+                  f"{F_TARGET / 1e9:g} GHz after {len(balances)} balances")
+
+
+def print_cost(stream):
+    for name, value in cost_figures().items():
+        print(f"{name} = {value:.6g}", file=stream)
+
+
 def main():
-    record = []
+    record, lines = [], []
     try:
         env = bench_env()
         v_lo, v_hi = vtune_ends(env["vdd"])
         g_bias = balanced_gate(env, 4, 0.5 * (v_lo + v_hi))
         pt = search_ac(env, v_lo, v_hi, g_bias, record)
-        band, vtune = pt["band"], round(pt["vtune"], 6)
-        p = lg.settle(env, "pn_settle1", band, vtune, t_stop=SETTLE_STOP)
-        record.append(("settled", band, vtune, p["f"]))
-        if abs(p["f"] - F_TARGET) > F_TOL:
-            first = (band, vtune, p["f"])
-            # the held-gate slope, not the settled offset taken as a capacitance: on the first
-            # cut's varactor (gate on the tank's common mode) that offset moved from -26 MHz at
-            # VTUNE 0.380 V to -106 MHz at 0.318 V (tt 25 C), and the corrected run missed by
-            # 79 MHz; the spur bench's held-slope step landed within 0.7%
-            v2 = newton_held(env, band, vtune, p, v_lo, v_hi, record)
-            if v2 is None:                      # the target lies outside this band
-                pt = search_held(env, band, v_lo, v_hi, p["g"], vtune, record)
-                band, v2 = pt["band"], pt["vtune"]
-            vtune = round(v2, 6)
-            p = lg.settle(env, "pn_settle2", band, vtune, t_stop=SETTLE_STOP)
-            record.append(("settled", band, vtune, p["f"]))
-            if abs(p["f"] - F_TARGET) > F_TOL and band == first[0] and p["f"] != first[2]:
-                # the held runs keep the gate, the loop keeps the swing: with a strong AM-PM
-                # their slopes differ. The secant through the two settled runs.
-                v3 = vtune + (F_TARGET - p["f"]) * (vtune - first[1]) / (p["f"] - first[2])
-                vtune = round(min(max(v3, v_lo), v_hi), 6)
-                p = lg.settle(env, "pn_settle3", band, vtune, t_stop=SETTLE_STOP)
-                record.append(("settled", band, vtune, p["f"]))
-            if abs(p["f"] - F_TARGET) > F_TOL:
-                raise PnError(f"settled f0 {p['f'] / 1e9:.5f} GHz is more than "
-                              f"{F_TOL / 1e6:.3g} MHz from {F_TARGET / 1e9:g} GHz after "
-                              f"{sum(r[0] == 'settled' for r in record)} settled runs")
-        g0 = p["g"]
-        va, vb = max(v_lo, vtune - DV_TUNE), min(v_hi, vtune + DV_TUNE)
-        jobs = {"g_lo": (band, vtune, g0 - lg.STEP_V), "g_hi": (band, vtune, g0 + lg.STEP_V),
-                "v_lo": (band, va, g0), "v_hi": (band, vb, g0)}
+        band, vtune, bal = settled_point(env, pt["band"], round(pt["vtune"], 6), v_lo, v_hi,
+                                         record, lines)
         with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-            futs = {k: pool.submit(lg.held_point, env, f"pn_held_{k}", *a, fast_start=True)
-                    for k, a in jobs.items()}
-            small = pool.submit(small_signal, env, band, vtune, p)    # after one of them
-            held = {k: f.result() for k, f in futs.items()}
-            ss = small.result()
-        st = lg.steps(held["g_lo"], held["g_hi"])
-        k_vco = kvco(held["v_lo"], held["v_hi"], vb - va)
-        check_current(ss["itail_op"], p["itail"])
-        figs = figures(p, st, k_vco, ss)
+            dv, fa, fb = kvco_submit(pool, env, "pn_kvco", band, vtune, bal["g"], v_lo, v_hi)
+            small = pool.submit(small_signal, env, band, vtune, bal)
+            fa, fb, ss = fa.result(), fb.result(), small.result()
+        va, vb = kvco_ends(vtune, v_lo, v_hi)
+        record.extend([("kvco", band, va, fa), ("kvco", band, vb, fb)])
+        st, gates = balance_steps(bal)
+        k_vco = kvco({"f": fa}, {"f": fb}, dv)
+        check_current(ss["itail_op"], bal["itail"])
+        figs = figures(bal, st, k_vco, ss)
         figs["band_code"], figs["vtune_v"] = band, vtune
     except (SimError, InvalidRun, TuneError, ValueError) as exc:
         print(f"pn refused: {exc}", file=sys.stderr)
+        for line in lines:
+            print(f"  {line}", file=sys.stderr)
         for tag, b, v, f in record:
             print(f"  {tag}: band {b} VTUNE {v:.4f} V: {f / 1e9:.6f} GHz", file=sys.stderr)
+        print_cost(sys.stderr)
         return 1
+    for line in lines:
+        print(f"pn {line}", file=sys.stderr)
     for tag, b, v, f in record:
         print(f"pn search {tag}: band {b} VTUNE {v:.4f} V: {f / 1e9:.6f} GHz", file=sys.stderr)
-    print(f"pn steps: {st}", file=sys.stderr)
+    print(f"pn steps (records at gates {gates[0]:.5f} and {gates[1]:.5f} V, balance at "
+          f"{bal['g']:.5f} V): {st}", file=sys.stderr)
     print("# pn: an ESTIMATE at 1 MHz offset (Leeson form from .ac and .noise at the settled "
-          "bias, tail gate held at the run's mean as a measurement fixture; no periodic noise "
-          "analysis)")
+          "bias, tail gate held at the slow phase's DC balance as a measurement fixture; no "
+          "periodic noise analysis)")
     for name, value in figs.items():
         print(f"{name} = {value:.6g}")
+    print_cost(sys.stdout)
     return 0
 
 

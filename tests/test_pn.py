@@ -221,25 +221,128 @@ def test_op_log_with_failed_value_fails():
 
 # ------------------------------------------------------------ the correction step
 
-def test_newton_step_from_held_slope(monkeypatch):
-    # held runs see f = 2.40 GHz + 500 MHz/V (v - 0.3): from a settled 2.42 GHz at 0.34 V the
-    # step lands where the held slope says 2.44 GHz is
-    seen = []
+def test_newton_step_from_the_kvco_slope():
+    # slope 500 MHz/V: from 2.42 GHz at 0.34 V the step lands 40 mV higher
+    assert pn.newton_vtune(0.34, 2.42e9, 5e8, 0.2, 1.0) == pytest.approx(0.38)
+    # from above, downwards
+    assert pn.newton_vtune(0.60, 2.45e9, 2e8, 0.2, 1.0) == pytest.approx(0.55)
+    # outside the band's VTUNE range: None (the target lies in another band)
+    assert pn.newton_vtune(0.34, 2.00e9, 5e8, 0.2, 1.0) is None
+    assert pn.newton_vtune(0.90, 2.30e9, 1e8, 0.2, 1.0) is None
+    with pytest.raises(pn.PnError):
+        pn.newton_vtune(0.34, 2.42e9, -5e8, 0.2, 1.0)          # f falls with VTUNE
+    with pytest.raises(ValueError):
+        pn.newton_vtune(0.34, float("nan"), 5e8, 0.2, 1.0)
 
-    def fake(env, name, band, vtune, g):
-        seen.append((band, vtune, g))
-        return 2.40e9 + 5e8 * (vtune - 0.3)
-    monkeypatch.setattr(pn.lg, "held_frequency", fake)
-    log = []
-    v2 = pn.newton_held({}, 3, 0.34, {"f": 2.42e9, "g": 0.59}, 0.2, 1.0, log)
-    assert v2 == pytest.approx(0.34 + 20e6 / 5e8)
-    assert sorted(v for _, v, _ in seen) == pytest.approx([0.315, 0.365])
-    assert all(b == 3 and g == 0.59 for b, _, g in seen)
-    assert len(log) == 2
-    # a step that leaves the band's VTUNE range, or a slope of the wrong sign: None
-    assert pn.newton_held({}, 3, 0.34, {"f": 2.00e9, "g": 0.59}, 0.2, 1.0, []) is None
-    monkeypatch.setattr(pn.lg, "held_frequency", lambda *a: 2.5e9 - 1e8 * a[3])
-    assert pn.newton_held({}, 3, 0.34, {"f": 2.42e9, "g": 0.59}, 0.2, 1.0, []) is None
+
+def test_secant_through_two_balances():
+    # f = 2.40 GHz + 400 MHz/V (v - 0.3): the secant through any two points lands on 0.4 V,
+    # whichever comes first
+    f = lambda v: 2.40e9 + 4e8 * (v - 0.3)
+    assert pn.secant_vtune(0.32, f(0.32), 0.35, f(0.35), 0.2, 1.0) == pytest.approx(0.4)
+    assert pn.secant_vtune(0.35, f(0.35), 0.32, f(0.32), 0.2, 1.0) == pytest.approx(0.4)
+    # kept inside the range
+    assert pn.secant_vtune(0.32, f(0.32), 0.35, f(0.35), 0.2, 0.38) == pytest.approx(0.38)
+    # no rising slope: None
+    assert pn.secant_vtune(0.32, 2.43e9, 0.35, 2.42e9, 0.2, 1.0) is None
+    assert pn.secant_vtune(0.35, 2.43e9, 0.35, 2.42e9, 0.2, 1.0) is None
+    with pytest.raises(ValueError):
+        pn.secant_vtune(0.32, 0.0, 0.35, 2.42e9, 0.2, 1.0)
+
+
+def rec(g, f, a, itail, e):
+    return {"g": g, "f": f, "a": a, "itail": itail, "vpk": 0.5 + e, "vset": 0.5}
+
+
+def test_balance_steps_take_the_two_records_nearest_the_root():
+    # three records; the root at 0.4000 V lies nearest 0.4025 and 0.3970; the far one at 0.43
+    # has other slopes that must not be used
+    r1 = rec(0.4300, 2.4500e9, 0.80, 1.80e-3, 0.010)
+    r2 = rec(0.3970, 2.4410e9, 0.90, 2.10e-3, 0.040)
+    r3 = rec(0.4025, 2.4399e9, 0.89, 2.07e-3, 0.0345)
+    for order in ([r1, r2, r3], [r3, r2, r1]):
+        st, gates = pn.balance_steps({"g": 0.4000, "records": order})
+        assert gates == pytest.approx((0.3970, 0.4025))
+        dg = 0.4025 - 0.3970
+        assert st["df_dg"] == pytest.approx((2.4399e9 - 2.4410e9) / dg)
+        assert st["k_dc"] == pytest.approx((0.0345 - 0.040) / dg)
+        assert st["df_da"] == pytest.approx((2.4399e9 - 2.4410e9) / (0.89 - 0.90))
+        assert st["df_di"] == pytest.approx((2.4399e9 - 2.4410e9) / (2.07e-3 - 2.10e-3))
+    # unequal distances on either side: the nearer pair, whichever side the root is on
+    st, gates = pn.balance_steps({"g": 0.428, "records": [r2, r3, r1]})
+    assert gates == pytest.approx((0.4025, 0.4300))
+    with pytest.raises(pn.PnError, match="record"):
+        pn.balance_steps({"g": 0.4, "records": [r1]})
+    with pytest.raises(pn.PnError):
+        pn.balance_steps({"g": 0.4})
+    with pytest.raises(ValueError):
+        pn.balance_steps({"g": float("nan"), "records": [r1, r2]})
+
+
+def test_kvco_ends_one_sided_at_an_end_of_the_range():
+    assert pn.kvco_ends(0.6, 0.2, 1.0) == pytest.approx((0.55, 0.65))
+    assert pn.kvco_ends(0.98, 0.2, 1.0) == pytest.approx((0.93, 1.0))
+    assert pn.kvco_ends(0.2, 0.2, 1.0) == pytest.approx((0.2, 0.25))
+
+
+class FakeVco:
+    """Balances and KVCO records of a VCO with f = f0 + k (v - 0.5) in band 4, where the
+    balance's frequency rises with VTUNE at k_bal (its own swing) and the held records at k."""
+
+    def __init__(self, f0, k, k_bal):
+        self.f0, self.k, self.k_bal = f0, k, k_bal
+        self.balances, self.kvco = [], []
+
+    def balance(self, env, name, band, vtune, g_guess=None, extra="", log=None):
+        self.balances.append((name, band, vtune, g_guess))
+        f = self.f0 + self.k_bal * (vtune - 0.5)
+        return {"g": 0.40 + 0.01 * len(self.balances), "f": f, "a": 0.9, "itail": 2e-3,
+                "records": []}
+
+    def record(self, env, name, band, vtune, g):
+        self.kvco.append((name, band, vtune, g))
+        return self.f0 + self.k * (vtune - 0.5)
+
+
+def test_settled_point_on_target_runs_one_balance(monkeypatch):
+    vco = FakeVco(2.445e9, 2e8, 2e8)
+    monkeypatch.setattr(pn.lg, "balance", vco.balance)
+    monkeypatch.setattr(pn, "kvco_record", vco.record)
+    band, vtune, bal = pn.settled_point({}, 4, 0.5, 0.2, 1.0, [], [])
+    assert (band, vtune) == (4, 0.5)
+    assert len(vco.balances) == 1 and vco.balances[0][3] is None and not vco.kvco
+
+
+def test_settled_point_newton_then_secant(monkeypatch):
+    # held slope 200 MHz/V, the balances' 100 MHz/V: the Newton step from 2.42 GHz at 0.5 V
+    # lands at 0.6 V (2.43 GHz, still 0.41% off: inside the tolerance); with a 2.40 GHz start
+    # it lands at 0.7 V (2.42 GHz, off) and the secant of the balances at 0.9 V
+    vco = FakeVco(2.42e9, 2e8, 1e8)
+    monkeypatch.setattr(pn.lg, "balance", vco.balance)
+    monkeypatch.setattr(pn, "kvco_record", vco.record)
+    band, vtune, bal = pn.settled_point({}, 4, 0.5, 0.2, 1.0, [], [])
+    assert vtune == pytest.approx(0.6) and len(vco.balances) == 2
+    assert [v for _, _, v, _ in vco.kvco] == pytest.approx([0.45, 0.55])
+    assert vco.balances[1][3] == pytest.approx(0.41)        # the first balance's gate
+    vco = FakeVco(2.40e9, 2e8, 1e8)
+    monkeypatch.setattr(pn.lg, "balance", vco.balance)
+    monkeypatch.setattr(pn, "kvco_record", vco.record)
+    record = []
+    band, vtune, bal = pn.settled_point({}, 4, 0.5, 0.2, 1.0, record, [])
+    assert [v for _, _, v, _ in vco.balances] == pytest.approx([0.5, 0.7, 0.9])
+    assert len(vco.kvco) == 2                               # the secant needs no records
+    assert bal["f"] == pytest.approx(2.44e9)
+    assert [r[0] for r in record].count("balance") == 3
+
+
+def test_settled_point_gives_up_after_newton_max(monkeypatch):
+    vco = FakeVco(2.30e9, 2e8, 1e7)                         # the balances barely move
+    monkeypatch.setattr(pn.lg, "balance", vco.balance)
+    monkeypatch.setattr(pn, "kvco_record", vco.record)
+    monkeypatch.setattr(pn, "search_held", lambda *a: {"band": 4, "vtune": 0.95})
+    with pytest.raises(pn.PnError, match="3 balances"):
+        pn.settled_point({}, 4, 0.5, 0.2, 1.0, [], [])
+    assert len(vco.balances) == 1 + pn.NEWTON_MAX
 
 
 # ------------------------------------------------------------ the control term (DR-5)
