@@ -16,12 +16,13 @@ the whole IP in its fixture (benches/fixture.spice).
    VPK - VSET meets the ota's DC requirement), giving swing, f0, the gate G, VPK, VSET and
    the tail current at its root. If f0 is more than 0.5% from 2.44 GHz (the MOS varactor's
    small-signal capacitance turns sharply at low VTUNE, where the swing averages it), a
-   Newton step in VTUNE with the slope of the KVCO records (step 5) at that point; if that
+   Newton step in VTUNE with the slope of the whole circuit's small-signal resonance at VTUNE
+   -+ 25 mV (gate at the balance's: two .ac runs, no transient); if that
    leaves the band, find_point again over the band and its neighbours by 55 ns held-gate
    runs (its first four in parallel); a balance there, started at the first balance's gate.
-   If that misses too (the KVCO records keep the gate, the balance keeps the ota balanced:
-   with a strong AM-PM their slopes differ), the secant of the two balances in the same band
-   (else a Newton step with KVCO records there), and a third balance. At most NEWTON_MAX
+   If that misses too (the resonance keeps the gate, the balance keeps the ota balanced: with
+   a strong AM-PM their slopes differ), the secant of the two balances in the same band
+   (else a Newton step by resonances there), and a third balance. At most NEWTON_MAX
    steps; a miss after them prints nothing and exits 1.
 3. At that point, with the tail gate held at the balance's gate G (a measurement fixture:
    .op, .ac and .noise solve a DC point, where the loop would rail) and EN held high:
@@ -88,6 +89,7 @@ SEARCH_TOL = 1e6        # Hz: the first pass's tolerance on its resonance
 SEARCH_RUNS = 12        # .ac runs allowed the first pass
 HELD_RUNS = 10          # short held-gate transients allowed the second pass (4 of them at once)
 DV_TUNE = 0.05          # V: KVCO from held records at VTUNE +- 50 mV
+DV_NEWTON = 0.025       # V: a correction's slope from small-signal resonances at VTUNE +- 25 mV
 I_TOL = 0.05            # .op tail current within 5% of the transient's
 NEWTON_MAX = 2          # VTUNE corrections allowed after the first balance (each a balance)
 # s: a KVCO record's length and the part of it whose frequency is read. It needs the frequency
@@ -595,10 +597,10 @@ def settled_point(env, band, vtune, v_lo, v_hi, record, lines):
     """The settled point for 2.44 GHz from the search's (band, vtune): lg.balance() there and,
     while its f0 is more than F_TOL from the target, at most NEWTON_MAX corrections in VTUNE,
     each followed by a balance started at the last balance's gate. The first correction (or
-    any after a change of band) is a Newton step with the slope of two KVCO records at the
-    balance's gate (or find_point by held runs over the band and its neighbours when the
-    step leaves the band); a later one in the same band is the secant of the last two
-    balances. record: (tag, band, vtune, f) of every run; lines: the balances' log lines.
+    any after a change of band) is a Newton step with the slope of two small-signal
+    resonances at VTUNE -+ DV_NEWTON, the balance's gate held (or find_point by held runs
+    over the band and its neighbours when the step leaves the band); a later one in the same
+    band is the secant of the last two balances. record: (tag, band, vtune, f) of every run; lines: the balances' log lines.
     Returns (band, vtune, balance). PnError after NEWTON_MAX corrections that miss."""
     balances = []
     for i in range(NEWTON_MAX + 1):
@@ -612,22 +614,25 @@ def settled_point(env, band, vtune, v_lo, v_hi, record, lines):
             break
         v2 = None
         if len(balances) >= 2 and balances[-2][0] == band:
-            # the KVCO records keep the gate, the balance keeps the ota balanced: with a
+            # the resonance keeps the gate, the balance keeps the ota balanced: with a
             # strong AM-PM their slopes differ. The secant through the two balances.
             v2 = secant_vtune(balances[-2][1], balances[-2][2]["f"], vtune, bal["f"],
                               v_lo, v_hi)
         if v2 is None:
-            # the held-gate slope, not the offset taken as a capacitance: on the first cut's
-            # varactor that offset moved from -26 MHz at VTUNE 0.380 V to -106 MHz at 0.318 V
-            # (tt 25 C) and the corrected run missed by 79 MHz; a held-slope step landed
-            # within 0.7% (the spur bench's)
-            with ThreadPoolExecutor(max_workers=min(2, PARALLEL)) as pool:
-                dv, fa, fb = kvco_submit(pool, env, f"pn_kvco{i + 1}", band, vtune,
-                                         bal["g"], v_lo, v_hi)
-                fa, fb = fa.result(), fb.result()
-            va, vb = kvco_ends(vtune, v_lo, v_hi)
-            record.extend([("kvco", band, va, fa), ("kvco", band, vb, fb)])
-            v2 = newton_vtune(vtune, bal["f"], kvco({"f": fa}, {"f": fb}, dv), v_lo, v_hi)
+            # a Newton step with the slope of the whole circuit's small-signal resonance at
+            # VTUNE -+ 25 mV, the gate at the balance's (two .ac runs of a second each): the
+            # step only has to land within F_TOL, and the balances missed by 0.7 to 1.55%
+            # (tt 25 C, ss -25 C, ff 125 C: the large-signal offset of the search's point),
+            # so a slope within a fifth of the large-signal one serves; not the offset taken
+            # as a capacitance, which on the first cut's varactor moved from -26 MHz at VTUNE
+            # 0.380 V to -106 MHz at 0.318 V (tt 25 C)
+            va, vb = max(v_lo, vtune - DV_NEWTON), min(v_hi, vtune + DV_NEWTON)
+            with ThreadPoolExecutor(max_workers=2) as pool:
+                fa, fb = pool.map(lambda v: small_signal_resonance(
+                    env, f"pn_slope{i + 1}_{v:.4f}".replace(".", "p"), band, round(v, 6),
+                    bal["g"]), (va, vb))
+            record.extend([("ac", band, va, fa), ("ac", band, vb, fb)])
+            v2 = newton_vtune(vtune, bal["f"], (fb - fa) / (vb - va), v_lo, v_hi)
             if v2 is None:                      # the target lies outside this band
                 pt = search_held(env, band, v_lo, v_hi, bal["g"], vtune, record)
                 band, v2 = pt["band"], pt["vtune"]

@@ -286,12 +286,18 @@ def test_kvco_ends_one_sided_at_an_end_of_the_range():
 
 
 class FakeVco:
-    """Balances and KVCO records of a VCO with f = f0 + k (v - 0.5) in band 4, where the
-    balance's frequency rises with VTUNE at k_bal (its own swing) and the held records at k."""
+    """Balances and small-signal resonances of a VCO with f = f0 + k (v - 0.5) in band 4,
+    where the balance's frequency rises with VTUNE at k_bal (its own swing) and the
+    resonance (and the held records) at k."""
 
     def __init__(self, f0, k, k_bal):
         self.f0, self.k, self.k_bal = f0, k, k_bal
         self.balances, self.kvco = [], []
+
+    def install(self, monkeypatch):
+        monkeypatch.setattr(pn.lg, "balance", self.balance)
+        monkeypatch.setattr(pn, "kvco_record", self.record)
+        monkeypatch.setattr(pn, "small_signal_resonance", self.record)
 
     def balance(self, env, name, band, vtune, g_guess=None, extra="", log=None):
         self.balances.append((name, band, vtune, g_guess))
@@ -306,8 +312,7 @@ class FakeVco:
 
 def test_settled_point_on_target_runs_one_balance(monkeypatch):
     vco = FakeVco(2.445e9, 2e8, 2e8)
-    monkeypatch.setattr(pn.lg, "balance", vco.balance)
-    monkeypatch.setattr(pn, "kvco_record", vco.record)
+    vco.install(monkeypatch)
     band, vtune, bal = pn.settled_point({}, 4, 0.5, 0.2, 1.0, [], [])
     assert (band, vtune) == (4, 0.5)
     assert len(vco.balances) == 1 and vco.balances[0][3] is None and not vco.kvco
@@ -318,27 +323,26 @@ def test_settled_point_newton_then_secant(monkeypatch):
     # lands at 0.6 V (2.43 GHz, still 0.41% off: inside the tolerance); with a 2.40 GHz start
     # it lands at 0.7 V (2.42 GHz, off) and the secant of the balances at 0.9 V
     vco = FakeVco(2.42e9, 2e8, 1e8)
-    monkeypatch.setattr(pn.lg, "balance", vco.balance)
-    monkeypatch.setattr(pn, "kvco_record", vco.record)
+    vco.install(monkeypatch)
     band, vtune, bal = pn.settled_point({}, 4, 0.5, 0.2, 1.0, [], [])
     assert vtune == pytest.approx(0.6) and len(vco.balances) == 2
-    assert [v for _, _, v, _ in vco.kvco] == pytest.approx([0.45, 0.55])
+    # the Newton step's slope: two resonances at VTUNE -+ 25 mV, the first balance's gate
+    assert sorted(v for _, _, v, _ in vco.kvco) == pytest.approx([0.475, 0.525])
+    assert all(g == pytest.approx(0.41) for _, _, _, g in vco.kvco)
     assert vco.balances[1][3] == pytest.approx(0.41)        # the first balance's gate
     vco = FakeVco(2.40e9, 2e8, 1e8)
-    monkeypatch.setattr(pn.lg, "balance", vco.balance)
-    monkeypatch.setattr(pn, "kvco_record", vco.record)
+    vco.install(monkeypatch)
     record = []
     band, vtune, bal = pn.settled_point({}, 4, 0.5, 0.2, 1.0, record, [])
     assert [v for _, _, v, _ in vco.balances] == pytest.approx([0.5, 0.7, 0.9])
-    assert len(vco.kvco) == 2                               # the secant needs no records
+    assert len(vco.kvco) == 2                               # the secant needs no resonances
     assert bal["f"] == pytest.approx(2.44e9)
     assert [r[0] for r in record].count("balance") == 3
 
 
 def test_settled_point_gives_up_after_newton_max(monkeypatch):
     vco = FakeVco(2.30e9, 2e8, 1e7)                         # the balances barely move
-    monkeypatch.setattr(pn.lg, "balance", vco.balance)
-    monkeypatch.setattr(pn, "kvco_record", vco.record)
+    vco.install(monkeypatch)
     monkeypatch.setattr(pn, "search_held", lambda *a: {"band": 4, "vtune": 0.95})
     with pytest.raises(pn.PnError, match="3 balances"):
         pn.settled_point({}, 4, 0.5, 0.2, 1.0, [], [])
