@@ -234,7 +234,7 @@ def test_phase_margin_of_a_broken_loop_product():
     f = np.logspace(2, np.log10(35e6), 1201)
     a0, p1, k, p2 = 16.0, 70e3, -1.1, 80e6
     h1 = a0 / (1 + 1j * f / p1)
-    tone_f = np.array([t for t, _ in pm.TONES])
+    tone_f = np.array([t for t, _ in pm.TONES["fast"]])
     tone_h = k / (1 + 1j * tone_f / p2)
     fc, pm_deg, t_dc = pm.phase_margin(f, h1, k, tone_f, tone_h)
     fc0, pm0 = two_pole_answer(-a0 * k, p1, p2)
@@ -246,19 +246,20 @@ def test_phase_margin_of_a_broken_loop_product():
 def test_phase_margin_fails_when_crossover_lies_above_the_tones():
     f = np.logspace(2, np.log10(35e6), 601)
     h1 = 1e4 / (1 + 1j * f / 70e3)                                 # fc near 700 MHz
-    tone_f = np.array([t for t, _ in pm.TONES])
+    tone_f = np.array([t for t, _ in pm.TONES["fast"]])
     with pytest.raises(lg.LoopError):
         pm.phase_margin(f, h1, -1.0, tone_f, -np.ones(3))
 
 
 # ------------------------------------------------------------ the tone run
 
-def synthetic_tone_run(h2=-1.1 * np.exp(-1j * np.radians(5.0)), a=0.9, f0=2.44e9):
+def synthetic_tone_run(h2=-1.1 * np.exp(-1j * np.radians(5.0)), a=0.9, f0=2.44e9, phase="fast"):
     """A tone run's vectors: a 2.44 GHz carrier of peak a differential, the held gate with
-    the bench's tones, and VPK - VSET answering each tone with h2."""
-    t = np.arange(0.0, pm.TONE_T0 + pm.TONE_WINDOW + 1e-13, 10e-12)
-    g = 0.6 + sum(amp * np.sin(2 * np.pi * f * t) for f, amp in pm.TONES)
-    d = sum(abs(h2) * amp * np.sin(2 * np.pi * f * t + np.angle(h2)) for f, amp in pm.TONES)
+    the bench's tones of that phase, and VPK - VSET answering each tone with h2."""
+    t = np.arange(0.0, pm.TONE_T0[phase] + pm.TONE_WINDOW[phase] + 1e-13, 10e-12)
+    g = 0.6 + sum(amp * np.sin(2 * np.pi * f * t) for f, amp in pm.TONES[phase])
+    d = sum(abs(h2) * amp * np.sin(2 * np.pi * f * t + np.angle(h2))
+            for f, amp in pm.TONES[phase])
     v = {"v(tp)": 0.5 + a / 2 * np.sin(2 * np.pi * f0 * t),
          "v(tn)": 0.5 - a / 2 * np.sin(2 * np.pi * f0 * t),
          f"v({lg.NODE_G})": g, f"v({lg.NODE_VSET})": np.full_like(t, 0.627),
@@ -266,26 +267,27 @@ def synthetic_tone_run(h2=-1.1 * np.exp(-1j * np.radians(5.0)), a=0.9, f0=2.44e9
     return t, v
 
 
-def test_tone_h2_recovers_the_path():
+@pytest.mark.parametrize("phase", pm.PHASES)
+def test_tone_h2_recovers_the_path(phase):
     h2 = -1.1 * np.exp(-1j * np.radians(5.0))
-    t, v = synthetic_tone_run(h2)
-    f, h = pm.tone_h2(t, v)
-    assert list(f) == [fr for fr, _ in pm.TONES]
+    t, v = synthetic_tone_run(h2, phase=phase)
+    f, h = pm.tone_h2(t, v, phase)
+    assert list(f) == [fr for fr, _ in pm.TONES[phase]]
     assert np.allclose(h, h2, atol=2e-4)
 
 
 def test_tone_h2_refuses_a_dead_or_short_run():
     t, v = synthetic_tone_run(a=0.3)                               # 67% below A_nom
     with pytest.raises(InvalidRun):
-        pm.tone_h2(t, v)
+        pm.tone_h2(t, v, "fast")
     t, v = synthetic_tone_run()
     del v[f"v({lg.NODE_VPK})"]
     with pytest.raises(InvalidRun):
-        pm.tone_h2(t, v)
+        pm.tone_h2(t, v, "fast")
     t, v = synthetic_tone_run()
-    keep = t >= t[-1] - 150e-9                                     # under one 5 MHz period
+    keep = t >= t[-1] - 0.8 * pm.TONE_WINDOW["fast"]               # under one lowest-tone period
     with pytest.raises(InvalidRun):
-        pm.tone_h2(t[keep], {k: x[keep] for k, x in v.items()})
+        pm.tone_h2(t[keep], {k: x[keep] for k, x in v.items()}, "fast")
 
 
 def test_tone_table_missing_column_fails():
@@ -380,7 +382,8 @@ def test_fixture_lines_and_includes(tmp_path):
 
 def test_hold_gate_lines():
     assert lg.hold_gate(0.6) == f"Vfix_g {lg.NODE_G} 0 0.6"
-    lines = lg.hold_gate(0.6, pm.TONES).splitlines()
+    tones = ((5e6, 2e-3), (15e6, 2e-3), (35e6, 2e-3))
+    lines = lg.hold_gate(0.6, tones).splitlines()
     assert len(lines) == 3
     assert lines[0].startswith("Vfix_g1 fixg1 0 sin(0.6 0.002 5000000)")
     assert lines[-1].startswith(f"Vfix_g3 {lg.NODE_G} fixg2 sin(0 0.002 35000000)")
@@ -473,3 +476,167 @@ def test_fast_start_pulse_fixture():
         lg.force_fast_start(0.0)
     with pytest.raises(ValueError):
         lg.held(None, "x", 4, 0.6, 0.6, fast=True, fast_start=True)
+
+
+# ------------------------------------------------------------ the steps from the balance's records
+
+def rec(g):
+    return {"g": g}
+
+
+def test_step_plan_takes_a_centred_pair_of_the_balance():
+    g0 = 0.60
+    # records 3 mV below and 2 mV above: centre 0.5 mV below G0, span 5 mV: kept, no new run
+    recs = [rec(0.597), rec(0.650), rec(0.602)]
+    kept, new = pm.step_plan(recs, g0)
+    assert [r["g"] for r in kept] == [0.597, 0.602] and new == []
+    # the same records in the other order give the same pair
+    kept2, new2 = pm.step_plan(recs[::-1], g0)
+    assert [r["g"] for r in kept2] == [0.597, 0.602] and new2 == []
+
+
+def test_step_plan_prefers_the_pair_centred_nearest():
+    g0 = 0.60
+    # (0.5985, 0.6015) is centred on G0; (0.5965, 0.6045) 0.5 mV above, (0.5985, 0.6045)
+    # 1.5 mV above; (0.5965, 0.5985) is under STEP_V apart
+    recs = [rec(0.6045), rec(0.5985), rec(0.5965), rec(0.6015)]
+    for order in (recs, recs[::-1]):
+        kept, new = pm.step_plan(order, g0)
+        assert [r["g"] for r in kept] == [0.5985, 0.6015] and new == []
+    # without the centred pair: the next nearest centre
+    kept, new = pm.step_plan([rec(0.6045), rec(0.5985), rec(0.5965)], g0)
+    assert [r["g"] for r in kept] == [0.5965, 0.6045] and new == []
+
+
+def test_step_plan_mirrors_the_nearest_record():
+    g0 = 0.60
+    # the balance's usual end: a record 3 mV from the root, the other far away
+    kept, new = pm.step_plan([rec(0.630), rec(0.603)], g0)
+    assert [r["g"] for r in kept] == [0.603]
+    assert new == [pytest.approx(0.597)]                          # the mirror image: centred
+    kept, new = pm.step_plan([rec(0.597), rec(0.570)], g0)
+    assert [r["g"] for r in kept] == [0.597] and new == [pytest.approx(0.603)]
+    # a record within STEP_V / 2 of G0: the new one STEP_V beyond it, across G0
+    kept, new = pm.step_plan([rec(0.6005), rec(0.640)], g0)
+    assert new == [pytest.approx(0.6005 - lg.STEP_V)]
+    assert abs(0.5 * (0.6005 + new[0]) - g0) <= lg.STEP_V / 2
+    kept, new = pm.step_plan([rec(0.5995), rec(0.560)], g0)
+    assert new == [pytest.approx(0.5995 + lg.STEP_V)]
+
+
+def test_step_plan_without_a_near_record_takes_two_steps():
+    g0 = 0.60
+    for recs in ([], [rec(0.61), rec(0.64)]):                     # nearest 10 mV off
+        kept, new = pm.step_plan(recs, g0)
+        assert kept == [] and new == [pytest.approx(g0 - lg.STEP_V), pytest.approx(g0 + lg.STEP_V)]
+
+
+def test_step_plan_refuses_garbage():
+    with pytest.raises(ValueError):
+        pm.step_plan([rec(0.6), rec(float("nan"))], 0.6)
+    with pytest.raises(ValueError):
+        pm.step_plan([rec(0.6)], float("inf"))
+    with pytest.raises((KeyError, TypeError)):
+        pm.step_plan([{"a": 0.9}], 0.6)
+
+
+def test_tone_record_deck(monkeypatch):
+    seen = {}
+
+    def fake_run_tran(env, name, body, t_stop, t_keep, nodes, currents=(), t_max=None):
+        seen.update(name=name, body=body, t_stop=t_stop, t_keep=t_keep, nodes=nodes)
+        return "t", "v"
+    monkeypatch.setattr(lg, "run_tran", fake_run_tran)
+    assert pm.tone_record({"vdd": 1.2}, "x", 4, 0.6, 0.61, True) == ("t", "v")
+    body = seen["body"]
+    assert lg.varactor_start() not in body                         # FAST ties the gates
+    assert lg.force_fast(True) in body and lg.en_high() in body
+    assert lg.hold_gate(0.61, pm.TONES["fast"]) in body
+    assert seen["t_stop"] == pytest.approx(pm.TONE_T0["fast"] + pm.TONE_WINDOW["fast"])
+    assert seen["t_keep"] > pm.TONE_WINDOW["fast"]                 # and a carrier period
+    pm.tone_record({"vdd": 1.2}, "x", 4, 0.6, 0.61, False)
+    assert lg.force_fast(False) in seen["body"]
+    assert lg.varactor_start() in seen["body"]                     # the gates' start fixture
+    assert lg.hold_gate(0.61, pm.TONES["slow"]) in seen["body"]
+    assert seen["t_stop"] == pytest.approx(pm.TONE_T0["slow"] + pm.TONE_WINDOW["slow"])
+    # every tone is a whole number of periods in its window, the lowest one period
+    for ph in pm.PHASES:
+        w = pm.TONE_WINDOW[ph]
+        for f, _ in pm.TONES[ph]:
+            assert f * w == pytest.approx(round(f * w), abs=1e-9)
+        assert pm.TONES[ph][0][0] * w == pytest.approx(1.0)
+    assert pm.TONE_T0["slow"] >= lg.START_RELEASE_S
+
+
+def fake_loop(monkeypatch, calls):
+    """measure_at()'s simulations replaced by a known loop: VPK - VSET = -1.1 (G - 0.6) at DC,
+    H2 = -1.1 / (1 + jf/80 MHz) at the tones, H1 = 16 / (1 + jf/p) with p 70 kHz in the slow
+    phase and 300 kHz in the fast one."""
+    k, p2 = -1.1, 80e6
+
+    def record(env, name, band, vtune, g, extra=""):
+        calls.append(("record", round(g, 6)))
+        return {"g": g, "a": 0.9 - 2 * (g - 0.6), "f": 2.44e9 + 1e8 * (g - 0.6),
+                "itail": 2e-3 - 0.02 * (g - 0.6), "vpk": 0.5 + k * (g - 0.6), "vset": 0.627}
+
+    def tones(env, name, band, vtune, g0, fast):
+        calls.append(("tones", fast))
+        return "fast" if fast else "slow", None
+
+    def h2(t, v, phase, band=pm.BAND):
+        assert t == phase                                          # the phase's own run
+        f = np.array([x for x, _ in pm.TONES[phase]])
+        return f, k / (1 + 1j * f / p2)
+
+    def vpk(env, name, band, vtune, g, fast=None, extra=""):
+        return 0.6, 0.627
+
+    def h1(env, name, band, vtune, vpk, vset, fast, g_target, f_hi=100e6):
+        f = np.logspace(2, 8, 301)
+        return f, 16.0 / (1 + 1j * f / (300e3 if fast else 70e3))
+
+    monkeypatch.setattr(lg, "balance_record", record)
+    monkeypatch.setattr(pm, "tone_record", tones)
+    monkeypatch.setattr(pm, "tone_h2", h2)
+    monkeypatch.setattr(lg, "vpk_for_gate", vpk)
+    monkeypatch.setattr(lg, "h1", h1)
+    return record
+
+
+def test_measure_at_uses_the_balance_records(monkeypatch):
+    calls = []
+    record = fake_loop(monkeypatch, calls)
+    p = {"g": 0.6, "a": 0.9, "f": 2.44e9, "itail": 2e-3, "vpk": 0.5, "vset": 0.627,
+         "records": [record(None, "", 4, 0.6, 0.585), record(None, "", 4, 0.6, 0.603)]}
+    calls.clear()
+    figs, lines, raw = pm.measure_at({"vdd": 1.2}, p, 0.6)
+    # one record added at the mirror of 0.603 (0.597), the two tone runs
+    assert sorted(c for c in calls if c[0] == "record") == [("record", 0.597)]
+    assert sorted(c[1] for c in calls if c[0] == "tones") == [False, True]
+    assert figs["h2_dc"] == pytest.approx(-1.1)
+    for ph, p1 in (("fast", 300e3), ("slow", 70e3)):
+        fc0, pm0 = two_pole_answer(16 * 1.1, p1, 80e6)
+        assert figs[f"pm_{ph}_deg"] == pytest.approx(pm0, abs=0.3)
+        assert figs[f"fc_{ph}_mhz"] == pytest.approx(fc0 / 1e6, rel=5e-3)
+    assert figs["pm_deg"] == min(figs["pm_fast_deg"], figs["pm_slow_deg"])
+    assert figs["t_dc"] == pytest.approx(16 * 1.1, rel=1e-3)
+    # a centred pair among the records: no record added
+    p["records"].append(record(None, "", 4, 0.6, 0.5975))
+    calls.clear()
+    pm.measure_at({"vdd": 1.2}, p, 0.6)
+    assert [c for c in calls if c[0] == "record"] == []
+    # the check's re-measure at a gate far from every record: two steps about it
+    calls.clear()
+    pm.measure_at({"vdd": 1.2}, dict(p, g=0.62), 0.6, tag="pm_chk")
+    assert sorted(c for c in calls if c[0] == "record") == [("record", 0.6175), ("record", 0.6225)]
+
+
+def test_main_prints_figures_then_cost_lines(monkeypatch, capsys):
+    figs = {"pm_deg": 60.0, "pm_fast_deg": 60.0, "pm_slow_deg": 80.0, "fc_fast_mhz": 5.0,
+            "fc_slow_mhz": 0.03, "t_dc": 17.6, "h2_dc": -1.1}
+    monkeypatch.setattr(pm, "bench_env", lambda: {"vdd": 1.2})
+    monkeypatch.setattr(pm, "measure", lambda env: (figs, ["x"], {}))
+    assert pm.main(["pm"]) == 0
+    out = capsys.readouterr().out.splitlines()
+    names = [line.split(" = ")[0] for line in out]
+    assert names == list(figs) + ["tran_us", "cpu_s", "ngspice_runs"]
