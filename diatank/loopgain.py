@@ -472,6 +472,11 @@ HELD_TAU_S = 100e-9
 DET_GAIN = 0.34         # d(VPK - VSET)/dA, the detector's gain: 17.6 mV over 51.8 mV of swing
                         # between held gates 16 mV apart at tt 25 C; only the first step's
                         # prediction uses it, every root is a secant of measured records
+SWING_EXP = 0.5         # the swing follows the tail current as I^0.5 about the balance: held
+                        # records 8 mV apart read log-log slopes of 0.47 (tt 25 C, 0.90 to 0.95
+                        # V) and 0.45 to 0.52 (ss -25 C 1.08 V, 0.83 to 1.04 V); with it the first
+                        # balance at ss -25 C would have asked 1.644 mA, where it settled at 1.647
+                        # (in proportion, 2.05 mA, which took a third record)
 I_FIRST = 2.5e-3        # A: the first record's tail current at DC (architecture, Blocks: the
                         # tail settles at 1.8 mA cold to 3.1 mA hot), the gate found by .dc
 BAL_TOL = 4e-3          # V: a root farther than this from the nearer record gets a record of
@@ -580,10 +585,9 @@ def balance(env, name, band, vtune, g_guess=None, extra="", log=None):
     circuit's VPK - VSET equals the ota's DC requirement there (vpk_for_gate() with FAST low).
 
     1. A first record at g_guess, or at the gate that carries I_FIRST at DC (tail_curve()).
-    2. A Newton step: the swing the requirement needs through DET_GAIN, the tail current
-       scaled with it (the swing follows the current), the gate for that current from the DC
-       curve scaled by the first record's current against its DC current. Every move of the
-       gate is BAL_STEP_MIN to BAL_STEP_MAX.
+    2. A Newton step: the swing the requirement needs through DET_GAIN, the tail current for
+       it (the swing follows the current as I^SWING_EXP), the gate for that current from the
+       DC curve. Every move of the gate is BAL_STEP_MIN to BAL_STEP_MAX.
     3. Secant steps through the last two records until the root lies within BAL_TOL of the
        nearer one; at most BAL_RECORDS records, else LoopError.
     Returns dict(g, a, f, itail, vpk, vset, e_req, records): the figures taken linearly to the
@@ -612,12 +616,12 @@ def balance(env, name, band, vtune, g_guess=None, extra="", log=None):
         return p
 
     p1 = record(g)
-    # Newton: the swing the requirement asks, the current in proportion, its gate at DC
+    # Newton: the swing the requirement asks, the current for it (SWING_EXP), its gate at DC
     a_need = p1["a"] - p1["d"] / DET_GAIN
     if not a_need > 0:
         raise LoopError(f"{name}: the first record asks for a swing of {a_need:.4g} V")
     i_dc1 = float(np.interp(p1["g"], *curve))
-    i_need = a_need / p1["a"] * p1["itail"] * (i_dc1 / p1["itail"])
+    i_need = (a_need / p1["a"]) ** (1.0 / SWING_EXP) * i_dc1
     try:
         g2 = gate_for_current(curve, i_need)
     except LoopError:

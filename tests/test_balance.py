@@ -105,8 +105,8 @@ def model(monkeypatch):
 ENV = {"vdd": 1.2}
 
 
-def test_balance_of_a_proportional_swing_takes_two_records(model):
-    m = model(Model(lambda i: 0.9 / 2.4e-3 * i))            # a = k I: Newton lands
+def test_balance_of_a_square_root_swing_takes_two_records(model):
+    m = model(Model(lambda i: 0.9 * (i / 2.4e-3) ** 0.5))   # a ~ I^0.5: Newton lands
     b = lg.balance(ENV, "bal", 4, 0.6)
     g = m.answer()
     assert b["g"] == pytest.approx(g, abs=2e-5)
@@ -119,10 +119,9 @@ def test_balance_of_a_proportional_swing_takes_two_records(model):
     assert abs(m.gates[1] - m.gates[0]) >= lg.BAL_STEP_MIN - 1e-9
 
 
-def test_balance_of_a_voltage_limited_swing_needs_a_third_record(model):
-    # a = 0.25 V/mA I + 0.43 V, as the core at ss -25 C 1.08 V: the Newton step (a ~ I)
-    # falls short and a secant record follows
-    m = model(Model(lambda i: 0.25e3 * i + 0.43))
+def test_balance_of_a_proportional_swing_needs_a_third_record(model):
+    # a = k I: the Newton step (a ~ I^0.5) overshoots and a secant record follows
+    m = model(Model(lambda i: 0.9 / 2.0e-3 * i))
     b = lg.balance(ENV, "bal", 4, 0.6)
     assert b["g"] == pytest.approx(m.answer(), abs=2e-5)
     assert len(m.gates) == 3
@@ -147,7 +146,7 @@ def test_balance_that_never_meets_fails(model):
 
 
 def test_balance_takes_a_given_first_gate(model):
-    m = model(Model(lambda i: 0.9 / 2.4e-3 * i))
+    m = model(Model(lambda i: 0.9 * (i / 2.4e-3) ** 0.5))
     lg.balance(ENV, "bal", 4, 0.6, g_guess=0.6)
     assert m.gates[0] == pytest.approx(0.6)
 
