@@ -16,13 +16,13 @@ the whole IP in its fixture (benches/fixture.spice).
    VPK - VSET meets the ota's DC requirement), giving swing, f0, the gate G, VPK, VSET and
    the tail current at its root. If f0 is more than 0.5% from 2.44 GHz (the MOS varactor's
    small-signal capacitance turns sharply at low VTUNE, where the swing averages it), a
-   Newton step in VTUNE with the slope of the whole circuit's small-signal resonance at VTUNE
-   -+ 25 mV (gate at the balance's: two .ac runs, no transient); if that
+   Newton step in VTUNE with the slope between the balance and one KVCO record (step 5)
+   50 mV towards the target at the balance's gate; if that
    leaves the band, find_point again over the band and its neighbours by 55 ns held-gate
    runs (its first four in parallel); a balance there, started at the first balance's gate.
-   If that misses too (the resonance keeps the gate, the balance keeps the ota balanced: with
-   a strong AM-PM their slopes differ), the secant of the two balances in the same band
-   (else a Newton step by resonances there), and a third balance. At most NEWTON_MAX
+   If that misses too (the KVCO record keeps the gate, the balance keeps the ota balanced:
+   with a strong AM-PM their slopes differ), the secant of the two balances in the same band
+   (else a Newton step by a KVCO record there), and a third balance. At most NEWTON_MAX
    steps; a miss after them prints nothing and exits 1.
 3. At that point, with the tail gate held at the balance's gate G (a measurement fixture:
    .op, .ac and .noise solve a DC point, where the loop would rail) and EN held high:
@@ -89,7 +89,6 @@ SEARCH_TOL = 1e6        # Hz: the first pass's tolerance on its resonance
 SEARCH_RUNS = 12        # .ac runs allowed the first pass
 HELD_RUNS = 10          # short held-gate transients allowed the second pass (4 of them at once)
 DV_TUNE = 0.05          # V: KVCO from held records at VTUNE +- 50 mV
-DV_NEWTON = 0.025       # V: a correction's slope from small-signal resonances at VTUNE +- 25 mV
 I_TOL = 0.05            # .op tail current within 5% of the transient's
 NEWTON_MAX = 2          # VTUNE corrections allowed after the first balance (each a balance)
 # s: a KVCO record's length and the part of it whose frequency is read. It needs the frequency
@@ -597,8 +596,8 @@ def settled_point(env, band, vtune, v_lo, v_hi, record, lines):
     """The settled point for 2.44 GHz from the search's (band, vtune): lg.balance() there and,
     while its f0 is more than F_TOL from the target, at most NEWTON_MAX corrections in VTUNE,
     each followed by a balance started at the last balance's gate. The first correction (or
-    any after a change of band) is a Newton step with the slope of two small-signal
-    resonances at VTUNE -+ DV_NEWTON, the balance's gate held (or find_point by held runs
+    any after a change of band) is a Newton step with the slope between the balance and one
+    KVCO record DV_TUNE towards the target at the balance's gate (or find_point by held runs
     over the band and its neighbours when the step leaves the band); a later one in the same
     band is the secant of the last two balances. record: (tag, band, vtune, f) of every run; lines: the balances' log lines.
     Returns (band, vtune, balance). PnError after NEWTON_MAX corrections that miss."""
@@ -614,25 +613,27 @@ def settled_point(env, band, vtune, v_lo, v_hi, record, lines):
             break
         v2 = None
         if len(balances) >= 2 and balances[-2][0] == band:
-            # the resonance keeps the gate, the balance keeps the ota balanced: with a
+            # the KVCO record keeps the gate, the balance keeps the ota balanced: with a
             # strong AM-PM their slopes differ. The secant through the two balances.
             v2 = secant_vtune(balances[-2][1], balances[-2][2]["f"], vtune, bal["f"],
                               v_lo, v_hi)
         if v2 is None:
-            # a Newton step with the slope of the whole circuit's small-signal resonance at
-            # VTUNE -+ 25 mV, the gate at the balance's (two .ac runs of a second each): the
-            # step only has to land within F_TOL, and the balances missed by 0.7 to 1.55%
-            # (tt 25 C, ss -25 C, ff 125 C: the large-signal offset of the search's point),
-            # so a slope within a fifth of the large-signal one serves; not the offset taken
-            # as a capacitance, which on the first cut's varactor moved from -26 MHz at VTUNE
+            # a Newton step with the large-signal slope between the balance and one KVCO record
+            # DV_TUNE towards the target at the balance's gate (its fixture is the balance's: at
+            # tt 25 C their frequencies agreed within 0.001%, KVCO_STOP's comment). Not the
+            # small-signal resonance's slope: at ff 125 C 1.32 V (band 3, VTUNE 0.652 V) it
+            # read 706 MHz/V where the balances moved at 265, and its step landed 0.78% short
+            # (`signoff sim ... pn --corner ff`, commit e25e885); nor the offset taken as a
+            # capacitance, which on the first cut's varactor moved from -26 MHz at VTUNE
             # 0.380 V to -106 MHz at 0.318 V (tt 25 C)
-            va, vb = max(v_lo, vtune - DV_NEWTON), min(v_hi, vtune + DV_NEWTON)
-            with ThreadPoolExecutor(max_workers=2) as pool:
-                fa, fb = pool.map(lambda v: small_signal_resonance(
-                    env, f"pn_slope{i + 1}_{v:.4f}".replace(".", "p"), band, round(v, 6),
-                    bal["g"]), (va, vb))
-            record.extend([("ac", band, va, fa), ("ac", band, vb, fb)])
-            v2 = newton_vtune(vtune, bal["f"], (fb - fa) / (vb - va), v_lo, v_hi)
+            vb = vtune + (DV_TUNE if bal["f"] < F_TARGET else -DV_TUNE)
+            vb = round(min(max(vb, v_lo), v_hi), 6)
+            if vb == vtune:
+                raise PnError(f"band {band} reads {bal['f'] / 1e9:.5f} GHz at its VTUNE end "
+                              f"{vtune:.4f} V: no room for a KVCO record towards the target")
+            fb = kvco_record(env, f"pn_slope{i + 1}", band, vb, bal["g"])
+            record.append(("kvco", band, vb, fb))
+            v2 = newton_vtune(vtune, bal["f"], (fb - bal["f"]) / (vb - vtune), v_lo, v_hi)
             if v2 is None:                      # the target lies outside this band
                 pt = search_held(env, band, v_lo, v_hi, bal["g"], vtune, record)
                 band, v2 = pt["band"], pt["vtune"]

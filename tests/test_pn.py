@@ -286,9 +286,8 @@ def test_kvco_ends_one_sided_at_an_end_of_the_range():
 
 
 class FakeVco:
-    """Balances and small-signal resonances of a VCO with f = f0 + k (v - 0.5) in band 4,
-    where the balance's frequency rises with VTUNE at k_bal (its own swing) and the
-    resonance (and the held records) at k."""
+    """Balances and KVCO records of a VCO with f = f0 + k (v - 0.5) in band 4, where the
+    balance's frequency rises with VTUNE at k_bal (its own swing) and the held records at k."""
 
     def __init__(self, f0, k, k_bal):
         self.f0, self.k, self.k_bal = f0, k, k_bal
@@ -297,7 +296,6 @@ class FakeVco:
     def install(self, monkeypatch):
         monkeypatch.setattr(pn.lg, "balance", self.balance)
         monkeypatch.setattr(pn, "kvco_record", self.record)
-        monkeypatch.setattr(pn, "small_signal_resonance", self.record)
 
     def balance(self, env, name, band, vtune, g_guess=None, extra="", log=None):
         self.balances.append((name, band, vtune, g_guess))
@@ -326,16 +324,17 @@ def test_settled_point_newton_then_secant(monkeypatch):
     vco.install(monkeypatch)
     band, vtune, bal = pn.settled_point({}, 4, 0.5, 0.2, 1.0, [], [])
     assert vtune == pytest.approx(0.6) and len(vco.balances) == 2
-    # the Newton step's slope: two resonances at VTUNE -+ 25 mV, the first balance's gate
-    assert sorted(v for _, _, v, _ in vco.kvco) == pytest.approx([0.475, 0.525])
-    assert all(g == pytest.approx(0.41) for _, _, _, g in vco.kvco)
+    # the Newton step's slope: the balance and one KVCO record 50 mV towards the target (up),
+    # at the first balance's gate
+    assert len(vco.kvco) == 1
+    assert vco.kvco[0][2:] == pytest.approx((0.55, 0.41))
     assert vco.balances[1][3] == pytest.approx(0.41)        # the first balance's gate
     vco = FakeVco(2.40e9, 2e8, 1e8)
     vco.install(monkeypatch)
     record = []
     band, vtune, bal = pn.settled_point({}, 4, 0.5, 0.2, 1.0, record, [])
     assert [v for _, _, v, _ in vco.balances] == pytest.approx([0.5, 0.7, 0.9])
-    assert len(vco.kvco) == 2                               # the secant needs no resonances
+    assert len(vco.kvco) == 1                               # the secant needs no records
     assert bal["f"] == pytest.approx(2.44e9)
     assert [r[0] for r in record].count("balance") == 3
 
