@@ -483,7 +483,9 @@ BAL_TOL = 4e-3          # V: a root farther than this from the nearer record get
                         # its own (A(G) bends by 0.05% of swing over 8 mV at tt: extrapolating
                         # 4 mV costs far less than FC-8's 1%)
 BAL_RECORDS = 4         # records allowed one balance
-BAL_STEP_MAX = 60e-3    # V: the largest move of the gate between two records
+BAL_STEP_MAX = 120e-3   # V: the largest move of the gate between two records (at 60 mV the
+                        # first step at ff 125 C, from the gate of I_FIRST 79 mV above the root,
+                        # stopped short and took a third record: pn bench, commit e25e885)
 BAL_STEP_MIN = 2.5e-3   # V: the smallest (STEP_V): the slopes that the pm and pn benches take
                         # from the last two records stand well above the seeded noise
 
