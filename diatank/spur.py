@@ -9,38 +9,44 @@ attached at the victim coil's substrate nodes.
 The injected sideband grows as f0^4 (the tank's capacitance falls as 1/f0^2 and the Cox
 injection rises with f0), so the bench works at the top of the required band, 2.60 GHz.
 Every transient integrates by the trapezoidal rule (OPTIONS below: gear's phase error raised
-the floor), and the fixture's seeded tank noise stops at 300 ns (T_QUIET), after start-up.
-The steps:
-1. Small-signal search with the neighbour attached and undriven (its network pulls f0 by a
-   few MHz; it is linear, so .ac sees it): find_point over the band codes and VTUNE with the
-   whole circuit's small-signal resonance as its measure (diatank.loopgain, the pn and tune
-   benches' measure; tail gate held at the ota's DC balance), to within 2 MHz.
-2. One large-signal correction: a 400 ns run there (10 ps steps, the neighbour undriven);
-   if its f0 is more than 0.5% from 2.60 GHz, a Newton step in VTUNE with the large-signal
-   slope of two short held-gate runs at VTUNE -+ 25 mV (gate at that run's mean). Then the
-   record's undriven twin (the same plain deck, benches/spur_record.sp, the neighbour
-   undriven) at the final VTUNE, guarded: its f0 sets the drive, and its floor at f0 +- 20 MHz
-   in OUTP-OUTN must be below -80 dBc, or the figure is refused. (The offset taken as a
-   capacitance was tried first, tt 25 C: the first cut's varactor, on the tank's common mode,
-   turns sharply at low VTUNE where the swing averages it, so the offset moved from -48 MHz
-   at VTUNE 0.41 V to -10 MHz at 0.57 V and the corrected point read 2.6416 GHz.)
-3. One driven record: to design.SETTLED_S (1.0 us) with a 10 ps maximum step, its last 450 ns
-   kept (after loop settling): 450 ns, 9 periods of 20 MHz (RECORD_LEN below), the neighbour's generator at
-   the predicted f0 + 20 MHz, 0 dBm available from 50 ohm (0.632 V peak EMF). The validity
-   guard on v(tp)-v(tn) gives f0 (within 1% of 2.60 GHz); the tone must sit 20 MHz +- 1 MHz
-   from it. FFT of OUTP-OUTN over whole carrier periods (diatank.spectrum.sidebands): the
-   worse sideband is the spur; the same spectrum's floor away from the carrier and its
-   sidebands (diatank.spectrum.floor_away) is printed, not gated (the undriven twin's floor
-   of step 2 gates the figure).
-`make spur-floor` runs the transient search and the undriven record alone (bench spur_floor;
-DIATANK_SPUR=floor): the floor at f0 +- 20 MHz with the neighbour undriven.
+the floor). The steps (architecture, "After the corners and the layout": one driven record a
+point, settled by construction):
+1. The small-signal prediction for 2.60 GHz with the neighbour attached and undriven (its
+   network pulls f0 by a few MHz; it is linear, so .ac sees it): each band's large-signal
+   tuning taken as the line between its two VTUNE ends' small-signal resonances (the whole
+   circuit's, diatank.loopgain, tail gate held at the ota's DC balance), and find_point over
+   the codes on those lines (line_point). At the ends the varactor's C-V curve is flat, so
+   the swing leaves the resonance there (tt 25 C, band 2, 45 um: 2.4699 and 2.6522 GHz against
+   the tune bench's settled 2.4722 and 2.6536 without the neighbour); between them the swing
+   averages its S-shaped curve into a nearly straight large-signal tuning (tune bench, tt 25 C:
+   band 2 at 225 and 228 MHz/V over its two halves), where the resonance alone runs 41 MHz
+   above the settled carrier at VTUNE 0.597 V (the line: 1.1 MHz below it).
+2. The slow phase's balance there (diatank.loopgain.balance: held-gate records of 180 ns, the
+   neighbour attached and undriven, trapezoidal; first record at first_current()). If its
+   carrier is more than CORRECT_TOL from 2.60 GHz, one correction along the band's line
+   shifted through the balance, and the balance there (first record at the first's gate).
+3. One driven record (the plain deck benches/spur_record.sp): the tail gate held at the
+   balance's root by the balance records' measurement fixtures (EN high from DC, the varactor
+   gates started at vbias's level until RELEASE_S), so that the balance's carrier is the
+   record's (GATE_HOLD below: the gate's own network at RF moves the spur 0.1 dB), the seeded
+   tank noise stopped at T_QUIET,
+   the neighbour's generator at the balance's carrier + 20 MHz, 0 dBm available from 50 ohm
+   (0.632 V peak EMF), to RECORD_STOP with a 10 ps maximum step, its last RECORD_LEN kept. The
+   validity guard on v(tp)-v(tn) (over its last 100 ns with the held records' time constant,
+   as a balance record) gives f0 (within 1% of 2.60 GHz); the tone must sit 20 MHz +- 1 MHz
+   from it, and its swing within 1% of the balance's (FC-8: it is the settled point). FFT of
+   OUTP-OUTN over whole carrier periods (diatank.spectrum.sidebands): the worse sideband is
+   the spur; the same spectrum's floor away from the carrier and its sidebands
+   (diatank.spectrum.floor_away) must be below -80 dBc, or the figure is refused.
+`make spur-floor` (bench spur_floor, `python3 -m diatank.spur floor`) runs steps 1 to 3 with the neighbour
+undriven: the floor at f0 +- 20 MHz of the record's undriven twin (not in CI).
 
 Prints, as `name = number`: spur_dbc (worse sideband), spur_lower_dbc, spur_upper_dbc,
-floor_dbc (the undriven twin's, at f0 +- 20 MHz), floor_away_dbc (the driven spectrum's away
-from the sidebands), f0_ghz (the driven record's carrier), fm_mhz (the tone's offset from
-it), band_code and vtune_v. A failed simulation, a refused record, a target out of reach, a
-floor at -80 dBc or above, or a fixture that does not declare t_quiet prints nothing and
-exits 1.
+floor_dbc (the driven spectrum's floor away from the sidebands), f0_ghz (the driven record's
+carrier), fm_mhz (the tone's offset from it), band_code, vtune_v, gate_v (the held gate), and
+the cost lines tran_us, cpu_s, ngspice_runs. A failed simulation, a refused record, a target out
+of reach, a floor at -80 dBc or above, or a fixture that does not declare t_quiet prints
+nothing and exits 1.
 """
 
 import math
@@ -50,70 +56,94 @@ import numpy as np
 
 from diatank import design
 from diatank import loopgain as lg
-from diatank.sim import SimError
+from diatank.sim import SimError, cost_figures
 from diatank.spectrum import floor_away, floor_dbc, sidebands
-from diatank.tuning import (BAND_CODES, SPUR_RECORD, T_SETTLED, TuneError, bench_env,
-                            find_point, point_values, run_template, run_vco, vtune_ends)
-from diatank.waves import A_TOL, InvalidRun, envelope, frequency, guard
+from diatank import tuning
+from diatank.tuning import (BAND_CODES, SPUR_RECORD, TuneError, bench_env, find_point,
+                            header_temp, point_values, run_template, subckt_params,
+                            vtune_ends)
+from diatank.waves import A_TOL, DRIFT_WINDOW, InvalidRun, envelope, frequency
 
 F_TARGET = 2.60e9       # Hz: top of the required 2.30-2.60 GHz band
 F_OFFSET = 20e6         # Hz: the neighbour's tone above the carrier
 EMF_PEAK = math.sqrt(8 * 50 * 1e-3)   # V: 0 dBm available from 50 ohm, 0.632 V peak
-FLOOR_MAX_DBC = -80.0   # the undriven floor must be below this, or the spur is refused
-# the record's f0 within 1% of the target (0.17 dB of f0^4). The search runs in the loop's
-# FAST phase; in the records f0 had moved by -8 MHz and by +3 MHz (real cells, tt 25 C, two
-# versions of the cells).
+FLOOR_MAX_DBC = -80.0   # the floor must be below this, or the spur is refused
+# the record's f0 within 1% of the target (0.17 dB of f0^4).
 F0_TOL = 0.01
+# the balance's carrier farther than this from the target gets the correction of step 2 (a second
+# balance, 360 ns or more); within it the record runs there. The band's line of step 1 sits
+# 1.1 MHz below the settled carrier at VTUNE 0.597 V and about 14 MHz above it at 0.771 V (tt
+# 25 C, band 2, 45 um: this bench's balance and the old bench's settled records at 0.597 V and
+# 0.726 V), so 0.5% would ask for the second balance at tt 25 C: the record's own tolerance.
+CORRECT_TOL = F0_TOL
 
 # Every spur deck integrates by the trapezoidal rule, not the header's gear. Measured on the
 # undriven record (band 2 at 2.60 GHz, tt 25 C, 45 um, reltol 1e-4, a stand-in tail with no
 # loop, 360 ns records), floor at +-20 MHz: gear 5 ps -73 and -79 dBc (two records), gear
 # 2.5 ps -80.5, gear 5 ps with no noise source at all -77.5 (gear's step-dependent phase
 # error turns the irregular steps into FM noise); trap 5 ps -80.4 and -82 with the seeded
-# noise on, -92 with it off after start-up; trap 5 ps also ran faster than gear 5 ps.
+# noise on, -92 with it off after start-up; trap 5 ps also ran faster than gear 5 ps. The
+# balance's records take the same rule, so that their carrier is the record's (gear 10 ps
+# reads f about 0.2% below trap 10 ps: diatank/tune.py, T_MAX).
 OPTIONS = ".options method=trap"
 
-# The fixture's seeded tank noise stops at T_QUIET (fixture parameter t_quiet): after
-# start-up it only adds its own phase noise, near the tank's 4kT/Rp, to the floor. Real
-# cells, tt 25 C, 45 um, 360 ns record: floor -73 dBc with the noise on, and 25 MHz off the
-# carrier -85 with it on against -102 with it off at 300 ns.
-T_QUIET = 300e-9
+# s: the varactor gates' start fixture lets go here, as in the balance's records
+# (diatank.loopgain.START_RELEASE_S), so that the record sits where they sat.
+RELEASE_S = lg.START_RELEASE_S
+# s: the fixture's seeded tank noise stops here (fixture parameter t_quiet): after start-up it
+# only adds its own phase noise, near the tank's 4kT/Rp, to the floor (closed-loop records, real
+# cells, tt 25 C, 45 um, 360 ns: -85 dBc 25 MHz off the carrier with it on against -102 with it
+# off). With the gate held the swing is up by the release (the balance records' swing was within
+# 0.02% of its 300 ns value by 80 ns): the noise stops with the release.
+T_QUIET = RELEASE_S
 
-SEARCH_STOP = 200e-9    # s: a transient search run's length (FAST phase, swing within 10%;
-SEARCH_KEEP = 50e-9     # s: frequency and envelope over the last 50 ns; `make spur-floor`)
-# s: the transient search's maximum step. Trap at 10 ps read f within 0.1% of 5 ps (tune
-# bench's scratch runs), well inside the records' 1% tolerance (F0_TOL), in two thirds of the
-# time.
-SEARCH_TMAX = 10e-12
-SEARCH_TOL = 2e6        # Hz
-SEARCH_RUNS = 10        # at most this many search runs (small-signal, each pass)
+SEARCH_TOL = 2e6        # Hz: the line search's tolerance (it lands on the line itself)
+SEARCH_RUNS = 10        # at most this many line evaluations a search
+# A: the balance's first tail current at 25 C, and its temperature law (per C): the spur
+# balances at tt 25 C, 45 um settled at 2.132 mA (band 2, VTUNE 0.597 V, 2.5616 GHz, three
+# records from loopgain's I_FIRST, 2.5 mA) and at 1.928 mA (band 2, VTUNE 0.78 V, 2.6201 GHz,
+# three records from 2.13 mA); the tail settles at 1.8 mA cold to 3.1 mA hot (architecture,
+# Blocks), about +0.36% per C about 2.4 mA.
+I_SPUR = 1.93e-3
+I_TEMPCO = 0.0036
 FM_TOL = 1e6            # Hz: the driven tone within 20 MHz +- 1 MHz of the record's carrier
+SWING_TOL = 0.01        # the record's swing within 1% of the balance's (FC-8)
 
-# s kept after settling: 9 periods of 20 MHz. The spectrum's line sums +-3 bins, so at 20 MHz
-# it spans 6 to 12 bins from the carrier, clear of the edge of the carrier's 7-bin lobe. With
-# 360 ns (7.2 periods, the least the FFT takes) it began at bin 4, where the carrier's skirt
-# from the loop's slow settling (1.4 MHz of drift over the record) read -73 dBc (real cells,
-# tt 25 C, 45 um). With 450 ns and T_QUIET the whole bench read floor -108.4 dBc and spur
-# -57.7 dBc there.
+# s kept: 9 periods of 20 MHz. The spectrum's line sums +-3 bins, so at 20 MHz it spans 6 to 12
+# bins from the carrier, clear of the edge of the carrier's 7-bin lobe, and floor_away finds
+# clear bins at 4, 5, 13 and 14 bins each side (8 periods leave 4 and 12; 7.2 leave none). With
+# 360 ns (closed loop, 7.2 periods, the least the FFT takes) the lines began at bin 4, where the
+# carrier's skirt from the loop's slow settling (1.4 MHz of drift over the record) read -73 dBc
+# (real cells, tt 25 C, 45 um). With 450 ns the closed-loop bench read floor -108.4 dBc and spur
+# -57.7 dBc there. The held record does not drift (its swing moved -0.012% over 80..530 ns), but
+# 400 ns leave floor_away only bins 4 and 12, at the edge of the carrier's lobe: windows of the
+# same held record (tt 25 C, 45 um, band 2, VTUNE 0.78 V) read spur -62.37 dBc and floor_away
+# -88.6 dBc over 450 ns (80..530 ns), against -62.34 and -84.2 over 400 ns (80..480 ns) and
+# -62.39 and -90.4 over 400 ns (130..530 ns): the floor's margin to -80 dBc halves, so 450 ns
+# stays.
 RECORD_LEN = 450e-9
-# s: the record ends here (from EN at 5 ns). The validity guard's extrapolated remainder (FC-8)
-# on the old undriven record (band 2, VTUNE 0.485 V, tt 25 C, 45 um, 400 to 850 ns): -4.93%
-# at 500 ns, -3.35% at 600, -2.28% at 700, -1.55% at 800 and -1.25% at 850 ns (refused),
-# falling with a time constant of about 250 ns: the first cut's slow phase. The driven record
-# ending at 1 us (band 2, VTUNE 0.495 V) still read -1.04% and was refused: 1.2 us. A
-# handover that starts the slow phase at its equilibrium (the tail's work) is what lets it
-# shorten again. On the second cut's cells every settled record ends at design.SETTLED_S (its
-# comment has the runs).
-RECORD_STOP = design.SETTLED_S
-FIXTURE = {"t_quiet": T_QUIET}      # fixture parameters beyond code, vt, t_en, vsup
+# s: where the kept record starts: with the gate held the guard's last 100 ns of a balance
+# record start here (diatank.loopgain.BAL_STOP - DRIFT_WINDOW), after the start-up's tail. The
+# driven record at tt 25 C (45 um) read its swing 0.90438 V over 80..130 ns and 0.90427 V over
+# 480..530 ns.
+RECORD_FRONT = lg.BAL_STOP - DRIFT_WINDOW
+RECORD_STOP = RECORD_FRONT + RECORD_LEN
 # s: the records' maximum step. The second cut's cells at tt 125 C, 45 um (the same commit,
 # reltol 1e-4, trtol 200): 10 ps read spur -61.73 dBc, floor -102.4 dBc, f0 2.5979 GHz (scratch
 # signoff sim of 1c80116 with this step, 2026-12-26) against -61.56, -111.3 and 2.6002 GHz at
 # 5 ps (the CI run of 9b0b988): 0.17 dB and 0.09% apart, the floor 22 dB clear of its -80 dBc
-# gate, in about half the time (the two records took 314 and 336 s beside six other runs). An
-# earlier comparison on older cells (-86.8 against -108.4 dBc floor) differed in cells too.
+# gate, in about half the time (closed-loop records). The balance's records take lg.T_MAX,
+# 10 ps, too.
 RECORD_TMAX = 10e-12
-RECORD_NODES = ("tp", "tn", "outp", "outn")
+# GATE_HOLD: the record holds the tail gate by an ideal source, as the balance's records do. The
+# gate's own network at RF was tried instead (the detector's output VPK held at the level at which
+# the ota, slow phase, puts the gate at the root at DC, loopgain.vpk_for_gate): at tt 25 C, 45 um,
+# band 2, VTUNE 0.726 V it read spur -64.31 dBc (gate 0.6081 V against the root 0.6087 V,
+# carrier 0.33 MHz below the balance's, the tone 20.34 MHz off) against -64.20 dBc with the gate
+# held: 0.1 dB, while the carrier's shift ate a third of the tone's +-1 MHz (scratch runs beside
+# this change). The closed-loop bench (1.0 us from EN) read -63.19 dBc at that point.
+RECORD_NODES = ("tp", "tn", "outp", "outn", lg.NODE_VPK, lg.NODE_VSET)
+RECORD_CURRENTS = (lg.TAIL_BRANCH,)
 
 
 def neighbour_lines(drive_hz=None):
@@ -132,20 +162,34 @@ def neighbour_lines(drive_hz=None):
     ])
 
 
-def record_values(band, vtune, drive_hz=None):
-    """The .params of the record's plain deck (benches/spur_record.sp): the point, the
-    record's span and step, the noise's stop, and the generator (EMF 0 when undriven)."""
+def deck_lines(drive_hz=None):
+    """What every spur deck adds to the fixture: the neighbour, and OPTIONS."""
+    return neighbour_lines(drive_hz) + "\n" + OPTIONS
+
+
+def record_values(band, vtune, gate, drive_hz=None):
+    """The .params of the record's plain deck (benches/spur_record.sp): the point, the held
+    gate (V), the record's span and step, the fixtures' release and the noise's stop, and the
+    generator (EMF 0 when undriven)."""
     if drive_hz is not None and not (isinstance(drive_hz, float) and math.isfinite(drive_hz)
                                      and drive_hz > 0):
         raise TuneError(f"drive frequency {drive_hz!r} is not a positive number")
-    return point_values(band, vtune, RECORD_STOP, RECORD_LEN, RECORD_TMAX, quiet=T_QUIET,
+    if isinstance(gate, bool) or not isinstance(gate, (int, float)) or not math.isfinite(gate) \
+            or not 0.0 < gate < 2.0:
+        raise TuneError(f"gate {gate!r} is not a level in volts")
+    return point_values(band, vtune, RECORD_STOP, RECORD_LEN, RECORD_TMAX,
+                        g=round(float(gate), 6), release=RELEASE_S, quiet=T_QUIET,
                         emf=0.0 if drive_hz is None else EMF_PEAK,
                         fdrv=F_TARGET + F_OFFSET if drive_hz is None else drive_hz)
 
 
-def deck_lines(drive_hz=None):
-    """What every spur deck adds to the fixture: the neighbour, and OPTIONS."""
-    return neighbour_lines(drive_hz) + "\n" + OPTIONS
+def check_fixture():
+    """The record's deck passes t_quiet to the fixture, and ngspice silently ignores an
+    instance parameter that its subcircuit does not declare (the noise would then never stop):
+    TuneError unless benches/fixture.spice declares it."""
+    if "t_quiet" not in subckt_params(tuning.DECK_INCLUDES[1], "vco_fixture"):
+        raise TuneError(f"{tuning.DECK_INCLUDES[1]} declares no parameter t_quiet of "
+                        "vco_fixture: the record's noise would never stop")
 
 
 def search_frequency(table, band):
@@ -167,25 +211,35 @@ def search_frequency(table, band):
     return f
 
 
-def _record_f0(rec, band, what, f_target):
-    """The guarded carrier frequency (Hz) of a record, within F0_TOL of the target."""
-    f_lo, f_hi = design.BAND_WINDOW_HZ[band]
+def record_point(rec, band, vdd, what, f_target=F_TARGET, bal=None):
+    """The guarded settled figures of a held record (loopgain.point_figures over its last
+    100 ns with the held records' time constant, as a balance record): dict(a, f, vpk, vset,
+    itail). InvalidRun on a guard refusal, an f0 more than F0_TOL from the target, or, given
+    the balance bal (dict with a, and g), a swing more than SWING_TOL from the balance's or a
+    tail gate (when the record holds it) more than loopgain.BAL_TOL from its root."""
+    v = dict(rec)
+    t = v.pop("time")
     try:
-        f0 = guard(rec["time"], rec["v(tp)"] - rec["v(tn)"], design.A_NOM, f_lo, f_hi)["f"]
+        p = lg.point_figures(t, v, band, vdd, rate_window=DRIFT_WINDOW, tau_slow=lg.HELD_TAU_S)
     except InvalidRun as exc:
         raise InvalidRun(f"{what} record: {exc}") from None
-    if abs(f0 / f_target - 1.0) > F0_TOL:
-        raise InvalidRun(f"{what} record: f0 {f0 / 1e9:.5f} GHz is more than "
+    if abs(p["f"] / f_target - 1.0) > F0_TOL:
+        raise InvalidRun(f"{what} record: f0 {p['f'] / 1e9:.5f} GHz is more than "
                          f"{F0_TOL:.1%} from {f_target / 1e9:.3f} GHz")
-    return f0
+    if bal is not None and not abs(p["a"] / bal["a"] - 1.0) <= SWING_TOL:
+        raise InvalidRun(f"{what} record: swing {p['a']:.4f} V is more than {SWING_TOL:.0%} "
+                         f"from the balance's {bal['a']:.4f} V: not the settled point")
+    if bal is not None and "g" in p and not abs(p["g"] - bal["g"]) <= lg.BAL_TOL:
+        raise InvalidRun(f"{what} record: tail gate {p['g']:.4f} V is more than "
+                         f"{lg.BAL_TOL * 1e3:g} mV from the balance's {bal['g']:.4f} V")
+    return p
 
 
-def undriven_figures(rec, band, f_target=F_TARGET):
-    """(f0 in Hz, floor in dBc) of the undriven record ({'time', 'v(tp)', 'v(tn)',
-    'v(outp)', 'v(outn)'}): f0 from the guard on v(tp)-v(tn), the floor at f0 +- 20 MHz in
-    OUTP-OUTN. InvalidRun on a guard refusal, an f0 off target, or a floor at -80 dBc or
-    above."""
-    f0 = _record_f0(rec, band, "undriven", f_target)
+def undriven_figures(rec, band, vdd, f_target=F_TARGET, bal=None):
+    """(f0 in Hz, floor in dBc) of the undriven record (vectors of RECORD_NODES and the tail
+    branch): f0 from the guard on v(tp)-v(tn), the floor at f0 +- 20 MHz in OUTP-OUTN.
+    InvalidRun as record_point, or on a floor at -80 dBc or above."""
+    f0 = record_point(rec, band, vdd, "undriven", f_target, bal)["f"]
     t = rec["time"]
     floor = floor_dbc(t, rec["v(outp)"] - rec["v(outn)"], f0, F_OFFSET, t[0], t[-1])
     if not floor < FLOOR_MAX_DBC:
@@ -194,14 +248,14 @@ def undriven_figures(rec, band, f_target=F_TARGET):
     return f0, floor
 
 
-def driven_figures(rec, band, f_target=F_TARGET, f_drive=None, floor_gate=True):
+def driven_figures(rec, band, vdd, f_target=F_TARGET, f_drive=None, bal=None):
     """The driven record's sidebands in OUTP-OUTN at its carrier +- the tone's offset
     (f_drive - f0; F_OFFSET when f_drive is None), which must be F_OFFSET +- FM_TOL, and the
-    floor from the same spectrum away from them (below -80 dBc unless floor_gate is False, when
-    the record's undriven twin gates the floor instead): dict(spur_dbc (the worse),
-    spur_lower_dbc, spur_upper_dbc, floor_dbc, f0_ghz, fm_mhz). InvalidRun as
-    undriven_figures."""
-    f0 = _record_f0(rec, band, "driven", f_target)
+    floor from the same spectrum away from them, below -80 dBc: dict(spur_dbc (the worse),
+    spur_lower_dbc, spur_upper_dbc, floor_dbc, f0_ghz, fm_mhz, swing_v). InvalidRun as
+    record_point, on a tone off its offset, or on a floor at -80 dBc or above."""
+    p = record_point(rec, band, vdd, "driven", f_target, bal)
+    f0 = p["f"]
     fm = F_OFFSET if f_drive is None else float(f_drive) - f0
     if not abs(fm - F_OFFSET) <= FM_TOL:
         raise InvalidRun(f"driven record: the tone sits {fm / 1e6:.3f} MHz from the carrier "
@@ -210,148 +264,139 @@ def driven_figures(rec, band, f_target=F_TARGET, f_drive=None, floor_gate=True):
     vo = rec["v(outp)"] - rec["v(outn)"]
     sb = sidebands(t, vo, f0, fm, t[0], t[-1])
     floor = floor_away(t, vo, f0, fm, t[0], t[-1])
-    if floor_gate and not floor < FLOOR_MAX_DBC:
+    if not floor < FLOOR_MAX_DBC:
         raise InvalidRun(f"driven record: floor {floor:.1f} dBc away from the sidebands is "
                          f"not below {FLOOR_MAX_DBC:g} dBc")
     return {"spur_dbc": sb["worse_dbc"], "spur_lower_dbc": sb["lower_dbc"],
             "spur_upper_dbc": sb["upper_dbc"], "floor_dbc": floor,
-            "f0_ghz": sb["f0_measured"] / 1e9, "fm_mhz": fm / 1e6}
+            "f0_ghz": sb["f0_measured"] / 1e9, "fm_mhz": fm / 1e6, "swing_v": p["a"],
+            "gate_v": p.get("g", float("nan"))}
 
 
-DV_SLOPE = 0.025        # V: the correction's large-signal slope from held runs at VTUNE -+ 25 mV
-# s: the correction's run, whose f0 sets the drive: the record's tone must sit 20 +- 1 MHz
-# from the record's own carrier, and the first cut's carrier still rose 1.04 MHz from 500 to
-# 850 ns (old undriven record, tt 25 C, 45 um), by about 0.3 MHz more after 800 ns. On the
-# second cut's cells an 800 ns drive run set the tone 21.95 MHz from the 1.6 us record's carrier
-# (CI run of 594d2cf, tt -25 C, 45 um: refused): the carrier still falls after 800 ns as the
-# varactor's gates settle. So the drive run is the record's undriven twin, to the record's end.
-# The twin also gives the floor at f0 +- 20 MHz, the figure's gate: the driven spectrum's floor
-# away from the sidebands read -75.6 dBc there (a copy of the bench at tt -25 C, 45 um), smeared
-# by the carrier's drift (pending: slow-balance), and is printed as floor_away_dbc.
+def line_point(ends, target, v_lo, v_hi, codes=BAND_CODES, max_runs=SEARCH_RUNS):
+    """(band, vtune, slope): where the large-signal line of a band reaches target, by
+    find_point over the codes with each band's line as its measure: f linear in VTUNE between
+    the band's two end resonances ends(band, v) (at v_lo and v_hi), slope its Hz per volt.
+    SearchError (find_point's) when the target lies in no band's line."""
+    if not v_hi > v_lo:
+        raise TuneError(f"VTUNE range [{v_lo}, {v_hi}] is empty or reversed")
+
+    def line(b, v):
+        fa, fb = ends(b, v_lo), ends(b, v_hi)
+        return fa + (fb - fa) * (v - v_lo) / (v_hi - v_lo)
+
+    pt = find_point(line, target, codes, v_lo, v_hi, SEARCH_TOL / 100, max_runs)
+    b = pt["band"]
+    return b, round(pt["vtune"], 6), (ends(b, v_hi) - ends(b, v_lo)) / (v_hi - v_lo)
 
 
-def search(env, v_lo, v_hi, runs):
-    """Steps 1 and 2: (band, vtune, f0 in Hz) for 2.60 GHz: the small-signal search, then the
-    settled run there (its f0 sets the drive). If that f0 is more than F0_TOL from 2.60 GHz,
-    one correction: a Newton step in VTUNE with the large-signal slope of two short held-gate
-    runs at VTUNE -+ 25 mV (gate at the settled mean), and a second settled run there. runs
-    collects (name, band, vtune, f)."""
+def first_current(temp):
+    """The spur balance's first tail current (A) at temp (C): I_SPUR (A) scaled by the tail's
+    settled current's temperature law, 1 + I_TEMPCO (temp - 25)."""
+    temp = lg._scalar("temperature", temp)
+    return I_SPUR * (1.0 + I_TEMPCO * (temp - 25.0))
+
+
+def search(env, v_lo, v_hi, runs, log):
+    """Steps 1 and 2: the balance (loopgain.balance's dict, with band and vtune added) at the
+    band and VTUNE for 2.60 GHz. runs collects (name, band, vtune, f) of the small-signal
+    runs and the balances; log the balance records' lines."""
     nb = neighbour_lines()
     g_bias = lg.balanced_gate(env, 4, 0.5 * (v_lo + v_hi), "spur_balance", extra=nb)
+    cache = {}
 
-    def measure(band, vtune):
-        name = f"spur_res_{len(runs) + 1}"
-        f = lg.small_signal_resonance(env, name, band, round(vtune, 6), g_bias, extra=nb)
-        runs.append((name, band, vtune, f))
-        return f
+    def ends(band, vtune):
+        key = (band, round(vtune, 6))
+        if key not in cache:
+            name = f"spur_res_b{band}_{'lo' if vtune == v_lo else 'hi'}"
+            cache[key] = lg.small_signal_resonance(env, name, band, key[1], g_bias, extra=nb)
+            runs.append((name, band, key[1], cache[key]))
+        return cache[key]
 
-    pt = find_point(measure, F_TARGET, BAND_CODES, v_lo, v_hi, SEARCH_TOL, SEARCH_RUNS)
-    band, v1 = pt["band"], round(pt["vtune"], 6)
+    def balanced(name, band, vtune, g_guess):
+        b = lg.balance(env, name, band, vtune, g_guess=g_guess, extra=deck_lines(), log=log)
+        b["band"], b["vtune"] = band, vtune
+        runs.append((name, band, vtune, b["f"]))
+        return b
 
-    def run_at(name, vtune, t_stop, t_max, window=100e-9):
-        # the neighbour undriven, trapezoidal: f0 over the last `window` s (checked as
-        # oscillating in its band's window; a search step, the guard's figures are the
-        # record's) and the tail gate's mean there
-        t, v = lg.run_tran(env, name, lg.fixture_lines(band, vtune) + "\n" + deck_lines(),
-                           t_stop, window + 10e-9, ("tp", "tn", lg.NODE_G), t_max=t_max)
-        vd = v["v(tp)"] - v["v(tn)"]
-        p = {"f": lg.oscillating(t, vd, t[-1] - window, t[-1], band, name),
-             "g": lg.mean_over(t, v[f"v({lg.NODE_G})"], t[-1] - window, t[-1])}
-        runs.append((name, band, vtune, p["f"]))
-        return p
-
-    # the correction: a short run (400 ns, 10 ps steps: within 0.1% of 5 ps, the step study
-    # in diatank/tune.py) and, more than F0_TOL / 2 off, a Newton step by the held-gate slope
-    p1 = run_at("spur_correct", v1, T_SETTLED, SEARCH_TMAX)
-    v2 = v1
-    if abs(p1["f"] / F_TARGET - 1.0) > F0_TOL / 2:
-        va, vb = max(v_lo, v1 - DV_SLOPE), min(v_hi, v1 + DV_SLOPE)
-        fs = [lg.held_frequency(env, f"spur_slope_{i}", band, v, p1["g"])
-              for i, v in enumerate((va, vb))]
-        runs += [("spur_slope", band, v, f) for v, f in zip((va, vb), fs)]
-        k = (fs[1] - fs[0]) / (vb - va)
-        if not k > 0:
-            raise TuneError(f"band {band}: f does not rise with VTUNE near {v1:.4f} V "
-                            f"({fs[0] / 1e9:.5f} -> {fs[1] / 1e9:.5f} GHz)")
-        v2 = round(v1 + (F_TARGET - p1["f"]) / k, 6)
+    band, v1, slope = line_point(ends, F_TARGET, v_lo, v_hi)
+    try:
+        curve = lg.tail_curve(env, "spur_first_tail", band, v1, extra=deck_lines())
+        g_first = lg.gate_for_current(curve, first_current(header_temp(env["header"])))
+    except lg.LoopError:
+        g_first = None                  # off the DC curve: loopgain's own first gate
+    b = balanced("spur_bal", band, v1, g_first)
+    if abs(b["f"] / F_TARGET - 1.0) > CORRECT_TOL:
+        # one correction along the band's line, shifted to go through the balance
+        v2 = round(v1 + (F_TARGET - b["f"]) / slope, 6)
         if not v_lo <= v2 <= v_hi:
             raise TuneError(f"band {band}: the correction asks VTUNE {v2:.4f} V, outside "
-                            f"{v_lo:.3g}..{v_hi:.3g} V")
-    # the drive's frequency and the floor: the record's undriven twin (the same plain deck, the
-    # neighbour undriven), guarded; f0 from its last 100 ns, the floor at f0 +- 20 MHz
-    undriven = run_template(env, "spur_undriven", SPUR_RECORD, record_values(band, v2, None),
-                            RECORD_NODES)
-    f0, floor = undriven_figures(undriven, band)
-    runs.append(("spur_undriven", band, v2, f0))
-    return band, v2, f0, floor
+                            f"{v_lo:.3g}..{v_hi:.3g} V (the balance at {v1:.4f} V read "
+                            f"{b['f'] / 1e9:.5f} GHz)")
+        b = balanced("spur_bal_c", band, v2, b["g"])
+    if abs(b["f"] / F_TARGET - 1.0) > F0_TOL:
+        raise TuneError(f"the balance at band {band}, VTUNE {b['vtune']:.4f} V reads "
+                        f"{b['f'] / 1e9:.5f} GHz, more than {F0_TOL:.0%} from "
+                        f"{F_TARGET / 1e9:.2f} GHz")
+    return b
 
-def floor_main():
-    """`make spur-floor`: the transient search and the undriven record (the floor with the
-    neighbour undriven at f0 +- 20 MHz), the bench as it was before the driven record's own
-    floor; prints floor_dbc, f0_ghz, band_code, vtune_v."""
-    runs = []
+
+def run(driven=True):
+    """Steps 1 to 3; returns (figures, runs, log) or raises."""
+    runs, log = [], []
     try:
         env = bench_env(extra=("SIGNOFF_DIST_UM",))
+        check_fixture()
         v_lo, v_hi = vtune_ends(env["vdd"])
-
-        def measure(band, vtune):
-            name = f"spur_search_{len(runs) + 1}"
-            table = run_vco(env, name, band, round(vtune, 6), SEARCH_STOP, SEARCH_KEEP,
-                            SEARCH_TMAX, extra=deck_lines(), params=FIXTURE)
-            try:
-                f = search_frequency(table, band)
-            except InvalidRun as exc:
-                raise InvalidRun(f"{name} (band {band}, VTUNE {vtune:.4f} V): {exc}") \
-                    from None
-            runs.append((name, band, vtune, f))
-            return f
-
-        point = find_point(measure, F_TARGET, BAND_CODES, v_lo, v_hi, SEARCH_TOL,
-                           SEARCH_RUNS)
-        band, vtune = point["band"], round(point["vtune"], 6)
-        undriven = run_template(env, "spur_undriven", SPUR_RECORD,
-                                record_values(band, vtune, None), RECORD_NODES)
-        f0, floor = undriven_figures(undriven, band)
+        b = search(env, v_lo, v_hi, runs, log)
+        band, vtune, gate = b["band"], b["vtune"], b["g"]
+        if driven:
+            f_drive = b["f"] + F_OFFSET
+            rec = run_template(env, "spur_driven", SPUR_RECORD,
+                               record_values(band, vtune, gate, f_drive), RECORD_NODES,
+                               RECORD_CURRENTS)
+            figs = driven_figures(rec, band, env["vdd"], f_drive=f_drive, bal=b)
+            log.append(f"spur drive: {f_drive / 1e9:.6f} GHz (balance's carrier "
+                       f"{b['f'] / 1e9:.6f} GHz, swing {b['a']:.4f} V; record's swing "
+                       f"{figs['swing_v']:.4f} V)")
+        else:
+            rec = run_template(env, "spur_undriven", SPUR_RECORD,
+                               record_values(band, vtune, gate, None), RECORD_NODES,
+                               RECORD_CURRENTS)
+            f0, floor = undriven_figures(rec, band, env["vdd"], bal=b)
+            figs = {"floor_dbc": floor, "f0_ghz": f0 / 1e9}
+        figs.pop("swing_v", None)
+        figs.pop("gate_v", None)
+        figs.update({"band_code": band, "vtune_v": vtune, "gate_v": gate})
     except (SimError, InvalidRun, TuneError, ValueError) as exc:
-        print(f"spur-floor refused: {exc}", file=sys.stderr)
-        for name, b, v, f in runs:
-            print(f"  {name}: band {b} VTUNE {v:.4f} V: {f / 1e9:.6f} GHz", file=sys.stderr)
-        return 1
-    for name, value in (("floor_dbc", floor), ("f0_ghz", f0 / 1e9), ("band_code", band),
-                        ("vtune_v", vtune)):
-        print(f"{name} = {value:.6g}")
-    return 0
+        for line in log:
+            print(line, file=sys.stderr)
+        for name, b_, v, f in runs:
+            print(f"  {name}: band {b_} VTUNE {v:.4f} V: {f / 1e9:.6f} GHz", file=sys.stderr)
+        raise SpurRefused(str(exc)) from None
+    return figs, runs, log
+
+
+class SpurRefused(Exception):
+    """The bench prints nothing."""
 
 
 def main(argv=("spur",)):
-    if len(argv) > 1 and argv[1] == "floor":
-        return floor_main()
-    runs = []
+    floor = len(argv) > 1 and argv[1] == "floor"
+    what = "spur-floor" if floor else "spur"
     try:
-        env = bench_env(extra=("SIGNOFF_DIST_UM",))
-        v_lo, v_hi = vtune_ends(env["vdd"])
-        band, vtune, f_pred, floor = search(env, v_lo, v_hi, runs)
-        f_drive = f_pred + F_OFFSET
-        driven = run_template(env, "spur_driven", SPUR_RECORD,
-                              record_values(band, vtune, f_drive), RECORD_NODES)
-        figs = driven_figures(driven, band, f_drive=f_drive, floor_gate=False)
-        # the floor that gates the figure is the undriven twin's at f0 +- 20 MHz (refused at
-        # -80 dBc or above); the driven spectrum's floor away from the sidebands is printed
-        figs["floor_away_dbc"] = figs["floor_dbc"]
-        figs["floor_dbc"] = floor
-    except (SimError, InvalidRun, TuneError, ValueError) as exc:
-        print(f"spur refused: {exc}", file=sys.stderr)
-        for name, b, v, f in runs:
-            print(f"  {name}: band {b} VTUNE {v:.4f} V: {f / 1e9:.6f} GHz", file=sys.stderr)
+        figs, runs, log = run(driven=not floor)
+    except SpurRefused as exc:
+        print(f"{what} refused: {exc}", file=sys.stderr)
         return 1
     for name, b, v, f in runs:
         print(f"spur search {name}: band {b} VTUNE {v:.4f} V: {f / 1e9:.6f} GHz",
               file=sys.stderr)
-    print(f"spur drive: {f_drive / 1e9:.6f} GHz (predicted f0 {f_pred / 1e9:.6f} GHz)",
-          file=sys.stderr)
-    figs["band_code"] = band
-    figs["vtune_v"] = vtune
+    for line in log:
+        print(line, file=sys.stderr)
     for name, value in figs.items():
+        print(f"{name} = {value:.6g}")
+    for name, value in cost_figures().items():
         print(f"{name} = {value:.6g}")
     return 0
 

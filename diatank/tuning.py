@@ -473,14 +473,16 @@ def point_values(band, vtune, t_stop, t_keep, t_max, **more):
     return values
 
 
-def run_template(env, name, path, values, nodes):
+def run_template(env, name, path, values, nodes, currents=()):
     """Run the plain deck at path (template_deck(path, values)) in env['dir']/NAME after the
     header, the leaves' netlist and DECK_INCLUDES; return its record.txt's vectors {'time':
-    ..., 'v(node)': ...} with ngspice's repeated breakpoint rows dropped (the later kept)."""
+    ..., 'v(node)': ..., and each of currents by its name} with ngspice's repeated breakpoint
+    rows dropped (the later kept)."""
     folder = Path(env["dir"]) / name
     run_deck(template_deck(path, values), folder, name, header=env["header"],
              netlist=env["netlist"], includes=DECK_INCLUDES)
-    table = read_table(folder / "record.txt", ["time"] + [f"v({n})" for n in nodes])
+    table = read_table(folder / "record.txt",
+                       ["time"] + [f"v({n})" for n in nodes] + list(currents))
     t = table["time"]
     keep = np.r_[t[1:] != t[:-1], True]
     return {k: v[keep] for k, v in table.items()}

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from diatank import design, spur, tuning
+from diatank import loopgain as lg
 from diatank.tuning import SearchError, TuneError, find_point, vco_deck
 from diatank.waves import InvalidRun
 
@@ -118,13 +119,16 @@ def test_search_refuses_garbled_arguments():
 
 # ------------------------------------------------------------ records
 
-T0, T1, DT = 400e-9, 850e-9, 5e-12     # the bench's record: 450 ns, 9 periods of 20 MHz
+T0, T1, DT = 80e-9, 530e-9, 5e-12      # the bench's record: 450 ns, 9 periods of 20 MHz
 T = np.arange(T0, T1 + DT / 2, DT)
+VDD = 1.2
 
 
-def record(f0=2.601e9, lower=None, upper=None, a=0.9, out=0.3, t=T, fm=None, floor=None):
-    """A record with sidebands at f0 -+ fm (default 20 MHz) of the given dBc, and with floor
-    = (offset Hz, dBc), one more tone there."""
+def record(f0=2.601e9, lower=None, upper=None, a=0.9, out=0.3, t=T, fm=None, floor=None,
+           itail=1.7e-3):
+    """A held record with sidebands at f0 -+ fm (default 20 MHz) of the given dBc, and with
+    floor = (offset Hz, dBc), one more tone there; VPK, VSET and the tail branch (negative:
+    current into the coil) as the deck writes them."""
     w0, wm = 2 * np.pi * f0, 2 * np.pi * (spur.F_OFFSET if fm is None else fm)
     vd = a * np.sin(w0 * t + 0.4)
     vo = out * np.sin(w0 * t + 0.9)
@@ -135,44 +139,48 @@ def record(f0=2.601e9, lower=None, upper=None, a=0.9, out=0.3, t=T, fm=None, flo
     if upper is not None:
         vo = vo + out * 10 ** (upper / 20) * np.cos((w0 + wm) * t - 1.3)
     return {"time": t, "v(tp)": 0.7 + vd / 2, "v(tn)": 0.7 - vd / 2,
-            "v(outp)": 0.5 + vo / 2, "v(outn)": 0.5 - vo / 2}
+            "v(outp)": 0.5 + vo / 2, "v(outn)": 0.5 - vo / 2,
+            f"v({lg.NODE_VPK})": np.full(t.size, 0.652), f"v({lg.NODE_VSET})": np.full(t.size, 0.65),
+            lg.TAIL_BRANCH: np.full(t.size, -itail)}
 
 
 def test_undriven_floor_known_answer():
-    f0, floor = spur.undriven_figures(record(lower=-85.0, upper=-91.0), 1)
+    f0, floor = spur.undriven_figures(record(lower=-85.0, upper=-91.0), 1, VDD)
     assert f0 == pytest.approx(2.601e9, rel=1e-6)
     assert floor == pytest.approx(-85.0, abs=0.3)
 
 
 def test_undriven_clean_record_passes():
-    _, floor = spur.undriven_figures(record(), 1)
+    _, floor = spur.undriven_figures(record(), 1, VDD)
     assert floor < -100.0
 
 
 @pytest.mark.parametrize("lower,upper", [(-75.0, -95.0), (-95.0, -75.0), (-80.0, -120.0)])
 def test_undriven_floor_at_or_above_80_is_refused(lower, upper):
     with pytest.raises(InvalidRun, match="not below -80"):
-        spur.undriven_figures(record(lower=lower, upper=upper), 1)
+        spur.undriven_figures(record(lower=lower, upper=upper), 1, VDD)
 
 
 @pytest.mark.parametrize("lower,upper", [(-60.0, -52.0), (-52.0, -60.0)])
 def test_driven_worse_sideband_both_orders(lower, upper):
-    figs = spur.driven_figures(record(lower=lower, upper=upper), 1)
+    figs = spur.driven_figures(record(lower=lower, upper=upper), 1, VDD)
     assert figs["spur_dbc"] == pytest.approx(-52.0, abs=0.1)
     assert figs["spur_lower_dbc"] == pytest.approx(lower, abs=0.1)
     assert figs["spur_upper_dbc"] == pytest.approx(upper, abs=0.1)
     assert figs["f0_ghz"] == pytest.approx(2.601, abs=1e-5)
+    assert figs["swing_v"] == pytest.approx(0.9, rel=1e-3)
 
 
 def test_driven_floor_from_the_same_spectrum():
-    figs = spur.driven_figures(record(lower=-60.0, upper=-52.0), 1)
+    figs = spur.driven_figures(record(lower=-60.0, upper=-52.0), 1, VDD)
     assert figs["floor_dbc"] < -100.0               # the sidebands are not the floor
     # a -80 dBc tone halfway to the sideband (10 MHz, 4.5 bins: clear of both lobes) spreads
     # over the clear bins 4, 5 of that side: it reads above -80 and refuses the figure
     for side in (+1, -1):
         with pytest.raises(InvalidRun, match="floor"):
-            spur.driven_figures(record(lower=-60.0, upper=-52.0, floor=(side * 10e6, -80.0)), 1)
-    ok = spur.driven_figures(record(lower=-60.0, upper=-52.0, floor=(10e6, -95.0)), 1)
+            spur.driven_figures(record(lower=-60.0, upper=-52.0, floor=(side * 10e6, -80.0)),
+                                1, VDD)
+    ok = spur.driven_figures(record(lower=-60.0, upper=-52.0, floor=(10e6, -95.0)), 1, VDD)
     assert -100.0 < ok["floor_dbc"] < -85.0
 
 
@@ -180,31 +188,56 @@ def test_driven_tone_offset_is_checked_and_used():
     # the tone 20.6 MHz from the carrier (the drive 0.6 MHz off the prediction): the
     # sidebands are read there, not at 20 MHz
     f0 = 2.601e9
-    figs = spur.driven_figures(record(f0=f0, lower=-60.0, upper=-52.0, fm=20.6e6), 1,
+    figs = spur.driven_figures(record(f0=f0, lower=-60.0, upper=-52.0, fm=20.6e6), 1, VDD,
                                f_drive=f0 + 20.6e6)
     assert figs["spur_dbc"] == pytest.approx(-52.0, abs=0.2)
     assert figs["fm_mhz"] == pytest.approx(20.6, abs=0.01)
     for off in (21.5e6, 18.5e6):
         with pytest.raises(InvalidRun, match="tone sits"):
-            spur.driven_figures(record(f0=f0, lower=-60.0, upper=-52.0, fm=off), 1,
+            spur.driven_figures(record(f0=f0, lower=-60.0, upper=-52.0, fm=off), 1, VDD,
                                 f_drive=f0 + off)
 
 
 def test_record_off_target_is_refused():
     with pytest.raises(InvalidRun, match="from 2.600 GHz"):
-        spur.driven_figures(record(f0=2.627e9, lower=-60.0, upper=-52.0), 1)
+        spur.driven_figures(record(f0=2.627e9, lower=-60.0, upper=-52.0), 1, VDD)
     with pytest.raises(InvalidRun, match="from 2.600 GHz"):
-        spur.undriven_figures(record(f0=2.573e9), 1)
-    assert spur.driven_figures(record(f0=2.58e9, lower=-60.0, upper=-52.0), 1)["spur_dbc"] \
-        == pytest.approx(-52.0, abs=0.1)
+        spur.undriven_figures(record(f0=2.573e9), 1, VDD)
+    assert spur.driven_figures(record(f0=2.58e9, lower=-60.0, upper=-52.0), 1, VDD)[
+        "spur_dbc"] == pytest.approx(-52.0, abs=0.1)
 
 
-def test_dead_or_short_record_is_refused():
+@pytest.mark.parametrize("a,ok", [(0.9, True), (0.908, True), (0.892, True), (0.912, False),
+                                  (0.888, False)])
+def test_record_off_the_balance_swing_is_refused(a, ok):
+    # the balance's swing 0.9 V: the record within 1% of it is the settled point (FC-8)
+    bal = {"a": 0.9}
+    rec = record(a=a, lower=-60.0, upper=-52.0)
+    if ok:
+        assert spur.driven_figures(rec, 1, VDD, bal=bal)["swing_v"] == pytest.approx(a, rel=1e-3)
+    else:
+        with pytest.raises(InvalidRun, match="balance"):
+            spur.driven_figures(rec, 1, VDD, bal=bal)
+        with pytest.raises(InvalidRun, match="balance"):
+            spur.undriven_figures(record(a=a), 1, VDD, bal=bal)
+
+
+def test_dead_drifting_or_short_record_is_refused():
     with pytest.raises(InvalidRun):
-        spur.undriven_figures(record(a=0.2), 1)
+        spur.undriven_figures(record(a=0.2), 1, VDD)
     short = record(t=np.arange(T0, T0 + 300e-9, DT))     # 6 periods of 20 MHz
     with pytest.raises(ValueError):
-        spur.driven_figures(short, 1)
+        spur.driven_figures(short, 1, VDD)
+    # a swing still falling 2% over the last 100 ns: the guard's drift refuses it
+    drift = record(lower=-60.0, upper=-52.0)
+    scale = 1.0 - 0.02 * np.clip((T - (T1 - 100e-9)) / 100e-9, 0.0, 1.0)
+    for k in ("v(tp)", "v(tn)"):
+        drift[k] = 0.7 + (drift[k] - 0.7) * scale
+    with pytest.raises(InvalidRun, match="drifts"):
+        spur.driven_figures(drift, 1, VDD)
+    # no tail current into the coil
+    with pytest.raises(InvalidRun, match="tail current"):
+        spur.driven_figures(record(lower=-60.0, upper=-52.0, itail=-1e-3), 1, VDD)
 
 
 def test_garbled_record_is_refused():
@@ -212,11 +245,15 @@ def test_garbled_record_is_refused():
     bad["v(outp)"] = bad["v(outp)"].copy()
     bad["v(outp)"][1000] = np.nan
     with pytest.raises(ValueError):
-        spur.driven_figures(bad, 1)
+        spur.driven_figures(bad, 1, VDD)
     missing = record()
     del missing["v(outn)"]
     with pytest.raises(KeyError):
-        spur.undriven_figures(missing, 1)
+        spur.undriven_figures(missing, 1, VDD)
+    no_tail = record()
+    del no_tail[lg.TAIL_BRANCH]
+    with pytest.raises(InvalidRun, match="missing"):
+        spur.undriven_figures(no_tail, 1, VDD)
 
 
 # ------------------------------------------------------------ search records and decks
@@ -244,6 +281,59 @@ def test_neighbour_lines():
     assert spur.EMF_PEAK == pytest.approx(0.6325, abs=1e-4)   # 0 dBm into 50 ohm, peak EMF
     with pytest.raises(TuneError):
         spur.neighbour_lines(float("nan"))
+    # the balance's records take the neighbour and the trapezoidal rule, as the record does
+    assert spur.deck_lines().endswith(".options method=trap")
+
+
+def test_record_deck_is_held_at_the_balance():
+    values = spur.record_values(1, 0.634, 0.6123456, 2.62e9)
+    text = tuning.template_deck(tuning.SPUR_RECORD, values)
+    assert ".tran {p_tmax} {p_tstop} {p_tstart} {p_tmax}" in text
+    assert "p_tstop=5.3e-07 p_tstart=8e-08 p_tmax=1e-11" in text
+    assert "p_g=0.612346" in text and "p_release=5e-08" in text and "p_quiet=5e-08" in text
+    assert "p_emf=0.632455532" in text and "p_fdrv=2.62e+09" in text
+    assert "dist={dist_um}" in text and ".options method=trap" in text
+    assert "t_quiet={p_quiet}" in text
+    # the balance records' own fixtures (diatank.loopgain), written out
+    assert lg.en_high() in text
+    assert f"Vfix_g {lg.NODE_G} 0 {{p_g}}" in text
+    assert "Vfix_vpk" not in text and "Vfix_fast" not in text
+    fixed = lg.varactor_start().replace("pwl(0 1 5e-08 1 5.1e-08 0)",
+                                        "pwl(0 1 {p_release} 1 {p_release + 1e-9} 0)")
+    for line in fixed.splitlines():
+        assert line in text, line
+    # the record writes every vector the bench reads
+    for n in spur.RECORD_NODES:
+        assert f"v({n})" in text.split("wrdata record.txt")[1].splitlines()[0]
+    assert lg.TAIL_BRANCH in text.split("wrdata record.txt")[1].splitlines()[0]
+    assert spur.T_QUIET < spur.RECORD_FRONT                    # quiet before the record
+    assert spur.RELEASE_S < spur.RECORD_FRONT
+    assert spur.RECORD_LEN * spur.F_OFFSET >= 9.0            # line sums clear of the lobe
+    und = tuning.template_deck(tuning.SPUR_RECORD, spur.record_values(1, 0.634, 0.65))
+    assert "p_emf=0 " in und
+    for bad in (float("nan"), -0.1, True, "0.6"):
+        with pytest.raises(TuneError):
+            spur.record_values(1, 0.634, bad)
+
+
+def test_record_gate_off_its_root_is_refused():
+    # the record's tail gate (held through the ota's slow phase) within 4 mV of the root
+    rec = record(lower=-60.0, upper=-52.0)
+    rec[f"v({lg.NODE_G})"] = np.full(T.size, 0.613)
+    ok = spur.driven_figures(rec, 1, VDD, bal={"a": 0.9, "g": 0.6105})
+    assert ok["gate_v"] == pytest.approx(0.613)
+    for root in (0.6085, 0.6175):
+        with pytest.raises(InvalidRun, match="tail gate"):
+            spur.driven_figures(rec, 1, VDD, bal={"a": 0.9, "g": root})
+
+
+def test_the_fixture_declares_t_quiet(tmp_path, monkeypatch):
+    spur.check_fixture()                                     # the project's fixture
+    path = tmp_path / "fixture.spice"
+    path.write_text(FIXTURE_QUIET.replace(" t_quiet=1", ""))
+    monkeypatch.setattr(tuning, "DECK_INCLUDES", (tuning.DECK_INCLUDES[0], path))
+    with pytest.raises(TuneError, match="t_quiet"):
+        spur.check_fixture()
 
 
 FIXTURE_QUIET = """* a fixture like benches/fixture.spice, with t_quiet
@@ -251,36 +341,6 @@ FIXTURE_QUIET = """* a fixture like benches/fixture.spice, with t_quiet
 + vsup=1.2 t_quiet=1
 .ends vco_fixture
 """
-
-
-@pytest.fixture
-def quiet_fixture(tmp_path, monkeypatch):
-    path = tmp_path / "fixture.spice"
-    path.write_text(FIXTURE_QUIET)
-    monkeypatch.setattr(tuning, "DECK_INCLUDES", (tuning.DECK_INCLUDES[0], path))
-    return path
-
-
-def test_record_deck_step_window_and_quiet_noise(quiet_fixture):
-    body = vco_deck("spur_driven", 1, 0.634, spur.RECORD_STOP, spur.RECORD_LEN,
-                    spur.RECORD_TMAX, spur.RECORD_NODES, spur.deck_lines(2.62e9),
-                    spur.FIXTURE)
-    assert ".tran 1e-11 1e-06 5.5e-07 1e-11" in body
-    assert ".save v(tp) v(tn) v(outp) v(outn)" in body
-    assert "dist={dist_um}" in body
-    assert ".options method=trap" in body
-    assert "vco_fixture code=1 vt=0.634000 t_en=5e-09 vsup={vdd} t_quiet=3e-07" in body
-    assert spur.T_QUIET < spur.RECORD_STOP - spur.RECORD_LEN  # quiet before the record
-    assert spur.RECORD_LEN * spur.F_OFFSET >= 9.0           # line sums clear of the lobe
-
-
-def test_fixture_without_t_quiet_is_refused(tmp_path, monkeypatch):
-    path = tmp_path / "fixture.spice"
-    path.write_text(FIXTURE_QUIET.replace(" t_quiet=1", ""))
-    monkeypatch.setattr(tuning, "DECK_INCLUDES", (tuning.DECK_INCLUDES[0], path))
-    with pytest.raises(TuneError, match="t_quiet"):
-        vco_deck("spur_undriven", 1, 0.634, spur.RECORD_STOP, spur.RECORD_LEN,
-                 spur.RECORD_TMAX, spur.RECORD_NODES, spur.deck_lines(), spur.FIXTURE)
 
 
 def test_main_without_distance_prints_nothing(monkeypatch, capsys, tmp_path):
@@ -295,3 +355,54 @@ def test_main_without_distance_prints_nothing(monkeypatch, capsys, tmp_path):
     out = capsys.readouterr()
     assert out.out == ""
     assert "SIGNOFF_DIST_UM" in out.err
+
+
+# ------------------------------------------------------------ the line search (step 1)
+
+def test_line_point_lands_on_the_band_line():
+    # the large-signal lines of lc_model's bands between their end resonances (the model's
+    # tanh varactor is flat at the ends): 2.60 GHz where band 1's or 2's line reaches it
+    model = lc_model()
+    calls = []
+
+    def ends(b, v):
+        calls.append((b, v))
+        return model(b, v)
+
+    b, v, slope = spur.line_point(ends, 2.60e9, 0.2, 1.0)
+    fa, fb = model(b, 0.2), model(b, 1.0)
+    assert fa <= 2.60e9 <= fb
+    assert fa + slope * (v - 0.2) == pytest.approx(2.60e9, abs=2e4)
+    assert slope == pytest.approx((fb - fa) / 0.8)
+    assert all(vv in (0.2, 1.0) for _, vv in calls)      # only the ends are simulated
+
+
+@pytest.mark.parametrize("table,band", [
+    ({1: (2.63e9, 0.05e9), 2: (2.55e9, 0.20e9)}, 2),
+    ({1: (2.65e9, 0.20e9), 2: (2.57e9, 0.05e9)}, 1),
+])
+def test_line_point_other_band_both_orders(table, band):
+    f = linear_bands(table)
+    b, v, slope = spur.line_point(f, 2.60e9, 0.2, 1.0)
+    assert b == band
+    assert f(b, v) == pytest.approx(2.60e9, abs=1e4)
+    assert slope == pytest.approx(table[band][1])
+
+
+def test_line_point_refuses_a_gap_or_garbage():
+    model = lc_model(cv_max=0.11e-12, cv_min=0.05e-12, c0=1.58e-12)
+    with pytest.raises(SearchError):
+        spur.line_point(model, 2.60e9, 0.2, 1.0)
+    with pytest.raises(TuneError):
+        spur.line_point(lambda b, v: float("nan"), 2.60e9, 0.2, 1.0)
+    with pytest.raises(TuneError):
+        spur.line_point(model, 2.60e9, 1.0, 0.2)
+
+
+def test_first_current_temperature_law():
+    assert spur.first_current(25.0) == pytest.approx(spur.I_SPUR)
+    assert spur.first_current(125.0) == pytest.approx(spur.I_SPUR * (1 + 100 * spur.I_TEMPCO))
+    assert spur.first_current(-25.0) < spur.first_current(25.0) < spur.first_current(125.0)
+    for bad in (float("nan"), None, "25"):
+        with pytest.raises(ValueError):
+            spur.first_current(bad)

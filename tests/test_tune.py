@@ -423,10 +423,184 @@ def test_the_benches_plain_decks_take_what_the_benches_set():
     assert ".param p_code=3 p_vt=0.2 p_ten=5e-09 p_tstop=1e-06 p_tstart=6.5e-07 " \
            "p_tmax=1e-11" in text
     assert ".options method=trap" in text and "wrdata record.txt v(tp) v(tn)" in text
-    drv = tuning.template_deck(tuning.SPUR_RECORD, spur.record_values(2, 0.485, 2.62e9))
-    assert "p_emf=0.632455532" in drv and "p_fdrv=2.62e+09" in drv and "p_quiet=3e-07" in drv
-    und = tuning.template_deck(tuning.SPUR_RECORD, spur.record_values(2, 0.485))
+    drv = tuning.template_deck(tuning.SPUR_RECORD, spur.record_values(2, 0.485, 0.6, 2.62e9))
+    assert "p_emf=0.632455532" in drv and "p_fdrv=2.62e+09" in drv and "p_quiet=5e-08" in drv
+    und = tuning.template_deck(tuning.SPUR_RECORD, spur.record_values(2, 0.485, 0.6))
     assert "p_emf=0 " in und
-    assert "dist={dist_um}" in und and "p_tstart=5.5e-07" in und
+    assert "dist={dist_um}" in und and "p_tstart=8e-08" in und and "p_g=0.6 " in und
     with pytest.raises(TuneError):
         tuning.point_values(8, 0.2, 1e-6, 1e-7, 1e-11)
+
+
+# ------------------------------------------------------------ the economy's balances
+
+def balance_of(records, g):
+    return {"g": g, "records": records}
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
+def test_record_slopes_from_the_two_nearest_records_any_order(order):
+    # f and the mismatch d linear in g through the two records nearest the root 0.634; a far
+    # record with other slopes must not count
+    recs = [{"g": 0.579, "f": 2.80e9, "d": 0.070},
+            {"g": 0.630, "f": 2.864e9, "d": 0.004},
+            {"g": 0.636, "f": 2.866e9, "d": -0.004}]
+    s = tune.record_slopes(balance_of([recs[i] for i in order], 0.634))
+    assert s["df_dg"] == pytest.approx(2e6 / 0.006)
+    assert s["dd_dg"] == pytest.approx(-0.008 / 0.006)
+
+
+def test_record_slopes_refuse_one_record_or_one_gate():
+    with pytest.raises(TuneError):
+        tune.record_slopes(balance_of([{"g": 0.6, "f": 2.8e9, "d": 0.0}], 0.6))
+    with pytest.raises(TuneError):
+        tune.record_slopes(balance_of([{"g": 0.6, "f": 2.8e9, "d": 0.0},
+                                       {"g": 0.6, "f": 2.81e9, "d": 0.01}], 0.6))
+    with pytest.raises(TuneError):
+        tune.record_slopes(balance_of([{"g": 0.6, "f": 2.8e9, "d": 0.01},
+                                       {"g": 0.61, "f": 2.81e9, "d": 0.01}], 0.6))
+
+
+def test_scaled_current_known_answer():
+    # twice the carrier at exponent 1.7: 2^-1.7 of the current; the same carrier: unchanged
+    assert tune.scaled_current(2e-3, 2.0e9, 4.0e9, 1.7) == pytest.approx(2e-3 * 2 ** -1.7)
+    assert tune.scaled_current(2e-3, 4.0e9, 2.0e9, 1.7) == pytest.approx(2e-3 * 2 ** 1.7)
+    assert tune.scaled_current(2e-3, 2.5e9, 2.5e9) == pytest.approx(2e-3)
+    for bad in (0.0, -1e-3, float("nan"), None):
+        with pytest.raises(ValueError):
+            tune.scaled_current(bad, 2.0e9, 2.5e9)
+        with pytest.raises(ValueError):
+            tune.scaled_current(2e-3, 2.0e9, bad)
+
+
+@pytest.mark.parametrize("f,g", [(2.2e9, 0.57), (2.8e9, 0.63), (2.5e9, 0.60), (3.0e9, 0.65)])
+def test_check_gate_linear_in_carrier(f, g):
+    cal = {"lo": {"f": 2.2e9, "g": 0.57}, "hi": {"f": 2.8e9, "g": 0.63}}
+    assert tune.check_gate(cal, f) == pytest.approx(g)
+    # the ends given the other way round (the lower carrier at hi) give the same line
+    rev = {"lo": cal["hi"], "hi": cal["lo"]}
+    assert tune.check_gate(rev, f) == pytest.approx(g)
+    with pytest.raises(TuneError):
+        tune.check_gate({"lo": cal["lo"], "hi": dict(cal["lo"])}, f)
+
+
+def test_balanced_frequency_takes_the_record_to_its_balance():
+    # a record 5 mV below its balance: mismatch +6.75 mV with dd/dg -1.35, f 284 MHz/V
+    slopes = {"df_dg": 284e6, "dd_dg": -1.35}
+    rec = {"f": 2.8640e9, "vpk": 0.650 + 0.00675 + 0.002, "vset": 0.650}
+    f, dg = tune.balanced_frequency(rec, 0.002, slopes)
+    assert dg == pytest.approx(5e-3)
+    assert f == pytest.approx(2.8640e9 + 284e6 * 5e-3)
+    # above its balance the other way
+    rec2 = dict(rec, vpk=0.650 - 0.00675 + 0.002)
+    assert tune.balanced_frequency(rec2, 0.002, slopes)[1] == pytest.approx(-5e-3)
+    far = dict(rec, vpk=0.650 + 0.2)
+    with pytest.raises(TuneError, match="from its balance"):
+        tune.balanced_frequency(far, 0.002, slopes)
+
+
+class EconomyModel:
+    """The economy's simulations on the tank of tank_points(): each balance reads the large-signal
+    point with the gate g(f) = 0.57 + 0.1 (f - 2.1 GHz)/GHz and records 2 mV either side of it
+    whose f moves 200 MHz/V and whose mismatch -1.3 V/V; the check record reads the same lines
+    at its held gate. err_hz: what the check point's large-signal frequency reads beyond the
+    tank's (a prediction error)."""
+
+    DF_DG, DD_DG = 200e6, -1.3
+
+    def __init__(self, err_hz=0.0):
+        self.small, self.large = tank_points()
+        self.err_hz = err_hz
+        self.calls = []
+
+    def gate(self, f):
+        return 0.57 + 0.1 * (f - 2.1e9) / 1e9
+
+    def key(self, band, vtune):
+        return (band, "lo" if vtune < 0.5 else "hi")
+
+    def f_large(self, band, vtune):
+        k = self.key(band, vtune)
+        return self.large[k] + (self.err_hz if k == self.check else 0.0)
+
+    def balance(self, env, name, band, vtune, g_guess=None, extra="", log=None):
+        self.calls.append(("balance", band, g_guess, extra))
+        f = self.f_large(band, vtune)
+        g = self.gate(f)
+        recs = [{"g": g + dg, "f": f + self.DF_DG * dg, "d": self.DD_DG * dg}
+                for dg in (-2e-3, 2e-3)]
+        return {"f": f, "g": g, "a": 0.9, "itail": 2e-3, "records": recs}
+
+    def resonance(self, env, name, band, vtune, g, extra="", probe=None):
+        return self.small[self.key(band, vtune)]
+
+    def tail_curve(self, env, name, band, vtune, extra=""):
+        g = np.arange(0.2, 1.0 + 1e-9, 2e-3)
+        return g, 2.5e-3 - 20e-3 * (g - 0.55)
+
+    def record(self, env, name, band, vtune, g, extra=""):
+        self.calls.append(("record", band, g, extra))
+        f = self.f_large(band, vtune)
+        dg = g - self.gate(f)
+        return {"f": f + self.DF_DG * dg, "a": 0.9, "vpk": 0.65 + 0.002 + self.DD_DG * dg,
+                "vset": 0.65, "g": g}
+
+    def requirement(self, env, name, band, vtune, g, fast=None, extra=""):
+        return 0.652, 0.65
+
+
+@pytest.fixture
+def economy_model(monkeypatch, tmp_path):
+    from diatank import loopgain as lg
+
+    def install(m):
+        monkeypatch.setattr(tune, "coil_l", lambda temp: L_T)
+        for name, fn in (("balance", m.balance), ("small_signal_resonance", m.resonance),
+                         ("tail_curve", m.tail_curve), ("balance_record", m.record),
+                         ("vpk_for_gate", m.requirement)):
+            monkeypatch.setattr(lg, name, fn)
+        header = tmp_path / "header.spice"
+        header.write_text("* h\n.temp 25\n")
+        # the check point of this tank, found as the economy finds it
+        pts, _ = tune.predict(m.small, {"lo": (7, m.large[(7, "lo")]),
+                                        "hi": (0, m.large[(0, "hi")])})
+        m.check = tune.check_point(tune.overlaps(pts))[1]
+        return m, {"header": header, "vdd": 1.2}
+    return install
+
+
+def test_economy_known_answer(economy_model):
+    m, env = economy_model(EconomyModel())
+    points, extra = tune.economy(env, 0.2, 1.0, parallel=2)
+    for k, f in m.large.items():
+        assert points[k] == pytest.approx(f, rel=1e-9)
+    assert extra["check_err_mhz"] == pytest.approx(0.0, abs=1e-6)
+    assert extra["dc_lo_ff"] == pytest.approx(60.0, rel=1e-6)      # tank_points' 0.06 pF
+    assert extra["dc_hi_ff"] == pytest.approx(30.0, rel=1e-6)
+    # band 7 at lo balanced first from loopgain's own guess, then band 0 at hi from a guess;
+    # every record by the tune records' rule
+    kinds = [c for c in m.calls if c[0] == "balance"]
+    assert [c[1] for c in kinds] == [7, 0] and kinds[0][2] is None and kinds[1][2] is not None
+    assert all(c[3] == tune.OPTIONS for c in m.calls)
+    # the check record held at the gate interpolated in carrier, and taken to its balance
+    rec = [c for c in m.calls if c[0] == "record"]
+    assert len(rec) == 1 and rec[0][1] == m.check[0]
+    f_c = m.large[m.check]
+    assert extra["check_dg_mv"] == pytest.approx(
+        (m.gate(f_c) - rec[0][2]) * 1e3, abs=1e-6)
+
+
+@pytest.mark.parametrize("share,ok", [(0.2, True), (0.3, False), (-0.2, True), (-0.3, False)])
+def test_economy_check_refuses_an_error_beyond_a_quarter_overlap(economy_model, share, ok):
+    small, large = tank_points()
+    pts, _ = tune.predict(small, {"lo": (7, large[(7, "lo")]), "hi": (0, large[(0, "hi")])})
+    ov = tune.overlaps(pts)
+    b = tune.check_point(ov)[0]
+    smallest = min(ov.values()) / 100.0 * pts[(b, "lo")]
+    m, env = economy_model(EconomyModel(err_hz=share * smallest))
+    if ok:
+        _, extra = tune.economy(env, 0.2, 1.0, parallel=2)
+        assert extra["check_err_mhz"] == pytest.approx(share * smallest / 1e6, rel=1e-6)
+    else:
+        with pytest.raises(TuneError, match="quarter of the smallest overlap"):
+            tune.economy(env, 0.2, 1.0, parallel=2)
