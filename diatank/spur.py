@@ -74,7 +74,10 @@ F0_TOL = 0.01
 # balance, 360 ns or more); within it the record runs there. The band's line of step 1 sits
 # 1.1 MHz below the settled carrier at VTUNE 0.597 V and about 14 MHz above it at 0.771 V (tt
 # 25 C, band 2, 45 um: this bench's balance and the old bench's settled records at 0.597 V and
-# 0.726 V), so 0.5% would ask for the second balance at tt 25 C: the record's own tolerance.
+# 0.726 V), so 0.5% would ask for the second balance at tt 25 C: the record's own tolerance. The
+# line read 20 MHz below the balance at tt 25 C (band 2, 0.78 V) and 22 MHz below at ss -25 C
+# 1.08 V (band 1, 0.531 V), but 33 MHz above it at ff 125 C 1.32 V (band 1, 0.665 V: corrected,
+# the second balance 2.6213 GHz), 45 um (signoff sim of this bench).
 CORRECT_TOL = F0_TOL
 
 # Every spur deck integrates by the trapezoidal rule, not the header's gear. Measured on the
@@ -99,13 +102,15 @@ T_QUIET = RELEASE_S
 
 SEARCH_TOL = 2e6        # Hz: the line search's tolerance (it lands on the line itself)
 SEARCH_RUNS = 10        # at most this many line evaluations a search
-# A: the balance's first tail current at 25 C, and its temperature law (per C): the spur
-# balances at tt 25 C, 45 um settled at 2.132 mA (band 2, VTUNE 0.597 V, 2.5616 GHz, three
-# records from loopgain's I_FIRST, 2.5 mA) and at 1.928 mA (band 2, VTUNE 0.78 V, 2.6201 GHz,
-# three records from 2.13 mA); the tail settles at 1.8 mA cold to 3.1 mA hot (architecture,
-# Blocks), about +0.36% per C about 2.4 mA.
+# A: the balance's first tail current at 25 C, and its temperature law (per C). The spur balances
+# at 45 um settled at 1.928 mA at tt 25 C (band 2, VTUNE 0.78 V, 2.6201 GHz), 1.21 mA at ss -25 C
+# 1.08 V (band 1, 0.531 V, 2.6216 GHz) and 3.43 mA at ff 125 C 1.32 V (band 1, 0.820 V, 2.6213
+# GHz), each from a first record 0.2 to 0.8 mA away and three records (signoff sim of this bench,
+# the first two with I_TEMPCO 0.0036): a line through the three, +0.77% per C about 1.93 mA, reads
+# them within 2%. Process and supply move with temperature in those three; ss 125 C and ff -25 C
+# have not been run with it.
 I_SPUR = 1.93e-3
-I_TEMPCO = 0.0036
+I_TEMPCO = 0.0077
 FM_TOL = 1e6            # Hz: the driven tone within 20 MHz +- 1 MHz of the record's carrier
 SWING_TOL = 0.01        # the record's swing within 1% of the balance's (FC-8)
 
