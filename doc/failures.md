@@ -324,3 +324,32 @@ folder under build/ (not committed); the others are the project's benches.
     (the core is near its headroom there: 1.039 V at 2.57 mA, 0.941 V at 2.06 mA, 0.828 V at
     1.61 mA), so the balance took a third, secant record; its swing -6.95% against CI's
     closed-loop -7.09% at that corner.
+51. **The spur bench's search ran out of steps** (`signoff sim signoff/diatank.toml spur --corner
+    tt --at dist_um=45`, the bench rebuilt on the balance, 2026-12-26: "no point within 2 MHz of
+    2.643 GHz"). Cause: the small-signal resonance corrected by the large-signal offset taken as a
+    capacitance aims at a target the varactor's small-signal curve can't reach: its C-V curve is
+    S-shaped, flat at the VTUNE ends, and the swing averages it into a nearly straight large-signal
+    tuning, so the resonance alone read 41 MHz above the settled carrier at VTUNE 0.597 V (tt 25 C,
+    band 2). Fix: each band's large-signal tuning taken as the straight line between its two VTUNE
+    ends' resonances (1.1 MHz below the settled carrier there), then the balance, and one
+    correction along the line when the balance lands farther than the bench's tolerance. Left:
+    the line still misses by 20 to 33 MHz at some points (tt, ss -25 C, ff 125 C), which the
+    correction's second balance pays for.
+52. **The pn bench's Newton step by the small-signal slope landed short** (`signoff sim
+    signoff/diatank.toml pn --corner ff --at temp=125 --at vdd=1.32`, commit e25e885). The
+    balance at band 3, VTUNE 0.652 V read 2.4070 GHz (-1.35%); the small-signal resonance's slope
+    there, 706 MHz/V, is 2.7 times the large-signal one (the balances moved at 265 MHz/V: the
+    swing averages the varactor's steep small-signal curve), so the step landed at 2.4209 GHz
+    (-0.78%) and a secant balance followed (1.46 us of transient). Fix: the slope between the
+    balance and one 100 ns KVCO record 50 mV towards the target at the balance's gate; at the same
+    point the step then landed at 2.4404 GHz (1.2 us).
+53. **Gear and trap read the tuning's top 13.5 MHz apart** (scratch balance at band 0, VTUNE hi, tt
+    25 C, on the drawn blocks: gear 2.852027 GHz, trap 2.865503 GHz). The tune and spur records have
+    integrated by trap since the step study in diatank/tune.py, and the trap balance matches their
+    closed-loop records (2.86562 GHz); their balances take trap too. The run, pn and pm benches keep
+    the configuration's gear, whose frequencies therefore sit about 0.5% below trap's at 2.9 GHz.
+    A step study of one gear balance record (scratch, tt 25 C, band 4, VTUNE 0.6 V) read -0.12%,
+    -0.2% and -1.4% in frequency at 12.5, 15 and 20 ps against 10 ps, and the swing -0.4%, -0.6%
+    and -2.7%: gear's figures fall as its step grows, so at 10 ps they likely still sit below a
+    finer step's (no step under 10 ps was run). Not resolved: which rule the whole project takes;
+    the pn bench's 0.5% tolerance on f0 is of the same size.
