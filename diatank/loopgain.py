@@ -28,7 +28,7 @@ import numpy as np
 
 from diatank import design
 from diatank.sim import read_figures, read_table, run_deck
-from diatank.tuning import BAND_CODES, T_EN, T_SETTLED, vco_deck
+from diatank.tuning import BAND_CODES, T_EN, T_SETTLED, header_temp, vco_deck
 from diatank.waves import (A_TOL, DRIFT_WINDOW, RATE_WINDOW, InvalidRun, _positive, _record, _scalar, _window,
                            crossings, envelope, frequency, guard, mean_over, transient,
                            whole_periods)
@@ -216,17 +216,20 @@ def run_small_signal(env, name, body, tables):
     return out, log
 
 
-def point_figures(t, v, band, vdd, rate_window=RATE_WINDOW, tau_slow=design.TAU_SLOW_S):
+def point_figures(t, v, band, vdd, rate_window=RATE_WINDOW, tau_slow=design.TAU_SLOW_S,
+                  a_tol=A_TOL):
     """The settled figures of an oscillating record (vectors as run_tran returns them, with
     v(tp), v(tn), the gate, VPK, VSET and the tail branch): the guard on v(tp)-v(tn) (it
     raises InvalidRun; its drift lines over rate_window), then means over whole carrier
     periods of the last 50 ns. tau_slow: the time constant the guard's remainder takes (the
-    slow phase's, unless a held record's own).
+    slow phase's, unless a held record's own); a_tol: the guard's envelope window (A_TOL,
+    unless a balance's search record).
     Returns dict(a, f, g, vpk, vset, itail, fast, and isup where the supply's current is in)."""
     need(v, ("v(tp)", "v(tn)", TAIL_BRANCH))
     vd = v["v(tp)"] - v["v(tn)"]
     f_lo, f_hi = design.BAND_WINDOW_HZ[band]
-    ok = guard(t, vd, design.A_NOM, f_lo, f_hi, rate_window=rate_window, tau_slow=tau_slow)
+    ok = guard(t, vd, design.A_NOM, f_lo, f_hi, rate_window=rate_window, tau_slow=tau_slow,
+               a_tol=a_tol)
     ta, tb = whole_periods(t, vd, t[-1] - MEAN_WINDOW, t[-1])
     out = {"a": ok["a_settled"], "f": ok["f"]}
     for key, vec in (("g", f"v({NODE_G})"), ("vpk", f"v({NODE_VPK})"),
@@ -477,8 +480,16 @@ SWING_EXP = 0.5         # the swing follows the tail current as I^0.5 about the 
                         # V) and 0.45 to 0.52 (ss -25 C 1.08 V, 0.83 to 1.04 V); with it the first
                         # balance at ss -25 C would have asked 1.644 mA, where it settled at 1.647
                         # (in proportion, 2.05 mA, which took a third record)
-I_FIRST = 2.5e-3        # A: the first record's tail current at DC (architecture, Blocks: the
-                        # tail settles at 1.8 mA cold to 3.1 mA hot), the gate found by .dc
+I_FIRST = 2.5e-3        # A: the first record's tail current at DC at 25 C (architecture,
+                        # Blocks: the tail settles at 1.8 mA cold to 3.1 mA hot), the gate found
+                        # by .dc; first_current() scales it with temperature
+I_TEMPCO = 0.007        # 1/C: the balance's tail current at band 4 read 1.647 mA at ss -25 C
+                        # 1.08 V, 2.525 at tt 25 C and 4.30 at ff 125 C 1.32 V (run bench and
+                        # scratch balances): 0.70% per C about 25 C both ways
+PROBE_A_TOL = 0.6       # a search record's swing may lie within 60% of A_nom (the root's is held
+                        # to the guard's 30%): at ss 125 C 1.08 V, band 7 at VTUNE 0.2 V, the
+                        # first record at 2.5 mA swung 0.612 V and was refused at 30% (tune
+                        # bench, commit 434b3af)
 BAL_TOL = 4e-3          # V: a root farther than this from the nearer record gets a record of
                         # its own (A(G) bends by 0.05% of swing over 8 mV at tt: extrapolating
                         # 4 mV costs far less than FC-8's 1%)
@@ -512,15 +523,17 @@ def varactor_start(t_release=START_RELEASE_S):
 def balance_record(env, name, band, vtune, g, extra=""):
     """A held-gate record for the balance: EN high from DC, FAST low (as at DC: the slow
     phase), the tail gate held at g, the varactor gates started by varactor_start(), to
-    BAL_STOP, guarded over its last 100 ns. Returns point_figures() with g the held level
-    (isup, the supply current, included)."""
+    BAL_STOP, guarded over its last 100 ns (its swing within PROBE_A_TOL of A_nom: a search
+    record). Returns point_figures() with g the held level (isup, the supply current,
+    included)."""
     lines = [fixture_lines(band, vtune), en_high(), hold_gate(g), varactor_start()]
     if extra:
         lines.append(extra.rstrip("\n"))
     t, v = run_tran(env, name, "\n".join(lines), BAL_STOP, BAL_KEEP, HELD_NODES,
                     (TAIL_BRANCH, SUPPLY_BRANCH))
     try:
-        p = point_figures(t, v, band, env["vdd"], rate_window=DRIFT_WINDOW, tau_slow=HELD_TAU_S)
+        p = point_figures(t, v, band, env["vdd"], rate_window=DRIFT_WINDOW, tau_slow=HELD_TAU_S,
+                          a_tol=PROBE_A_TOL)
     except InvalidRun as exc:
         raise InvalidRun(f"{name} (band {band}, VTUNE {vtune:.4f} V, gate held at "
                          f"{g:.4f} V): {exc}") from None
@@ -577,6 +590,11 @@ def secant_root(g1, d1, g2, d2):
     return g1 - d1 * (g2 - g1) / (d2 - d1)
 
 
+def first_current(temp):
+    """The first record's tail current (A) at temp (C): I_FIRST (1 + I_TEMPCO (temp - 25))."""
+    return I_FIRST * (1.0 + I_TEMPCO * (_scalar("temp", temp) - 25.0))
+
+
 def _step(dg):
     """A move of the held gate bounded to BAL_STEP_MIN .. BAL_STEP_MAX, in dg's direction."""
     return math.copysign(min(BAL_STEP_MAX, max(BAL_STEP_MIN, abs(dg))), dg)
@@ -586,7 +604,8 @@ def balance(env, name, band, vtune, g_guess=None, extra="", log=None):
     """The slow phase's DC balance at (band, VTUNE): the held gate where the oscillating
     circuit's VPK - VSET equals the ota's DC requirement there (vpk_for_gate() with FAST low).
 
-    1. A first record at g_guess, or at the gate that carries I_FIRST at DC (tail_curve()).
+    1. A first record at g_guess, or at the gate that carries first_current() at DC
+       (tail_curve()) at the header's temperature (25 C for an env without a header).
     2. A Newton step: the swing the requirement needs through DET_GAIN, the tail current for
        it (the swing follows the current as I^SWING_EXP), the gate for that current from the
        DC curve. Every move of the gate is BAL_STEP_MIN to BAL_STEP_MAX.
@@ -598,7 +617,11 @@ def balance(env, name, band, vtune, g_guess=None, extra="", log=None):
     line is appended."""
     curve = tail_curve(env, f"{name}_tail", band, vtune, extra)
     g_lo, g_hi = float(curve[0][0]), float(curve[0][-1])
-    g = gate_for_current(curve, I_FIRST) if g_guess is None else _scalar("g_guess", g_guess)
+    if g_guess is None:
+        temp = header_temp(env["header"]) if "header" in env else 25.0
+        g = gate_for_current(curve, first_current(temp))
+    else:
+        g = _scalar("g_guess", g_guess)
     records = []
 
     def record(gate):
@@ -642,6 +665,9 @@ def balance(env, name, band, vtune, g_guess=None, extra="", log=None):
     out = interpolate(near[0], near[1], root)
     out["g"] = root
     out["records"] = records
+    if abs(out["a"] / design.A_NOM - 1.0) > A_TOL:
+        raise InvalidRun(f"{name}: the balance's swing {out['a']:.4g} V is outside "
+                         f"{100 * A_TOL:.0f}% of A_nom = {design.A_NOM:g} V")
     return out
 
 

@@ -264,7 +264,7 @@ def drift_rates(t, v, t0, t1):
 # ---------------------------------------------------------------- the guard
 
 def guard(t, v, a_nom, f_lo, f_hi, min_cycles=200, tau_slow=TAU_SLOW_S,
-          rate_window=RATE_WINDOW, settled=True):
+          rate_window=RATE_WINDOW, settled=True, a_tol=A_TOL):
     """The validity guard (DR-7, FC-7, FC-8). Refuses, with InvalidRun and its reason, a record
     - that holds no oscillation, or fewer than min_cycles rising zero crossings;
     - whose settled envelope (mean over the last 50 ns) is outside 30% of a_nom;
@@ -278,6 +278,8 @@ def guard(t, v, a_nom, f_lo, f_hi, min_cycles=200, tau_slow=TAU_SLOW_S,
     - whose frequency drifts more than 0.02% per 100 ns (a least-squares line through the
       frequency of each carrier period over rate_window; FC-7: the varactor's bias settling);
     - whose frequency over the last 100 ns is outside [f_lo, f_hi].
+    a_tol (A_TOL unless given) widens the envelope's window for a probe whose settled figures
+    are taken elsewhere (a balance's search record; the balance's root is held to A_TOL).
     settled=False leaves out the remainder and the frequency drift, for a closed-loop record
     that ends soon after the FAST phase (the run bench's: start-up and the handover), whose
     settled figures come from elsewhere (the slow phase's balance); its remainder_pct and
@@ -310,8 +312,9 @@ def guard(t, v, a_nom, f_lo, f_hi, min_cycles=200, tau_slow=TAU_SLOW_S,
         raise InvalidRun(f"no oscillation: {exc}") from None
 
     a_settled = _mean_in(tp, ap, t_end - SETTLE_WINDOW, t_end, "the last 50 ns")
-    if abs(a_settled / a_nom - 1.0) > A_TOL:
-        raise InvalidRun(f"settled envelope {a_settled:.4g} V is outside 30% of "
+    a_tol = _positive("a_tol", a_tol)
+    if abs(a_settled / a_nom - 1.0) > a_tol:
+        raise InvalidRun(f"settled envelope {a_settled:.4g} V is outside {100 * a_tol:.0f}% of "
                          f"A_nom = {a_nom:.4g} V")
 
     w0 = t_end - DRIFT_WINDOW

@@ -183,3 +183,21 @@ def test_charge_adds_and_refuses_garbage(monkeypatch):
     for bad in (-1e-9, float("nan"), "1u"):
         with pytest.raises(ValueError):
             sim.charge(bad)
+
+
+def test_first_current_follows_temperature_both_ways():
+    assert lg.first_current(25) == pytest.approx(lg.I_FIRST)
+    assert lg.first_current(125) == pytest.approx(lg.I_FIRST * (1 + 100 * lg.I_TEMPCO))
+    assert lg.first_current(-25) == pytest.approx(lg.I_FIRST * (1 - 50 * lg.I_TEMPCO))
+    assert lg.first_current(-25) < lg.I_FIRST < lg.first_current(125)
+    with pytest.raises(ValueError):
+        lg.first_current("hot")
+
+
+def test_a_balance_whose_root_swings_outside_30pct_is_refused(model):
+    # the detector's requirement sits at a swing of 0.55 V, 39% under A_nom: each record is a
+    # probe (the guard's 60%), but the root itself is refused
+    m = model(Model(lambda i: 0.9 * (i / 2.4e-3) ** 0.5, a_ref=0.55))
+    from diatank.waves import InvalidRun
+    with pytest.raises(InvalidRun, match="outside 30%"):
+        lg.balance(ENV, "bal", 4, 0.6)

@@ -396,3 +396,15 @@ def test_guard_unsettled_leaves_out_only_the_settled_tests(sign):
     drifting = A_NOM * (1 + sign * 0.02 * (t - t[-1] + 100e-9) / 100e-9)
     with pytest.raises(InvalidRun, match="drifts"):
         guard(t, tone(t, drifting), A_NOM, F_LO, F_HI, settled=False)
+
+
+def test_guard_probe_window_widens_only_when_asked():
+    # a record swinging at 0.55 A_NOM: refused at the guard's 30%, passed as a probe at 60%,
+    # refused again at 0.3 A_NOM
+    t = grid(400e-9)
+    with pytest.raises(InvalidRun, match="outside 30%"):
+        guard(t, tone(t, 0.55 * A_NOM), A_NOM, F_LO, F_HI)
+    r = guard(t, tone(t, 0.55 * A_NOM), A_NOM, F_LO, F_HI, a_tol=0.6)
+    assert r["a_settled"] == pytest.approx(0.55 * A_NOM, rel=0.01)
+    with pytest.raises(InvalidRun, match="outside 60%"):
+        guard(t, tone(t, 0.3 * A_NOM), A_NOM, F_LO, F_HI, a_tol=0.6)
