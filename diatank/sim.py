@@ -163,10 +163,15 @@ def spice_number(text, params=None):
     return float(m.group(1)) * _SUFFIX.get(m.group(2) or "", 1.0)
 
 
+T_REF = 10e-12          # s: the benches' maximum step, at which the budget's microseconds count
+
+
 def tran_stop(deck):
-    """The stop time (s) of the deck's .tran line (continuations joined; a {name} resolved
-    from the deck's own .param lines), or 0.0 when the deck runs no transient. A .tran
-    line whose stop time can't be read is SimError."""
+    """The transient's length (s) that the deck's .tran line costs (continuations joined; a
+    {name} resolved from the deck's own .param lines), or 0.0 when the deck runs no
+    transient: its stop time, times T_REF over its maximum step (the fourth field) where
+    that is shorter than T_REF (a 5 ps record costs twice a 10 ps one). A .tran line whose
+    stop time or maximum step can't be read is SimError."""
     params = {}
     stops = []
     for line in joined_lines(deck):
@@ -181,7 +186,13 @@ def tran_stop(deck):
                     pass            # an expression: only plain numbers are read here
         elif tok[0].lower() == ".tran":
             try:
-                stops.append(spice_number(tok[2], params))
+                stop = spice_number(tok[2], params)
+                if len(tok) > 4:
+                    tmax = spice_number(tok[4], params)
+                    if not tmax > 0:
+                        raise ValueError(f"maximum step {tmax}")
+                    stop *= max(1.0, T_REF / tmax)
+                stops.append(stop)
             except (IndexError, ValueError) as exc:
                 raise SimError(f"can't read the stop time of {line.strip()!r}: {exc}") from None
     if len(stops) > 1:

@@ -31,7 +31,7 @@ point, settled by construction):
    record's (GATE_HOLD below: the gate's own network at RF moves the spur 0.1 dB), the seeded
    tank noise stopped at T_QUIET,
    the neighbour's generator at the balance's carrier + 20 MHz, 0 dBm available from 50 ohm
-   (0.632 V peak EMF), to RECORD_STOP with a 10 ps maximum step, its last RECORD_LEN kept. The
+   (0.632 V peak EMF), to RECORD_STOP with a 5 ps maximum step, its last RECORD_LEN kept. The
    validity guard on v(tp)-v(tn) (over its last 100 ns with the held records' time constant,
    as a balance record) gives f0 (within 1% of 2.60 GHz); the tone must sit 20 MHz +- 1 MHz
    from it, and its swing within 1% of the balance's (FC-8: it is the settled point). FFT of
@@ -137,9 +137,15 @@ RECORD_STOP = RECORD_FRONT + RECORD_LEN
 # reltol 1e-4, trtol 200): 10 ps read spur -61.73 dBc, floor -102.4 dBc, f0 2.5979 GHz (scratch
 # signoff sim of 1c80116 with this step, 2026-12-26) against -61.56, -111.3 and 2.6002 GHz at
 # 5 ps (the CI run of 9b0b988): 0.17 dB and 0.09% apart, the floor 22 dB clear of its -80 dBc
-# gate, in about half the time (closed-loop records). The balance's records take lg.T_MAX,
-# 10 ps, too.
-RECORD_TMAX = 10e-12
+# gate, in about half the time (closed-loop records). On the drawn blocks with the held
+# record, ff 125 C 1.32 V (45 um, band 1, VTUNE 0.820 V, gate 0.7415 V) was refused at 10 ps by
+# its floor, -79.0 to -79.2 dBc away from the sidebands at 45 and 95 um (the CI run of ba8361f):
+# a stationary floor (-78.6 dBc from 105 ns as from 80 ns), the integration's own, since the
+# same deck at 5 ps read floor -92.0 dBc and spur -61.41 dBc against -61.81 (reltol 1e-5 at
+# 10 ps read -70.9 dBc; scratch copies of that run's deck, one thread each). So the driven
+# record takes 5 ps, at twice the cost (the ledger counts it twice: diatank.sim.tran_stop).
+# The balance's records take lg.T_MAX, 10 ps: they read the swing and f, not a floor.
+RECORD_TMAX = 5e-12
 # GATE_HOLD: the record holds the tail gate by an ideal source, as the balance's records do. The
 # gate's own network at RF was tried instead (the detector's output VPK held at the level at which
 # the ota, slow phase, puts the gate at the root at DC, loopgain.vpk_for_gate): at tt 25 C, 45 um,

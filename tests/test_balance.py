@@ -169,6 +169,11 @@ def test_tran_stop_reads_the_deck():
     deck = ".param p_tmax=1e-11 p_tstop=4.5e-7\n+ p_tstart=1e-7\n.tran {p_tmax} {p_tstop} {p_tstart}\n"
     assert sim.tran_stop(deck) == pytest.approx(4.5e-7)
     assert sim.tran_stop(".op\n.ac lin 10 1 2\n") == 0.0
+    # a 5 ps maximum step costs twice; 20 ps no less than 10 ps
+    assert sim.tran_stop(".param p_t=5e-12\n.tran {p_t} 450n 80n {p_t}\n") == pytest.approx(9e-7)
+    assert sim.tran_stop(".tran 10p 1u 0 20p\n") == pytest.approx(1e-6)
+    with pytest.raises(SimError):
+        sim.tran_stop(".tran 10p 1u 0 0\n")
     with pytest.raises(SimError):
         sim.tran_stop(".tran 10p {nowhere}\n")
     with pytest.raises(SimError):

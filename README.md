@@ -16,7 +16,10 @@ AC-coupled with its gates on a quiet bias that a FAST path ties them to while th
 the amplitude loop hands over from a fast ota core to a slow one (a 13 to 43 kHz slow phase)
 without kicking its integrator, the tail's preset follows the settled current over temperature,
 and the validity guard refuses records whose frequency drifts or whose swing still has more than
-1% to go. The behavioural model, the band search logic and its flow come later.
+1% to go. Every settled figure comes from the slow phase's equilibrium by construction: short
+records with the tail gate held (a measurement fixture) at the gate level where the slow ota
+balances (diatank.loopgain.balance), which the closed loop itself reaches only after 20 to 30 us
+(records document). The behavioural model, the band search logic and its flow come later.
 
 ## Block diagram
 
@@ -99,7 +102,8 @@ is 30 minutes: not met, listed (ci-time).
 On a machine with the tools below (the kit in $PDK_ROOT, default /opt/pdk):
 
     make          # netlists the cells and runs the whole VCO at typical; prints each figure and its source
-    make test     # what CI runs: the Python tests, then `signoff run` on each configuration in signoff/
+    make test     # what CI runs: the Python tests, then `signoff run` on each configuration in signoff/,
+                  # then what each bench of the whole VCO cost against its budget (diatank.cost)
 
 One bench at one point: `make startup CORNER=ss TEMP=125 VDD=1.08`, `make tune BAND=0..7`,
 `make pn`, `make spur DIST=45`. The design review's own runs, which no row reads and CI leaves
@@ -138,8 +142,9 @@ which the kit's deck leaves out as signoff runs it, is layout/rules.py (`make ru
 
 cells/ (xschem leaves; cells/rf_cells.py types out core, band and buffer), netlist/ (top cell,
 coil, neighbour, next stage), benches/ (plain decks and the bench fixture), diatank/ (the Python
-measurement package: deck runner, waveform helpers and validity guard, Leeson arithmetic;
-start-up, spectrum; one entry per command bench), layout/ (one Magic Tcl script a drawn block;
+measurement package: deck runner with its cost ledger, waveform helpers and validity guard,
+Leeson arithmetic; the loop's fixtures and the slow phase's balance, start-up, spectrum; one
+entry per command bench: run, tune, pn, spur, pm; cost.py sums CI's cost by bench), layout/ (one Magic Tcl script a drawn block;
 markers.py, rules.py, reduce.py and plot.py), signoff/ (configurations, locked limits, pending
 list), tests/ (pytest; cases the project writes in tests/cases/; planted faults in tests/faults/),
 doc/ (the one documents folder: review table, design failures, crossings, records of long runs,
