@@ -146,6 +146,13 @@ RECORD_STOP = RECORD_FRONT + RECORD_LEN
 # record takes 5 ps, at twice the cost (the ledger counts it twice: diatank.sim.tran_stop).
 # The balance's records take lg.T_MAX, 10 ps: they read the swing and f, not a floor.
 RECORD_TMAX = 5e-12
+# The record's carrier at 5 ps lies above the balance's at 10 ps (the trapezoidal rule's own
+# frequency error shrinks with its step): +0.066 to +0.107% over the six 45 um points of the CI
+# run of e74b982, whose drive at the balance's carrier + 20 MHz therefore sat 17.2 to 18.3 MHz
+# from the record's carrier and was refused everywhere. The drive takes the balance's carrier
+# raised by the mean, +0.085%: the tone then lands within 0.6 MHz of 20 MHz at those points
+# (FM_TOL: 1 MHz), and the record's own carrier is the one the figures use.
+STEP_SHIFT = 0.00085
 # GATE_HOLD: the record holds the tail gate by an ideal source, as the balance's records do. The
 # gate's own network at RF was tried instead (the detector's output VPK held at the level at which
 # the ota, slow phase, puts the gate at the root at DC, loopgain.vpk_for_gate): at tt 25 C, 45 um,
@@ -362,7 +369,7 @@ def run(driven=True):
         b = search(env, v_lo, v_hi, runs, log)
         band, vtune, gate = b["band"], b["vtune"], b["g"]
         if driven:
-            f_drive = b["f"] + F_OFFSET
+            f_drive = b["f"] * (1.0 + STEP_SHIFT) + F_OFFSET
             rec = run_template(env, "spur_driven", SPUR_RECORD,
                                record_values(band, vtune, gate, f_drive), RECORD_NODES,
                                RECORD_CURRENTS)
