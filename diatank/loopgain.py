@@ -509,7 +509,8 @@ def varactor_start(t_release=START_RELEASE_S):
     resistors RG. The IP's own FAST path (10 kohm and a switch, 30 ns) ties them to vbias
     itself, into which it carries the gates' RF, and vbias's diode rectifies it: with that
     path forced on for the first 150 ns of a held record at tt 25 C the gates ended 13 mV
-    below vbias and the frequency 0.1% from the tie's (scratch runs beside this change)."""
+    below vbias and the frequency read 2.4088 GHz, 0.19% above this tie's 2.4043 GHz at a gate
+    0.7 mV away (scratch runs beside this change; design failures 49)."""
     t_release = _positive("t_release", t_release)
     lines = [f"Rfix_vblp {NODE_VBIAS} fixvblp 1meg", "Cfix_vblp fixvblp 0 1n",
              "Efix_vb fixvb 0 fixvblp 0 1",

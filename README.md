@@ -43,59 +43,86 @@ cells/): VDD VSS EN BAND2 BAND1 BAND0 VTUNE IREF OUTP OUTN TP TN CT.
 ## Results
 
 Figures from `signoff run signoff/diatank.toml` in CI, the run of .ci/run on a clean clone of
-commit bf34bf3 with an empty HOME (2026-12-26, 8 cores). Source: core, band and tail as Magic's
+commit e74b982 with an empty HOME (2026-12-26, 8 cores), stopped after the whole VCO's spec check
+(its spur bench refused every point, below). Source: core, band and tail as Magic's
 extraction of their drawn layouts (capacitance only, device-reduced by layout/reduce.py), pkdet,
 ota and buffer as their xschem schematics with the kit's junction areas and estimated wire loads,
 with the coil's temperature-dependent macro model. A row's worst point is taken over the corners
 (tt 1.20 V; ss 1.08 V with wcs passives; ff 1.32 V with bcs passives) and, where the row asks, -25
 and 125 C; the mismatch row runs 10 seeded samples at tt. Status is signoff's; its own table says
 "met on the schematic" for every row because pkdet, ota and buffer are not drawn, though the
-benches' cell files hold the three drawn blocks' extractions. Phase noise is a
-Leeson-form estimate from .ac and .noise at the settled bias, not a simulated phase noise.
+benches' cell files hold the three drawn blocks' extractions. Every settled figure is the slow
+phase's equilibrium, from short records with the tail gate held at the gate where the slow ota
+balances (diatank.loopgain.balance; checked against 5 us closed-loop records in the records
+document: within 0.05% of their extrapolated equilibrium, where CI's former 1.0 us closed-loop
+records lay 0.41 to 0.84% above it). Phase noise is a Leeson-form estimate from .ac and .noise at
+that bias, not a simulated phase noise.
 
 | row (bench) | limit | worst (where) | range over the points | source | status |
 |---|---|---|---|---|---|
-| run_tt: settled swing against 0.9 V, typical (run) | -15 to 15 % | +2.63 % (tt) | | extracted (3 blocks) | met |
-| run_corners: the same, every corner (run) | -15 to 15 % | +8.41 % (ff) | -7.09 to +8.41 % | extracted (3 blocks) | met |
-| startup: to within 10% of final swing (run) | at most 200 ns | 143.9 ns (ss, 125 C) | 23.4 to 143.9 ns | extracted (3 blocks) | met |
-| startup_mismatch (run, 10 samples) | at most 200 ns | 53.9 ns (tt) | 24.5 to 53.9 ns | extracted (3 blocks) | met |
-| swing: -25 to 125 C (run) | -15 to 15 % | +9.64 % (ff, -25 C) | -7.09 to +9.64 % | extracted (3 blocks) | met |
-| power (run) | at most 10 mW | 4.42 mW (tt) | | extracted (3 blocks) | met |
+| run_tt: settled swing against 0.9 V, typical (run) | -15 to 15 % | +2.22 % (tt) | | extracted (3 blocks) | met |
+| run_corners: the same, every corner (run) | -15 to 15 % | +7.51 % (ff) | -6.93 to +7.51 % | extracted (3 blocks) | met |
+| startup: to within 10% of final swing (run) | at most 200 ns | 143.3 ns (ss, 125 C) | 23.4 to 143.3 ns | extracted (3 blocks) | met |
+| startup_mismatch (run, 10 samples) | at most 200 ns | 54.0 ns (tt) | 24.5 to 54.0 ns | extracted (3 blocks) | met |
+| swing: -25 to 125 C (run) | -15 to 15 % | +8.94 % (ff, -25 C) | -6.93 to +8.94 % | extracted (3 blocks) | met |
+| power (run) | at most 10 mW | 4.39 mW (tt) | | extracted (3 blocks) | met |
 | cover_low (tune) | at most 2.30 GHz | 2.269 GHz (ff, -25 C) | 1.979 to 2.269 GHz | extracted (3 blocks) | met |
-| cover_high (tune) | at least 2.60 GHz | 2.636 GHz (ss, 125 C) | 2.636 to 2.986 GHz | extracted (3 blocks) | met |
-| pn: at 1 MHz from 2.44 GHz, estimate (pn) | at most -110 dBc/Hz | -112.7 (ss, 125 C) | -125.0 to -112.7 | extracted (3 blocks) | met |
-| pn_stretch (pn) | at most -117 dBc/Hz | -112.7 (ss, 125 C) | | extracted (3 blocks) | missed (stretch, gates nothing) |
-| spur: 45 um, at 2.60 GHz (spur) | at most -55 dBc | -62.1 dBc (ff, 125 C) | -65.2 to -62.1 dBc | extracted (3 blocks) | met |
-| spur_stretch: 95 um (spur) | at most -65 dBc | -65.03 dBc (ff, 125 C) | -67.8 to -65.03 dBc | extracted (3 blocks) | met (stretch, gates nothing) |
-| pm: amplitude-loop phase margin (pm) | at least 55 deg | 60.2 deg (ss, -25 C) | 60.2 to 80.9 deg | extracted (3 blocks) | met |
+| cover_high (tune) | at least 2.60 GHz | 2.636 GHz (ss, 125 C) | 2.636 to 2.987 GHz | extracted (3 blocks) | met |
+| pn: at 1 MHz from 2.44 GHz, estimate (pn) | at most -110 dBc/Hz | -112.5 (ff, 125 C) | -125.6 to -112.5 | extracted (3 blocks) | met |
+| pn_stretch (pn) | at most -117 dBc/Hz | -112.5 (ff, 125 C) | | extracted (3 blocks) | missed (stretch, gates nothing) |
+| spur: 45 um, at 2.60 GHz (spur) | at most -55 dBc | not measured in that run; -62.42 dBc (ff, 125 C) and -62.73 dBc (ss, 125 C) since | | extracted (3 blocks) | refused in CI (the drive's offset, mended in 5517695); met at the two points run since |
+| spur_stretch: 95 um (spur) | at most -65 dBc | not measured | | extracted (3 blocks) | refused in CI, as the 45 um row; not run since |
+| pm: amplitude-loop phase margin (pm) | at least 55 deg | 60.3 deg (ss, -25 C) | 60.3 to 80.8 deg | extracted (3 blocks) | met |
 | model_match, logic_bench, logic_reset, flow_* | | not built yet | | | listed |
 
 Each drawn block's own row, from its own configuration on its extracted netlist (the same CI
 run): core_cap 0.128 pF at worst (ff 125 C; under 0.15 pF), band_q 75.5 at worst (ss 125 C; over
-40), tail_i 13.3 mA at worst (ss 125 C; at least 6); DRC zero and LVS matched for all three, and
-layout/rules.py finds no LU.b or wide-metal spacing violation.
+40); SIGNOFF PASS for core and band, DRC zero and LVS matched, and layout/rules.py finds no LU.b
+or wide-metal spacing violation in the three drawn blocks. The tail's configuration did not
+finish in that run (stopped); it last passed in the CI run of bf34bf3 (tail_i 13.3 mA at worst).
 
 At typical (run bench, tt, 25 C, 1.20 V, band 4, VTUNE 0.6 V; same CI run): start-up 24.0 ns,
-swing +2.63% (0.924 V), 2.4045 GHz, 4.42 mW; FAST lasts 286 ns and its end moves the swing by
-+0.18%. Over all 19 run-bench records FAST lasts 230 to 358 ns and its end moves the swing by
-+0.07 to +0.32% (2% allowed); the preset is -14.3 to +22.6% from the settled tail current (DR-1:
-30%). The mismatch samples' swing: -0.36 to +5.77% (mean +2.60%, sigma 1.97%); the same ten seeds
-on the commit before (one device fewer in the band) read -6.35 to +8.34% (sigma 4.32%, the run of
-.ci/run on a clean clone of 2ed02cd, stopped in its spur bench): ten samples pin the spread down
-loosely (listed: mismatch-sizing). KVCO in the band that holds 2.44 GHz: 174 to 240 MHz/V (300
-allowed). The pn terms at its worst point (ss, 125 C): tank -123.8, control
--113.2, am -127.6, loop -136.6 dBc/Hz; the control term misses its budget of -124 at all three
-125 C points and at ss -25 C, the am term at tt 125 C and at both ff points, and the loop term at
-ff -25 C (listed: pn-terms); df/dA -45.9 to -157.5 MHz/V (listed: am-pm-budget); the slow phase
-crosses at 13.0 to 43.4 kHz (50 allowed). At tt -25 C the search ends at band 5's top (VTUNE 1.0
-V), where the varactor is flat (KVCO 7.4 MHz/V there), so that point reads -125.0.
+swing +2.22% (0.920 V), 2.4045 GHz, 4.39 mW; FAST lasts 286 ns and its end moves the swing by
++0.10%, and the slow phase would move it -0.32% more from the closed-loop record's end (80 ns
+after FAST) to its balance. Over the nine corner points FAST lasts 230 to 358 ns and its end moves
+the swing by +0.01 to +0.22% (2% allowed); the slow phase's remaining move is -0.74 to +0.24%;
+the preset is -14.6 to +23.6% from the settled tail current (DR-1: 30%). The mismatch samples
+(their settled figures from the closed-loop record's end, 80 ns after FAST: the balance is left
+out, since the sample row judges start-up alone): swing -0.45 to +5.68%, start-up 24.5 to 54.0
+ns. KVCO in the band that holds 2.44 GHz: 174 to 239 MHz/V (tune bench; 300 allowed). The pn
+terms at its worst point (ff, 125 C): tank -123.7, control -114.6, am -118.8, loop -124.4 dBc/Hz;
+the control term misses its budget of -124 at four of the six points (ss -25 C, tt, ss and ff
+at 125 C), the am term at tt 125 C and both ff points, and the loop term at ff -25 C (listed:
+pn-terms); df/dA -37.9 to -168.3 MHz/V (listed: am-pm-budget); the slow phase crosses at 13.2 to
+42.0 kHz (50 allowed). At tt -25 C the search ends at band 5's top (VTUNE 1.0 V), where the
+varactor is flat (KVCO 13.5 MHz/V there), so that point reads -125.6 (issue of the pn estimate's
+reform). The pm bench's fast phase crosses at 1.16 to 3.53 MHz.
 
-CI's wall time on 8 cores: 84 min 59 s (5099 s), the run of .ci/run on a clean clone of commit
-bf34bf3 with an empty HOME, 2026-12-26 10:02 to 11:27 UTC (its first ten minutes beside the end
-of another CI run); the whole VCO's spec check took 4718 s, its fault check 321 s, and the three
-drawn blocks' configurations under 30 s each. The planted circuit fault (the detector's replica
-at its mean current) is caught at +17.71% against the run_tt row's 15. The specification's aim
-is 30 minutes: not met, listed (ci-time).
+The spur bench in that run: its driven record runs at 5 ps since the CI run of ba8361f, where at
+10 ps the integration's own floor (-79.2 dBc away from the sidebands at ff 125 C) refused that
+point; at 5 ps the record's carrier lies 0.066 to 0.107% above the 10 ps balance's, so the drive,
+placed at the balance's carrier + 20 MHz, sat 17.2 to 18.3 MHz off and every point was refused.
+Mended in commit 5517695 (the drive raised by the mean shift); `signoff sim signoff/diatank.toml
+spur --at dist_um=45` at ss 125 C 1.08 V and ff 125 C 1.32 V then read spur -62.73 and -62.42 dBc,
+the tone 19.43 and 20.37 MHz off, floor -87.6 and -91.6 dBc. The other ten points have not run
+with the mend: the CI run after this session's stop is their first.
+
+What CI's whole-VCO benches cost (diatank.cost in `make test`, the CI run of e74b982), in
+microseconds of whole-VCO transient at the 10 ps step (a 5 ps record counts twice) against the
+architecture's budget ("After the corners and the layout"): run 10.65 (budget 9; 19 points, two
+of them repeats that signoff runs for rows with and without their temperatures), pn 5.56 (5),
+tune 5.58 (6), pm 5.76 (5); spur unread there (every point refused before its cost lines), about
+1.6 to 1.8 us a point at 5 ps by the two points since, so about 20 us for its 12 (10); in all
+about 47 us against 40 (35 without the model's 5), where CI spent about 85 us before this change
+(the CI run of bf34bf3). On this machine one microsecond cost 410 to 450 CPU-s. The whole VCO's
+spec check took 2486 s (41 min) on 8 cores (11 min less with the spur at 10 ps: 2412 s in the CI
+run of ba8361f). CI's whole wall time was not measured this session: the run of e74b982 was stopped
+after its spec check at 2855 s; by its parts (the run of bf34bf3's fault check, 321 s) about 53 min
+on 8 cores against the specification's 30, and on a 2-core machine over 120: not met, listed
+(ci-time). The planted circuit fault (the detector's replica at its mean current) is caught at
++17.55% against the run_tt row's 15 (`signoff run signoff/diatank.toml --only faults` on commit
+f29c6bb, whose run bench differs from CI's only in the balance's first steps, not in its root;
+its own clean spec run was stopped).
 
 ## Set up and run
 

@@ -353,3 +353,14 @@ folder under build/ (not committed); the others are the project's benches.
     and -2.7%: gear's figures fall as its step grows, so at 10 ps they likely still sit below a
     finer step's (no step under 10 ps was run). Not resolved: which rule the whole project takes;
     the pn bench's 0.5% tolerance on f0 is of the same size.
+54. **CI refused every spur point twice** (the CI runs of ba8361f and e74b982, clean clones, 8
+    cores). In the first, ff 125 C (45 and 95 um) was refused by the driven record's floor,
+    -79.0 to -79.2 dBc against the -80 gate: the trapezoidal rule's own floor at 10 ps (the same
+    deck at 5 ps read -92.0 dBc; its start moved later read the same, so no transient). Fix: the
+    driven record at 5 ps, at twice its cost. In the second, every point was refused: at 5 ps the
+    record's carrier lies 0.066 to 0.107% above the 10 ps balance's, and the drive, placed at the
+    balance's carrier + 20 MHz, sat 17.2 to 18.3 MHz off. Cause of the miss: the 5 ps change was
+    run on one scratch deck, not through the bench, before CI. Fix: the drive raised by the mean
+    shift (+0.085%); at ss and ff 125 C (45 um) the tone then sat 19.43 and 20.37 MHz off and
+    both points passed (`signoff sim signoff/diatank.toml spur --at dist_um=45`, commit 5517695);
+    the other ten points have not run with it.

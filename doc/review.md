@@ -21,7 +21,7 @@ junction-area computation and estimated cparasitic wire loads), not from a layou
 | DR-9 VTUNE's top end follows VDD | Band 0 at VTUNE VDD - 0.2 V is the top of the range; the tune bench runs VTUNE to VDD - 0.2 V at each corner's supply. | tune at ss, 125 C (CI); `make tune CORNER=tt VDD=1.08` | `make tune CORNER=tt VDD=1.08` (commit a1198aa): band 0 reaches 2.9605 GHz at VTUNE 0.88 V (2.92 asked): met. ss, 125 C: refused by the guard in the CI run (906f840): the envelope still drifts 1.15% over the last 100 ns (band 2, VTUNE 0.2 V), so cover_high is not measured there (listed); at ss, -25 C, f_high is 2.932 GHz. CI run of 594d2cf (second cut): ss 125 C 1.08 V reaches f_high 2.656 GHz (2.60 needed; no longer refused). The plan's 2.92 GHz for band 0 at VTUNE 0.88 V at tt is not reached: 2.884 GHz (a scratch transient of the whole IP at tt 25 C, 1.08 V top VTUNE); `make tune CORNER=tt VDD=1.08` not rerun on the second cut. |
 | DR-10 small-signal capacitances misplace the model | Not built: the behavioural model comes later (pending list). | the model bench | Not built yet. |
 | DR-11 the spur row has little margin, and f0 moves with the neighbour | A_nom 0.9 V; the spur bench finds band and VTUNE for 2.60 GHz with the neighbour attached and undriven, refuses a floor at -80 dBc or above, then drives the neighbour at f0 + 20 MHz. | spur bench at every corner, both temperatures (CI, spur row): spur_dbc, floor_dbc | CI run of 9b0b988, 45 um: spur_dbc -62.9 to -60.7 dBc (worst ss, 125 C), floor_dbc -122.1 to -111.3 (all below -80), f0 2.600 to 2.608 GHz, tone 19.98 to 20.16 MHz off. Met. 95 um (stretch): -65.6 to -63.2, missed at five of six points. |
-| DR-12 CI time | Tune economy, spur by a small-signal search and one driven record, trap at 10 ps in the command benches' transients, review runs as make targets. Settled records end at 1.0 us (design.SETTLED_S) since the handover was mended. | CI's wall time on 8 cores (the README, Results) | See the README (the CI run of 9b0b988). Not met: the specification's aim is 30 minutes; listed (ci-time). |
+| DR-12 CI time | Settled figures from the slow phase's balance (short held-gate records) in place of 1.0 us closed-loop records; the run bench's closed-loop record ends 80 ns after FAST; tune and spur searches by small-signal resonances; one driven spur record a point; review runs as make targets. `make test` prints each bench's microseconds of transient and CPU seconds against the budget (diatank.cost). | CI's wall time on 8 cores and the cost report (the README, Results) | See the README (the CI run of e74b982) and TR-2's row. Not met: the specification's aim is 30 minutes; listed (ci-time). |
 | DR-13 IREF lacked rppd's temperature coefficient | The fixture's IREF is 20 uA x 260 / rsh_rppd divided by rppd's own temperature factor, as the chip's bias makes it. | swing row at -25 and 125 C (CI) | CI run (906f840): swing row -9.34 to +8.73% over the six points. Met. |
 
 ## Second review (cases found by reading the plan and the specification)
@@ -47,10 +47,17 @@ work folders under build/ or /tmp (not committed), named with their point.
 | FC-1 phase noise -81 dBc/Hz (loop term, df/dA -434 MHz/V) | The varactor is AC-coupled (2 pF cap_cmim a side) with its gates on a quiet vbias through 4 Mohm rhigh; a slow ota core at 1/48 of the fast core's W/L and about 1/90 of its current takes the slow phase, with RF 2 Mohm and 0.26 pF at VG as a second pole. | pn bench at the six points of the pn row (CI); pm bench fc_slow_mhz; pn bench fc_slow_khz, df_da_mhz_per_v and each term | CI run of bf34bf3 (extracted): the estimate is -125.0 (tt -25 C), -113.1 (tt 125 C), -114.3 (ss -25 C), -112.7 (ss 125 C), -117.6 (ff -25 C) and -112.8 dBc/Hz (ff 125 C): met at all six (-110). Terms at ss 125 C: tank -123.8, control -113.2, am -127.6, loop -136.6. The control, am and loop terms miss their budgets at some points (listed: pn-terms); df/dA -45.9 to -157.5 MHz/V (listed: am-pm-budget); fc_slow 13.0 to 43.4 kHz. |
 | FC-2 the FAST-to-slow handover kicks the loop | The fast ota core is switched off by drain switches at negative VGS and its tail; its pair's gates sit on transmission gates that open with FAST (then pulled to VDD), and its mirror has its own diode, so FAST's end neither kicks VSET and VPK nor lets the slow mirror's diode sag (design failures 35). The slow core, always on, was balanced with it; RF's bypass is a transmission gate. The run bench prints the swing's move across FAST's end (handover_pct) and FAST's length (t_fast_ns). | run bench (handover_pct at every point) | CI run of bf34bf3: handover +0.07 to +0.32% over its 19 run-bench records (2% allowed); FAST lasts 230 to 358 ns. CI run of 9b0b988 (schematics): +0.34 to +0.61%, 218 to 335 ns. Scratch run-deck records of 17fbc51 (reltol 1e-3) cut short by a script: the swing moves +0.02 to +0.06% from 0.8 to 1.6 us at tt 125 C, ss -25 C, ff 125 C and ss 125 C. Met. |
 | FC-3 twice the tuning range needed | Varactor 280u/0.5u (was 480u on the tank's common mode), unit MIMs 15.3u, fixed pair 17.9u. | tune bench (CI) | CI run of bf34bf3 (extracted; the fixed pair 16.7 um after the drawn band's wiring took the top, design failures 47): f_low 1.979 to 2.269 GHz, f_high 2.636 to 2.986 GHz over the six points; cover_low and cover_high met at all six, by 31 and 36 MHz at their worst points (ff -25 C, ss 125 C). |
-| FC-4 CI took 65 to 70 minutes | Tune economy (two settled ends, 16 small-signal resonances corrected as a capacitance per VTUNE end, one transient at the smallest overlap); spur by a small-signal search with one settled correction and one driven record; the review runs as make targets. Settled records end at 1.0 us (the first cut's 400 ns failed the remainder guard). | CI's wall time (README) | See the README's CI figure; not met (listed: ci-time). |
+| FC-4 CI took 65 to 70 minutes | Tune economy (two settled ends, 16 small-signal resonances corrected as a capacitance per VTUNE end, one transient at the smallest overlap); spur by a small-signal search with one settled correction and one driven record; the review runs as make targets. Settled records end at 1.0 us (the first cut's 400 ns failed the remainder guard). | CI's wall time (README) | See the README's CI figure; not met (listed: ci-time). Since commit a4932b6 the settled points come from the balance and CI's cost is counted and printed by bench (TR-2's row). |
 | FC-5 the swing's mismatch sigma 3.2% | Not resized yet (listed: mismatch-sizing). | run bench, 10 seeded samples at tt (CI, startup_mismatch row) | CI run of bf34bf3, 10 samples at tt: swing_dev_pct -0.36 to +5.77% (mean +2.60%, sigma 1.97%) against +2.63% nominal; start-up 24.5 to 53.9 ns. The same seeds one commit before (2ed02cd, one device fewer in the band; its CI run stopped in the spur bench): -6.35 to +8.34%, sigma 4.32%, whose three sigma below ss -25 C's -7.09% would leave the swing row. Ten samples do not pin the spread down: listed (mismatch-sizing), the resize still to do. |
 | FC-6 leakage against a slow loop | The preset's pass device is a series pair with its middle held at VSS, MOFF 0.5u/2u, off switches at negative VGS or in series pairs; no switch on G that a low-impedance side could replace. | scratch .op of the tail and ota at ff 125 C 1.32 V with an ammeter on each device | Scratch DC .op of the tail alone (17fbc51's cells) with VG held: 5.9 nA into G at ff 125 C 1.32 V with G at 0.69 V (the run bench's settled VG there), 2.6 nA at ss 125 C, 0.6 nA at tt 25 C; of it about 6 nA at ff is the tail device's gate current (removing MT in the same deck). 10 nA allowed: met. The 10 us settling record (`make settle`, records document, schematics of 1c80116): the frequency holds within 0.1% from 1 to 10 us at ss 125 C 1.08 V and ff 125 C 1.32 V. |
 | FC-7 the AC-coupled varactor's bias settles in microseconds | While FAST is high, PMOS switches tie the varactor's gates to vbias through 10 kohm; they open with the handover. The guard refuses a record whose frequency drifts more than 0.02% per 100 ns. | guard tests (a 5 MHz/us sweep fails, both signs); every guarded record in CI | signoff run of 9822212 on the working tree (reltol 1e-3): the spur's undriven record refused at ss -25 C and tt 125 C (-0.0202 to -0.0217% per 100 ns) and pn's held runs at ff: the simulator's charge error on the floating gates, not the circuit (design failures 36). With reltol 1e-4 and trtol 200, CI run of 9b0b988: no record refused for frequency drift (tune, pn and spur at all their points). |
-| FC-8 settled over 100 ns against a loop of several us | The guard also refuses a record whose extrapolated remainder (envelope drift rate, a line over the last 300 ns, times TAU_SLOW_S, 3.2 us) exceeds 1%; a held-gate record takes the last 100 ns. Settled records end at 1.0 us since the handover was mended. | guard tests (a 10% remainder with a 5 us time constant fails, both signs); every guarded record | CI run of 9b0b988: no run-bench, tune or settled pm or pn record refused at 1.0 us. Scratch run-deck records cut short (reltol 1e-3): the 300 ns line reads +0.21 to +0.45% at 0.8 us where the 100 ns one scattered from -1.23 to +0.74%. TAU_SLOW_S stays the architecture's 3.2 us against the second cut's 4 to 13 us (listed: slow-balance). The 10 us settling record (records document): the 1 us swing lies 0.57% above the 10 us one at ss 125 C (remainder -0.21% left) and 1.11% above at ff 125 C (-0.25% left): about 1.4% from equilibrium there, over FC-8's 1% (listed: slow-balance). |
+| FC-8 settled over 100 ns against a loop of several us | Every settled figure in CI is the slow phase's equilibrium by construction: records of 180 ns with the tail gate held (a measurement fixture) at the gate where the oscillating circuit's VPK - VSET meets the slow ota's DC requirement (diatank.loopgain.balance: a Newton step, then secants; the varactor gates started at vbias's level). The run bench's closed-loop record ends 80 ns after FAST and is read for start-up and the handover only (the guard without its settled tests). | the balance against 5 us closed-loop records, extrapolated with the slow phase's own time constant (records document); every bench's settled figures (CI); the run bench's slow_drift_pct | 5 us records on the drawn blocks (scratch, 2026-12-26): the balance lies within 0.05% of the extrapolated equilibrium at tt 25 C and ff 125 C (time constants 7.9 and 9.3 us), where the 1.0 us record, CI's figure before, lay 0.41% and 0.84% above it. CI run of e74b982: the slow phase's remaining move after the closed-loop record, -0.74 to +0.24% over the nine corner points. |
 | FC-9 the tuning aim and KVCO window | KVCO is budgeted in the band that holds 2.44 GHz; the tune bench prints KVCO of every band. | tune bench (CI): kvco_mhz_per_v | CI run of bf34bf3: 174.1 to 240.4 MHz/V in the band holding 2.44 GHz over the six points (300 allowed). |
 | FC-10 a single frequency offset hides a band gap | The tune economy takes each VTUNE end's large-signal offset as a capacitance through L(T) and checks its smallest predicted overlap by a transient (check_err_mhz). | tune bench (CI); `make tune` (16 transients) against it | CI run of bf34bf3: the check transient at the smallest overlap within -7.4 to +2.7 MHz of the prediction over the six points (worst ff -25 C). `make tune` (16 transients) against the economy at tt 25 C (records document, schematics of 1c80116): within 1.8 MHz at every end, against a smallest overlap of 55.7 MHz. At ss 125 C 1.08 V (the same record against the CI run of 9b0b988's economy): within 4.6 MHz, against a smallest overlap of 38.4 MHz. FC-10 asks under a quarter: met at both. |
+
+## Third reading (TR-1 to TR-7): the rows built so far
+
+| finding | what the design does | shown by | latest result |
+|---|---|---|---|
+| TR-2 CI takes 85 min and a later machine may have 2 cores | Settled figures from short held-gate records at the slow phase's DC balance (FC-8's row); the run bench's closed-loop record ends 80 ns after FAST, and mismatch samples take no balance; pn steps in VTUNE by one KVCO record, pm's slow-phase tones over 100 ns, tune's check point by one held record, spur by one driven held record a point (5 ps: its floor); each bench prints tran_us, cpu_s and ngspice_runs, and `make test` sums them against the architecture's budget. | `make test` in CI: the cost report by bench, and CI's wall time | CI run of e74b982 (stopped after its spec check, 2855 s): the whole VCO's spec check 2486 s on 8 cores; run 10.65 us of transient (budget 9), pn 5.56 (5), tune 5.58 (6), pm 5.76 (5); spur unread there (every point refused: the drive's offset from the 5 ps record's carrier, mended in 5517695), 1.6 to 1.8 us a point since (ss and ff 125 C, 45 um), about 20 us for 12 (10). In all about 47 us against 40 (85 before: CI run of bf34bf3); about 53 min on 8 cores by its parts, over 120 on 2 cores. Not met; listed (ci-time). |
+
