@@ -70,8 +70,8 @@ that bias, not a simulated phase noise.
 | cover_high (tune) | at least 2.60 GHz | 2.636 GHz (ss, 125 C) | 2.636 to 2.987 GHz | extracted (3 blocks) | met |
 | pn: at 1 MHz from 2.44 GHz, estimate (pn) | at most -110 dBc/Hz | -112.5 (ff, 125 C) | -125.6 to -112.5 | extracted (3 blocks) | met |
 | pn_stretch (pn) | at most -117 dBc/Hz | -112.5 (ff, 125 C) | | extracted (3 blocks) | missed (stretch, gates nothing) |
-| spur: 45 um, at 2.60 GHz (spur) | at most -55 dBc | not measured in that run; -62.42 dBc (ff, 125 C) and -62.73 dBc (ss, 125 C) since | | extracted (3 blocks) | refused in CI (the drive's offset, mended in 5517695); met at the two points run since |
-| spur_stretch: 95 um (spur) | at most -65 dBc | not measured | | extracted (3 blocks) | refused in CI, as the 45 um row; not run since |
+| spur: 45 um, at 2.60 GHz (spur) | at most -55 dBc | -62.36 dBc (tt, -25 C), `signoff sim` of 5517695 | -64.93 to -62.36 dBc (all six points) | extracted (3 blocks) | refused in the CI run (the drive's offset, mended in 5517695); met at all six points since |
+| spur_stretch: 95 um (spur) | at most -65 dBc | -65.06 dBc (tt, -25 C), the same run | -67.65 to -65.06 dBc (five of six points; ff 125 C not read) | extracted (3 blocks) | refused in the CI run; met at five points since (stretch, gates nothing) |
 | pm: amplitude-loop phase margin (pm) | at least 55 deg | 60.3 deg (ss, -25 C) | 60.3 to 80.8 deg | extracted (3 blocks) | met |
 | model_match, logic_bench, logic_reset, flow_* | | not built yet | | | listed |
 
@@ -103,9 +103,10 @@ The spur bench in that run: its driven record runs at 5 ps since the CI run of b
 point; at 5 ps the record's carrier lies 0.066 to 0.107% above the 10 ps balance's, so the drive,
 placed at the balance's carrier + 20 MHz, sat 17.2 to 18.3 MHz off and every point was refused.
 Mended in commit 5517695 (the drive raised by the mean shift); `signoff sim signoff/diatank.toml
-spur --at dist_um=45` at ss 125 C 1.08 V and ff 125 C 1.32 V then read spur -62.73 and -62.42 dBc,
-the tone 19.43 and 20.37 MHz off, floor -87.6 and -91.6 dBc. The other ten points have not run
-with the mend: the CI run after this session's stop is their first.
+spur` on it (all rows' points, 2026-12-26 18:28 UTC; 11 of 12 read when the session ended, ff
+125 C at 95 um still running) read the tone 19.43 to 20.50 MHz off the carrier and floors of
+-103.2 to -87.6 dBc, the 45 um spur -64.93 to -62.36 dBc. The whole CI has not run with the mend:
+the CI run after this session's stop is its first.
 
 What CI's whole-VCO benches cost (diatank.cost in `make test`, the CI run of e74b982), in
 microseconds of whole-VCO transient at the 10 ps step (a 5 ps record counts twice) against the
