@@ -71,7 +71,7 @@ that bias, not a simulated phase noise.
 | pn: at 1 MHz from 2.44 GHz, estimate (pn) | at most -110 dBc/Hz | -112.5 (ff, 125 C) | -125.6 to -112.5 | extracted (3 blocks) | met |
 | pn_stretch (pn) | at most -117 dBc/Hz | -112.5 (ff, 125 C) | | extracted (3 blocks) | missed (stretch, gates nothing) |
 | spur: 45 um, at 2.60 GHz (spur) | at most -55 dBc | -62.36 dBc (tt, -25 C), `signoff sim` of 5517695 | -64.93 to -62.36 dBc (all six points) | extracted (3 blocks) | refused in the CI run (the drive's offset, mended in 5517695); met at all six points since |
-| spur_stretch: 95 um (spur) | at most -65 dBc | -65.06 dBc (tt, -25 C), the same run | -67.65 to -65.06 dBc (five of six points; ff 125 C not read) | extracted (3 blocks) | refused in the CI run; met at five points since (stretch, gates nothing) |
+| spur_stretch: 95 um (spur) | at most -65 dBc | -64.87 dBc (ff, 125 C), the same run | -67.65 to -64.87 dBc (all six points) | extracted (3 blocks) | refused in the CI run; missed at ff 125 C since (stretch, gates nothing) |
 | pm: amplitude-loop phase margin (pm) | at least 55 deg | 60.3 deg (ss, -25 C) | 60.3 to 80.8 deg | extracted (3 blocks) | met |
 | model_match, logic_bench, logic_reset, flow_* | | not built yet | | | listed |
 
@@ -103,9 +103,8 @@ The spur bench in that run: its driven record runs at 5 ps since the CI run of b
 point; at 5 ps the record's carrier lies 0.066 to 0.107% above the 10 ps balance's, so the drive,
 placed at the balance's carrier + 20 MHz, sat 17.2 to 18.3 MHz off and every point was refused.
 Mended in commit 5517695 (the drive raised by the mean shift); `signoff sim signoff/diatank.toml
-spur` on it (all rows' points, 2026-12-26 18:28 UTC; 11 of 12 read when the session ended, ff
-125 C at 95 um still running) read the tone 19.43 to 20.50 MHz off the carrier and floors of
--103.2 to -87.6 dBc, the 45 um spur -64.93 to -62.36 dBc. The whole CI has not run with the mend:
+spur` on it (all 12 rows' points, 2026-12-26 18:28 to 18:52 UTC) read the tone 19.43 to 20.50
+MHz off the carrier and floors of -103.2 to -87.6 dBc, the 45 um spur -64.93 to -62.36 dBc. The whole CI has not run with the mend:
 the CI run after this session's stop is its first.
 
 What CI's whole-VCO benches cost (diatank.cost in `make test`, the CI run of e74b982), in

@@ -363,5 +363,4 @@ folder under build/ (not committed); the others are the project's benches.
     run on one scratch deck, not through the bench, before CI. Fix: the drive raised by the mean
     shift (+0.085%); at ss and ff 125 C (45 um) the tone then sat 19.43 and 20.37 MHz off and
     both points passed (`signoff sim signoff/diatank.toml spur --at dist_um=45`, commit 5517695);
-    then all rows' points of the bench on it (11 of 12 read by the session's end) passed, the
-    tone 19.43 to 20.50 MHz off.
+    then all 12 of the bench's points on it were measured, the tone 19.43 to 20.50 MHz off.
