@@ -14,7 +14,7 @@
 * p_g the held gate (V); p_release the varactor gates' release; p_quiet the noise's stop;
 * p_tstop the record's end; p_tstart where the written tail starts; p_tmax the maximum step (s).
 .param p_code=1 p_vt=0.5 p_ten=5e-9 p_g=0.62 p_release=5e-8 p_quiet=5e-8 p_emf=0.632456
-+ p_fdrv=2.62e9 p_tstop=5.3e-7 p_tstart=8e-8 p_tmax=5e-12
++ p_fdrv=2.62e9 p_tstop=5.3e-7 p_tstart=8e-8 p_tmax=7.5e-12
 Vsup vdd 0 {vdd}
 Xf vdd 0 tp tn ct sp sn outp outn vco_fixture code={p_code} vt={p_vt} t_en={p_ten} vsup={vdd}
 + t_quiet={p_quiet}

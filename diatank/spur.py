@@ -31,7 +31,7 @@ point, settled by construction):
    record's (GATE_HOLD below: the gate's own network at RF moves the spur 0.1 dB), the seeded
    tank noise stopped at T_QUIET,
    the neighbour's generator at the balance's carrier + 20 MHz, 0 dBm available from 50 ohm
-   (0.632 V peak EMF), to RECORD_STOP with a 5 ps maximum step, its last RECORD_LEN kept. The
+   (0.632 V peak EMF), to RECORD_STOP with a 7.5 ps maximum step, its last RECORD_LEN kept. The
    validity guard on v(tp)-v(tn) (over its last 100 ns with the held records' time constant,
    as a balance record) gives f0 (within 1% of 2.60 GHz); the tone must sit 20 MHz +- 1 MHz
    from it, and its swing within 1% of the balance's (FC-8: it is the settled point). FFT of
@@ -143,16 +143,25 @@ RECORD_STOP = RECORD_FRONT + RECORD_LEN
 # a stationary floor (-78.6 dBc from 105 ns as from 80 ns), the integration's own, since the
 # same deck at 5 ps read floor -92.0 dBc and spur -61.41 dBc against -61.81 (reltol 1e-5 at
 # 10 ps read -70.9 dBc; scratch copies of that run's deck, one thread each). So the driven
-# record takes 5 ps, at twice the cost (the ledger counts it twice: diatank.sim.tran_stop).
+# record took 5 ps, at twice the ledger's cost (diatank.sim.tran_stop), 1.6 times the steps.
+# The same deck with the drive at the 10 ps balance's carrier + 20 MHz (scratch copies, one
+# thread each, 2026-12-26): 10 ps floor -79.3 dBc, spur -61.79 dBc at fm 20.20 MHz, 72632 steps,
+# 242 CPU-s; 7.5 ps floor -85.1 dBc, spur -61.48 dBc at fm 19.18 MHz, 90482 steps, 306 CPU-s;
+# 5 ps (the CI run's) floor -91.6 dBc, spur -62.42 dBc at fm 20.37 MHz, 117078 steps. The floor
+# falls as about the step's fourth power, so 7.5 ps leaves it 5 dB clear of -80 dBc at the
+# bench's worst point; the spur, taken to 20 MHz as 1/fm, reads 0.4 dB above 5 ps's.
 # The balance's records take lg.T_MAX, 10 ps: they read the swing and f, not a floor.
-RECORD_TMAX = 5e-12
+RECORD_TMAX = 7.5e-12
 # The record's carrier at 5 ps lies above the balance's at 10 ps (the trapezoidal rule's own
 # frequency error shrinks with its step): +0.066 to +0.107% over the six 45 um points of the CI
 # run of e74b982, whose drive at the balance's carrier + 20 MHz therefore sat 17.2 to 18.3 MHz
 # from the record's carrier and was refused everywhere. The drive takes the balance's carrier
-# raised by the mean, +0.085%: the tone then lands within 0.6 MHz of 20 MHz at those points
-# (FM_TOL: 1 MHz), and the record's own carrier is the one the figures use.
-STEP_SHIFT = 0.00085
+# raised by the mean, +0.085%: the tone then landed within 0.6 MHz of 20 MHz at all twelve
+# points (signoff sim of 5517695). At 7.5 ps the shift at ff 125 C, 45 um read +0.031% against
+# +0.071% at 5 ps (the scratch runs above); the shift at 5 ps times that ratio, 0.44, is +0.029 to
+# +0.047% over those points, so the drive takes +0.037% (+-0.25 MHz at 2.6 GHz against FM_TOL's
+# 1 MHz). The record's own carrier is the one the figures use.
+STEP_SHIFT = 0.00037
 # GATE_HOLD: the record holds the tail gate by an ideal source, as the balance's records do. The
 # gate's own network at RF was tried instead (the detector's output VPK held at the level at which
 # the ota, slow phase, puts the gate at the root at DC, loopgain.vpk_for_gate): at tt 25 C, 45 um,

@@ -289,7 +289,7 @@ def test_record_deck_is_held_at_the_balance():
     values = spur.record_values(1, 0.634, 0.6123456, 2.62e9)
     text = tuning.template_deck(tuning.SPUR_RECORD, values)
     assert ".tran {p_tmax} {p_tstop} {p_tstart} {p_tmax}" in text
-    assert "p_tstop=5.3e-07 p_tstart=8e-08 p_tmax=5e-12" in text
+    assert "p_tstop=5.3e-07 p_tstart=8e-08 p_tmax=7.5e-12" in text
     assert "p_g=0.612346" in text and "p_release=5e-08" in text and "p_quiet=5e-08" in text
     assert "p_emf=0.632455532" in text and "p_fdrv=2.62e+09" in text
     assert "dist={dist_um}" in text and ".options method=trap" in text
