@@ -423,3 +423,47 @@ def test_slow_crossover_known_answer_and_refusals():
         pn.slow_crossover(H1_F, H1_SLOW * 1e-3, -1.0)          # never reaches 1
     with pytest.raises(pn.PnError):
         pn.slow_crossover(H1_F, H1_SLOW, +1.0)                 # positive feedback
+
+
+# ------------------------------------------------------------ the estimate against offset
+
+def spectra(white=True):
+    """Flat spectra over the .noise sweeps' 100 kHz to 10 MHz (white noise), |jwL3| rising
+    with f, as the pn bench's tables hold them."""
+    f = np.logspace(5, 7, 21)
+    flat = np.ones_like(f)
+    return {"tail_noise.txt": (f, 50e-12 * 2 * np.pi * f * 1e-9 * flat),
+            "zl3": (f, 2 * np.pi * f * 1e-9),
+            "vpk_noise.txt": (f, 0.0 * flat),
+            "loop_noise.txt": (f, 40e-9 * flat),
+            "control_vtune.txt": (f, 1.3e-9 * flat)}
+
+
+def test_offset_table_at_1mhz_is_the_printed_estimate(tmp_path):
+    ss = raw(h1_1mhz=complex(np.interp(1e6, H1_F, H1_SLOW.real),
+                             np.interp(1e6, H1_F, H1_SLOW.imag)), spectra=spectra())
+    printed = pn.figures(P, STEPS, 1.6e8, ss)
+    again = pn.figures(P, STEPS, 1.6e8, pn.at_offset(ss, 1e6), 1e6)
+    for name in ("pn_1mhz_dbc", "pn_tank_dbc", "pn_control_dbc", "pn_am_dbc", "pn_loop_dbc"):
+        assert again[name] == pytest.approx(printed[name], abs=1e-9)
+    path = tmp_path / "pn_offsets.txt"
+    pn.offset_table(P, STEPS, 1.6e8, ss, path)
+    rows = [l.split() for l in path.read_text().splitlines() if not l.startswith("#")]
+    assert [float(r[0]) for r in rows] == list(pn.OFFSETS)
+    one = rows[list(pn.OFFSETS).index(1e6)]
+    assert float(one[1]) == pytest.approx(printed["pn_1mhz_dbc"], abs=1e-3)
+
+
+def test_white_noise_terms_fall_20_db_a_decade():
+    # the tank's Leeson term and an FM term of white noise fall 20 dB a decade of offset; the
+    # amplitude terms add the slow loop's shaping 1/|1 + T| at each offset
+    ss = raw(spectra=spectra())
+    lo = pn.figures(P, STEPS, 1.6e8, pn.at_offset(ss, 1e5), 1e5)
+    hi = pn.figures(P, STEPS, 1.6e8, pn.at_offset(ss, 1e6), 1e6)
+    for name in ("pn_tank_dbc", "pn_control_dbc"):
+        assert lo[name] - hi[name] == pytest.approx(20.0, abs=1e-6)
+    shape = {df: abs(1 + complex(np.interp(df, H1_F, H1_SLOW.real),
+                                 np.interp(df, H1_F, H1_SLOW.imag))) for df in (1e5, 1e6)}
+    for name in ("pn_am_dbc", "pn_loop_dbc"):
+        assert lo[name] - hi[name] == pytest.approx(
+            20.0 - 20 * math.log10(shape[1e5] / shape[1e6]), abs=1e-6)
