@@ -29,7 +29,11 @@
 #   make extract                extracts each drawn block (signoff extract) and prints its own
 #                               bench's figure at tt from the extracted netlist, beside the schematic's
 #   make plots                  doc/layout_BLOCK.png from the drawn GDS (committed, made here)
-#   make model                  not yet: the behavioural model comes with the model work
+#   make model                  the behavioural model's tuning curves (8 bands over VTUNE, -25,
+#                               25 and 125 C) from its parameters' block simulations, source "model"
+#   make logic                  the band search's Icarus benches around the model (logic bench)
+#   make flow                   the band search through the stock OpenROAD flow (flow/run.sh)
+#   make datasheet-plots RUN="CI run of ..."   doc/datasheet_*.png from that run's build/signoff
 #   make clean                  remove build/
 #
 # CORNER is tt (default), ss or ff; TEMP and VDD default to the corner's own.
@@ -79,7 +83,7 @@ CELLS := $(sort core band tail pkdet ota buffer $(basename $(notdir $(wildcard c
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all cells layout views rules plots test startup tune pn spur spur-floor settle am-pm am-pm-tone crossings pm-check pm-cross tail-max en-off core-width extract model clean
+.PHONY: all cells layout views rules plots test startup tune pn spur spur-floor settle am-pm am-pm-tone crossings pm-check pm-cross tail-max en-off core-width extract model logic flow datasheet-plots clean
 
 all: views
 	$(call sim,run)
@@ -286,6 +290,16 @@ core-width: cells
 
 model:
 	@echo "make model: nothing ran. The behavioural model arrives with the model work (later)."; exit 2
+
+# the band search through the stock OpenROAD flow, in build/flow (flow/run.sh prints the slack at
+# both corners and the violations)
+flow:
+	flow/run.sh
+
+# the datasheet's curves from a whole run's folders (`make test` or CI): RUN names that run
+datasheet-plots:
+	@[ -n "$(RUN)" ] || { echo 'make datasheet-plots: RUN="..." must name the run whose build/signoff it reads' >&2; exit 2; }
+	python3 doc/plots.py "$(RUN)" build/signoff/diatank/spec
 
 clean:
 	rm -rf build
