@@ -288,8 +288,16 @@ core-width: cells
 	awk '$$1 == 1 { n = $$2 } { q[$$1] = $$2 } END { m = 0; for (s in q) { d = 100 * (q[s] / n - 1); if (d < 0) d = -d; if (d > m) m = d } \
 	  printf "q_loaded_change_pct = %.3g  (largest change against 1 x width; DR-6 asks for under 5)\n", m; exit !(m < 5) }' build/make/core-width.q
 
-model:
-	@echo "make model: nothing ran. The behavioural model arrives with the model work (later)."; exit 2
+# the behavioural model's tuning curves (bench model_curves: block simulations at -25, 25 and
+# 125 C, then the compiled model), each line with its source "model"
+model: views
+	$(call sim,model_curves)
+	@grep -rh '^curve (source: model)' build/signoff/diatank/spec/model_curves/ || \
+	  { echo "make model: the model printed no curve" >&2; exit 1; }
+
+# the band search's Icarus benches around the model's band map (the logic bench at tt)
+logic: views
+	$(call sim,logic)
 
 # the band search through the stock OpenROAD flow, in build/flow (flow/run.sh prints the slack at
 # both corners and the violations)

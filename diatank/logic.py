@@ -1,8 +1,11 @@
 """Top floor: the logic bench (command, no corners). The band search's RTL in Icarus.
 
 1. Self-checking bench (rtl/tb_band_search.sv) around the behavioural model's band map: the map
-   file named by $DIATANK_MODEL_MAP (rows `temp_c band vtune_v f_hz`, at VTUNE 0.2, 0.6 and
-   1.0 V for bands 0..7 at -25, 25 and 125 C) drives a stand-in VCO; one search for each target
+   (rows `temp_c band vtune_v f_hz`, at VTUNE 0.2, 0.6 and 1.0 V for bands 0..7 at -25, 25 and
+   125 C) that diatank.model.write_map writes into the run folder (model_map.txt) from the
+   compiled model with its parameters from block simulations at those temperatures, at the
+   bench's corner (through $SIGNOFF_HEADER and $SIGNOFF_NETLIST: no whole-VCO transient), or
+   the file named by $DIATANK_MODEL_MAP (`make logic MAP=...`), drives a VCO stand-in; one search for each target
    from 2.30 to 2.60 GHz every 10 MHz at each temperature. The bench counts a failure wherever the
    target lies outside the chosen band's VTUNE range there (or a count or the handshake is wrong).
 2. Reset test (rtl/tb_reset.sv): every output bit sampled after reset is asserted, while it is
@@ -144,13 +147,29 @@ def reset_test(folder):
     return parse_reset(out)
 
 
+def model_map(path):
+    """The behavioural model's band map at the bench's corner, written to path (the model's
+    block simulations through $SIGNOFF_HEADER and $SIGNOFF_NETLIST); LogicError when the model
+    can't give it."""
+    from diatank import model
+    from diatank.sim import SimError
+    from diatank.tuning import TuneError, bench_env
+    try:
+        env = bench_env()
+        env["dir"] = Path(path).parent / "model"
+        model.write_map(env, path, TEMPS_C, VTUNES_V)
+    except (model.ModelError, SimError, TuneError, ValueError) as exc:
+        raise LogicError(f"the model's band map: {exc}") from None
+    return path
+
+
 def main():
     try:
         folder, path = os.environ.get("SIGNOFF_DIR"), os.environ.get("DIATANK_MODEL_MAP")
         if not folder:
             raise LogicError("$SIGNOFF_DIR is unset")
         if not path:
-            raise LogicError("$DIATANK_MODEL_MAP is unset: the bench needs the model's band map")
+            path = model_map(Path(folder) / "model_map.txt")
         failures = bench(Path(folder) / "bench", read_map(path))
         unknown = reset_test(Path(folder) / "reset")
     except LogicError as exc:
@@ -158,6 +177,9 @@ def main():
         return 1
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")
+    from diatank.sim import cost_figures
+    for name, value in cost_figures().items():     # the model's block simulations and Icarus
+        print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -219,6 +219,14 @@ def cost_figures():
             "ngspice_runs": LEDGER["runs"]}
 
 
+def print_figures(figs, stream=None):
+    """Print a bench's figures as `name = number`, then its cost lines (cost_figures())."""
+    import sys
+    stream = sys.stdout if stream is None else stream
+    for name, value in {**figs, **cost_figures()}.items():
+        print(f"{name} = {value:.6g}", file=stream)
+
+
 def run_deck(body, folder, name="deck", header=None, netlist=None, includes=(), charged=True):
     """Write folder/NAME.sp and folder/.spiceinit, run `ngspice -b NAME.sp` there.
 

@@ -56,7 +56,7 @@ import numpy as np
 
 from diatank import design
 from diatank import loopgain as lg
-from diatank.sim import SimError, cost_figures
+from diatank.sim import SimError, cost_figures, print_figures
 from diatank.spectrum import floor_away, floor_dbc, sidebands
 from diatank import tuning
 from diatank.tuning import (BAND_CODES, SPUR_RECORD, TuneError, bench_env, find_point,
@@ -421,10 +421,7 @@ def main(argv=("spur",)):
               file=sys.stderr)
     for line in log:
         print(line, file=sys.stderr)
-    for name, value in figs.items():
-        print(f"{name} = {value:.6g}")
-    for name, value in cost_figures().items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figs)
     return 0
 
 

@@ -65,7 +65,7 @@ import numpy as np
 
 from diatank import design
 from diatank import loopgain as lg
-from diatank.sim import SimError, cost_figures
+from diatank.sim import SimError, cost_figures, print_figures
 from diatank.tuning import (BAND_CODES, F_COVER, F_KVCO, TuneError, band_near,
                             band_ranges, bench_env, coil_l, continuous_range, header_temp,
                             kvco_hz_per_v, parse_bands, point_values, run_template,
@@ -389,10 +389,7 @@ def main():
         print(f"tune: bands {codes[0]}..{codes[-1]} only (DIATANK_BANDS): f_low_ghz, "
               "f_high_ghz and kvco_mhz_per_v need all eight and are not printed",
               file=sys.stderr)
-    for name, value in figs.items():
-        print(f"{name} = {value:.6g}")
-    for name, value in cost_figures().items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figs)
     return 0
 
 
