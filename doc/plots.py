@@ -28,8 +28,12 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt             # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from diatank.design import RUN_EN_S           # noqa: E402  the run bench's EN edge
 OUT = ROOT / "doc"
 CORNERS = ("tt", "ss", "ff")
+CORNER_TEMP = {"tt": 25.0, "ss": -25.0, "ff": 125.0}   # a corner's own point (signoff names it
+                                                        # by the corner alone)
 COLOUR = {"tt": "tab:green", "ss": "tab:blue", "ff": "tab:red"}
 _POINT = re.compile(r"^(?P<corner>tt|ss|ff)(?:_dist_um_(?P<dist>[0-9.]+))?(?:_temp_(?P<temp>-?[0-9.]+))?"
                     r"(?:_vdd_(?P<vdd>[0-9.]+))?(?P<sample>_sample_\d+)?$")
@@ -63,7 +67,7 @@ def points(spec, bench):
                 except ValueError:
                     pass
         pt = {"corner": m.group("corner"),
-              "temp": float(m.group("temp")) if m.group("temp") else None,
+              "temp": float(m.group("temp")) if m.group("temp") else CORNER_TEMP[m.group("corner")],
               "dist": float(m.group("dist")) if m.group("dist") else None, "dir": d}
         out[d.name] = (pt, figs)
     if not out:
@@ -103,8 +107,8 @@ def swing(spec, run):
     pts = points(spec, "run")
     fig, ax = plt.subplots(figsize=(5.5, 3.6))
     for c in CORNERS:
-        xy = sorted((pt["temp"], need(f, "swing_dev_pct", pt["dir"]))
-                    for pt, f in pts.values() if pt["corner"] == c and pt["temp"] is not None)
+        xy = sorted(dict((pt["temp"], need(f, "swing_dev_pct", pt["dir"]))
+                         for pt, f in pts.values() if pt["corner"] == c).items())
         if not xy:
             raise PlotError(f"the run bench has no {c} point")
         ax.plot(*zip(*xy), "o-", color=COLOUR[c], label=c)
@@ -140,10 +144,13 @@ def startup(spec, run):
     lo = np.array([vd[k == i].min() if np.any(k == i) else np.nan for i in range(1, edges.size)])
     fig, ax = plt.subplots(figsize=(5.5, 3.6))
     ax.fill_between(edges[:-1], lo, hi, color="tab:green", alpha=0.6, lw=0)
-    t_start = need(figs, "t_start_ns", pt["dir"])
-    ax.axvline(t_start, color="k", ls="--", lw=0.8)
-    ax.text(t_start, ax.get_ylim()[1] * 0.9, f" t_start {t_start:.1f} ns", fontsize=8)
-    ax.set_xlabel("time from the start of the record (ns; EN rises at 20 ns)")
+    t_en = RUN_EN_S * 1e9
+    t_start = need(figs, "t_start_ns", pt["dir"])       # counted from EN
+    ax.axvline(t_en, color="grey", ls=":", lw=0.8)
+    ax.axvline(t_en + t_start, color="k", ls="--", lw=0.8)
+    ax.text(t_en + t_start, ax.get_ylim()[1] * 0.9, f" t_start {t_start:.1f} ns after EN",
+            fontsize=8)
+    ax.set_xlabel(f"time (ns; EN rises at {t_en:g} ns, dotted)")
     ax.set_ylabel("V(TP) - V(TN) (V)")
     finish(fig, ax, "startup", "Start-up from EN at tt 25 C 1.20 V (run bench's closed-loop record)",
            run)
@@ -201,13 +208,14 @@ def tuning(spec, run):
         raise PlotError("no model_curves.txt in the model bench's folders")
     fig, ax = plt.subplots(figsize=(5.5, 4.0))
     cmap = plt.get_cmap("viridis")
-    for (temp, ls) in ((-25.0, "--"), (125.0, "-")):
+    temps = sorted(set(curves[:, 0]))
+    for temp in temps:
         for b in range(8):
             sel = (curves[:, 0] == temp) & (curves[:, 1] == b)
             if not np.any(sel):
                 raise PlotError(f"model_curves.txt has no band {b} at {temp:g} C")
-            ax.plot(curves[sel, 2], curves[sel, 3] / 1e9, ls, color=cmap(b / 7),
-                    label=f"band {b}" if temp == 125.0 else None)
+            ax.plot(curves[sel, 2], curves[sel, 3] / 1e9, "-", color=cmap(b / 7),
+                    label=f"band {b}" if temp == temps[0] else None)
     tpts = points(spec, "tune")
     for pt, f in tpts.values():
         if pt["corner"] != "tt":
@@ -219,8 +227,8 @@ def tuning(spec, run):
     ax.set_xlabel("VTUNE (V)")
     ax.set_ylabel("frequency (GHz)")
     ax.legend(fontsize=7, ncol=2)
-    finish(fig, ax, "tuning", "Tuning per band at tt: model (lines: 125 C solid, -25 C dashed), "
-           "transistor ends (dots)", run)
+    finish(fig, ax, "tuning", "Tuning per band: model at tt " + ", ".join(f"{t:g}" for t in temps)
+           + " C (lines), transistors' band ends at tt -25 and 125 C (dots)", run)
 
 
 PLOTS = {"swing": swing, "startup": startup, "spur": spur, "pn": phase_noise, "tuning": tuning}

@@ -19,7 +19,12 @@ and the validity guard refuses records whose frequency drifts or whose swing sti
 1% to go. Every settled figure comes from the slow phase's equilibrium by construction: short
 records with the tail gate held (a measurement fixture) at the gate level where the slow ota
 balances (diatank.loopgain.balance), which the closed loop itself reaches only after 20 to 30 us
-(records document). The behavioural model, the band search logic and its flow come later.
+(records document). The behavioural model (model/diatank.va, a static Verilog-A map compiled by
+OpenVAF) takes its parameters from block simulations that its bench runs at the same corner in
+the same run, and is compared with the whole transistor circuit at all eight band codes. The band
+search (rtl/band_search.sv, SystemVerilog) picks the band code with VTUNE held mid; its Icarus
+bench runs it around the model's band map, and one short script takes it through the kit's stock
+OpenROAD flow (flow/run.sh). The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -42,21 +47,21 @@ cells/): VDD VSS EN BAND2 BAND1 BAND0 VTUNE IREF OUTP OUTN TP TN CT.
 
 ## Results
 
-Figures from `signoff run signoff/diatank.toml` in CI, the run of .ci/run on a clean clone of
-commit e74b982 with an empty HOME (2026-12-26, 8 cores), stopped after the whole VCO's spec check
-(its spur bench refused every point, below). Source: core, band and tail as Magic's
-extraction of their drawn layouts (capacitance only, device-reduced by layout/reduce.py), pkdet,
-ota and buffer as their xschem schematics with the kit's junction areas and estimated wire loads,
-with the coil's temperature-dependent macro model. A row's worst point is taken over the corners
-(tt 1.20 V; ss 1.08 V with wcs passives; ff 1.32 V with bcs passives) and, where the row asks, -25
-and 125 C; the mismatch row runs 10 seeded samples at tt. Status is signoff's; its own table says
-"met on the schematic" for every row because pkdet, ota and buffer are not drawn, though the
-benches' cell files hold the three drawn blocks' extractions. Every settled figure is the slow
-phase's equilibrium, from short records with the tail gate held at the gate where the slow ota
-balances (diatank.loopgain.balance; checked against 5 us closed-loop records in the records
-document: within 0.05% of their extrapolated equilibrium, where CI's former 1.0 us closed-loop
-records lay 0.41 to 0.84% above it). Phase noise is a Leeson-form estimate from .ac and .noise at
-that bias, not a simulated phase noise.
+Figures from `signoff run signoff/diatank.toml` in CI: the run of .ci/run on a clean clone of
+commit e545c2a with an empty HOME (2026-12-26, 8 cores; "the CI run of e545c2a" below). Source:
+core, band and tail as Magic's extraction of their drawn layouts (capacitance only,
+device-reduced by layout/reduce.py), pkdet, ota and buffer as their xschem schematics with the
+kit's junction areas and estimated wire loads, with the coil's temperature-dependent macro model.
+A row's worst point is taken over the corners (tt 1.20 V; ss 1.08 V with wcs passives; ff 1.32 V
+with bcs passives) and, where the row asks, -25 and 125 C; the mismatch row runs 10 seeded
+samples at tt. Status is signoff's; its own table says "met on the schematic" for every row
+because pkdet, ota and buffer are not drawn, though the benches' cell files hold the three drawn
+blocks' extractions. Every settled figure is the slow phase's equilibrium, from short records
+with the tail gate held at the gate where the slow ota balances (diatank.loopgain.balance;
+checked against 5 us closed-loop records in the records document: within 0.05% of their
+extrapolated equilibrium). Phase noise is a Leeson-form estimate from .ac and .noise at that
+bias, not a simulated phase noise. The datasheet (doc/datasheet.md) has the same table with its
+curves.
 
 | row (bench) | limit | worst (where) | range over the points | source | status |
 |---|---|---|---|---|---|
@@ -70,16 +75,22 @@ that bias, not a simulated phase noise.
 | cover_high (tune) | at least 2.60 GHz | 2.636 GHz (ss, 125 C) | 2.636 to 2.987 GHz | extracted (3 blocks) | met |
 | pn: at 1 MHz from 2.44 GHz, estimate (pn) | at most -110 dBc/Hz | -112.5 (ff, 125 C) | -125.6 to -112.5 | extracted (3 blocks) | met |
 | pn_stretch (pn) | at most -117 dBc/Hz | -112.5 (ff, 125 C) | | extracted (3 blocks) | missed (stretch, gates nothing) |
-| spur: 45 um, at 2.60 GHz (spur) | at most -55 dBc | -62.36 dBc (tt, -25 C), `signoff sim` of 5517695 | -64.93 to -62.36 dBc (all six points) | extracted (3 blocks) | refused in the CI run (the drive's offset, mended in 5517695); met at all six points since |
-| spur_stretch: 95 um (spur) | at most -65 dBc | -64.87 dBc (ff, 125 C), the same run | -67.65 to -64.87 dBc (all six points) | extracted (3 blocks) | refused in the CI run; missed at ff 125 C since (stretch, gates nothing) |
+| spur: 45 um, at 2.60 GHz (spur) | at most -55 dBc | -61.88 dBc (ff, 125 C) | -64.79 to -61.88 dBc | extracted (3 blocks) | met |
+| spur_stretch: 95 um (spur) | at most -65 dBc | -64.55 dBc (ff, 125 C) | -67.46 to -64.55 dBc | extracted (3 blocks) | missed at ff 125 C (stretch, gates nothing) |
 | pm: amplitude-loop phase margin (pm) | at least 55 deg | 60.3 deg (ss, -25 C) | 60.3 to 80.8 deg | extracted (3 blocks) | met |
-| model_match, logic_bench, logic_reset, flow_* | | not built yet | | | listed |
+| model_match: model against transistors, worst of 8 codes (model) | at most 1.5 % | 0.27 % (tt; the model above the transistors at every code) | +0.06 to +0.27 % | model against extracted (3 blocks) | met |
+| logic_bench: band search around the model (logic) | 0 failures | 0 | 93 searches: 2.30 to 2.60 GHz every 10 MHz at -25, 25, 125 C | RTL in Icarus, model's map | met |
+| logic_reset: unknown outputs after reset (logic) | 0 | 0 | | RTL in Icarus | met |
+| flow_slack_slow / flow_slack_fast (flow) | at least 0 ns | 0.072 ns (fast, hold) | slow 0.238 ns | routed (ORFS, ihp-sg13g2, 5% derate) | met |
+| flow_violations (flow) | 0 | 0 | | routed | met |
 
 Each drawn block's own row, from its own configuration on its extracted netlist (the same CI
-run): core_cap 0.128 pF at worst (ff 125 C; under 0.15 pF), band_q 75.5 at worst (ss 125 C; over
-40); SIGNOFF PASS for core and band, DRC zero and LVS matched, and layout/rules.py finds no LU.b
-or wide-metal spacing violation in the three drawn blocks. The tail's configuration did not
-finish in that run (stopped); it last passed in the CI run of bf34bf3 (tail_i 13.3 mA at worst).
+run): SIGNOFF PASS for core, band and tail, DRC zero and LVS matched, and layout/rules.py finds no
+LU.b or wide-metal spacing violation in the three drawn blocks. The planted faults (each a patch on
+a copy, caught by a row): the detector's replica at its mean current and the slow ota's mirror at
+its pair's length (both caught by run_tt), the core's guard ring without contacts (the core's
+configuration), and the band search's last comparison reversed (logic_bench); the band search
+turned into a plain binary search is not caught on the model's map (listed; design failures 57).
 
 At typical (run bench, tt, 25 C, 1.20 V, band 4, VTUNE 0.6 V; same CI run): start-up 24.0 ns,
 swing +2.22% (0.920 V), 2.4045 GHz, 4.39 mW; FAST lasts 286 ns and its end moves the swing by
@@ -91,38 +102,27 @@ the preset is -14.6 to +23.6% from the settled tail current (DR-1: 30%). The mis
 out, since the sample row judges start-up alone): swing -0.45 to +5.68%, start-up 24.5 to 54.0
 ns. KVCO in the band that holds 2.44 GHz: 174 to 239 MHz/V (tune bench; 300 allowed). The pn
 terms at its worst point (ff, 125 C): tank -123.7, control -114.6, am -118.8, loop -124.4 dBc/Hz;
-the control term misses its budget of -124 at four of the six points (ss -25 C, tt, ss and ff
-at 125 C), the am term at tt 125 C and both ff points, and the loop term at ff -25 C (listed:
-pn-terms); df/dA -37.9 to -168.3 MHz/V (listed: am-pm-budget); the slow phase crosses at 13.2 to
-42.0 kHz (50 allowed). At tt -25 C the search ends at band 5's top (VTUNE 1.0 V), where the
-varactor is flat (KVCO 13.5 MHz/V there), so that point reads -125.6 (issue of the pn estimate's
-reform). The pm bench's fast phase crosses at 1.16 to 3.53 MHz.
+the control term misses its budget of -124 at four of the six points, the am term at tt 125 C and
+both ff points, and the loop term at ff -25 C (listed: pn-terms); df/dA -37.9 to -168.3 MHz/V
+(listed: am-pm-budget); the slow phase crosses at 13.2 to 42.0 kHz (50 allowed). At tt -25 C the
+search ends at band 5's top (VTUNE 1.0 V), where the varactor is flat (KVCO 13.5 MHz/V there),
+so that point reads -125.6 (issue of the pn estimate's reform). The pm bench's fast phase crosses
+at 1.16 to 3.53 MHz. The spur bench's driven record now runs at 7.5 ps (design failures 55): the
+tone 19.46 to 20.16 MHz off the carrier, floors -105.9 to -86.6 dBc away from the sidebands.
 
-The spur bench in that run: its driven record runs at 5 ps since the CI run of ba8361f, where at
-10 ps the integration's own floor (-79.2 dBc away from the sidebands at ff 125 C) refused that
-point; at 5 ps the record's carrier lies 0.066 to 0.107% above the 10 ps balance's, so the drive,
-placed at the balance's carrier + 20 MHz, sat 17.2 to 18.3 MHz off and every point was refused.
-Mended in commit 5517695 (the drive raised by the mean shift); `signoff sim signoff/diatank.toml
-spur` on it (all 12 rows' points, 2026-12-26 18:28 to 18:52 UTC) read the tone 19.43 to 20.50
-MHz off the carrier and floors of -103.2 to -87.6 dBc, the 45 um spur -64.93 to -62.36 dBc. The whole CI has not run with the mend:
-the CI run after this session's stop is its first.
-
-What CI's whole-VCO benches cost (diatank.cost in `make test`, the CI run of e74b982), in
-microseconds of whole-VCO transient at the 10 ps step (a 5 ps record counts twice) against the
-architecture's budget ("After the corners and the layout"): run 10.65 (budget 9; 19 points, two
-of them repeats that signoff runs for rows with and without their temperatures), pn 5.56 (5),
-tune 5.58 (6), pm 5.76 (5); spur unread there (every point refused before its cost lines), about
-1.6 to 1.8 us a point at 5 ps by the two points since, so about 20 us for its 12 (10); in all
-about 47 us against 40 (35 without the model's 5), where CI spent about 85 us before this change
-(the CI run of bf34bf3). On this machine one microsecond cost 410 to 450 CPU-s. The whole VCO's
-spec check took 2486 s (41 min) on 8 cores (11 min less with the spur at 10 ps: 2412 s in the CI
-run of ba8361f). CI's whole wall time was not measured this session: the run of e74b982 was stopped
-after its spec check at 2855 s; by its parts (the run of bf34bf3's fault check, 321 s) about 53 min
-on 8 cores against the specification's 30, and on a 2-core machine over 120: not met, listed
-(ci-time). The planted circuit fault (the detector's replica at its mean current) is caught at
-+17.55% against the run_tt row's 15 (`signoff run signoff/diatank.toml --only faults` on commit
-f29c6bb, whose run bench differs from CI's only in the balance's first steps, not in its root;
-its own clean spec run was stopped).
+What CI's whole-VCO benches cost (diatank.cost in `make test`, the CI run of e545c2a), in
+microseconds of whole-VCO transient at the 10 ps step (a 7.5 ps record counts 10/7.5 times)
+against the architecture's budget ("After the corners and the layout"), with their CPU-s: run
+10.65 (budget 9; 19 points, two of them repeats that signoff runs for rows with and without their
+temperatures) 4431 CPU-s, pn 5.56 (5) 2441, tune 5.58 (6) 2502, pm 5.76 (5) 2642, spur 13.17 (10)
+5314 (18.84 us and 7823 CPU-s at its former 5 ps step), model 3.06 (5) 2470; in all 43.8 us
+against 40. The logic bench ran no whole-VCO transient but spent 3194 CPU-s on the model's block
+simulations for its band map (at three temperatures), and the flow about 240. On this machine
+one microsecond cost about 400 to 450 CPU-s under CI's load. The whole VCO's spec check took
+3125 s on 8 cores, and the whole of .ci/run 4051 s (67.5 min, the CI run of e545c2a, which ended
+SIGNOFF FAIL on the logic fault of design failures 57, mended since); the CI run that landed
+d6853d9 took 3436 s. Against the specification's aim of 30 minutes on 8 cores, and over 120 min
+on a 2-core machine: not met, listed (ci-time).
 
 ## Set up and run
 
@@ -139,13 +139,21 @@ out: `make pm-check` (DR-3), `make pm-cross` (DR-2), `make tail-max` (DR-8) and
 four crossings of devices, supply and passives), `make settle` (10 us at the two hot corners),
 `make am-pm` (DR-4's tone run), `make spur-floor` and `make tune` (all 16 ends as transients).
 `make layout`, `make rules`, `make extract` (each drawn block's own bench at
-tt, extracted and schematic) and `make plots` work on the drawn blocks; `make model` says that it
-arrives with the model. `.ci/run` installs what the tests use and runs `make test`. A `make tune` over a
+tt, extracted and schematic) and `make plots` work on the drawn blocks. `make model` prints the
+behavioural model's tuning curves (8 bands over VTUNE at -25, 25 and 125 C, source "model"; its
+parameters' block simulations take about 19 minutes; the model is a static map, so it serves the
+full tuning curves, while `make settle` and `make spur-floor` need the circuit's dynamics and stay
+transistor records), `make logic` runs the band search's Icarus
+benches around the model's band map, `make flow` takes the band search through the stock OpenROAD
+flow (build/flow), and `make datasheet-plots RUN="..."` draws the datasheet's curves from a whole
+run's folders (needs matplotlib, which CI does not install: CI draws no plot). `.ci/run` installs what the tests use and runs `make test`. A `make tune` over a
 subset of the bands prints the per-band figures and exits 1, since signoff can't measure the
 coverage rows from a subset.
 
-Tools: ngspice 45 (with the kit's OSDI models), xschem, Magic, the IHP SG13G2 kit, Python 3 with
-NumPy, pytest and KLayout's module (klayout), GNU make, and `signoff`, the project's sign-off command (read `signoff help`). Only
+Tools: ngspice 45 (with the kit's OSDI models), xschem, Magic, OpenVAF, Icarus Verilog (iverilog,
+vvp), Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts ($FLOW_HOME, default
+/opt/orfs/flow), the IHP SG13G2 kit, Python 3 with NumPy, pytest and KLayout's module (klayout),
+GNU make, and `signoff`, the project's sign-off command (read `signoff help`). Only
 signoff's last line SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
 is on signoff/pending.
 
@@ -171,8 +179,11 @@ cells/ (xschem leaves; cells/rf_cells.py types out core, band and buffer), netli
 coil, neighbour, next stage), benches/ (plain decks and the bench fixture), diatank/ (the Python
 measurement package: deck runner with its cost ledger, waveform helpers and validity guard,
 Leeson arithmetic; the loop's fixtures and the slow phase's balance, start-up, spectrum; one
-entry per command bench: run, tune, pn, spur, pm; cost.py sums CI's cost by bench), layout/ (one Magic Tcl script a drawn block;
+entry per command bench: run, tune, pn, spur, pm, model, logic; cost.py sums CI's cost by
+bench), model/ (the behavioural Verilog-A map), rtl/ (band_search.sv and its two Icarus benches),
+flow/ (the OpenROAD flow script, its configuration and constraints), layout/ (one Magic Tcl script a drawn block;
 markers.py, rules.py, reduce.py and plot.py), signoff/ (configurations, locked limits, pending
 list), tests/ (pytest; cases the project writes in tests/cases/; planted faults in tests/faults/),
-doc/ (the one documents folder: review table, design failures, crossings, records of long runs,
-layout plots, the record of the plan's second review). build/ is generated and never committed.
+doc/ (the one documents folder: the datasheet and plots.py, which draws its curves; review table,
+design failures, crossings, records of long runs, layout plots, the record of the plan's second
+review). build/ is generated and never committed.

@@ -364,3 +364,31 @@ folder under build/ (not committed); the others are the project's benches.
     shift (+0.085%); at ss and ff 125 C (45 um) the tone then sat 19.43 and 20.37 MHz off and
     both points passed (`signoff sim signoff/diatank.toml spur --at dist_um=45`, commit 5517695);
     then all 12 of the bench's points on it were measured, the tone 19.43 to 20.50 MHz off.
+55. **CI stayed over its budget with the spur record at 5 ps** (the cost report of the CI run of
+    e74b982 and `signoff sim signoff/diatank.toml spur` of 5517695: 18.84 us of transient and 7823
+    CPU-s for the 12 points, against the architecture's 10 us). Cause: the driven record's 5 ps
+    step, which its floor needed at ff 125 C (entry 54), is 1.6 times the steps of 10 ps for the
+    whole 530 ns record. Fix, the third change for CI's time (after the settled figures by the
+    balance's held-gate records and the run bench's shortened records): the record at 7.5 ps, where the floor falls with about the step's
+    fourth power. Scratch copies of the ff 125 C, 45 um deck (one thread each): floor -79.3 dBc at
+    10 ps, -85.1 at 7.5 ps, -91.6 at 5 ps; 242, 306 and about 390 CPU-s. The drive's step shift
+    scaled with it to +0.037%. `signoff sim signoff/diatank.toml spur --corner ff` (commit
+    232640b, all four ff points): the tone 20.14 to 20.16 MHz off, floors -105.9 to -87.5 dBc,
+    spur -63.03 and -61.88 dBc at 45 um (-25 and 125 C), 540 to 624 CPU-s a point against 758
+    at 5 ps (ff 125 C). CI's time is still over the specification's aim (listed: ci-time).
+56. **The model's tank deck stopped on its first operating point** (the model helper's runs of
+    benches/model_tank.sp: "singular matrix" on some points, which the deck runner refuses).
+    Cause: the deck drives TP-TN by one floating source and feeds CT from an ideal current, so
+    the DC point has no unique common-mode level until the coil's resistance is found. Fix: a
+    .nodeset on the tank's common mode (the deck's comment says why); every later point ran.
+57. **The planted logic fault was not caught on the model's band map** (the CI run of e545c2a:
+    "no item of spec:logic_bench went from pass to fail" for band_search_nearer; the logic bench
+    read failures 0 with the fault in). Cause: the fault turns the band search into a plain binary
+    search, which fails only where the bands overlap by less than half a band's span (the design
+    review's second reading, case 3); the tests' stand-in map has a third (22 failures), but the
+    model's map has more than half at every temperature, so on this design the plain search's band
+    always reaches the target. The fault was checked on the stand-in only before CI. Fix: the
+    fault stays in as a listed miss (signoff/pending), and a second logic fault that the bench
+    does see on the model's map was added: the last comparison reversed, keeping the farther band
+    (9 failures of 93 on that run's map, by the logic bench run on a patched copy with the map
+    file; 0 on the product).

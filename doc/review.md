@@ -19,7 +19,7 @@ junction-area computation and estimated cparasitic wire loads), not from a layou
 | DR-7 benches could pass on points that never oscillated | Every oscillating deck starts from the fixture's seeded trrandom tank-noise current; one guard (diatank.waves.guard) refuses dead, late, drifting or out-of-window records; tune needs all 16 points. | tests: test_guard_refuses_noise_only, test_guard_refuses_a_dc_offset_without_swing, test_guard_refuses_a_still_growing_envelope, test_missing_point_fails, test_245_in_a_gap_fails; the tune bench in CI | The tests pass. In CI the guard refused tune at ss, 125 C (a drifting envelope; Design failures, entry 18). |
 | DR-8 the tail current was budgeted with the wrong formula | Tail MT 320u/0.3u; settled 1.52 to 3.17 mA over the ss runs. | `make tail-max` (ss, 125 C, 1.08 V; tail and ota with VSET - VPK = +0.3 V) | `make tail-max` (run on the working tree before commit a1198aa; the preset that commit changed is off at this DC point): vg_v 0.6 mV, itail_ma 14.1 (at least 6 mA asked). Met. |
 | DR-9 VTUNE's top end follows VDD | Band 0 at VTUNE VDD - 0.2 V is the top of the range; the tune bench runs VTUNE to VDD - 0.2 V at each corner's supply. | tune at ss, 125 C (CI); `make tune CORNER=tt VDD=1.08` | `make tune CORNER=tt VDD=1.08` (commit a1198aa): band 0 reaches 2.9605 GHz at VTUNE 0.88 V (2.92 asked): met. ss, 125 C: refused by the guard in the CI run (906f840): the envelope still drifts 1.15% over the last 100 ns (band 2, VTUNE 0.2 V), so cover_high is not measured there (listed); at ss, -25 C, f_high is 2.932 GHz. CI run of 594d2cf (second cut): ss 125 C 1.08 V reaches f_high 2.656 GHz (2.60 needed; no longer refused). The plan's 2.92 GHz for band 0 at VTUNE 0.88 V at tt is not reached: 2.884 GHz (a scratch transient of the whole IP at tt 25 C, 1.08 V top VTUNE); `make tune CORNER=tt VDD=1.08` not rerun on the second cut. |
-| DR-10 small-signal capacitances misplace the model | Not built: the behavioural model comes later (pending list). | the model bench | Not built yet. |
+| DR-10 small-signal capacitances misplace the model | The model's capacitances are each block's large-signal effective value at the swing: every block driven across TP-TN by a differential sinusoid at about the carrier (benches/model_*.sp), Im(Y)/w of the fundamental; the varactor's C-V fitted as a tanh and averaged over the swing with the fundamental's (2/pi) sin^2 weighting inside the model (model/diatank.va). Core and detector on the tank as the VCO loads it. | the model bench at tt (CI, model_match row): f_err_pct and each code's pair | CI run of e545c2a (model bench at tt): f_err_pct 0.27 (1.5 allowed), the model 0.06 to 0.27% above the transistors' balance at every code; swing within 1.8% and tail current within 7.6% (band 0; bands 2 to 7 within 0.5% and 1.8%). With core and detector driven alone (no common-mode load) f_err read 0.38%. Met. |
 | DR-11 the spur row has little margin, and f0 moves with the neighbour | A_nom 0.9 V; the spur bench finds band and VTUNE for 2.60 GHz with the neighbour attached and undriven, refuses a floor at -80 dBc or above, then drives the neighbour at f0 + 20 MHz. | spur bench at every corner, both temperatures (CI, spur row): spur_dbc, floor_dbc | CI run of 9b0b988, 45 um: spur_dbc -62.9 to -60.7 dBc (worst ss, 125 C), floor_dbc -122.1 to -111.3 (all below -80), f0 2.600 to 2.608 GHz, tone 19.98 to 20.16 MHz off. Met. 95 um (stretch): -65.6 to -63.2, missed at five of six points. |
 | DR-12 CI time | Settled figures from the slow phase's balance (short held-gate records) in place of 1.0 us closed-loop records; the run bench's closed-loop record ends 80 ns after FAST; tune and spur searches by small-signal resonances; one driven spur record a point; review runs as make targets. `make test` prints each bench's microseconds of transient and CPU seconds against the budget (diatank.cost). | CI's wall time on 8 cores and the cost report (the README, Results) | See the README (the CI run of e74b982) and TR-2's row. Not met: the specification's aim is 30 minutes; listed (ci-time). |
 | DR-13 IREF lacked rppd's temperature coefficient | The fixture's IREF is 20 uA x 260 / rsh_rppd divided by rppd's own temperature factor, as the chip's bias makes it. | swing row at -25 and 125 C (CI) | CI run (906f840): swing row -9.34 to +8.73% over the six points. Met. |
@@ -33,7 +33,7 @@ document "Design review: second reading". In short:
 |---|---|---|---|
 | 1. the pn bench left out the loop's own noise | fixed in the bench; the row is unmet and listed | pn bench (CI): pn_loop_dbc | CI run (906f840): pn_loop_dbc -95.5 to -81.4 dBc/Hz, the largest term at every point; the row is missed and listed |
 | 2. the spur bench fixed no carrier frequency | fixed: the bench tunes to 2.60 GHz at every point of the row | spur bench (CI): f0_ghz, spur_dbc | CI run (906f840): f0 2.591 to 2.613 GHz at all six points; spur_dbc worst -57.6 dBc (ss, 125 C): met |
-| 3. a plain binary band search can end on a band that can't reach the target | not built yet; the rule stands in the band search's pending row | the band search's bench (to come) | not built yet |
+| 3. a plain binary band search can end on a band that can't reach the target | fixed: rtl/band_search.sv ends by comparing the counts of the two bands around the target and keeps the nearer; its bench counts a failure wherever the target lies outside the chosen band's VTUNE range | the logic bench (CI, logic_bench row), and the planted logic fault (the last comparison's distance wraps, so the search ends as a plain binary search) | CI run of e545c2a (the logic bench at tt, the model's band map at -25, 25 and 125 C): failures 0 over 93 searches, unknown_outputs 0. On the tests' made-up stand-in map the plain search (the fault) fails 22 targets, the bench 0. |
 
 ## Review of the first cut and of the revised plan (FC-1 to FC-10)
 
@@ -59,5 +59,5 @@ work folders under build/ or /tmp (not committed), named with their point.
 
 | finding | what the design does | shown by | latest result |
 |---|---|---|---|
-| TR-2 CI takes 85 min and a later machine may have 2 cores | Settled figures from short held-gate records at the slow phase's DC balance (FC-8's row); the run bench's closed-loop record ends 80 ns after FAST, and mismatch samples take no balance; pn steps in VTUNE by one KVCO record, pm's slow-phase tones over 100 ns, tune's check point by one held record, spur by one driven held record a point (5 ps: its floor); each bench prints tran_us, cpu_s and ngspice_runs, and `make test` sums them against the architecture's budget. | `make test` in CI: the cost report by bench, and CI's wall time | CI run of e74b982 (stopped after its spec check, 2855 s): the whole VCO's spec check 2486 s on 8 cores; run 10.65 us of transient (budget 9), pn 5.56 (5), tune 5.58 (6), pm 5.76 (5); spur unread there (every point refused: the drive's offset from the 5 ps record's carrier, mended in 5517695), 1.6 to 1.8 us a point since (ss and ff 125 C, 45 um), about 20 us for 12 (10). In all about 47 us against 40 (85 before: CI run of bf34bf3); about 53 min on 8 cores by its parts, over 120 on 2 cores. Not met; listed (ci-time). |
+| TR-2 CI takes 85 min and a later machine may have 2 cores | Settled figures from short held-gate records at the slow phase's DC balance (FC-8's row); the run bench's closed-loop record ends 80 ns after FAST, and mismatch samples take no balance; pn steps in VTUNE by one KVCO record, pm's slow-phase tones over 100 ns, tune's check point by one held record, spur by one driven held record a point at 7.5 ps (its floor; design failures 55); each bench prints tran_us, cpu_s and ngspice_runs, and `make test` sums them against the architecture's budget. | `make test` in CI: the cost report by bench, and CI's wall time | CI run of e545c2a: run 10.65 us of transient (budget 9), pn 5.56 (5), tune 5.58 (6), pm 5.76 (5), spur 13.17 (10; 18.84 at 5 ps), model 3.06 (5): 43.8 us against 40, about 23,000 CPU-s with the logic bench's block simulations; the whole VCO's spec check 3125 s on 8 cores; over 120 min on 2 cores. Not met; listed (ci-time). |
 
