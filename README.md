@@ -121,10 +121,8 @@ simulations for its band map (at three temperatures), and the flow about 240. On
 one microsecond cost about 400 to 450 CPU-s under CI's load. The whole VCO's spec check took
 3125 s on 8 cores, and the whole of .ci/run 4051 s (67.5 min, the CI run of e545c2a, which ended
 SIGNOFF FAIL on the logic fault of design failures 57, mended in e8fd88c); the CI run that landed
-d6853d9 took 3436 s. The clean-clone CI run of e8fd88c (started 23:27 UTC) passed its whole-VCO
-spec check (17 of 17 items, 3751 s) and was still in its fault check, which reruns the logic
-bench's block simulations for each logic fault, when this session stopped at 00:46 UTC: its
-verdict is the landing CI's. Against the specification's aim of 30 minutes on 8 cores, and over 120 min
+d6853d9 took 3436 s. The clean-clone CI run of e8fd88c passed: exit 0 in 4963 s (82.7 min; spec check 3751 s;
+SIGNOFF OPEN for the whole VCO, only listed items open; PASS for core, band and tail). Against the specification's aim of 30 minutes on 8 cores, and over 120 min
 on a 2-core machine: not met, listed (ci-time).
 
 ## Set up and run
