@@ -5,7 +5,8 @@
    125 C) that diatank.model.write_map writes into the run folder (model_map.txt) from the
    compiled model with its parameters from block simulations at those temperatures, at the
    bench's corner (through $SIGNOFF_HEADER and $SIGNOFF_NETLIST: no whole-VCO transient), or
-   the file named by $DIATANK_MODEL_MAP (`make logic MAP=...`), drives a VCO stand-in; one search for each target
+   the file that $DIATANK_MODEL_MAP names when it is set in the environment, drives a VCO
+   stand-in; one search for each target
    from 2.30 to 2.60 GHz every 10 MHz at each temperature. The bench counts a failure wherever the
    target lies outside the chosen band's VTUNE range there (or a count or the handshake is wrong).
 2. Reset test (rtl/tb_reset.sv): every output bit sampled after reset is asserted, while it is
@@ -175,11 +176,9 @@ def main():
     except LogicError as exc:
         print(f"logic refused: {exc}", file=sys.stderr)
         return 1
-    print(f"failures = {failures}")
-    print(f"unknown_outputs = {unknown}")
-    from diatank.sim import cost_figures
-    for name, value in cost_figures().items():     # the model's block simulations and Icarus
-        print(f"{name} = {value:.6g}")
+    from diatank.sim import print_figures
+    # the cost lines count the model's block simulations and Icarus
+    print_figures({"failures": failures, "unknown_outputs": unknown})
     return 0
 
 

@@ -377,10 +377,12 @@ folder under build/ (not committed); the others are the project's benches.
     spur -63.03 and -61.88 dBc at 45 um (-25 and 125 C), 540 to 624 CPU-s a point against 758
     at 5 ps (ff 125 C). CI's time is still over the specification's aim (listed: ci-time).
 56. **The model's tank deck stopped on its first operating point** (the model helper's runs of
-    benches/model_tank.sp: "singular matrix" on some points, which the deck runner refuses).
-    Cause: the deck drives TP-TN by one floating source and feeds CT from an ideal current, so
-    the DC point has no unique common-mode level until the coil's resistance is found. Fix: a
-    .nodeset on the tank's common mode (the deck's comment says why); every later point ran.
+    benches/model_tank.sp: at some points the first Newton step warned of a singular matrix before
+    gmin stepping found the point, and the deck runner refuses any such warning). Cause: not
+    traced beyond that warning (the deck drives TP-TN by one floating source and feeds CT from an
+    ideal current). Fix: a .nodeset of the tank's DC level (about the core's VGS, 0.55 V) on TP,
+    TN, CT and the core's pins (the deck's comment says why); the model bench then ran at every
+    point in the CI runs of e545c2a and e8fd88c.
 57. **The planted logic fault was not caught on the model's band map** (the CI run of e545c2a:
     "no item of spec:logic_bench went from pass to fail" for band_search_nearer; the logic bench
     read failures 0 with the fault in). Cause: the fault turns the band search into a plain binary
