@@ -114,9 +114,11 @@ What CI's whole-VCO benches cost (diatank.cost in `make test`, the CI run of e54
 microseconds of whole-VCO transient at the 10 ps step (a 7.5 ps record counts 10/7.5 times)
 against the architecture's budget ("After the corners and the layout"), with their CPU-s: run
 10.65 (budget 9; 19 points, two of them repeats that signoff runs for rows with and without their
-temperatures) 4431 CPU-s, pn 5.56 (5) 2441, tune 5.58 (6) 2502, pm 5.76 (5) 2642, spur 13.17 (10)
-5314 (18.84 us and 7823 CPU-s at its former 5 ps step), model 3.06 (5) 2470; in all 43.8 us
-against 40. The logic bench ran no whole-VCO transient but spent 3194 CPU-s on the model's block
+temperatures) 4431 CPU-s, pn 5.56 (5) 2441, tune 5.58 (6) 2502, pm 5.76 (5) 2642, spur 14.60 (10)
+5950 (18.84 us at its former 5 ps step, in `signoff sim` of 5517695), model 3.06 (5) 2470; in
+all 45.21 us and 23,630 CPU-s against 40 (the same microseconds and 28,437 CPU-s in the CI run of e8fd88c:
+the CPU-s of one microsecond vary with the machine's load). The logic bench ran no whole-VCO
+transient but spent 3194 CPU-s on the model's block
 simulations for its band map (at three temperatures), and the flow about 240. On this machine
 one microsecond cost about 400 to 450 CPU-s under CI's load. The whole VCO's spec check took
 3125 s on 8 cores, and the whole of .ci/run 4051 s (67.5 min, the CI run of e545c2a, which ended
