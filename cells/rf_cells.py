@@ -53,7 +53,7 @@ SW_W, SW_NG = "120u", 24          # band switch per unit
 CU = "15.3u"
 RB_L = "96u"                       # band switch-node bias rppd, w=0.5u
 VAR_W, VAR_L, VAR_NG = "280u", "0.5u", 56
-CF = "16.7u"                        # fixed pair side (17.9u before the band was drawn)
+CF = "16.1u"                        # fixed pair side (17.9u before the band was drawn)
 CC_V = "36.5u"                       # varactor coupling MIM side
 RG_V = "1350u"                     # varactor gate bias rhigh length, w=0.5u
 RS_L = "19.4u"                     # FAST path rppd length, w=0.5u (10 kohm)
@@ -119,10 +119,10 @@ MEF_WHY = ("foot of the vm divider, 30u/0.13u, gate on EN: EN low opens RV2's bo
            "ten times better at the shortest l (scratch .op, 136 uA in, 1.32 V across)")
 CVB_WHY = "vbias decoupling, 26u square, 1 pF: holds vbias against the FAST path's kick and its own noise"
 CF_WHY = ("fixed MIM pair (top plate to TP in one, to TN in the other, so the pair is symmetric): "
-          "0.42 pF each; with the drawn band's wiring (about 50 fF on each switch node, 62 fF on TP and TN, "
-          "89 fF on vgp and vgn) it keeps band 0's top above 2.6 GHz at ss 125 C and band 7's bottom below "
-          "2.3 GHz at ff -25 C with like margins (17.9u gave 2.53 GHz at the top; 16.4u 2.663 and 2.281 GHz, "
-          "extracted; design failures 47)")
+          "0.39 pF each; with the drawn band's wiring (about 50 fF on each switch node, 62 fF on TP and TN, "
+          "89 fF on vgp and vgn) it keeps band 0's top above 2.6 GHz at ss 125 C (2.616 GHz at 1.08 V, "
+          "2.621 at 1.32 V) and band 7's bottom below 2.3 GHz at ff -25 C (2.274 GHz) with like margins "
+          "(16.7u gave 2.566 GHz at the top; tune bench, extracted; design failures 47 and 58)")
 
 def core():
     s = Sch()

@@ -140,10 +140,12 @@ r m6 10 -25.0 22 131
 # Point-symmetric: each side carries one top plate and one crossing bottom plate, so TP and TN
 # see the same plate areas to the substrate. CF1's bottom (TN) crosses at y = -5 on Metal5, up
 # through TopVia1 to TN; CF2's bottom (TP) crosses at y = -19.
-# 16.7 um (17.9 before the drawing's wiring was known: design failures 47), centred 0.6 um
-# nearer the axis than the 17.9 um pair so that their inner plate edges meet the crossings
-dev CF1 -15.9 -12 cap_cmim w 16.7 l 16.7
-dev CF2 15.9 -12 cap_cmim w 16.7 l 16.7
+# Side cf (cells/rf_cells.py's CF; its note gives the reasons), each centred so that its inner
+# plate edge stays 7.55 um from the axis, where the crossings meet it
+set cf 16.1
+set cfx [expr {7.55 + $cf / 2.0}]
+dev CF1 [expr {-$cfx}] -12 cap_cmim w $cf l $cf
+dev CF2 $cfx -12 cap_cmim w $cf l $cf
 r m5 -7.2 -6.5 4.0 -3.5
 via via5 1.0 -6.3 3.6 -3.7
 r m6 0.5 -6.8 12 -3.2

@@ -170,10 +170,12 @@ is on signoff/pending.
 
 Areas are signoff's area figures in the CI run of bf34bf3. The drawings are in doc/ (layout_core.png, layout_band.png, layout_tail.png, made by `make
 plots` from the GDS that `make layout` writes). The whole VCO's benches read each drawn block as
-Magic's extraction (capacitance only) reduced by layout/reduce.py: the fingers of a transistor and
-the segments of a resistor merged back into one device, and floating conductors eliminated by the
-star-mesh transform of their capacitors; on the raw extraction the run deck did not finish in 30
-minutes (design failures 46). The project's own check of LU.b and the wide-metal spacing rules,
+Magic's extraction (capacitance only) reduced by layout/reduce.py: the fingers of a transistor as
+m copies of one finger, the inner segments of a resistor chain merged (its end segment kept where
+the chain meets a net that tunes the tank), and floating conductors eliminated by the star-mesh
+transform of their capacitors; on the raw extraction the run deck did not finish in 30 minutes
+(design failures 46). The reduction is checked by simulation against the extraction as written
+(tests/test_reduce_sim.py: the tank's small-signal resonance within 0.1% at bands 0, 4 and 7). The project's own check of LU.b and the wide-metal spacing rules,
 which the kit's deck leaves out as signoff runs it, is layout/rules.py (`make rules`, in CI).
 
 ## Layout of the repository

@@ -394,3 +394,29 @@ folder under build/ (not committed); the others are the project's benches.
     does see on the model's map was added: the last comparison reversed, keeping the farther band
     (9 failures of 93 on that run's map, by the logic bench run on a patched copy with the map
     file; 0 on the product).
+58. **The reduced netlists were not the drawn circuit, and cover_high was missed at ss 125 C**
+    (issue 19: 2.568 GHz at ss 125 C 1.08 V on Magic's extraction as written,
+    against the 2.636 GHz that CI read on layout/reduce.py's netlists). Causes, both in the
+    reduction: (1) it merged a transistor's fingers into one device of ng = N and w their sum,
+    for which the kit's model gives about 1 fF less drain capacitance a finger than N single
+    fingers (scratch .ac, tt: 91.1 against 68.1 fF for 24 fingers of 5u/0.13u, gate off), at
+    the band's switches, the varactors and the core pair; (2) it merged each resistor chain
+    whole and moved its joints' wiring capacitance onto the chain's end nets, which for the
+    band's varactor-gate and switch-node bias chains are nets that tune the tank. Its tests had
+    checked the reduced text, never a simulation against the unreduced netlist, and design
+    failures 47 trimmed the fixed pair on it. Shown by tests/test_reduce_sim.py (the tank's
+    small-signal resonance on the reduction against the extraction, tt 25 C): +2.84% at band 0
+    on the old reduction, -0.80% with only (1) mended. Fix in the reduction: fingers as m = N
+    copies of one finger with the mean junction areas (the kit's own areas for a finger that
+    Magic writes with as=0); a chain keeps its end segment and joint at every end that is not a
+    quiet net of its block; nets that resistors touch are no floating conductors. The test then
+    reads -0.047%, -0.025% and -0.0002% at bands 0, 4 and 7. On these netlists (`signoff sim
+    signoff/diatank.toml tune`, extracted) band 0's top read 2.5660 GHz at ss 125 C 1.08 V and
+    2.5703 GHz at 1.32 V (a row of the project's own, cover_high_ss_1v32, now holds the second).
+    Fix in the circuit: the fixed pair CF1, CF2 from 16.7 to 16.1 um (0.42 to 0.39 pF each,
+    cells/rf_cells.py and layout/band.tcl; band.toml's DRC and LVS pass): f_high 2.6164 and
+    2.6210 GHz at those two points, f_low 2.2740 GHz at ff -25 C 1.32 V (cover_low's worst point,
+    26 MHz inside its row), the smallest band overlap 2.08% (ss 125 C 1.08 V). Keeping every
+    resistor segment would also be exact but cost 70% more CPU time on the run deck (scratch:
+    86.5 against 50.6 s for 120 ns); keeping the end segment at both ends of every chain, about
+    10%; the quiet ends cost nothing measurable (56.3 against 56.7 s).
