@@ -67,7 +67,7 @@ curves.
 |---|---|---|---|---|---|
 | run_tt: settled swing against 0.9 V, typical (run) | -15 to 15 % | +2.22 % (tt) | | extracted (3 blocks) | met |
 | run_corners: the same, every corner (run) | -15 to 15 % | +7.51 % (ff) | -6.93 to +7.51 % | extracted (3 blocks) | met |
-| startup: to within 10% of final swing (run) | at most 200 ns | 143.3 ns (ss, 125 C) | 23.4 to 143.3 ns | extracted (3 blocks) | met |
+| startup: to within 10% of final swing, from an EN edge with VDD settled (run) | at most 200 ns | 143.3 ns (ss, 125 C) | 23.4 to 143.3 ns | extracted (3 blocks) | met |
 | startup_mismatch (run, 10 samples) | at most 200 ns | 54.0 ns (tt) | 24.5 to 54.0 ns | extracted (3 blocks) | met |
 | swing: -25 to 125 C (run) | -15 to 15 % | +8.94 % (ff, -25 C) | -6.93 to +8.94 % | extracted (3 blocks) | met |
 | power (run) | at most 10 mW | 4.39 mW (tt) | | extracted (3 blocks) | met |

@@ -20,7 +20,7 @@ form from .ac and .noise at the settled bias: ngspice has no periodic noise anal
 | port | dir | meaning |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V; VSS is the substrate and guard ring |
-| EN | in | 1.2 V CMOS. Low: tail, ota, pkdet, buffer and the varactor's bias network off |
+| EN | in | 1.2 V CMOS. Low: tail, ota, pkdet, buffer and the varactor's bias network off. Hold EN low until VDD has settled within 1.08 to 1.32 V. With EN high while VDD ramps (EN tied to VDD), the oscillator fails to start within 200 ns. |
 | BAND2..0 | in | 1.2 V CMOS binary band code; 0 is the highest frequency |
 | VTUNE | in | 0.2 V to VDD - 0.2 V (a charge pump's range); the frequency rises with it |
 | IREF | in | 20 uA into the IP from the chip's bias (below) |
@@ -59,7 +59,7 @@ checks it against 5 us closed-loop records).
 |---|---|---|---|---|---|
 | run_tt: settled swing against 0.9 V, typical (run) | -15 to 15 % | +2.22 % (tt) | | extracted (3 blocks) | met |
 | run_corners: the same, every corner (run) | -15 to 15 % | +7.51 % (ff) | -6.93 to +7.51 % | extracted (3 blocks) | met |
-| startup: to within 10% of final swing (run) | at most 200 ns | 143.3 ns (ss, 125 C) | 23.4 to 143.3 ns | extracted (3 blocks) | met |
+| startup: to within 10% of final swing, from an EN edge with VDD settled (run) | at most 200 ns | 143.3 ns (ss, 125 C) | 23.4 to 143.3 ns | extracted (3 blocks) | met |
 | startup_mismatch (run, 10 samples) | at most 200 ns | 54.0 ns (tt) | 24.5 to 54.0 ns | extracted (3 blocks) | met |
 | swing: -25 to 125 C (run) | -15 to 15 % | +8.94 % (ff, -25 C) | -6.93 to +8.94 % | extracted (3 blocks) | met |
 | power (run) | at most 10 mW | 4.39 mW (tt) | | extracted (3 blocks) | met |

@@ -61,3 +61,9 @@ work folders under build/ or /tmp (not committed), named with their point.
 |---|---|---|---|
 | TR-2 CI takes 85 min and a later machine may have 2 cores | Settled figures from short held-gate records at the slow phase's DC balance (FC-8's row); the run bench's closed-loop record ends 80 ns after FAST, and mismatch samples take no balance; pn steps in VTUNE by one KVCO record, pm's slow-phase tones over 100 ns, tune's check point by one held record, spur by one driven held record a point at 7.5 ps (its floor; design failures 55); each bench prints tran_us, cpu_s and ngspice_runs, and `make test` sums them against the architecture's budget. | `make test` in CI: the cost report by bench, and CI's wall time | CI run of e545c2a: run 10.65 us of transient (budget 9), pn 5.56 (5), tune 5.58 (6), pm 5.76 (5), spur 14.60 (10; 18.84 at 5 ps), model 3.06 (5): 45.21 us against 40, 23,630 CPU-s with the logic bench's block simulations; the whole VCO's spec check 3125 s on 8 cores, .ci/run 4051 s; the CI run of e8fd88c: 28,437 CPU-s, .ci/run 4963 s; over 120 min on 2 cores. Not met; listed (ci-time). |
 
+
+## Found after landing (one row an issue)
+
+| finding | what the design does | shown by | latest result |
+|---|---|---|---|
+| EN tied to VDD fails start-up while VDD ramps (issue 20) | The datasheet's EN row: hold EN low until VDD has settled; the startup rows say from an EN edge with VDD settled. | documents only | not rerun here; the issue's own runs |
