@@ -28,7 +28,7 @@ one chain's own joints becomes one across the merged segment and is dropped only
 ends land on one net). `signoff help drawn` says that a netlist a configuration names as a
 cell's `extracted` one must match the schematic and hold at least half of Magic's capacitance.
 Of Magic's wiring capacitance the reduced netlists keep all of the core's, 69% of the band's and
-74% of the tail's (sums of their capacitors, the drawn blocks of 4d49f43): what goes is the
+74% of the tail's (sums of their capacitors, the drawn blocks of c5ba1f2): what goes is the
 floating conductors' own capacitance to the substrate, which loads no net.
 
 The reduction is the same circuit as the extraction, checked by simulation in
@@ -158,8 +158,8 @@ def merge_mos(devices):
     junction areas: 91.1 fF as m=24 single fingers, 68.1 fF as one w=120u ng=24 device; tt 25 C,
     .ac at 2.44 GHz, a scratch deck beside this change). The kit's subcircuits take m as the PSP
     model's mult (24 single fingers and m=24 drew the same drain current to 7 digits in a
-    scratch .op) and scale their mismatch by the copies' whole area. A device that is not one plain finger (ng or m
-    given other than 1) is kept as written."""
+    scratch .op) and scale their mismatch by the copies' whole area. A device that is not one
+    plain finger (ng or m given other than 1) is kept as written."""
     groups = defaultdict(list)
     rest = []
     for d in devices:
@@ -325,7 +325,7 @@ def reduce_netlist(text, source="the extraction", quiet=None):
     header, sub, ports, devices, caps, others = parse(text)
     name = sub.split()[1]
     quiet = set(QUIET.get(name, ()) if quiet is None else quiet)
-    nets = set(ports) | {n for d in devices for n in d.nodes} | {n for a, b, _ in caps for n in (a, b)}
+    nets = set(ports) | {n for d in devices for n in d.nodes} | {n for c in caps for n in c[:2]}
     missing = sorted(quiet - nets)
     if missing:
         raise ValueError(f"{name}: quiet nets not in the netlist: {' '.join(missing)}")

@@ -48,11 +48,11 @@ cells/): VDD VSS EN BAND2 BAND1 BAND0 VTUNE IREF OUTP OUTN TP TN CT.
 ## Results
 
 Figures from `signoff run signoff/diatank.toml` in CI: the run of .ci/run on a clean clone of
-commit e545c2a with an empty HOME (2026-12-26, 8 cores; "the CI run of e545c2a" below). Source:
+commit c5ba1f2 with an empty HOME (2026-12-27, 8 cores; "the CI run of c5ba1f2" below). Source:
 core, band and tail as Magic's extraction of their drawn layouts (capacitance only,
-device-reduced by layout/reduce.py), pkdet, ota and buffer as their xschem schematics with the
-kit's junction areas and estimated wire loads, with the coil's temperature-dependent macro model.
-A row's worst point is taken over the corners (tt 1.20 V; ss 1.08 V with wcs passives; ff 1.32 V
+device-reduced by layout/reduce.py, whose tank resonates within 0.1% of the extraction's), pkdet,
+ota and buffer as their xschem schematics with the kit's junction areas and estimated wire loads,
+with the coil's temperature-dependent macro model. A row's worst point is taken over the corners (tt 1.20 V; ss 1.08 V with wcs passives; ff 1.32 V
 with bcs passives) and, where the row asks, -25 and 125 C; the mismatch row runs 10 seeded
 samples at tt. Status is signoff's; its own table says "met on the schematic" for every row
 because pkdet, ota and buffer are not drawn, though the benches' cell files hold the three drawn
@@ -65,20 +65,21 @@ curves.
 
 | row (bench) | limit | worst (where) | range over the points | source | status |
 |---|---|---|---|---|---|
-| run_tt: settled swing against 0.9 V, typical (run) | -15 to 15 % | +2.22 % (tt) | | extracted (3 blocks) | met |
-| run_corners: the same, every corner (run) | -15 to 15 % | +7.51 % (ff) | -6.93 to +7.51 % | extracted (3 blocks) | met |
-| startup: to within 10% of final swing, from an EN edge with VDD settled (run) | at most 200 ns | 143.3 ns (ss, 125 C) | 23.4 to 143.3 ns | extracted (3 blocks) | met |
-| startup_mismatch (run, 10 samples) | at most 200 ns | 54.0 ns (tt) | 24.5 to 54.0 ns | extracted (3 blocks) | met |
-| swing: -25 to 125 C (run) | -15 to 15 % | +8.94 % (ff, -25 C) | -6.93 to +8.94 % | extracted (3 blocks) | met |
-| power (run) | at most 10 mW | 4.39 mW (tt) | | extracted (3 blocks) | met |
-| cover_low (tune) | at most 2.30 GHz | 2.269 GHz (ff, -25 C) | 1.979 to 2.269 GHz | extracted (3 blocks) | met |
-| cover_high (tune) | at least 2.60 GHz | 2.636 GHz (ss, 125 C) | 2.636 to 2.987 GHz | extracted (3 blocks) | met |
-| pn: at 1 MHz from 2.44 GHz, estimate (pn) | at most -110 dBc/Hz | -112.5 (ff, 125 C) | -125.6 to -112.5 | extracted (3 blocks) | met |
-| pn_stretch (pn) | at most -117 dBc/Hz | -112.5 (ff, 125 C) | | extracted (3 blocks) | missed (stretch, gates nothing) |
-| spur: 45 um, at 2.60 GHz (spur) | at most -55 dBc | -61.88 dBc (ff, 125 C) | -64.79 to -61.88 dBc | extracted (3 blocks) | met |
-| spur_stretch: 95 um (spur) | at most -65 dBc | -64.55 dBc (ff, 125 C) | -67.46 to -64.55 dBc | extracted (3 blocks) | missed at ff 125 C (stretch, gates nothing) |
-| pm: amplitude-loop phase margin (pm) | at least 55 deg | 60.3 deg (ss, -25 C) | 60.3 to 80.8 deg | extracted (3 blocks) | met |
-| model_match: model against transistors, worst of 8 codes (model) | at most 1.5 % | 0.27 % (tt; the model above the transistors at every code) | +0.06 to +0.27 % | model against extracted (3 blocks) | met |
+| run_tt: settled swing against 0.9 V, typical (run) | -15 to 15 % | +2.02 % (tt) | | extracted (3 blocks) | met |
+| run_corners: the same, every corner (run) | -15 to 15 % | +7.37 % (ff) | -7.10 to +7.37 % | extracted (3 blocks) | met |
+| startup: to within 10% of final swing, from an EN edge with VDD settled (run) | at most 200 ns | 142.5 ns (ss, 125 C) | 23.4 to 142.5 ns | extracted (3 blocks) | met |
+| startup_mismatch (run, 10 samples) | at most 200 ns | 54.0 ns (tt) | 24.3 to 54.0 ns | extracted (3 blocks) | met |
+| swing: -25 to 125 C (run) | -15 to 15 % | +8.74 % (ff, -25 C) | -7.10 to +8.74 % | extracted (3 blocks) | met |
+| power (run) | at most 10 mW | 4.34 mW (tt) | | extracted (3 blocks) | met |
+| cover_low (tune) | at most 2.30 GHz | 2.274 GHz (ff, -25 C) | 1.986 to 2.274 GHz | extracted (3 blocks) | met |
+| cover_high (tune) | at least 2.60 GHz | 2.616 GHz (ss, 125 C) | 2.616 to 2.954 GHz | extracted (3 blocks) | met |
+| cover_high_ss_1v32: the same at ss, 1.32 V, 125 C (tune; the project's own row) | at least 2.60 GHz | 2.621 GHz | | extracted (3 blocks) | met |
+| pn: at 1 MHz from 2.44 GHz, estimate (pn) | at most -110 dBc/Hz | -112.4 (ss, 125 C) | -117.3 to -112.4 | extracted (3 blocks) | met |
+| pn_stretch (pn) | at most -117 dBc/Hz | -112.4 (ss, 125 C) | | extracted (3 blocks) | missed (stretch, gates nothing) |
+| spur: 45 um, at 2.60 GHz (spur) | at most -55 dBc | -62.08 dBc (tt, 125 C) | -64.62 to -62.08 dBc | extracted (3 blocks) | met |
+| spur_stretch: 95 um (spur) | at most -65 dBc | -64.60 dBc (tt, 125 C) | -67.28 to -64.60 dBc | extracted (3 blocks) | missed at tt 125 C and ff 125 C (-64.62; stretch, gates nothing) |
+| pm: amplitude-loop phase margin (pm) | at least 55 deg | 60.2 deg (ss, -25 C) | 60.2 to 80.7 deg | extracted (3 blocks) | met |
+| model_match: model against transistors, worst of 8 codes (model) | at most 1.5 % | 0.27 % (tt; the model above the transistors at every code) | +0.07 to +0.27 % | model against extracted (3 blocks) | met |
 | logic_bench: band search around the model (logic) | 0 failures | 0 | 93 searches: 2.30 to 2.60 GHz every 10 MHz at -25, 25, 125 C | RTL in Icarus, model's map | met |
 | logic_reset: unknown outputs after reset (logic) | 0 | 0 | | RTL in Icarus | met |
 | flow_slack_slow / flow_slack_fast (flow) | at least 0 ns | 0.072 ns (fast, hold) | slow 0.238 ns | routed (ORFS, ihp-sg13g2, 5% derate) | met |
@@ -88,44 +89,43 @@ Each drawn block's own row, from its own configuration on its extracted netlist 
 run): SIGNOFF PASS for core, band and tail, DRC zero and LVS matched, and layout/rules.py finds no
 LU.b or wide-metal spacing violation in the three drawn blocks. The planted faults (each a patch on
 a copy, caught by a row): the detector's replica at its mean current and the slow ota's mirror at
-its pair's length (both caught by run_tt), the core's guard ring without contacts (the core's
-configuration), and the band search's last comparison reversed (logic_bench); the band search
+its pair's length (caught by run_tt at +17.32% and +15.96%), the core's guard ring without
+contacts (the core's configuration), and the band search's last comparison reversed (logic_bench,
+10 failures); the band search
 turned into a plain binary search is not caught on the model's map (listed; design failures 57).
 
-At typical (run bench, tt, 25 C, 1.20 V, band 4, VTUNE 0.6 V; same CI run): start-up 24.0 ns,
-swing +2.22% (0.920 V), 2.4045 GHz, 4.39 mW; FAST lasts 286 ns and its end moves the swing by
-+0.10%, and the slow phase would move it -0.32% more from the closed-loop record's end (80 ns
+At typical (run bench, tt, 25 C, 1.20 V, band 4, VTUNE 0.6 V; same CI run): start-up 24.5 ns,
+swing +2.02% (0.918 V), 2.4025 GHz, 4.34 mW; FAST lasts 286 ns and its end moves the swing by
++0.10%, and the slow phase would move it -0.36% more from the closed-loop record's end (80 ns
 after FAST) to its balance. Over the nine corner points FAST lasts 230 to 358 ns and its end moves
-the swing by +0.01 to +0.22% (2% allowed); the slow phase's remaining move is -0.74 to +0.24%;
-the preset is -14.6 to +23.6% from the settled tail current (DR-1: 30%). The mismatch samples
+the swing by +0.003 to +0.22% (2% allowed); the slow phase's remaining move is -0.75 to +0.22%;
+the preset is -15.4 to +24.9% from the settled tail current (DR-1: 30%). The mismatch samples
 (their settled figures from the closed-loop record's end, 80 ns after FAST: the balance is left
-out, since the sample row judges start-up alone): swing -0.45 to +5.68%, start-up 24.5 to 54.0
-ns. KVCO in the band that holds 2.44 GHz: 174 to 239 MHz/V (tune bench; 300 allowed). The pn
-terms at its worst point (ff, 125 C): tank -123.7, control -114.6, am -118.8, loop -124.4 dBc/Hz;
-the control term misses its budget of -124 at four of the six points, the am term at tt 125 C and
-both ff points, and the loop term at ff -25 C (listed: pn-terms); df/dA -37.9 to -168.3 MHz/V
-(listed: am-pm-budget); the slow phase crosses at 13.2 to 42.0 kHz (50 allowed). At tt -25 C the
-search ends at band 5's top (VTUNE 1.0 V), where the varactor is flat (KVCO 13.5 MHz/V there),
-so that point reads -125.6 (issue of the pn estimate's reform). The pm bench's fast phase crosses
-at 1.16 to 3.53 MHz. The spur bench's driven record now runs at 7.5 ps (design failures 55): the
-tone 19.46 to 20.16 MHz off the carrier, floors -105.9 to -86.6 dBc away from the sidebands.
+out, since the sample row judges start-up alone): swing -2.14 to +7.37% (mean +1.93%, sigma
+2.92%), start-up 24.3 to 54.0 ns. KVCO in the band that holds 2.44 GHz: 168 to 231 MHz/V (tune
+bench; 300 allowed). The tune bench's smallest band overlap is 2.15% (ss, 125 C; 2.51% at ss
+125 C 1.32 V). The pn terms at its worst point (ss, 125 C): tank -123.7, control -113.0, am
+-125.9, loop -134.8 dBc/Hz; the control term misses its budget of -124 at five of the six points
+(all but ff -25 C), the am term at tt 125 C and both ff points, and the loop term at ff -25 C
+(listed: pn-terms); df/dA -61.5 to -163.3 MHz/V (listed: am-pm-budget); the slow phase crosses
+at 12.9 to 41.6 kHz (50 allowed). The pm bench's fast phase crosses at 1.16 to 3.52 MHz. The
+spur bench's driven record runs at 7.5 ps (design failures 55): the tone 19.46 to 20.26 MHz off
+the carrier, floors -115.7 to -90.9 dBc away from the sidebands.
 
-What CI's whole-VCO benches cost (diatank.cost in `make test`, the CI run of e545c2a), in
+What CI's whole-VCO benches cost (diatank.cost in `make test`, the CI run of c5ba1f2), in
 microseconds of whole-VCO transient at the 10 ps step (a 7.5 ps record counts 10/7.5 times)
 against the architecture's budget ("After the corners and the layout"), with their CPU-s: run
-10.65 (budget 9; 19 points, two of them repeats that signoff runs for rows with and without their
-temperatures) 4431 CPU-s, pn 5.56 (5) 2441, tune 5.58 (6) 2502, pm 5.76 (5) 2642, spur 14.60 (10)
-5950 (18.84 us at its former 5 ps step, in `signoff sim` of 5517695), model 3.06 (5) 2470; in
-all 45.21 us and 23,630 CPU-s against 40 (the same microseconds and 28,437 CPU-s in the CI run of e8fd88c:
-the CPU-s of one microsecond vary with the machine's load). The logic bench ran no whole-VCO
-transient but spent 3194 CPU-s on the model's block
-simulations for its band map (at three temperatures), and the flow about 240. On this machine
-one microsecond cost about 400 to 450 CPU-s under CI's load. The whole VCO's spec check took
-3125 s on 8 cores, and the whole of .ci/run 4051 s (67.5 min, the CI run of e545c2a, which ended
-SIGNOFF FAIL on the logic fault of design failures 57, mended in e8fd88c); the CI run that landed
-d6853d9 took 3436 s. The clean-clone CI run of e8fd88c passed: exit 0 in 4963 s (82.7 min; spec check 3751 s;
-SIGNOFF OPEN for the whole VCO, only listed items open; PASS for core, band and tail). Against the specification's aim of 30 minutes on 8 cores, and over 120 min
-on a 2-core machine: not met, listed (ci-time).
+10.67 (budget 9; 19 points, two of them repeats that signoff runs for rows with and without their
+temperatures) 5524 CPU-s, pn 6.48 (5) 3566, tune 6.66 (6; 7 points with the project's row at ss
+1.32 V) 3478, pm 5.76 (5) 3110, spur 14.24 (10) 6763, model 3.06 (5) 3048; in all 46.87 us and
+29,430 CPU-s against 40. The logic bench ran no whole-VCO transient but spent 3941 CPU-s on the
+model's block simulations for its band map (at three temperatures); the flow prints no cost
+line. On this machine one microsecond of the benches' transient cost about 475 to 550 CPU-s
+under CI's load. The whole VCO's spec check took 3862 s on 8 cores, and the whole of
+.ci/run 5041 s (84.0 min, exit 0; SIGNOFF OPEN for the whole VCO with only listed items open,
+PASS for core, band and tail). The CI run of e8fd88c, before the netlists were corrected, took
+4963 s. Against the specification's aim of 30 minutes on 8 cores, and over 120 min on a 2-core
+machine: not met, listed (ci-time).
 
 ## Set up and run
 
@@ -168,7 +168,7 @@ is on signoff/pending.
 | band | seven equal switched units on the tank's axis (each switch between its two MIMs), halves mirrored, the varactor pair mirrored under its coupling MIMs, resistors as straight segments | 117.9 x 328.2 um (38,697 um2) | band_q: switched-capacitor Q over 40 |
 | tail | tail and replica interdigitated in one 42-finger row (4:1, the replica's pairs spread evenly), end dummies, the filter beside the row, MIMs over the circuit | 365.0 x 88.0 um (32,123 um2) | tail_i: at least 6 mA at the ota's lowest output |
 
-Areas are signoff's area figures in the CI run of bf34bf3. The drawings are in doc/ (layout_core.png, layout_band.png, layout_tail.png, made by `make
+Areas are signoff's area figures in the CI run of c5ba1f2. The drawings are in doc/ (layout_core.png, layout_band.png, layout_tail.png, made by `make
 plots` from the GDS that `make layout` writes). The whole VCO's benches read each drawn block as
 Magic's extraction (capacitance only) reduced by layout/reduce.py: the fingers of a transistor as
 m copies of one finger, the inner segments of a resistor chain merged (its end segment kept where

@@ -48,8 +48,8 @@ band[2:0], hold_mid (VTUNE held mid while it searches), busy and done.
 
 ## Results
 
-From `signoff run signoff/diatank.toml` in the CI run of e545c2a (.ci/run on a clean clone of
-that commit with an empty HOME, 2026-12-26, 8 cores), the same table as the README's. Corners: tt
+From `signoff run signoff/diatank.toml` in the CI run of c5ba1f2 (.ci/run on a clean clone of
+that commit with an empty HOME, 2026-12-27, 8 cores), the same table as the README's. Corners: tt
 1.20 V; ss 1.08 V with wcs passives; ff 1.32 V with bcs passives; rows that move with temperature
 at -25 and 125 C at every corner. Every settled figure is the slow phase's equilibrium (short
 records with the tail gate held at the gate where the slow ota balances; the records document
@@ -57,34 +57,36 @@ checks it against 5 us closed-loop records).
 
 | row (bench) | limit | worst (where) | range over the points | source | status |
 |---|---|---|---|---|---|
-| run_tt: settled swing against 0.9 V, typical (run) | -15 to 15 % | +2.22 % (tt) | | extracted (3 blocks) | met |
-| run_corners: the same, every corner (run) | -15 to 15 % | +7.51 % (ff) | -6.93 to +7.51 % | extracted (3 blocks) | met |
-| startup: to within 10% of final swing, from an EN edge with VDD settled (run) | at most 200 ns | 143.3 ns (ss, 125 C) | 23.4 to 143.3 ns | extracted (3 blocks) | met |
-| startup_mismatch (run, 10 samples) | at most 200 ns | 54.0 ns (tt) | 24.5 to 54.0 ns | extracted (3 blocks) | met |
-| swing: -25 to 125 C (run) | -15 to 15 % | +8.94 % (ff, -25 C) | -6.93 to +8.94 % | extracted (3 blocks) | met |
-| power (run) | at most 10 mW | 4.39 mW (tt) | | extracted (3 blocks) | met |
-| cover_low (tune) | at most 2.30 GHz | 2.269 GHz (ff, -25 C) | 1.979 to 2.269 GHz | extracted (3 blocks) | met |
-| cover_high (tune) | at least 2.60 GHz | 2.636 GHz (ss, 125 C) | 2.636 to 2.987 GHz | extracted (3 blocks) | met |
-| pn: at 1 MHz from 2.44 GHz, estimate (pn) | at most -110 dBc/Hz | -112.5 (ff, 125 C) | -125.6 to -112.5 | extracted (3 blocks) | met |
-| pn_stretch (pn) | at most -117 dBc/Hz | -112.5 (ff, 125 C) | | extracted (3 blocks) | missed (stretch, gates nothing) |
-| spur: 45 um, at 2.60 GHz (spur) | at most -55 dBc | -61.88 dBc (ff, 125 C) | -64.79 to -61.88 dBc | extracted (3 blocks) | met |
-| spur_stretch: 95 um (spur) | at most -65 dBc | -64.55 dBc (ff, 125 C) | -67.46 to -64.55 dBc | extracted (3 blocks) | missed at ff 125 C (stretch, gates nothing) |
-| pm: amplitude-loop phase margin (pm) | at least 55 deg | 60.3 deg (ss, -25 C) | 60.3 to 80.8 deg | extracted (3 blocks) | met |
-| model_match: model against transistors, worst of 8 codes (model) | at most 1.5 % | 0.27 % (tt; the model above the transistors at every code) | +0.06 to +0.27 % | model against extracted (3 blocks) | met |
+| run_tt: settled swing against 0.9 V, typical (run) | -15 to 15 % | +2.02 % (tt) | | extracted (3 blocks) | met |
+| run_corners: the same, every corner (run) | -15 to 15 % | +7.37 % (ff) | -7.10 to +7.37 % | extracted (3 blocks) | met |
+| startup: to within 10% of final swing, from an EN edge with VDD settled (run) | at most 200 ns | 142.5 ns (ss, 125 C) | 23.4 to 142.5 ns | extracted (3 blocks) | met |
+| startup_mismatch (run, 10 samples) | at most 200 ns | 54.0 ns (tt) | 24.3 to 54.0 ns | extracted (3 blocks) | met |
+| swing: -25 to 125 C (run) | -15 to 15 % | +8.74 % (ff, -25 C) | -7.10 to +8.74 % | extracted (3 blocks) | met |
+| power (run) | at most 10 mW | 4.34 mW (tt) | | extracted (3 blocks) | met |
+| cover_low (tune) | at most 2.30 GHz | 2.274 GHz (ff, -25 C) | 1.986 to 2.274 GHz | extracted (3 blocks) | met |
+| cover_high (tune) | at least 2.60 GHz | 2.616 GHz (ss, 125 C) | 2.616 to 2.954 GHz | extracted (3 blocks) | met |
+| cover_high_ss_1v32: the same at ss, 1.32 V, 125 C (tune; the project's own row) | at least 2.60 GHz | 2.621 GHz | | extracted (3 blocks) | met |
+| pn: at 1 MHz from 2.44 GHz, estimate (pn) | at most -110 dBc/Hz | -112.4 (ss, 125 C) | -117.3 to -112.4 | extracted (3 blocks) | met |
+| pn_stretch (pn) | at most -117 dBc/Hz | -112.4 (ss, 125 C) | | extracted (3 blocks) | missed (stretch, gates nothing) |
+| spur: 45 um, at 2.60 GHz (spur) | at most -55 dBc | -62.08 dBc (tt, 125 C) | -64.62 to -62.08 dBc | extracted (3 blocks) | met |
+| spur_stretch: 95 um (spur) | at most -65 dBc | -64.60 dBc (tt, 125 C) | -67.28 to -64.60 dBc | extracted (3 blocks) | missed at tt 125 C and ff 125 C (-64.62; stretch, gates nothing) |
+| pm: amplitude-loop phase margin (pm) | at least 55 deg | 60.2 deg (ss, -25 C) | 60.2 to 80.7 deg | extracted (3 blocks) | met |
+| model_match: model against transistors, worst of 8 codes (model) | at most 1.5 % | 0.27 % (tt; the model above the transistors at every code) | +0.07 to +0.27 % | model against extracted (3 blocks) | met |
 | logic_bench: band search around the model (logic) | 0 failures | 0 | 93 searches: 2.30 to 2.60 GHz every 10 MHz at -25, 25, 125 C | RTL in Icarus, model's map | met |
 | logic_reset: unknown outputs after reset (logic) | 0 | 0 | | RTL in Icarus | met |
 | flow_slack_slow / flow_slack_fast (flow) | at least 0 ns | 0.072 ns (fast, hold) | slow 0.238 ns | routed (ORFS, ihp-sg13g2, 5% derate) | met |
 | flow_violations (flow) | 0 | 0 | | routed | met |
 
-At typical (tt, 25 C, 1.20 V, band 4, VTUNE 0.6 V; the run bench, same CI run): 2.4045 GHz,
-swing 0.920 V differential peak (+2.22% against 0.9 V), 4.39 mW from the supply, start-up 24.0 ns
-from EN. Over the corners: KVCO 174 to 239 MHz/V in the band that holds 2.44 GHz (tune bench); the
-slow phase of the amplitude loop crosses at 13.2 to 42.0 kHz, the fast phase at 1.16 to 3.53 MHz.
-The phase-noise estimate's terms at its worst point (ff, 125 C): tank -123.7, control -114.6, am
--118.8, loop -124.4 dBc/Hz; the oscillator's figure of merit is not yet printed (issue of the pn
-estimate's reform). The behavioural model against the transistors at tt (model bench, all eight
-codes, VTUNE 0.6 V): frequency within +0.06 to +0.27%, swing within +1.8%, tail current within
-+7.6% (band 0; bands 2 to 7 within 1.8%).
+At typical (tt, 25 C, 1.20 V, band 4, VTUNE 0.6 V; the run bench, same CI run): 2.4025 GHz,
+swing 0.918 V differential peak (+2.02% against 0.9 V), 4.34 mW from the supply, start-up 24.5 ns
+from EN. Over the corners: KVCO 168 to 231 MHz/V in the band that holds 2.44 GHz (tune bench),
+adjacent bands overlapping by 2.15% at least (ss, 125 C); the slow phase of the amplitude loop
+crosses at 12.9 to 41.6 kHz, the fast phase at 1.16 to 3.52 MHz. The phase-noise estimate's terms
+at its worst point (ss, 125 C): tank -123.7, control -113.0, am -125.9, loop -134.8 dBc/Hz; the
+oscillator's figure of merit is not yet printed (issue of the pn estimate's reform). The
+behavioural model against the transistors at tt (model bench, all eight codes, VTUNE 0.6 V):
+frequency within +0.07 to +0.27%, swing within +1.8%, tail current within +7.9% (band 0; bands 2
+to 7 within 0.4% and 2.1%).
 
 
 ## Curves
@@ -114,8 +116,8 @@ short: CI takes longer than the specification's 30 minutes on 8 cores; the pn es
 am and loop terms miss their own budgets at some points, and the estimate's control path and its
 point for 2.44 GHz are to be reformed (the third reading of the design, TR-1 and TR-6); the
 crossings of devices, supply and passives have run only the run bench; the detector's followers
-and replica are not yet sized for matching; the EN-low supply current is 3.4 uA at ff 125 C
+and replica are not yet sized for matching; the EN-low supply current is 3.4 uA at ff 125 C (`make en-off`, design failures 48)
 against the architecture's budget of 1 uA; the band search's count crossing is untimed in its
 flow; pkdet, ota and buffer are not drawn (their rows come from schematics). The 95 um spur
-stretch row misses at ff 125 C (-64.55 against -65 dBc) and the pn stretch row at four of the six
-points (all but tt -25 C and ff -25 C); stretch rows gate nothing.
+stretch row misses at tt 125 C and ff 125 C (-64.60 and -64.62 against -65 dBc) and the pn
+stretch row at five of the six points (all but ff -25 C); stretch rows gate nothing.
