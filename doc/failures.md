@@ -419,4 +419,8 @@ folder under build/ (not committed); the others are the project's benches.
     26 MHz inside its row), the smallest band overlap 2.08% (ss 125 C 1.08 V). Keeping every
     resistor segment would also be exact but cost 70% more CPU time on the run deck (scratch:
     86.5 against 50.6 s for 120 ns); keeping the end segment at both ends of every chain, about
-    10%; the quiet ends cost nothing measurable (56.3 against 56.7 s).
+    10%; the quiet ends cost nothing measurable (56.3 against 56.7 s). The mismatch samples'
+    swing spread rose from sigma 1.97% (CI run of e74b982) to 2.92% (CI run of c5ba1f2) with the
+    corrected reduction, not with the fixed pair: 2.93% on 85a6317 (the pair at 16.7 um, `signoff
+    sim signoff/diatank.toml run --corner tt --samples 10`); not traced further (listed:
+    mismatch-sizing).
