@@ -7,7 +7,11 @@ passives) is solved twice by .op and .ac, once with the extraction as Magic wrot
 finger its own device) and once with reduce.py's reduction of that same file, and the
 small-signal parallel resonance across TP-TN is compared at the top of the range (band 0,
 VTUNE 1.0 V), the middle (band 4, 0.6 V) and the bottom (band 7, 0.2 V). The two must agree
-within 0.1%, a tenth of the 1.2% that a wrong reduction of the fingers once cost at band 0.
+within 0.1%; the reduction that merged fingers into one ng=N device and chains whole read +2.84%
+at band 0. So that the two cannot agree on a tank whose bank did not switch, the extraction's
+resonance must also lie within 1% of the drawn tank's own at that point (2.871, 2.461 and
+2.181 GHz on the drawn blocks of c5ba1f2): one band bit wrong moves it by 2.4% or more (bit 0 at
+band 7, the smallest step; the tune bench's band ends). A change to the drawn tank moves these.
 
 Bench fixtures, not the IP: the centre tap is fed by an ideal 1.8 mA DC current source (the
 tail's settled current at typical), BAND, EN, FAST and VTUNE by ideal voltage sources, and a
@@ -31,8 +35,10 @@ spec.loader.exec_module(reduce)
 EXTRACTED = ROOT / "build" / "extracted"
 BLOCKS = ("core", "band")
 TOLERANCE = 1e-3            # relative: 0.1%
-# (band code, VTUNE in V): the tank's range at tt 25 C, top, middle and bottom
-POINTS = [(0, 1.0), (4, 0.6), (7, 0.2)]
+# (band code, VTUNE in V, the extraction's resonance in Hz): the tank's range at tt 25 C, top,
+# middle and bottom, on the drawn blocks of c5ba1f2
+POINTS = [(0, 1.0, 2.871e9), (4, 0.6, 2.461e9), (7, 0.2, 2.181e9)]
+WINDOW = 0.01               # relative, about the drawn tank's own resonance
 
 BODY = """
 * the tank alone: coil, drawn core, drawn band; fixtures as in the module's docstring
@@ -92,8 +98,8 @@ def tank_resonance(folder, netlist, band, vtune):
     return resonance(np.real(t["frequency"]), t["y"])
 
 
-@pytest.mark.parametrize("band, vtune", POINTS)
-def test_the_reduced_tank_resonates_where_the_extraction_does(run_dir, band, vtune):
+@pytest.mark.parametrize("band, vtune, f_drawn", POINTS)
+def test_the_reduced_tank_resonates_where_the_extraction_does(run_dir, band, vtune, f_drawn):
     views = netlists(run_dir)
     f = {}
     for view, netlist in views.items():
@@ -102,5 +108,5 @@ def test_the_reduced_tank_resonates_where_the_extraction_does(run_dir, band, vtu
     err = f["reduced"] / f["extraction"] - 1
     print(f"band {band}, VTUNE {vtune} V, tt 25 C: extraction {f['extraction'] / 1e9:.4f} GHz,"
           f" reduced {f['reduced'] / 1e9:.4f} GHz, {100 * err:+.3f}%")
-    assert 1.8e9 < f["extraction"] < 3.4e9
+    assert f["extraction"] == pytest.approx(f_drawn, rel=WINDOW)
     assert abs(err) < TOLERANCE
