@@ -123,8 +123,11 @@ model's block simulations for its band map (at three temperatures); the flow pri
 line. On this machine one microsecond of the benches' transient cost about 475 to 550 CPU-s
 under CI's load. The whole VCO's spec check took 3862 s on 8 cores, and the whole of
 .ci/run 5041 s (84.0 min, exit 0; SIGNOFF OPEN for the whole VCO with only listed items open,
-PASS for core, band and tail). The CI run of e8fd88c, before the netlists were corrected, took
-4963 s. Against the specification's aim of 30 minutes on 8 cores, and over 120 min on a 2-core
+PASS for core, band and tail). The CI run of 86e40a7 (the same circuit; documents and one test
+after c5ba1f2) read every figure above alike and took 4097 s (68.3 min, exit 0; spec check 3240 s;
+24,641 CPU-s by the cost report, the same microseconds; the same verdicts): the CPU-s of one
+microsecond vary with the machine. The CI run of e8fd88c, before the netlists were corrected,
+took 4963 s. Against the specification's aim of 30 minutes on 8 cores, and over 120 min on a 2-core
 machine: not met, listed (ci-time).
 
 ## Set up and run

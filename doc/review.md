@@ -64,7 +64,7 @@ work folders under build/ or /tmp (not committed), named with their point.
 
 | finding | what the design does | shown by | latest result |
 |---|---|---|---|
-| TR-2 CI takes 85 min and a later machine may have 2 cores | Settled figures from short held-gate records at the slow phase's DC balance (FC-8's row); the run bench's closed-loop record ends 80 ns after FAST, and mismatch samples take no balance; pn steps in VTUNE by one KVCO record, pm's slow-phase tones over 100 ns, tune's check point by one held record, spur by one driven held record a point at 7.5 ps (its floor; design failures 55); each bench prints tran_us, cpu_s and ngspice_runs, and `make test` sums them against the architecture's budget. | `make test` in CI: the cost report by bench, and CI's wall time | CI run of c5ba1f2 (extracted, the corrected netlists): run 10.67 us of transient (budget 9), pn 6.48 (5), tune 6.66 (6; 7 points), pm 5.76 (5), spur 14.24 (10), model 3.06 (5): 46.87 us against 40, 29,430 CPU-s with the logic bench's block simulations; the whole VCO's spec check 3862 s on 8 cores, .ci/run 5041 s; over 120 min on 2 cores. Not met; listed (ci-time). |
+| TR-2 CI takes 85 min and a later machine may have 2 cores | Settled figures from short held-gate records at the slow phase's DC balance (FC-8's row); the run bench's closed-loop record ends 80 ns after FAST, and mismatch samples take no balance; pn steps in VTUNE by one KVCO record, pm's slow-phase tones over 100 ns, tune's check point by one held record, spur by one driven held record a point at 7.5 ps (its floor; design failures 55); each bench prints tran_us, cpu_s and ngspice_runs, and `make test` sums them against the architecture's budget. | `make test` in CI: the cost report by bench, and CI's wall time | CI run of c5ba1f2 (extracted, the corrected netlists): run 10.67 us of transient (budget 9), pn 6.48 (5), tune 6.66 (6; 7 points), pm 5.76 (5), spur 14.24 (10), model 3.06 (5): 46.87 us against 40, 29,430 CPU-s with the logic bench's block simulations; the whole VCO's spec check 3862 s on 8 cores, .ci/run 5041 s (CI run of 86e40a7, the same circuit: 3240 s and 4097 s); over 120 min on 2 cores. Not met; listed (ci-time). |
 
 
 ## Found after landing (one row an issue)
